@@ -73,8 +73,14 @@ def edges(time, value, level, edge, after=0.0, least=2):
     return found
 
 
-def frequency(time, value, level, after=0.0):
-    """Mean frequency from the first to the last rising edge after a time."""
+def frequency(time, value, level, after=0.0, swing=0.0):
+    """Mean frequency from the first to the last rising edge after a time.
+
+    A waveform whose peak-to-peak after that time is under swing has not started.
+    """
+    late = np.asarray(value)[np.asarray(time) >= after]
+    if late.size == 0 or late.max() - late.min() < swing:
+        raise MeasureError(f"the swing after {after:g} s is under {swing:g}, the waveform has not started")
     rises = edges(time, value, level, "rise", after, least=3)
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
@@ -158,7 +164,8 @@ def _main(argv):
     time = table[next(iter(table))]
     if command == "frequency":
         name, level, after = argv[2], float(argv[3]), float(argv[4])
-        print(f"frequency_hz = {frequency(time, column(table, name), level, after):.9g}")
+        swing = float(argv[5]) if len(argv) > 5 else 0.0
+        print(f"frequency_hz = {frequency(time, column(table, name), level, after, swing):.9g}")
     elif command == "duty":
         level, after = float(argv[2]), float(argv[3])
         for name in argv[4:]:

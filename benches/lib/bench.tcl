@@ -101,6 +101,8 @@ proc bench::preamble {title args} {
 # Write a deck into the run folder and return its path
 proc bench::write {name text} {
     variable dir
+    # report the run's cost in its log
+    regsub {\n\.endc} $text "\nrusage tranpoints traniter trantime\n.endc" text
     set path [file join $dir $name.cir]
     set handle [open $path w]
     puts $handle $text
@@ -137,7 +139,15 @@ proc bench::ngspice {name} {
     if {$status != 0} {
         bench::fail "ngspice failed on $name: $output"
     }
-    bench::say "ngspice $name done in $seconds s"
+    set steps 0
+    foreach {match count} [regexp -all -inline {Transient timepoints = (\d+)} $text] {
+        incr steps $count
+    }
+    if {$steps > 0} {
+        bench::say [format "ngspice %s done in %.1f s, %d time steps, %.2f ms a step" $name $seconds $steps [expr {1000.0 * $seconds / $steps}]]
+    } else {
+        bench::say "ngspice $name done in $seconds s"
+    }
     return $text
 }
 

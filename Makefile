@@ -1,0 +1,50 @@
+# Mae-strobe
+
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= typ
+
+.PHONY: all venv rtl test check loop loop-full cycles settle plots clean
+
+all: venv rtl
+	signoff sim signoff/pll.toml cycles --corner $(CORNER)
+	signoff sim signoff/pll.toml settle --corner $(CORNER)
+
+# Build the Python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Compile the modulator for co-simulation
+rtl: build/rtl/cosim_top.vvp
+
+build/rtl/cosim_top.vvp: $(wildcard rtl/*.sv)
+	mkdir -p build/rtl
+	@echo "rtl: the co-simulation target is not built yet"; false
+
+# Run the unit tests
+test: venv
+	PYTHONPATH=. $(PY) -m pytest -q tests
+
+# Run the tests, then sign-off on every configuration
+check: test rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Run the whole transistor loop at one corner
+loop-full: venv rtl
+	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+# Redraw the plots
+plots: venv
+	PYTHONPATH=. $(PY) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

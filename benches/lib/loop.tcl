@@ -1,0 +1,247 @@
+# Loop bench steps
+#
+# Measurements of the blocks at the bench's corner that the loop runs and the
+# model start from: the band search, the tuning curve around lock, the pump's
+# currents and the filter's impedances.
+
+namespace eval loop {
+    variable reference 100e6
+    # divider ratio 15.625 of the quadrature clock, so 31.25 of the oscillator
+    variable fraction 0xA000
+    variable integer 15
+    variable trim 4
+    variable tail 4
+}
+
+# Return the oscillator's ratio to the reference
+proc loop::ratio {} {
+    variable fraction
+    variable integer
+    return [expr {2.0 * ($integer + $fraction / 65536.0)}]
+}
+
+# Return kit tie cells that hold logic inputs at 0 or vdd
+proc loop::levels {assignments} {
+    set text ""
+    foreach {net level} $assignments {
+        set cell [expr {$level ? "sg13g2_tiehi" : "sg13g2_tielo"}]
+        append text "xtie_$net $net vdd 0 $cell\n"
+    }
+    return $text
+}
+
+# Return the bits of a code as net and level pairs
+proc loop::bits {prefix value count} {
+    set pairs {}
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend pairs $prefix$bit [expr {($value >> $bit) & 1}]
+    }
+    return $pairs
+}
+
+# Measure the oscillator at one band for a list of vtune values
+proc loop::tank_frequencies {name coarse medium vtunes} {
+    variable tail
+    set text [bench::preamble "* Tank at coarse $coarse medium $medium" tank]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en 1} [loop::bits c $coarse 4] [loop::bits m $medium 4] [loop::bits t $tail 3]]]
+    append text {
+* bias, with the pump's reference diode as the load of iref_cp
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* tank, vtune from a filter-like source impedance
+.param vt=0.6
+vtune tune_source 0 {vt}
+rtune tune_source vtune 33k
+ctune vtune 0 0.3p
+xtank tp tn vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 m0 m1 m2 m3 vdd 0 tank
+.ic v(tp)={vdd+0.05} v(tn)={vdd-0.05} v(vtune)={vt}
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+}
+    set index 0
+    foreach vtune $vtunes {
+        append text "alterparam vt=$vtune\nreset\n"
+        append text "tran 5p 14n 0 5p uic\n"
+        append text "let vd = v(tp) - v(tn)\n"
+        append text "wrdata $name.$index.dat vd\n"
+        incr index
+    }
+    append text ".endc\n.end\n"
+    bench::write $name $text
+    bench::ngspice $name
+    set frequencies {}
+    for {set index 0} {$index < [llength $vtunes]} {incr index} {
+        set path [file join $bench::dir $name.$index.dat]
+        set output [bench::python -m model.waves frequency $path vd 0 6e-9 0.2]
+        if {![regexp {frequency_hz = (\S+)} $output -> frequency]} {
+            bench::fail "no oscillator frequency in $path"
+        }
+        lappend frequencies $frequency
+    }
+    return $frequencies
+}
+
+# Search the band as the logic does: coarse, then medium, at vmid
+proc loop::band_search {target} {
+    set cache [dict create]
+    set search_medium 7
+
+    # find the highest coarse code still at or above the target
+    set low 0
+    set high 15
+    set first [lindex [loop::tank_frequencies search_c0 0 $search_medium 0.6] 0]
+    if {$first < $target} {
+        bench::fail "the oscillator reaches only [expr {$first / 1e9}] GHz at the lowest code, below the target"
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        set frequency [lindex [loop::tank_frequencies search_c$middle $middle $search_medium 0.6] 0]
+        bench::say "coarse $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
+        if {$frequency >= $target} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    set coarse $low
+
+    # then the medium code nearest the target
+    set low 0
+    set high 14
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        set frequency [lindex [loop::tank_frequencies search_m$middle $coarse $middle 0.6] 0]
+        dict set cache $middle $frequency
+        bench::say "medium $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
+        if {$frequency >= $target} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    set medium $low
+    return [list $coarse $medium]
+}
+
+# Measure the pump's up, down and bleed currents into out at a vtune
+proc loop::pump_currents {name vout} {
+    variable trim
+    set text [bench::preamble "* Pump currents at $vout V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $trim 3]]]
+    append text "vout out 0 $vout\n"
+    append text {
+.param upon=0 dnon=0
+vup up 0 {upon * vdd}
+vupb upb 0 {vdd - upon * vdd}
+vdn dn 0 {dnon * vdd}
+vdnb dnb 0 {vdd - dnon * vdd}
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en p0 p1 hold boost t0 t1 t2 vdd 0 pump
+rvbuf vbuf 0 1meg
+.control
+op
+print i(vout) > bleed.txt
+alterparam upon=1
+reset
+op
+print i(vout) > up.txt
+alterparam upon=0
+alterparam dnon=1
+reset
+op
+print i(vout) > down.txt
+.endc
+.end
+}
+    bench::write $name $text
+    bench::ngspice $name
+    set currents {}
+    foreach state {bleed up down} {
+        set path [file join $bench::dir $state.txt]
+        if {![file readable $path]} {
+            bench::fail "the pump run left no $state current"
+        }
+        set handle [open $path r]
+        set line [read $handle]
+        close $handle
+        if {![regexp {=\s*(\S+)} $line -> current] || ![string is double -strict $current]} {
+            bench::fail "unparsed pump current in $path: $line"
+        }
+        dict set currents $state $current
+    }
+    set bleed [dict get $currents bleed]
+    return [dict create bleed $bleed up [expr {[dict get $currents up] - $bleed}] \
+                down [expr {$bleed - [dict get $currents down]}]]
+}
+
+# Measure the filter's input impedance and transimpedance with the varactor on vtune
+proc loop::filter_impedance {name vtune} {
+    set text [bench::preamble "* Filter impedances at $vtune V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels {hold 0 boost 0}]
+    append text "vbias bias 0 $vtune\nvvbuf vbuf 0 $vtune\n"
+    append text {
+* test current into the pump node, DC through a resistor far above C1's impedance
+iac 0 in dc 0 ac 1
+rbias bias in 1g
+xfilter in vtune vbuf hold boost vdd 0 filter
+xvaractor vdd vdd vtune 0 varactor
+.control
+ac dec 10 1k 100meg
+let zinr = real(v(in))
+let zini = imag(v(in))
+let ztr = real(v(vtune))
+let zti = imag(v(vtune))
+set wr_vecnames
+set wr_singlescale
+}
+    append text "wrdata $name.dat zinr zini ztr zti\n.endc\n.end\n"
+    bench::write $name $text
+    bench::ngspice $name
+    return [file join $bench::dir $name.dat]
+}
+
+# Fit f = a0 + a1 (v - 0.6) + a2 (v - 0.6)^2 through three points
+proc loop::curve {vtunes frequencies} {
+    lassign $vtunes v0 v1 v2
+    lassign $frequencies f0 f1 f2
+    foreach name {x0 x1 x2} value [list $v0 $v1 $v2] {
+        set $name [expr {$value - 0.6}]
+    }
+    set d01 [expr {($f1 - $f0) / ($x1 - $x0)}]
+    set d12 [expr {($f2 - $f1) / ($x2 - $x1)}]
+    set a2 [expr {($d12 - $d01) / ($x2 - $x0)}]
+    set a1 [expr {$d01 - $a2 * ($x0 + $x1)}]
+    set a0 [expr {$f0 - $a1 * $x0 - $a2 * $x0 * $x0}]
+    return [list $a0 $a1 $a2]
+}
+
+# Solve the curve for the vtune of a frequency, inside the control window
+proc loop::lock_voltage {curve target} {
+    lassign $curve a0 a1 a2
+    set low 0.3
+    set high 0.9
+    set rising [expr {$a1 > 0}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set x [expr {$middle - 0.6}]
+        set frequency [expr {$a0 + $a1 * $x + $a2 * $x * $x}]
+        if {($frequency < $target) == $rising} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Return the slope of the curve at a vtune
+proc loop::gain {curve vtune} {
+    lassign $curve a0 a1 a2
+    return [expr {$a1 + 2.0 * $a2 * ($vtune - 0.6)}]
+}

@@ -1,0 +1,39 @@
+# Model run and whole transistor loop
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib loop.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {model loop}} {
+    bench::fail "usage: loop.tcl model|loop"
+}
+bench::init
+
+set ratio [loop::ratio]
+set target [expr {$ratio * $loop::reference}]
+bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
+
+# Measure the blocks at this corner
+lassign [loop::band_search $target] coarse medium
+set vtunes {0.45 0.6 0.75}
+set frequencies [loop::tank_frequencies curve $coarse $medium $vtunes]
+set curve [loop::curve $vtunes $frequencies]
+set vlock [loop::lock_voltage $curve $target]
+set pump [loop::pump_currents pump $vlock]
+set icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
+set filter [loop::filter_impedance filter $vlock]
+
+# Judge the margin over the control window of the selected band
+set gains {}
+foreach vtune [concat $vtunes $vlock] {
+    lappend gains [loop::gain $curve $vtune]
+}
+bench::figures [bench::python -m model.margin $filter --gains {*}$gains --icp $icp --ratio $ratio]
+bench::figure icp_ua [expr {$icp * 1e6}]
+bench::figure code_coarse $coarse
+bench::figure code_medium $medium
+
+if {$mode eq "model"} {
+    exit 0
+}
+
+bench::fail "the whole transistor loop run is not built yet"

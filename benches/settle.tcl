@@ -1,0 +1,90 @@
+# Settling run with behavioural oscillator and dividers
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib loop.tcl]
+bench::init
+
+set ratio [loop::ratio]
+set target [expr {$ratio * $loop::reference}]
+set period [expr {1.0 / $loop::reference}]
+set step 200e-12
+bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
+
+# Search the band on the transistor tank
+lassign [loop::band_search $target] coarse medium
+bench::say "band: coarse $coarse, medium $medium"
+
+# Fit the oscillator around vmid at that band
+set vtunes {0.45 0.6 0.75}
+set frequencies [loop::tank_frequencies curve $coarse $medium $vtunes]
+set curve [loop::curve $vtunes $frequencies]
+set vlock [loop::lock_voltage $curve $target]
+set kvco [loop::gain $curve $vlock]
+bench::say "lock at [format %.3f $vlock] V, gain [format %.1f [expr {$kvco / 1e6}]] MHz/V"
+
+# Measure the pump and the filter at the lock voltage
+set pump [loop::pump_currents pump $vlock]
+set icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
+set bleed [dict get $pump bleed]
+set drain [expr {$bleed > 0 ? [dict get $pump down] : [dict get $pump up]}]
+set balance [expr {-$bleed / $drain * $period}]
+bench::say "pump [format %.1f [expr {$icp * 1e6}]] uA, bleed [format %.2f [expr {$bleed * 1e6}]] uA, balance [format %.0f [expr {$balance * 1e12}]] ps"
+set filter [loop::filter_impedance filter $vlock]
+
+# Place the first feedback edge a step late of the balance point
+set first_reference 2.1e-9
+set first_feedback [expr {$first_reference + $balance + $step}]
+set phase [expr {-2.0 * acos(-1) * $loop::reference * $first_feedback}]
+lassign $curve a0 a1 a2
+
+set text [bench::preamble "* Settling run, behavioural oscillator and dividers"]
+append text "vdd vdd 0 {vdd}\n"
+append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0 rst 0} [loop::bits t $loop::trim 3]]]
+append text "
+* reference through 50 ohm with 200 ps edges
+vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+rref ref_source ref_in 50
+xrefbuf ref_in ref_clk vdd 0 refbuf
+
+* bias and charge pump
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpfd ref_clk fb rst up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en p0 p1 hold boost t0 t1 t2 vdd 0 pump
+xfilter cp vtune vbuf hold boost vdd 0 filter
+cwire_vtune vtune 0 20f
+* varactor with its gates at the tank's mean level
+xvaractor vdd vdd vtune 0 varactor
+
+* behavioural oscillator fitted at this corner: excess phase in cycles on a 1 F node
+* f(v) = [format %.6e $a0] + [format %.6e $a1] (v - 0.6) + [format %.6e $a2] (v - 0.6)^2
+bphase 0 phase i = [format %.9e $a0] - [format %.9e $target] + [format %.9e $a1] * (v(vtune) - 0.6) + [format %.9e $a2] * (v(vtune) - 0.6) * (v(vtune) - 0.6)
+cphase phase 0 1
+
+* behavioural dividers: feedback phase in reference cycles, then a kit buffer
+bfeedback fb_ideal 0 v = {vdd} * (0.5 + 0.5 * tanh(50 * sin(2 * pi * ([format %.9e $loop::reference] * time + v(phase) / $ratio) + [format %.9f $phase])))
+xfeedback fb fb_ideal vdd 0 sg13g2_buf_1
+cwire_fb fb 0 20f
+
+.ic v(cp)=$vlock v(vtune)=$vlock v(vbuf)=$vlock v(phase)=0
+.options method=trap
+.control
+tran 10p 3u 0 50p
+set wr_vecnames
+set wr_singlescale
+wrdata settle.dat v(ref_clk) v(fb) v(vtune)
+.endc
+.end
+"
+bench::write settle $text
+bench::ngspice settle
+
+# Compare the time errors with the model
+set level [expr {[bench::corner VDD] / 2.0}]
+set output [bench::python -m model.settle [file join $bench::dir settle.dat] $filter \
+    --kvco $kvco --icp $icp --ratio $ratio --level $level]
+bench::figures $output
+bench::figure kvco_mhz_per_v [expr {$kvco / 1e6}]
+bench::figure icp_ua [expr {$icp * 1e6}]
+bench::figure bleed_ua [expr {$bleed * 1e6}]
+bench::figure vlock_v $vlock
+bench::figure code_coarse $coarse
+bench::figure code_medium $medium

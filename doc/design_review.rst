@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviews that had no part in it and that worked from the requirements and the plan alone, by reading and arithmetic. The table keeps each failing case, its severity, the fix taken into the design, and the test or run that covers it. A run named here as "not built yet" is listed in signoff/pending until it exists.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Jitter at typical. The modulator's time error swings on both sides of zero, so pump mismatch folds shaped noise into the band (1.52 ps with 3.5% mismatch).
+     - Serious
+     - Bleed of 15% of the pump current keeps the detector on one side. Filter ratio 40, third pole at 8 MHz. The model takes the pump as two currents with the measured mismatch and bleed.
+     - pump bench (mismatch_pct, bleed_ua). The model's jitter run and its test against mismatch with and without the bleed are not built yet.
+   * - 2
+     - Phase margin at the slow corner falls to 45 to 51 degrees with a constant-gm pump current and the varactor's local slope.
+     - Serious
+     - Pump current from a V/R reference on rppd, so that pump current times R1 holds. The search trims the pump to the measured gain (logic not built yet).
+     - model bench pm_deg at every corner from the tuning run's local gain; bias bench icp_r1_ratio. The logic bench case for the trim is not built yet.
+   * - 3
+     - Relock from the end of the control window takes 4.7 to 5.3 us, and the modulator's frequency noise never stays within 16 kHz.
+     - Serious
+     - Boost doubles the pump and shorts 30% of R1 for 3 us after a wake. Relock is judged on the frequency averaged over 64 reference cycles.
+     - filter and pump with the boost switch (pump bench prints the boosted current). The model's relock run is not built yet.
+   * - 4
+     - Standby droop of 180 to 240 mV in 10 ms from the varactor's gate current at 125 C.
+     - Serious
+     - The hold switch opens between the C1/C2 node and R3, and the replica buffer drives the varactor side through vbuf.
+     - filter and pump (hold switch and vbuf). The hold bench at every corner is not built yet.
+   * - 5
+     - Standby entry and wake move the output phase by up to 188 ps (lost modulator step) and 125 ps (uncounted wake cycles).
+     - Serious
+     - The modulator clock is gated first, from a signal synchronised into the divider domain. Reference cycles are counted from the last modulator step to the release edge, wake cycles included.
+     - Logic bench case with FRAC 0x4CCD and standby of 1, 2, 17 cycles and 10 ms. Not built yet.
+   * - 6
+     - A lock detector allowing 2 counts in 256 read a loop parked on a rail as locked, and CLOSE had no exit.
+     - Serious
+     - Lock is the cumulative count difference since CLOSE within one, plus a detector time error inside 3 ns. CLOSE times out to SEARCH. A write to INT, FRAC or BAND restarts the search.
+     - Logic bench cases (fraction write while locked, target above the range, INT write in standby). Not built yet.
+   * - 7
+     - Counters that sample the divider output with the reference alias and go metastable in lock.
+     - Serious
+     - Counters run in the divider domain with asynchronous reset and hand their counts to ref_clk. The flow declares both clocks.
+     - Logic bench search, reset test with the divider clock stopped, flow with both clocks. Not built yet.
+   * - 8
+     - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
+     - Serious
+     - A copy of the first 2/3 cell's input stage loads Q.
+     - divider bench, quadrature row, 30 mismatch samples.
+   * - 9
+     - Power-up deadlock: RESET turned refbuf off, and the register bus runs on ref_clk.
+     - Serious
+     - refbuf has no enable and is on with the supply.
+     - refbuf bench. The reset test and the logic bench's power-up case are not built yet.
+   * - 10
+     - CPU time. The whole transistor loop needs 60 to 100 minutes a corner.
+     - Serious
+     - The settle and cycles runs carry every corner. The whole loop stays in CI only where it finishes in 30 minutes, otherwise it is a make target with recorded results.
+     - settle and cycles benches; the measured cost per step in the README.
+   * - 11
+     - The lock flag rose no earlier than 10.4 us after a wake.
+     - Minor
+     - Lock after 64 good cycles of the lock test.
+     - Logic bench wake case. Not built yet.
+   * - 12
+     - No converter between the CML cell and the CMOS cells, and the modulus loop between cells 1 and 2 has one 625 ps period to close.
+     - Minor
+     - div23_cml ends in its own converter. The loop between cells 1 and 2 is timed at the slow corner.
+     - chain bench at every corner, ratios 8, 12, 16, 20 and 31 (row chain_ratio of the project's configuration).
+   * - 13
+     - A reset path of 150 to 250 ps cannot be built from kit flip-flops.
+     - Minor
+     - Reset path of 0.5 to 0.8 ns at typical, carried in the pump noise budget.
+     - pump bench pulse widths and reset delay.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The detector wakes from standby with UP set, because fb stops while ref runs. The loop then gains a whole reference cycle before it settles, and relock exceeds 5 us.
+     - Serious
+     - pfd has an rst input that clears and holds both flip-flops. The logic asserts it whenever the pump is off and releases it just after the reference edge that releases the divider.
+     - pfd rst in the pump bench. The logic's wake sequence and a relock run through it are not built yet.
+   * - 2
+     - Ending boost with a fixed 15 uA bleed moves the balance point from 0.75 to 1.5 ns, and settling starts again (error under 10 ppm only at 6.5 us).
+     - Serious
+     - The bleed is mirrored from the trimmed and boosted pump current at 15%, so the balance point does not move when boost ends.
+     - pump bench bleed_ua in boost. The relock model with the bleed offset and the boost change is not built yet.
+   * - 3
+     - After a wake, lock rises about 0.8 us after release while the frequency is still hundreds of ppm off, and boost ending with CLOSE restores the slow tail.
+     - Serious
+     - Boost runs from its own 3 us timer. After a wake, lock stays low until a timer set from the worst-corner relock time has expired and the last 64 cycles were good.
+     - Logic bench wake case. Not built yet.
+   * - 4
+     - A fixed bleed puts a 3 ns offset at 50 uA, which defeats the lock test, and loses its purpose at 150 uA.
+     - Serious
+     - Bleed of 15% of the trimmed pump current, as in case 2.
+     - pump bench bleed at trim 0 and 7. The logic bench's lock test at both trim extremes is not built yet.
+   * - 5
+     - Standby of several seconds drains C1 through the off pump's leakage, far beyond both tested relock starts.
+     - Serious
+     - During standby the loop is relocked briefly, with the outputs gated, at an interval set by the worst hot leakage.
+     - Logic bench case and a wake case after several seconds. Not built yet.

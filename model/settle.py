@@ -1,0 +1,105 @@
+"""Detector time errors of a settling run against the model"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from model import waves
+from model.loop import Filter, Loop, ModelError, fit_filter, hold_error_ps, step_error_pct
+
+
+def time_errors(reference_edges, feedback_edges, period):
+    """Feedback edge minus the nearest reference edge, one value a reference cycle.
+
+    A positive error is a late feedback edge.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size < 2 or feedback_edges.size < 2:
+        raise ModelError("too few edges to pair")
+    times, errors = [], []
+    for edge in reference_edges:
+        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
+        if abs(nearest - edge) < period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    if len(errors) < 2:
+        raise ModelError("no feedback edge lies within half a period of a reference edge")
+    gaps = np.diff(times)
+    if np.any(gaps > 1.5 * period):
+        raise ModelError("a reference cycle has no feedback edge within half a period")
+    return np.array(times), np.array(errors)
+
+
+def read_filter(path):
+    table = waves.load(path)
+    frequency = waves.column(table, "frequency")
+    input_impedance = waves.column(table, "zinr") + 1j * waves.column(table, "zini")
+    impedance = waves.column(table, "ztr") + 1j * waves.column(table, "zti")
+    return frequency, input_impedance, impedance
+
+
+def compare(times, errors, loop, count=32):
+    """Hold error, and the largest departure from the model's step response.
+
+    The balance point and the step are fitted together, since the run ends
+    before the response has quite died away.
+    """
+    unit = loop.error_step(times - times[0], 1.0)
+    basis = np.column_stack([np.ones_like(unit), unit])
+    (final, step), *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    if abs(step) < 20e-12:
+        raise ModelError(f"the run holds a step of only {step * 1e12:.1f} ps, none to compare")
+    model = final + step * unit
+    return {
+        "hold_error_ps": hold_error_ps(errors, count),
+        "step_error_pct": step_error_pct(times, errors, model, step),
+        "step_ps": step * 1e12,
+        "final_error_ps": final * 1e12,
+        "cycles": len(errors),
+    }
+
+
+def _main(argv):
+    parser = argparse.ArgumentParser(description="detector time errors against the model")
+    parser.add_argument("waves")
+    parser.add_argument("filter")
+    parser.add_argument("--kvco", type=float, required=True)
+    parser.add_argument("--icp", type=float, required=True)
+    parser.add_argument("--ratio", type=float, required=True)
+    parser.add_argument("--reference", type=float, default=100e6)
+    parser.add_argument("--level", type=float, required=True)
+    parser.add_argument("--ref", default="v(ref_clk)")
+    parser.add_argument("--fb", default="v(fb)")
+    arguments = parser.parse_args(argv)
+
+    table = waves.load(arguments.waves)
+    time = waves.column(table, "time")
+    period = 1.0 / arguments.reference
+    rises_ref = waves.crossings(time, waves.column(table, arguments.ref), arguments.level, "rise")
+    rises_fb = waves.crossings(time, waves.column(table, arguments.fb), arguments.level, "rise")
+    times, errors = time_errors(rises_ref, rises_fb, period)
+
+    frequency, input_impedance, impedance = read_filter(arguments.filter)
+    guess = Filter(c1=40e-12, r1=32e3, c2=1.0e-12, r3=33e3, c3=0.6e-12)
+    fitted = fit_filter(frequency, input_impedance, impedance, guess)
+    loop = Loop(kvco=arguments.kvco, icp=arguments.icp, ratio=arguments.ratio,
+                reference=arguments.reference, filter=fitted)
+    figures = compare(times, errors, loop)
+    figures["pm_deg"] = loop.phase_margin()
+    figures["bandwidth_mhz"] = loop.crossover() / 1e6
+    for name in ("c1", "r1", "c2", "r3", "c3"):
+        scale = 1e12 if name.startswith("c") else 1e-3
+        unit = "pf" if name.startswith("c") else "kohm"
+        figures[f"filter_{name}_{unit}"] = getattr(fitted, name) * scale
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        _main(sys.argv[1:])
+    except (ModelError, waves.MeasureError) as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)

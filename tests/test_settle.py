@@ -1,0 +1,69 @@
+"""Detector time errors of a settling run"""
+
+import numpy as np
+import pytest
+
+from model.loop import Filter, Loop, ModelError
+from model.settle import compare, time_errors
+
+PERIOD = 10e-9
+REFERENCE = np.arange(20) * PERIOD + 2e-9
+
+
+def test_late_feedback_is_a_positive_error():
+    times, errors = time_errors(REFERENCE, REFERENCE + 150e-12, PERIOD)
+    assert np.allclose(errors, 150e-12)
+    assert np.allclose(times, REFERENCE)
+
+
+def test_swapped_edges_change_the_sign():
+    _, errors = time_errors(REFERENCE + 150e-12, REFERENCE, PERIOD)
+    assert np.allclose(errors, -150e-12)
+
+
+def test_errors_follow_each_cycle():
+    offsets = np.linspace(-1.5e-9, 0.4e-9, REFERENCE.size)
+    _, errors = time_errors(REFERENCE, REFERENCE + offsets, PERIOD)
+    assert np.allclose(errors, offsets)
+
+
+def test_missing_feedback_cycle_fails():
+    feedback = np.delete(REFERENCE + 100e-12, 7)
+    with pytest.raises(ModelError):
+        time_errors(REFERENCE, feedback, PERIOD)
+
+
+def test_no_edges_fail():
+    with pytest.raises(ModelError):
+        time_errors(REFERENCE, np.array([]), PERIOD)
+
+
+def test_model_run_compares_to_itself():
+    loop = Loop(kvco=50e6, icp=100e-6, ratio=31.25, reference=100e6,
+                filter=Filter(40e-12, 32e3, 1e-12, 33e3, 0.6e-12))
+    times = np.arange(300) * PERIOD
+    balance = -1.5e-9
+    errors = balance + loop.error_step(times, 200e-12)
+    figures = compare(times, errors, loop)
+    assert figures["step_ps"] == pytest.approx(200.0, abs=0.5)
+    assert figures["final_error_ps"] == pytest.approx(-1500.0, abs=0.5)
+    assert figures["step_error_pct"] < 0.5
+    assert figures["hold_error_ps"] < 2.0
+
+
+def test_a_slower_loop_misses_the_model():
+    loop = Loop(kvco=50e6, icp=100e-6, ratio=31.25, reference=100e6,
+                filter=Filter(40e-12, 32e3, 1e-12, 33e3, 0.6e-12))
+    slow = Loop(kvco=25e6, icp=100e-6, ratio=31.25, reference=100e6,
+                filter=Filter(40e-12, 32e3, 1e-12, 33e3, 0.6e-12))
+    times = np.arange(300) * PERIOD
+    errors = slow.error_step(times, 200e-12)
+    assert compare(times, errors, loop)["step_error_pct"] > 10
+
+
+def test_a_run_without_a_step_fails():
+    loop = Loop(kvco=50e6, icp=100e-6, ratio=31.25, reference=100e6,
+                filter=Filter(40e-12, 32e3, 1e-12, 33e3, 0.6e-12))
+    times = np.arange(100) * PERIOD
+    with pytest.raises(ModelError):
+        compare(times, np.full(100, -1.5e-9), loop)
