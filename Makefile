@@ -22,9 +22,10 @@ $(VENV)/.done: requirements.txt
 # Compile the modulator for co-simulation
 rtl: build/rtl/cosim_top.vvp
 
-build/rtl/cosim_top.vvp: $(wildcard rtl/*.sv)
+# d_cosim runs the first top module it finds, so the top is named
+build/rtl/cosim_top.vvp: rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
 	mkdir -p build/rtl
-	@echo "rtl: the co-simulation target is not built yet"; false
+	iverilog -g2012 -s cosim_top -o $@ rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
 
 # Run the unit tests
 test: venv

@@ -21,7 +21,7 @@ proc deck {name high low} {
     set period [expr {1.0 / $clock}]
     set step [expr {2.0 * $period / 50.0}]
     set stop [expr {(12 + 2.5 * ($high + $low)) * 2.0 * $period}]
-    set text [bench::preamble "Divider chain at ratios $high and $low" div23_load divider_chain]
+    set text [bench::preamble "Divider chain at ratios $high and $low" divider_chain]
     append text "
 * supplies and enable
 vdivide vdd_divide 0 {vdd}

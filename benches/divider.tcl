@@ -13,15 +13,16 @@ proc deck {name frequency} {
     set step [expr {$period / 50.0}]
     set stop [expr {30 * $period}]
     set settle [expr {14 * $period}]
-    set text [bench::preamble "Quadrature divider at $frequency Hz" div23_load clock_out]
+    set text [bench::preamble "Quadrature divider at $frequency Hz" clock_out]
     append text "
 * supply and enable
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 
-* bias unit from the bias block's diode, fed from the bench
-ibias vdd ibias_cml 50u
-xdiode ibias_cml ibias_cml 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* bias and the loads on its other outputs
+xbias en iref_cp ibn_vco ibias_cml ibias_buf vlo vmid vhi vdd 0 bias
+xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcorediode ibn_vco ibn_vco 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * tank-like clock, about the tank's 160 ohm a side at resonance
 vtankp sourcep 0 sin({vdd} 0.5 $frequency 0 0 0)
@@ -32,7 +33,7 @@ ctankp tank_p 0 30f
 ctankn tank_n 0 30f
 
 * divide, buffer and load Q with the dummy
-xclock tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n div_p div_n ibias_cml ibias_cml en vdd 0 clock_out
+xclock tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n div_p div_n ibias_cml ibias_buf en vdd 0 clock_out
 
 * first cell of the chain on I, dividing by two
 xcell div_p div_n 0 vdd modout cellout ibias_cml en vdd 0 div23_cml

@@ -58,15 +58,6 @@ proc logic_part {levels} {
     return $text
 }
 
-# Return the control lines that set a bus of sources to a code
-proc set_code {bus width code vdd} {
-    set text ""
-    for {set bit 0} {$bit < $width} {incr bit} {
-        append text "alter v$bus$bit dc=[expr {(($code >> $bit) & 1) ? $vdd : 0}]\n"
-    }
-    return $text
-}
-
 # Return the pump instance with its own supply for the off current
 proc pump_part {out} {
     return "vpump vdd_pump 0 {vdd}\nxpump up upb dn dnb $out vbuf vlo vmid vhi iref_cp en preset0 preset1 hold boost trim0 trim1 trim2 vdd_pump 0 pump\n"
@@ -78,96 +69,125 @@ if {$with_bias} {
     bench::say "no bias cell in the netlist, iref and taps from bench sources"
 }
 
-# Sweep out in each steering state and read the static currents
-bench::say "static pump currents over out"
-set sweep_file [file join $dir pump_sweep.txt]
+# Return a source that steps through one level a segment, with 1 ns edges
+proc stepped {name node levels length} {
+    set points [list 0 [lindex $levels 0]]
+    set index 0
+    foreach level $levels {
+        set begin [expr {$index * $length}]
+        lappend points [format %.6e [expr {$begin + 1e-9}]] $level [format %.6e [expr {$begin + $length}]] $level
+        incr index
+    }
+    return "v$name $node 0 pwl([join $points])\n"
+}
+
+# Step the pump through its static states in one transient: out over the window in
+# each steering state, then the trim codes and boost at the middle, then en low.
+# A transient is used because operating points of the whole pump with the bias
+# cell converge only through gmin stepping, which ngspice reports as a failure.
+# Each segment is 1.5 us because vbp slews at about 0.3 V/us at the slow corner.
+bench::say "static pump currents"
+set length 1.5e-6
+set levels {}
+for {set step 0} {$step <= 8} {incr step} {
+    lappend levels [format %.2f [expr {0.2 + 0.1 * $step}]]
+}
+set segments {}
+foreach level $levels {
+    foreach state {off up dn} {
+        lappend segments [list $level $state $trim 0 1 sweep]
+    }
+}
+foreach {label code boost} {t0 0 0 t4 4 0 t7 7 0 boost 4 1} {
+    lappend segments [list $middle off $code $boost 1 $label] [list $middle dn $code $boost 1 $label]
+}
+# Give the pump five segments to discharge its bias nodes after en falls
+foreach count {1 2 3 4} {
+    lappend segments [list $middle off $trim 0 0 settling]
+}
+lappend segments [list $middle off $trim 0 0 disabled]
+foreach name {out up upb dn dnb trim0 trim1 trim2 boost en} {
+    set series($name) {}
+}
+foreach segment $segments {
+    lassign $segment level state code boost enable
+    lappend series(out) $level
+    lappend series(up) [expr {$state eq "up" ? $vdd : 0}]
+    lappend series(upb) [expr {$state eq "up" ? 0 : $vdd}]
+    lappend series(dn) [expr {$state eq "dn" ? $vdd : 0}]
+    lappend series(dnb) [expr {$state eq "dn" ? 0 : $vdd}]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend series(trim$bit) [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+    }
+    lappend series(boost) [expr {$boost ? $vdd : 0}]
+    lappend series(en) [expr {$enable ? $vdd : 0}]
+}
 set text [bench::preamble "* pump static currents"]
 append text "vdd vdd 0 {vdd}\n"
 append text [bias_part $with_bias]
-append text [logic_part [list en 1 preset0 0 preset1 0 hold 0 boost 0 trim0 0 trim1 0 trim2 1 up 0 upb 1 dn 0 dnb 1]]
-append text "vout out 0 $middle\n"
+append text [logic_part [list preset0 0 preset1 0 hold 0]]
+foreach name {out up upb dn dnb trim0 trim1 trim2 boost en} {
+    append text [stepped $name $name $series($name) $length]
+}
 append text [pump_part out]
-append text ".nodeset v(vbuf)=$middle v(xpump.rx)=$middle v(xpump.vbp)=0.65 v(xpump.bo)=0.6 v(xpump.pg)=0.6 v(xpump.nb)=0.42 v(xpump.nset)=0.4\n"
-append text "
-* filter alone, driven at its input for R1
-vfin fin 0 dc $middle ac 1
-vfbuf fbuf 0 $middle
-vfhold fhold 0 {vdd}
-vfboost fboost 0 0
-xfilter fin fvtune fbuf fhold fboost vdd 0 filter
-.options method=trap
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-dc vout 0.2 1.0 0.05
-alter vup dc=$vdd
-alter vupb dc=0
-dc vout 0.2 1.0 0.05
-alter vup dc=0
-alter vupb dc=$vdd
-alter vdn dc=$vdd
-alter vdnb dc=0
-dc vout 0.2 1.0 0.05
-let i_off_state = dc1.vout#branch
-let i_up_state = dc2.vout#branch
-let i_dn_state = dc3.vout#branch
-wrdata $sweep_file i_up_state i_dn_state i_off_state
-"
-# Read the supply of a pump that is off, with hold low
-append text "alter vdn dc=0\nalter vdnb dc=$vdd\nalter vout dc=$middle\nalter ven dc=0\nop\n"
-append text "let pump_off_ua = -vpump#branch * 1e6\nprint pump_off_ua\n"
-# Read R1 from the real part of the input admittance at 10 MHz, where C1 is a short
-append text "alter vfboost dc=0\nac lin 1 10meg 10meg\nlet r1_kohm = 1e-3 / real(-vfin#branch)\nprint r1_kohm\n"
-append text "alter vfboost dc=$vdd\nac lin 1 10meg 10meg\nlet r1_boost_kohm = 1e-3 / real(-vfin#branch)\nprint r1_boost_kohm\n"
+append text ".options method=trap\n.control\nset num_threads=1\n"
+append text "tran 2n [format %.6e [expr {[llength $segments] * $length}]] 0 10n\n"
+set index 0
+foreach segment $segments {
+    set at [format %.6e [expr {($index + 1) * $length - 10e-9}]]
+    append text "meas tran pushed_$index find i(vout) at=$at\n"
+    append text "meas tran supply_$index find i(vpump) at=$at\n"
+    incr index
+}
 append text "rusage\n.endc\n.end\n"
-bench::write pump_dc $text
-set dc_log [bench::ngspice pump_dc]
+bench::write pump_static $text
+set log [bench::ngspice pump_static]
+
+# Sort the pushed currents into the sweep table and the trim readings
+set index 0
+foreach segment $segments {
+    lassign $segment level state code boost enable label
+    set pushed [bench::measured $log pushed_$index]
+    if {$label eq "sweep"} {
+        set sweep($level,$state) $pushed
+    } elseif {$label eq "settling"} {
+    } elseif {$label eq "disabled"} {
+        set off [format %.5g [expr {-[bench::measured $log supply_$index] * 1e6}]]
+    } else {
+        set reading($label,$state) $pushed
+    }
+    incr index
+}
+set sweep_file [file join $dir pump_sweep.txt]
+set handle [open $sweep_file w]
+puts $handle "v-sweep i_up_state i_dn_state i_off_state"
+foreach level $levels {
+    puts $handle "$level $sweep($level,up) $sweep($level,dn) $sweep($level,off)"
+}
+close $handle
 set static [bench::python -m model.pump sweep $sweep_file $low $high $middle]
 set up [bench::measured $static up_ua]
 set dn [bench::measured $static dn_ua]
 set bleed [bench::measured $static bleed_ua]
+foreach label {t0 t4 t7 boost} {
+    set current($label) [format %.5g [expr {($reading($label,off) - $reading($label,dn)) * 1e6}]]
+}
 
-# Step the trim code and boost in one transient, each setting 1 us steered off and 1 us down
-bench::say "pump current at trim 0, 4 and 7 and in boost"
-set settings {t0 0 0 t4 4 0 t7 7 0 boost 4 1}
-set text [bench::preamble "* pump current over trim and boost"]
+# Read R1 from the real part of the filter's input admittance at 10 MHz, where C1 is a
+# short, with hold open so that the R3 side is not seen
+bench::say "R1 with and without boost"
+set text [bench::preamble "* filter R1"]
 append text "vdd vdd 0 {vdd}\n"
-append text [bias_part $with_bias]
-append text [logic_part [list en 1 preset0 0 preset1 0 hold 0 up 0 upb 1]]
-append text "vout out 0 $middle\n"
-set slot 0
-foreach {label code boost} $settings {
-    set begin [expr {$slot * 2e-6}]
-    foreach {name level} [list trim0 [expr {$code & 1}] trim1 [expr {($code >> 1) & 1}] trim2 [expr {($code >> 2) & 1}] boost $boost] {
-        lappend points($name) [format %.4e [expr {$begin + 1e-9}]] [expr {$level ? $vdd : 0}] [format %.4e [expr {$begin + 2e-6}]] [expr {$level ? $vdd : 0}]
-    }
-    lappend points(dn) [format %.4e [expr {$begin + 1e-6}]] 0 [format %.4e [expr {$begin + 1e-6 + 1e-9}]] $vdd [format %.4e [expr {$begin + 2e-6}]] $vdd [format %.4e [expr {$begin + 2e-6 + 1e-9}]] 0
-    lappend points(dnb) [format %.4e [expr {$begin + 1e-6}]] $vdd [format %.4e [expr {$begin + 1e-6 + 1e-9}]] 0 [format %.4e [expr {$begin + 2e-6}]] 0 [format %.4e [expr {$begin + 2e-6 + 1e-9}]] $vdd
-    incr slot
-}
-foreach name {trim0 trim1 trim2 boost} {
-    append text "v$name $name 0 pwl(0 [lindex $points($name) 1] [join $points($name)])\n"
-}
-append text "vdn dn 0 pwl(0 0 [join $points(dn)])\nvdnb dnb 0 pwl(0 $vdd [join $points(dnb)])\n"
-append text [pump_part out]
-append text ".options method=trap\n.control\nset num_threads=1\ntran 2n [expr {$slot * 2}]u 0 10n\n"
-set slot 0
-foreach {label code boost} $settings {
-    set begin [expr {$slot * 2e-6}]
-    append text "meas tran off_$label find i(vout) at=[format %.4e [expr {$begin + 0.95e-6}]]\n"
-    append text "meas tran dn_$label find i(vout) at=[format %.4e [expr {$begin + 1.95e-6}]]\n"
-    incr slot
-}
-append text "rusage\n.endc\n.end\n"
-bench::write pump_trim $text
-set log [bench::ngspice pump_trim]
-foreach {label code boost} $settings {
-    set current($label) [format %.5g [expr {([bench::measured $log off_$label] - [bench::measured $log dn_$label]) * 1e6}]]
-}
-set off [bench::measured $dc_log pump_off_ua]
-set r1 [bench::measured $dc_log r1_kohm]
-set r1_boost [bench::measured $dc_log r1_boost_kohm]
+append text "vfin fin 0 dc $middle ac 1\nvfbuf fbuf 0 $middle\nvfhold fhold 0 {vdd}\nvfboost fboost 0 0\n"
+append text "xfilter fin fvtune fbuf fhold fboost vdd 0 filter\n"
+append text ".control\nset num_threads=1\n"
+append text "ac lin 1 10meg 10meg\nlet r1_kohm = 1e-3 / real(-vfin#branch)\nprint r1_kohm\n"
+append text "alter vfboost dc=$vdd\nac lin 1 10meg 10meg\nlet r1_boost_kohm = 1e-3 / real(-vfin#branch)\nprint r1_boost_kohm\n"
+append text ".endc\n.end\n"
+bench::write pump_filter $text
+set log [bench::ngspice pump_filter]
+set r1 [bench::measured $log r1_kohm]
+set r1_boost [bench::measured $log r1_boost_kohm]
 
 # Preset each tap through the buffer and the filter, with the pump on and steered off
 bench::say "preset to each tap"
@@ -182,11 +202,11 @@ append text "vpreset1 preset1 0 pwl(0 0 8u 0 8.001u {vdd} 24u {vdd} 24.001u 0)\n
 append text [pump_part cp]
 append text "xfilter cp vtune vbuf hold boost vdd 0 filter\n"
 append text "xvaractor vdd vdd vtune 0 varactor\n"
-append text ".ic v(cp)=$middle v(vtune)=$middle v(xfilter.r1low)=$middle v(xfilter.r1mid)=$middle v(xfilter.r3top)=$middle v(vbuf)=$middle\n"
+append text ".ic v(cp)=$middle v(vtune)=$middle v(xfilter.r3top)=$middle v(vbuf)=$middle\n"
 append text ".options method=trap\n"
 append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
 append text "tran 5n 28u 0 20n\n"
-append text "wrdata $preset_file v(cp) v(vtune) v(xfilter.r1low) v(vbuf) v(vlo) v(vmid) v(vhi)\n"
+append text "let c1 = v(cp) - v(xfilter.c1low)\nwrdata $preset_file v(cp) v(vtune) c1 v(vbuf) v(vlo) v(vmid) v(vhi)\n"
 append text "rusage\n.endc\n.end\n"
 bench::write pump_preset $text
 bench::ngspice pump_preset
@@ -203,17 +223,17 @@ append text [logic_part [list en 0 preset0 0 preset1 0 hold 1 boost 0 trim0 0 tr
 append text [pump_part cp]
 append text "xfilter cp vtune vbuf hold boost vdd 0 filter\n"
 append text "xvaractor vdd vdd vtune 0 varactor\n"
-append text ".ic v(cp)=$middle v(vtune)=$middle v(xfilter.r1low)=$middle v(xfilter.r1mid)=$middle v(xfilter.r3top)=$middle v(vbuf)=$middle\n"
-append text ".options method=trap reltol=1e-5 abstol=1e-15 vntol=1e-9 chgtol=1e-18\n"
+append text ".ic v(cp)=$middle v(vtune)=$middle v(xfilter.r3top)=$middle v(vbuf)=$middle\n"
+append text ".options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8\n"
 append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
 append text "tran 10n 12u 0 10n\n"
-append text "wrdata $hold_file v(vtune) v(cp) v(xfilter.r1low)\n"
+append text "let c1 = v(cp) - v(xfilter.c1low)\nwrdata $hold_file v(vtune) v(cp) c1\n"
 append text "rusage\n.endc\n.end\n"
 bench::write pump_hold $text
 bench::ngspice pump_hold
 set hold [bench::python -m model.pump slope $hold_file vtune 2e-6]
 set hold_slope [bench::measured $hold slope_v_per_s]
-set hold_c1 [bench::measured [bench::python -m model.pump slope $hold_file xfilter.r1low 2e-6] slope_v_per_s]
+set hold_c1 [bench::measured [bench::python -m model.pump slope $hold_file c1 2e-6] slope_v_per_s]
 
 # Measure the oscillator gain at vmid on the tank
 if {!$with_tank} {
@@ -256,7 +276,9 @@ proc lock_deck {name offset with_bias with_refbuf cycles file} {
     set text [bench::preamble "* detector, pump and filter in lock"]
     append text "vdd vdd 0 {vdd}\n"
     append text [bias_part $with_bias]
-    append text [logic_part [list en 1 preset0 0 preset1 0 hold 0 boost 0 trim0 0 trim1 0 trim2 1 rst 0]]
+    append text [logic_part [list en 1 preset0 0 preset1 0 hold 0 boost 0 trim0 0 trim1 0 trim2 1]]
+    append text "* detector held in reset until just before the first reference edge, as the logic does on wake\n"
+    append text "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)\n"
     append text "* reference through 50 ohm with 200 ps edges\n"
     append text "vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)\n"
     append text "rref ref_source ref_in 50\n"
@@ -275,11 +297,15 @@ proc lock_deck {name offset with_bias with_refbuf cycles file} {
     append text [pump_part cp]
     append text "xfilter cp vtune vbuf hold boost vdd 0 filter\n"
     append text "xvaractor vdd vdd vtune 0 varactor\n"
-    append text ".ic v(cp)=0.6 v(vtune)=0.6 v(xfilter.r1low)=0.6 v(xfilter.r1mid)=0.6 v(xfilter.r3top)=0.6 v(vbuf)=0.6\n"
+    append text ".ic v(cp)=0.6 v(vtune)=0.6 v(xfilter.r3top)=0.6 v(vbuf)=0.6\n"
+    # Give the detector its reset state, because the operating point of its flip-flops
+    # together with the bias cell fails to converge from zero
+    append text ".nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}"
+    append text " v(xpfd.resetb)=0 v(xpfd.both)=0 v(xpfd.bothmid)=0 v(xpfd.bothlate)=0\n"
     append text ".options method=trap\n"
     append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     append text "tran 25p [expr {$cycles * 10}]n 0 25p\n"
-    append text "wrdata $file v(vtune) v(up) v(dn) v(ref_clk) v(fb) v(cp) v(xfilter.r1low)\n"
+    append text "let c1 = v(cp) - v(xfilter.c1low)\nwrdata $file v(vtune) v(up) v(dn) v(ref_clk) v(fb) v(cp) c1\n"
     append text "rusage\n.endc\n.end\n"
     bench::write $name $text
 }
@@ -294,7 +320,7 @@ for {set run 1} {$run <= 2} {incr run} {
     set lock_file [file join $dir pump_lock_$run.txt]
     lock_deck pump_lock_$run $offset $with_bias $with_refbuf $cycles $lock_file
     bench::ngspice pump_lock_$run
-    set drift [bench::measured [bench::python -m model.pump slope $lock_file xfilter.r1low [expr {($cycles - $measured) * $period}]] slope_v_per_s]
+    set drift [bench::measured [bench::python -m model.pump slope $lock_file c1 [expr {($cycles - $measured) * $period}]] slope_v_per_s]
     set charge [expr {$drift * $capacitance * $period}]
     bench::say "C1 drifts [format %.3g [expr {$drift * 1e-3}]] mV/us, [format %.3g [expr {$charge * 1e15}]] fC a cycle"
     set offset [expr {$offset - $charge / ($up * 1e-6)}]

@@ -50,7 +50,6 @@ xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
 xpfd ref_clk fb rst up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en p0 p1 hold boost t0 t1 t2 vdd 0 pump
 xfilter cp vtune vbuf hold boost vdd 0 filter
-cwire_vtune vtune 0 20f
 * varactor with its gates at the tank's mean level
 xvaractor vdd vdd vtune 0 varactor
 
@@ -64,7 +63,9 @@ bfeedback fb_ideal 0 v = {vdd} * (0.5 + 0.5 * tanh(50 * sin(2 * pi * ([format %.
 xfeedback fb fb_ideal vdd 0 sg13g2_buf_1
 cwire_fb fb 0 20f
 
-.ic v(cp)=$vlock v(vtune)=$vlock v(vbuf)=$vlock v(phase)=0
+* start the filter at the lock voltage and the detector cleared, or the operating point fails
+.ic v(cp)=$vlock v(vtune)=$vlock v(vbuf)=$vlock v(xfilter.r3top)=$vlock v(phase)=0
+.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}
 .options method=trap
 .control
 tran 10p 3u 0 50p

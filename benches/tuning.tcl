@@ -1,14 +1,4 @@
 # Oscillator tuning bench
-#
-# Bank capacitance comes from .ac at every code, frequency from transients at the
-# corner codes, a middle code and the band centred on 3.125 GHz. The map from bank
-# capacitance to frequency is fitted on the transients and checked against a
-# transient at the middle code that the fit does not use.
-#
-# Adjacent bands are taken in the order of the band search: every medium step at
-# each coarse code, and every coarse step where a coarse band is everything that
-# the code reaches over the medium codes and the window, because the medium search
-# runs at the chosen coarse code.
 
 source [file join [file dirname [info script]] lib bench.tcl]
 bench::init
@@ -16,6 +6,9 @@ bench::init
 set dir $::env(SIGNOFF_DIR)
 set vdd [bench::corner VDD]
 set middle {8 7}
+set check {4 10}
+# nominal tail trim, 4.1 mA
+set trim 4
 set window {0.3 0.45 0.6 0.75 0.9}
 
 # Check that every cell is in the netlist
@@ -162,7 +155,8 @@ foreach bank {coarse medium} {
 }
 set caps_file [write_list tuning_caps.txt $caps]
 
-# Fit on the corner codes and the middle code, keep one middle run out as a check
+# Fit frequency on bank capacitance, keeping one run at another middle code out as a check
+# The fit is f^-2 = a(vtune) + b(vtune) Cbank + e Cbank^2, from the end codes and the middle code.
 if {$with_bias} {
     bench::say "ibias from the bias cell"
 } else {
@@ -175,30 +169,45 @@ if {$with_bias && $with_divider} {
 }
 lassign $middle middle_coarse middle_medium
 set first {}
-foreach vtune {0.3 0.9} {
+foreach vtune $window {
+    lappend first [list fit $middle_coarse $middle_medium $vtune]
+}
+foreach vtune {0.3 0.6 0.9} {
     lappend first [list fit 0 0 $vtune] [list fit 15 15 $vtune]
 }
-lappend first [list fit $middle_coarse $middle_medium 0.45] [list fit $middle_coarse $middle_medium 0.75]
-lappend first [list check $middle_coarse $middle_medium 0.6]
-set lines [run_transients tuning_first $first 4 $vdd $with_bias]
+lappend first [list check {*}$check 0.6]
+set lines [run_transients tuning_first $first $trim $vdd $with_bias]
 set result [bench::python -m model.tuning bands $caps_file [write_list tuning_first.txt $lines]]
 set band_coarse [bench::measured $result code_coarse]
 set band_medium [bench::measured $result code_medium]
 bench::say "3.125 GHz nearest vmid at coarse $band_coarse, medium $band_medium"
 
 # Run the centre band over the window, then refit on every run
-set second {}
-foreach vtune $window {
-    lappend second [list fit $band_coarse $band_medium $vtune]
+if {[list $band_coarse $band_medium] ne $middle} {
+    set second {}
+    foreach vtune $window {
+        lappend second [list fit $band_coarse $band_medium $vtune]
+    }
+    set lines [concat $lines [run_transients tuning_band $second $trim $vdd $with_bias]]
 }
-set lines [concat $lines [run_transients tuning_band $second 4 $vdd $with_bias]]
 set runs_file [write_list tuning_runs.txt $lines]
+
+# Report range, overlap and gain
+# Adjacent bands follow the band search. Every medium step at each coarse code is
+# one pair. A coarse band is everything its code reaches over the medium codes and
+# the window, because the medium search runs at the chosen coarse code, and every
+# coarse step is another pair. overlap_min_pct is the least of both kinds.
 bench::figures [bench::python -m model.tuning bands $caps_file $runs_file $band_coarse $band_medium]
 bench::figures [bench::python -m model.tuning gain $runs_file $band_coarse $band_medium $middle_coarse $middle_medium]
 
 # Report swing and current at the centre band and vmid
 set centre [lsearch -inline -all $lines "fit $band_coarse $band_medium 0.6 *"]
 bench::figures [bench::python -m model.tuning swing [lindex [lindex $centre 0] 4]]
+
+# Report the largest voltage across the varactor oxide, at the bottom of the window
+set bottom [lsearch -inline -all $lines "fit $band_coarse $band_medium 0.3 *"]
+set swing [bench::python -m model.tuning swing [lindex [lindex $bottom 0] 4]]
+bench::figure varactor_oxide_peak_v [format %.4g [expr {[bench::measured $swing tank_peak_v] - 0.3}]]
 
 # Report bank capacitance a unit
 bench::figure coarse_unit_on_ff [format %.4g [expr {$cap(coarse,15) / 15 * 1e15}]]

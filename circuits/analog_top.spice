@@ -13,7 +13,6 @@ xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en preset0 preset1 hold boost t
 * current probe of 0 V, so that benches can read the pump's charge per cycle
 vprobe_cp cp filter_in 0
 xfilter filter_in vtune vbuf hold boost vdd vss filter
-cwire_vtune vtune vss 20f
 
 * oscillator
 xtank tank_p tank_n vtune ibn_vco en tail0 tail1 tail2 coarse0 coarse1 coarse2 coarse3

@@ -2,13 +2,13 @@
 .subckt coarse_unit tank_p tank_n on off vdd vss
 
 * plates in series across the tank
-* 8.5u square plates: about 46 MHz a unit at 3.125 GHz
-xcp tank_p plate_p cap_cmim w=8.5u l=8.5u
-xcn tank_n plate_n cap_cmim w=8.5u l=8.5u
+* 8.65u square plates: about 46 MHz a unit at 3.125 GHz
+xcp tank_p plate_p cap_cmim w=8.65u l=8.65u
+xcn tank_n plate_n cap_cmim w=8.65u l=8.65u
 
 * series switch between the bottom plates
-* 16u: switch Q of about 25 with the unit on, 17 at the slow corner
-xseries plate_p on plate_n vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+* 24u: switch Q of about 35 with the unit on, 23 at the slow corner
+xseries plate_p on plate_n vss sg13_lv_nmos w=24u l=0.13u ng=6 ad=8.16p as=8.16p pd=52.08u ps=52.08u
 
 * shunt devices, gate at vdd and source on the off line
 * when the unit is on they ground both plates, when it is off they pull the plates
@@ -19,7 +19,7 @@ xshunt_n plate_n vdd off vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68
 
 .subckt coarse_bank tank_p tank_n code0 code1 code2 code3 vdd vss
 
-* thresholds of the low three bits, at3 to at7 mean code[2:0] >= 3 .. 7
+* low-bit thresholds, atK is high when code[2:0] >= K
 xat1 at1 code0 code1 code2 vdd vss sg13g2_or3_1
 xat2 at2 code1 code2 vdd vss sg13g2_or2_1
 xat3 at3 code0 code1 code2 vdd vss sg13g2_a21o_1

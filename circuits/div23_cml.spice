@@ -18,8 +18,8 @@ xbiasbottom clock_bias vss vss rppd w=0.5u l=34u b=0  $ 17.7 kohm, 0.74 vdd with
 xbiascap clock_bias vss cap_cmim w=10u l=10u  $ 150 fF, holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, three times the four clock gates it drives
-xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, three times the four clock gates it drives
+xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
+xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
 xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
 xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
 
@@ -30,34 +30,34 @@ xmodinn modin_b modin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p
 * state flip-flop, s takes not (s or (mod and p))
 xstatemaster state_n state_p clock_n clock_p smaster_p smaster_n strack tail_gate vdd vss div23_cml_latch
 xstateslave smaster_p smaster_n clock_p clock_n state_p state_n sslave tail_gate vdd vss div23_cml_latch
-xswallow smaster_p mod_p swallow_mid vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=26.72u ps=26.72u  $ three times the track device, wins over it
-xprogram swallow_mid p strack vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u  $ series switch, small drop
+xswallow smaster_p mod_p swallow_mid vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=8.16p as=8.16p pd=53.44u ps=53.44u  $ three times the track device, wins over it
+xprogram swallow_mid p strack vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u  $ series switch, small drop
 
 * modulus flip-flop, mod takes modin and s
 xmodmaster state_p state_n clock_n clock_p mmaster_p mmaster_n mtrack tail_gate vdd vss div23_cml_latch
 xmodslave mmaster_p mmaster_n clock_p clock_n mod_p mod_n mslave tail_gate vdd vss div23_cml_latch
-xgatemod mmaster_p modin_b mtrack vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=26.72u ps=26.72u  $ three times the track device, wins over it
+xgatemod mmaster_p modin_b mtrack vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=8.16p as=8.16p pd=53.44u ps=53.44u  $ three times the track device, wins over it
 
 * CMOS outputs
 xconvout state_p state_n out tail_gate en vdd vss div23_cml_convert
 xconvmod mod_p mod_n modout tail_gate en vdd vss div23_cml_convert
 
 * start away from the balance point, which a noiseless simulation keeps
-.ic v(state_p)=1.2 v(state_n)=0.7
+.nodeset v(state_p)=1.2 v(state_n)=0.7 v(clock_bias)=0.86 v(clock_p)=0.86 v(clock_n)=0.86
 
 .ends div23_cml
 
 * CML latch, transparent while ck_p is high
 .subckt div23_cml_latch d_p d_n ck_p ck_n q_p q_n track tail_gate vdd vss
-xloadp vdd q_p vss rppd w=1u l=3.6u b=0  $ about 970 ohm, 0.5 V swing at 0.5 mA
-xloadn vdd q_n vss rppd w=1u l=3.6u b=0  $ about 970 ohm, 0.5 V swing at 0.5 mA
-xtrackp q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ 0.5 mA at a low overdrive, saves headroom
-xtrackn q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ 0.5 mA at a low overdrive, saves headroom
+xloadp vdd q_p vss rppd w=1u l=5.2u b=0  $ about 1.4 kohm, 0.5 V swing at 0.35 mA
+xloadn vdd q_n vss rppd w=1u l=5.2u b=0  $ about 1.4 kohm, 0.5 V swing at 0.35 mA
+xtrackp q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ moderate inversion, saves headroom
+xtrackn q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ moderate inversion, saves headroom
 xholdp q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ loop gain near 3 with the loads
 xholdn q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ loop gain near 3 with the loads
 xclockp track ck_p tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u  $ low overdrive, steers the tail on the divider's 0.2 V
 xclockn hold ck_n tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u  $ low overdrive, steers the tail on the divider's 0.2 V
-xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=10  $ 10 bias units, 0.5 mA
+xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=7  $ 7 bias units, 0.35 mA, low overdrive everywhere for headroom at the slow corner
 .ends div23_cml_latch
 
 * CML to CMOS, dc coupled so that a lone pulse passes

@@ -18,10 +18,13 @@ xbiasbottom clock_bias vss vss rppd w=0.5u l=34u b=0  $ 17.7 kohm, 0.74 vdd with
 xbiascap clock_bias vss cap_cmim w=10u l=10u  $ 150 fF, holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, three times the four clock gates it drives
-xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, three times the four clock gates it drives
+xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
+xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
 xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
 xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
+
+* bias guess for the operating point
+.nodeset v(clock_bias)=0.86 v(clock_p)=0.86 v(clock_n)=0.86
 
 * four latches held in one state, so that only their clocks move
 xlatch1 vdd vss clock_n clock_p hold1_p hold1_n track1 tail_gate vdd vss div23_load_latch
@@ -33,13 +36,13 @@ xlatch4 vdd vss clock_p clock_n hold4_p hold4_n track4 tail_gate vdd vss div23_l
 
 * copy of the cell's CML latch
 .subckt div23_load_latch d_p d_n ck_p ck_n q_p q_n track tail_gate vdd vss
-xloadp vdd q_p vss rppd w=1u l=3.6u b=0  $ about 970 ohm, 0.5 V swing at 0.5 mA
-xloadn vdd q_n vss rppd w=1u l=3.6u b=0  $ about 970 ohm, 0.5 V swing at 0.5 mA
-xtrackp q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ 0.5 mA at a low overdrive, saves headroom
-xtrackn q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ 0.5 mA at a low overdrive, saves headroom
+xloadp vdd q_p vss rppd w=1u l=5.2u b=0  $ about 1.4 kohm, 0.5 V swing at 0.35 mA
+xloadn vdd q_n vss rppd w=1u l=5.2u b=0  $ about 1.4 kohm, 0.5 V swing at 0.35 mA
+xtrackp q_n d_p track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ moderate inversion, saves headroom
+xtrackn q_p d_n track vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ moderate inversion, saves headroom
 xholdp q_n q_p hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ loop gain near 3 with the loads
 xholdn q_p q_n hold vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u  $ loop gain near 3 with the loads
 xclockp track ck_p tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u  $ low overdrive, steers the tail on the divider's 0.2 V
 xclockn hold ck_n tail vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u  $ low overdrive, steers the tail on the divider's 0.2 V
-xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=10  $ 10 bias units, 0.5 mA
+xtail tail tail_gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=7  $ 7 bias units, 0.35 mA, low overdrive everywhere for headroom at the slow corner
 .ends div23_load_latch

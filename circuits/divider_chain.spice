@@ -1,19 +1,19 @@
 * Divider chain, moduli 8 to 31
 
-* The modulus m4..m0 is taken into a register on the rising edge of cell 2's
-* modulus output, one input period before each rising edge of fb. m0..m4 may
-* change from the rising edge of fb until 4.0 ns after it (ratio 8 at
-* 1.6 GHz; 6.5 ns at ratio 12), and the new value sets the period that begins
-* at the next rising edge of fb. The cells take their program bits during the
-* first eight input periods after fb rises, so the bits cannot come straight
-* from the modulator.
+* The cells take their program bits during the first eight input periods after
+* fb rises, so m4..m0 is taken into a register on the rising edge of cell 2's
+* modulus output, which comes one input period before each rising edge of fb.
+* m0..m4 may change from the rising edge of fb until 3.5 ns after it (ratio 8
+* at 1.6 GHz, with margin for the register's setup at the slow corner, or 6 ns
+* at ratio 12). The new value sets the period that begins at the next rising
+* edge of fb.
 *
-* Cell 4 is held reset while m4 is low, so that it starts from a known state
+* Cell 4 is held in reset while m4 is low, so that it starts from a known state
 * when the chain goes from three cells to four. A step from 8..15 straight to
-* 24..31 still loses 8 input periods; the modulator's 12 to 20 never makes it.
+* 24..31 still loses 8 input periods, which the modulator's 12 to 20 never asks.
 *
-* The modulus loop from cell 1 through cell 2 and back has one input period
-* (625 ps at 1.6 GHz) to close. The chain bench measures it at every corner.
+* The modulus loop from cell 1 through cell 2 and back must close in one input
+* period (625 ps at 1.6 GHz). The chain bench measures it at every corner.
 
 .subckt divider_chain clk_p clk_n fb m0 m1 m2 m3 m4 ibias en rst vdd vss
 

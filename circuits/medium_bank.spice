@@ -2,13 +2,13 @@
 .subckt medium_unit tank_p tank_n on off vdd vss
 
 * plates in series across the tank
-* 4.0u square plates: about 10 MHz a unit at 3.125 GHz
-xcp tank_p plate_p cap_cmim w=4.0u l=4.0u
-xcn tank_n plate_n cap_cmim w=4.0u l=4.0u
+* 4.1u square plates: about 10 MHz a unit at 3.125 GHz
+xcp tank_p plate_p cap_cmim w=4.1u l=4.1u
+xcn tank_n plate_n cap_cmim w=4.1u l=4.1u
 
 * series switch between the bottom plates
-* 4u: switch Q of about 25 with the unit on, 17 at the slow corner
-xseries plate_p on plate_n vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 6u: switch Q of about 38 with the unit on, 25 at the slow corner
+xseries plate_p on plate_n vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u
 
 * shunt devices, gate at vdd and source on the off line
 * when the unit is on they ground both plates, when it is off they pull the plates
@@ -19,7 +19,7 @@ xshunt_n plate_n vdd off vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.
 
 .subckt medium_bank tank_p tank_n code0 code1 code2 code3 vdd vss
 
-* thresholds of the low three bits, at3 to at7 mean code[2:0] >= 3 .. 7
+* low-bit thresholds, atK is high when code[2:0] >= K
 xat1 at1 code0 code1 code2 vdd vss sg13g2_or3_1
 xat2 at2 code1 code2 vdd vss sg13g2_or2_1
 xat3 at3 code0 code1 code2 vdd vss sg13g2_a21o_1

@@ -16,6 +16,8 @@ xfb_buffer fb_kit fb vdd vss sg13g2_buf_1
 xrst_buffer rst_kit rst_n vdd vss sg13g2_buf_1
 
 * Sample the buffered inputs
+* Use one threshold, because a bridge input between in_low and in_high reads
+* as unknown and a 0-x-1 clock edge counts twice in the RTL.
 ainputs [fb_kit rst_kit] [fb_digital rst_digital] modulator_sample
 .model modulator_sample adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p
@@ -23,11 +25,14 @@ ainputs [fb_kit rst_kit] [fb_digital rst_digital] modulator_sample
 * Run the modulator RTL, the first pin of a vector is its top bit
 artl [fb_digital rst_digital] [m4_digital m3_digital m2_digital m1_digital m0_digital] modulator_rtl
 
-* Drive the modulus with the edges of a kit flip-flop output
+* Drive the modulus into the kit buffers
+* Keep the bridge ramp at 5 ps. With 30 or 100 ps ramps, a run at a 2 or 5 ps
+* step stopped with timestep too small at the first source breakpoint after a
+* modulus change. The kit buffer sets the real edge.
 aoutputs [m4_digital m3_digital m2_digital m1_digital m0_digital] [m4_bridge m3_bridge m2_bridge m1_bridge m0_bridge]
 + modulator_drive
 .model modulator_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
-+ t_rise=30p t_fall=30p
++ t_rise=5p t_fall=5p
 
 * Buffer the modulus onto the analog nets
 xm0_buffer m0 m0_bridge vdd vss sg13g2_buf_1

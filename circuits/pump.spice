@@ -16,13 +16,10 @@ xsello sello p0b preset1 vdd vss sg13g2_nor2_1
 xselmid selmid preset0 p1b vdd vss sg13g2_nor2_1
 xselhi selhi p0b p1b vdd vss sg13g2_nor2_1
 xseloutb seloutb selout vdd vss sg13g2_inv_1
-xsellob sellob sello vdd vss sg13g2_inv_1
-xselmidb selmidb selmid vdd vss sg13g2_inv_1
-xselhib selhib selhi vdd vss sg13g2_inv_1
 
 * reference diode on iref, opened when the pump and buffer are both off
-xrefdiode pg pg vdd vdd sg13_lv_pmos w=1u l=2u m=14 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 14 units carry the 20 uA reference, 1.43 uA a unit
+xrefdiode pg pg vdd vdd sg13_lv_pmos w=1u l=2u m=14 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrefsw pg awake iref vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrefoff pg awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
@@ -49,57 +46,61 @@ xdnout out dn nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps
 xdndump vbuf dnb nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * up current, gate set by the matching amplifier
-xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=2u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xupout out upb nu vdd sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xupdump vbuf up nu vdd sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=2u m=40 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* steering switches in their own n-well on nu: a well at vdd leaks about 60 pA
+* for each micron of width into out at 125 C, which would drain C1 in standby
+xupout out upb nu nu sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xupdump vbuf up nu nu sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * bleed, 15% of the down current, sinking from out
 xbleed nbl nset vss vss sg13_lv_nmos w=2u l=2u m=3 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * series switch stacks the leakage onto out when the pump is off, and keeps the bleed out of a preset
 xbleedon bleedon en selout vdd vss sg13g2_and2_1
 xbleedsw out bleedon nbl vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* while the bleed is off, hold its inner node at vbuf so that the switch sees no drain voltage
+xbleedoff bleedoff bleedon vdd vss sg13g2_inv_1
+xbleedguard vbuf bleedoff nbl vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica branch at a quarter scale, drain held at vbuf by the matching amplifier
+* replica branch at a quarter scale, drain held at out's level by the matching amplifier
 xrepdn rn nset vss vss sg13_lv_nmos w=2u l=2u m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrepdnsw rx vdd rn vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=2u m=5 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrepupsw rx vss rp vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 5 kohm to vbuf makes rx a low-impedance node, so vbp alone sets the loop's pole
-xrepload rx vbuf vss rppd w=0.5u l=9.57u b=0
+xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=2u m=10 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xrepupsw rx vss rp rp sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 20 kohm to vbuf keeps rx a low-impedance node, so vbp alone sets the loop's pole
+xrepload rx vbuf vss rppd w=0.5u l=39.1u b=0
 
 * NMOS bias line for both amplifiers, 10 uA
 xnbsrc nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbdiode nb nb vss vss sg13_lv_nmos w=2u l=1u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnboff nb awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* matching amplifier: rx against vbuf, complementary inputs for 0.3 to 0.9 V
-xmantail mant nb vss vss sg13_lv_nmos w=2u l=1u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* matching amplifier: rx against out, complementary inputs for 0.3 to 0.9 V
+* tails of about 2.5 uA keep its crossover near 10 MHz
+xmantail mant nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmantailsw mans en mant vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xman1 mapd rx mans vss sg13_lv_nmos w=4u l=0.5u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xman2 vbp vbuf mans vss sg13_lv_nmos w=4u l=0.5u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmapd mapd mapd vdd vdd sg13_lv_pmos w=8u l=0.5u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmapm vbp mapd vdd vdd sg13_lv_pmos w=8u l=0.5u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmaptail mapt pg vdd vdd sg13_lv_pmos w=1u l=2u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xman1 mapd rx mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xman2 vbp out mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmapd mapd mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmapm vbp mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmaptail mapt pg vdd vdd sg13_lv_pmos w=1u l=2u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmaptailsw maps enb mapt vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmap1 mand rx maps vdd sg13_lv_pmos w=8u l=0.5u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmap2 vbp vbuf maps vdd sg13_lv_pmos w=8u l=0.5u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmand mand mand manf vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmanm vbp mand manf vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmap1 mand rx maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmap2 vbp out maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmand mand mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmanm vbp mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * footer blocks the path from the pulled-up vbp through the idle PMOS pair
 xmanfoot manf en vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* dominant pole on vbp, 2 pF against vdd
-xmacomp vdd vbp cap_cmim w=36u l=36u
+* dominant pole on vbp, 4 pF against vdd
+xmacomp vdd vbp cap_cmim w=51.5u l=51.5u
 xmaoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * buffer input select, out or a preset tap
+* sel reaches only gates, so NMOS switches alone pass every level and add no PMOS
+* well leakage to sel, which the out switch would carry onto C1 in standby
 xselout_n out selout sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xselout_p out seloutb sel vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsello_n vlo sello sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsello_p vlo sellob sel vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xselmid_n vmid selmid sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xselmid_p vmid selmidb sel vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xselhi_n vhi selhi sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xselhi_p vhi selhib sel vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * replica buffer first stage, vbuf fed back to the non-inverting side
 xbntail bnt nb vss vss sg13_lv_nmos w=2u l=1u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -116,7 +117,7 @@ xbnfoot bnf awake vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.6
 xbooff bo awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica buffer output stage, 300 uA class A to sink a whole boosted up current
-xbout vbuf bo vdd vdd sg13_lv_pmos w=4u l=0.5u m=20 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbout vbuf bo vdd vdd sg13_lv_pmos w=4u l=0.5u m=40 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xbsink vbuf nb vss vss sg13_lv_nmos w=2u l=1u m=30 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbcomp bo bz cap_cmim w=51.5u l=51.5u
 xbzero bz vbuf vss rppd w=0.5u l=2u b=0
@@ -124,7 +125,7 @@ xbzero bz vbuf vss rppd w=0.5u l=2u b=0
 xbdecap vbuf vss cap_cmim w=44u l=44u
 xbufoff vbuf awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* preset drive onto out
-xpreset_n vbuf seloutb out vss sg13_lv_nmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xpreset_p vbuf selout out vdd sg13_lv_pmos w=16u l=0.13u m=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* preset drive onto out, PMOS in its own n-well on vbuf
+xpreset_n vbuf seloutb out vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpreset_p vbuf selout out vbuf sg13_lv_pmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends pump

@@ -9,11 +9,11 @@ xvaractor tank_p tank_n vtune vss varactor
 xcoarse tank_p tank_n coarse0 coarse1 coarse2 coarse3 vdd vss coarse_bank
 xmedium tank_p tank_n medium0 medium1 medium2 medium3 vdd vss medium_bank
 
-* fixed capacitance, 0.8 pF across the tank
+* fixed capacitance, 0.72 pF across the tank
 * it centres the range, because the core, varactor and banks alone put the middle code near 4.5 GHz
 * two plates in opposite directions keep both tank nodes loaded alike
-xfixed_p tank_p tank_n cap_cmim w=16.2u l=16.2u
-xfixed_n tank_n tank_p cap_cmim w=16.2u l=16.2u
+xfixed_p tank_p tank_n cap_cmim w=15.29u l=15.29u
+xfixed_n tank_n tank_p cap_cmim w=15.29u l=15.29u
 
 * wire load
 cwire_p tank_p vss 30f

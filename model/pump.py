@@ -181,7 +181,7 @@ def _main(argv):
             out = vector(table, "cp")
             error = float(np.interp(stop, time, out - vector(table, tap)))
             final = float(np.interp(stop, time, out))
-            _, settled = preset(time, vector(table, "xfilter.r1low"), final, start, stop, tolerance)
+            _, settled = preset(time, vector(table, "c1"), final, start, stop, tolerance)
             worst = max(worst, settled)
             print(f"preset_{tap}_error_mv = {error * 1e3:.4g}")
         print(f"preset_settle_us = {worst * 1e6:.4g}")

@@ -118,7 +118,14 @@ def startup_ns(path, share=0.5):
 # Capacitance to frequency
 
 class Fit:
-    """f^-2 = slope * Cbank + offset(vtune), with the offset interpolated over vtune."""
+    """f^-2 = a(vtune) + b(vtune) Cbank + e Cbank^2, fitted on transient runs.
+
+    The slope b takes a value at each vtune with two bank settings or more, because
+    the varactor's share of the swing changes from band to band, and e bends the map
+    when some vtune has three settings, because the bank's large-signal capacitance
+    does not follow its small-signal value exactly across the range. Between those
+    vtune values b is interpolated linearly and a by a monotone cubic.
+    """
 
     def __init__(self, caps, runs):
         self.caps = caps
@@ -126,26 +133,58 @@ class Fit:
         voltages = sorted({run["vtune"] for run in points})
         if len(voltages) < 2:
             raise MeasureError("the fit needs runs at two vtune values at least")
-        banks = {self.bank(run["coarse"], run["medium"]) for run in points}
-        if len(banks) < 2:
-            raise MeasureError("the fit needs runs at two bank settings at least")
-        matrix = np.zeros((len(points), 1 + len(voltages)))
+        settings = {vtune: {self.bank(run["coarse"], run["medium"]) for run in points if run["vtune"] == vtune}
+                    for vtune in voltages}
+        sloped = [vtune for vtune in voltages if len(settings[vtune]) >= 2]
+        if not sloped:
+            raise MeasureError("the fit needs runs at two bank settings at one vtune at least")
+        bent = any(len(settings[vtune]) >= 3 for vtune in voltages)
+        columns = len(voltages) + len(sloped) + (1 if bent else 0)
+        matrix = np.zeros((len(points), columns))
         target = np.zeros(len(points))
         for row, run in enumerate(points):
-            matrix[row, 0] = self.bank(run["coarse"], run["medium"])
-            matrix[row, 1 + voltages.index(run["vtune"])] = 1.0
+            bank = self.bank(run["coarse"], run["medium"])
+            matrix[row, voltages.index(run["vtune"])] = 1.0
+            for index, weight in self._weights(sloped, run["vtune"]):
+                matrix[row, len(voltages) + index] = weight * bank
+            if bent:
+                matrix[row, -1] = bank ** 2
             target[row] = run["frequency"] ** -2
-        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        # Scale the columns first, because offsets and capacitances differ by 12 decades
+        scale = np.linalg.norm(matrix, axis=0)
+        if np.any(scale == 0) or np.linalg.matrix_rank(matrix / scale) < columns:
             raise MeasureError("the runs leave the fit undetermined")
-        solution, _, _, _ = np.linalg.lstsq(matrix, target, rcond=None)
-        self.slope = float(solution[0])
-        if self.slope <= 0:
-            raise MeasureError("more bank capacitance gives a higher frequency, the runs are inconsistent")
+        solution, _, _, _ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+        solution = solution / scale
         self.voltages = np.array(voltages)
-        self.offsets = solution[1:]
+        self.offsets = solution[:len(voltages)]
+        self.sloped = np.array(sloped)
+        self.slopes = solution[len(voltages):len(voltages) + len(sloped)]
+        self.bend = float(solution[-1]) if bent else 0.0
         self.offset = PchipInterpolator(self.voltages, self.offsets, extrapolate=False)
+        banks = [self.bank(coarse, medium) for coarse in range(16) for medium in range(16)]
+        for vtune in sloped:
+            for bank in (min(banks), max(banks)):
+                if self._slope(vtune) + 2 * self.bend * bank <= 0:
+                    raise MeasureError("more bank capacitance gives a higher frequency, the runs are inconsistent")
         residual = matrix @ solution - target
         self.worst_residual_pct = float(np.max(np.abs(0.5 * residual / target))) * 100
+
+    @staticmethod
+    def _weights(sloped, vtune):
+        """Linear interpolation weights of the sloped vtune values, held flat beyond the ends."""
+        if vtune <= sloped[0]:
+            return [(0, 1.0)]
+        if vtune >= sloped[-1]:
+            return [(len(sloped) - 1, 1.0)]
+        upper = next(index for index, value in enumerate(sloped) if value >= vtune)
+        if sloped[upper] == vtune:
+            return [(upper, 1.0)]
+        share = (vtune - sloped[upper - 1]) / (sloped[upper] - sloped[upper - 1])
+        return [(upper - 1, 1.0 - share), (upper, share)]
+
+    def _slope(self, vtune):
+        return float(np.interp(vtune, self.sloped, self.slopes))
 
     def bank(self, coarse, medium):
         return self.caps["coarse"][coarse] + self.caps["medium"][medium]
@@ -154,11 +193,13 @@ class Fit:
         offset = self.offset(vtune)
         if np.any(np.isnan(offset)):
             raise MeasureError(f"vtune {vtune} is outside the fitted {self.voltages[0]} to {self.voltages[-1]} V")
-        return (self.slope * self.bank(coarse, medium) + offset) ** -0.5
+        bank = self.bank(coarse, medium)
+        return (offset + self._slope(vtune) * bank + self.bend * bank ** 2) ** -0.5
 
-    def inductance(self):
-        """Effective tank inductance implied by the slope."""
-        return self.slope / (2 * math.pi) ** 2
+    def inductance(self, coarse=8, medium=7, vtune=VMID):
+        """Effective tank inductance from the local slope at one band."""
+        bank = self.bank(coarse, medium)
+        return (self._slope(vtune) + 2 * self.bend * bank) / (2 * math.pi) ** 2
 
 
 # Bands

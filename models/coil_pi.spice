@@ -10,7 +10,7 @@ lsn ct mn 0.8n
 rsn mn n 1.5708
 
 * substrate branches, C-R from each end to sub
-* Cox = 20 fF, half the oxide capacitance of a 1.6 nH spiral on the top metal
+* Cox = 20 fF a side, an estimate for a 1.6 nH spiral on the top metal
 * Rsub = 400 ohm, so omega Rsub Cox = 0.16 and the branch adds under 1% loss at 3.125 GHz
 coxp p xp 20f
 rsubp xp sub 400

@@ -1,11 +1,11 @@
 // Divider modulus register
 `timescale 1ns / 1ps
 
-// The modulus changes on the rising edge of the divider output, one
-// clock-to-output delay after it, and then stays for the whole cycle.
-// The divider chain must read m0..m4 no earlier than that delay after the
-// rising edge of fb. Reset loads 16 because the integer part is not a
-// constant that an asynchronous reset can load.
+// The modulus changes on the rising edge of the divider output (fb), one
+// clock-to-output delay after it (0.4 ns at typical with the co-simulation
+// buffers). The divider chain accepts a change from the rising edge of fb
+// until 4.0 ns after it and uses the new value from the next rising edge.
+// Reset loads 16, because an asynchronous reset cannot load the integer part.
 module modulus (
     input  logic              clk,
     input  logic              rst_n,

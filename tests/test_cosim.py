@@ -57,7 +57,7 @@ xread4 read4 m4 vdd 0 sg13g2_buf_1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
-tran 10p {stop}
+tran 5p {stop}
 wrdata {waveform} v(fb) v(rst_n) v(read0) v(read1) v(read2) v(read3) v(read4)
 .endc
 .end
@@ -80,35 +80,41 @@ def require(tool):
         pytest.fail(f"{tool} is not on PATH, the co-simulation cannot run")
 
 
-@pytest.fixture(scope="module")
-def waveform():
+def run(folder, fraction, integer, steps):
+    """Compile the RTL, run the deck through the bench helpers and return the result."""
     for tool in ("iverilog", "ngspice", "tclsh"):
         require(tool)
     pdk = os.environ.get("PDK_ROOT", "")
     if not pdk or not pathlib.Path(pdk, "ihp-sg13g2").is_dir():
         pytest.fail(f"PDK_ROOT ({pdk!r}) holds no ihp-sg13g2 kit")
-    BUILD.mkdir(parents=True, exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
 
     # Compile the RTL for d_cosim
-    program = BUILD / "cosim_top.vvp"
+    program = folder / "cosim_top.vvp"
     say(f"compiling {program}")
     subprocess.run(["iverilog", "-g2012", "-s", "cosim_top", "-o", str(program),
                     *map(str, SOURCES)], check=True)
 
-    # Write the deck and run it through the bench helpers
-    path = BUILD / "cosim.data"
+    # Write the deck and run it
+    path = folder / "cosim.data"
     path.unlink(missing_ok=True)
-    (BUILD / "cosim.cir").write_text(DECK.format(
+    (folder / "cosim.cir").write_text(DECK.format(
         pdk=pdk, netlist=ROOT / "circuits" / "modulator_cosim.spice", vdd=VDD,
-        program=program, fraction=FRACTION, integer=INTEGER,
+        program=program, fraction=fraction, integer=integer,
         first_edge=FIRST_EDGE, high=PERIOD / 2 - 100e-12, period=PERIOD,
         release=RELEASE, release_end=RELEASE + 100e-12,
-        stop=FIRST_EDGE + (STEPS + 3) * PERIOD, waveform=path.name))
-    say("running ngspice")
+        stop=FIRST_EDGE + (steps + 3) * PERIOD, waveform=path.name))
+    say(f"running ngspice for {steps} clock cycles")
     result = subprocess.run(["tclsh"], input=RUNNER.format(
-        helpers=ROOT / "benches" / "lib" / "bench.tcl", folder=BUILD),
+        helpers=ROOT / "benches" / "lib" / "bench.tcl", folder=folder),
         capture_output=True, text=True, timeout=600)
     say(result.stderr.strip())
+    return result, path
+
+
+@pytest.fixture(scope="module")
+def waveform():
+    result, path = run(BUILD, FRACTION, INTEGER, STEPS)
     assert result.returncode == 0, f"ngspice run failed: {result.stderr}"
     return waves.load(path)
 
@@ -161,3 +167,9 @@ def test_modulus_changes_after_rising_edge(waveform):
 
     # Expect the flip-flop delay plus three kit buffers, well inside the high phase
     assert 0.15e-9 < min(delays) and max(delays) < 0.8e-9
+
+
+def test_wrong_fraction_stops_the_run():
+    result, _ = run(BUILD / "refused", 0x10000, INTEGER, 2)
+    assert result.returncode != 0
+    assert "fraction 65536 is outside 0 to 65535" in result.stderr

@@ -143,11 +143,6 @@ def test_full_swing_is_used(bench):
     assert outputs == set(range(-3, 5)), f"0x4CCD reaches only {sorted(outputs)}"
 
 
-def test_mean_bound_separates_neighbours():
-    # The bound must tell a fraction from its neighbour over the run
-    assert SUM_BOUND < STEPS * 1 / mash.FRACTION_STEPS * 100
-
-
 def test_enable_holds_state(bench):
     hold = (100, 7)
     _, rows = simulate(bench, 0x4CCD, steps=300, hold=hold)

@@ -68,6 +68,25 @@ def test_fit_recovers_the_inductance_and_predicts_a_middle_code():
     assert fit.worst_residual_pct < 1e-6
 
 
+def bent_frequency(coarse, medium, vtune):
+    bank = coarse_cap(coarse) + medium_cap(medium)
+    total = FIXED - VARACTOR * vtune + bank
+    inverse_square = (2 * math.pi) ** 2 * INDUCTANCE * total * (1 + 0.3 * bank / 1e-12)
+    return inverse_square ** -0.5
+
+
+def test_fit_follows_a_bent_map_at_codes_it_has_not_seen():
+    print("fitting a bent capacitance map")
+    runs = []
+    for coarse, medium, voltages in ((8, 7, (0.3, 0.45, 0.6, 0.75, 0.9)), (0, 0, (0.3, 0.6, 0.9)), (15, 15, (0.3, 0.6, 0.9))):
+        for vtune in voltages:
+            runs.append(dict(run(coarse, medium, vtune), frequency=bent_frequency(coarse, medium, vtune)))
+    fit = tuning.Fit(caps(), runs)
+    assert fit.bend > 0
+    for coarse, medium, vtune in ((4, 10, 0.6), (12, 2, 0.3), (5, 9, 0.75)):
+        assert float(fit.frequency(coarse, medium, vtune)) == pytest.approx(bent_frequency(coarse, medium, vtune), rel=2e-4)
+
+
 def test_fit_leaves_check_runs_out():
     runs = corner_runs() + [dict(run(8, 7, 0.6, role="check"), frequency=1e9)]
     fit = tuning.Fit(caps(), runs)

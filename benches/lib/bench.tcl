@@ -132,6 +132,10 @@ proc bench::ngspice {name} {
     set text [read $handle]
     close $handle
     foreach line [split $text "\n"] {
+        # gmin and source stepping are fallbacks, and an operating point that fails after them says Error
+        if {[regexp {^Warning: (Dynamic gmin|True gmin|source) stepping failed} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)|\yerror:|failed|could not find|singular matrix|timestep too small|no such vector|unknown subckt} $line]} {
             bench::fail "ngspice reports in $log: [string trim $line]"
         }

@@ -56,7 +56,8 @@ vtune tune_source 0 {vt}
 rtune tune_source vtune 33k
 ctune vtune 0 0.3p
 xtank tp tn vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 m0 m1 m2 m3 vdd 0 tank
-.ic v(tp)={vdd+0.05} v(tn)={vdd-0.05} v(vtune)={vt}
+* kick the tank from its operating point, so that the bias has settled
+.ic v(tp)={vdd+0.2} v(tn)={vdd-0.2}
 .options method=trap
 .control
 set wr_vecnames
@@ -65,7 +66,7 @@ set wr_singlescale
     set index 0
     foreach vtune $vtunes {
         append text "alterparam vt=$vtune\nreset\n"
-        append text "tran 5p 14n 0 5p uic\n"
+        append text "tran 5p 7n 0 5p\n"
         append text "let vd = v(tp) - v(tn)\n"
         append text "wrdata $name.$index.dat vd\n"
         incr index
@@ -76,7 +77,7 @@ set wr_singlescale
     set frequencies {}
     for {set index 0} {$index < [llength $vtunes]} {incr index} {
         set path [file join $bench::dir $name.$index.dat]
-        set output [bench::python -m model.waves frequency $path vd 0 6e-9 0.2]
+        set output [bench::python -m model.waves frequency $path vd 0 3e-9 0.2]
         if {![regexp {frequency_hz = (\S+)} $output -> frequency]} {
             bench::fail "no oscillator frequency in $path"
         }
@@ -244,4 +245,72 @@ proc loop::lock_voltage {curve target} {
 proc loop::gain {curve vtune} {
     lassign $curve a0 a1 a2
     return [expr {$a1 + 2.0 * $a2 * ($vtune - 0.6)}]
+}
+
+# Write and run the whole transistor loop with the modulator's RTL
+proc loop::whole_loop {name coarse medium vlock source_edge release stop {extra ""}} {
+    variable reference
+    variable fraction
+    variable integer
+    variable trim
+    variable tail
+    set period [expr {1.0 / $reference}]
+    set delay [expr {fmod($source_edge, $period)}]
+    set program [bench::path build rtl cosim_top.vvp]
+    set vdd [bench::corner VDD]
+    set top [bench::preamble "* Whole loop on transistors" tank clock_out divider_chain analog_top modulator_cosim]
+    append top "vdd vdd 0 {vdd}\n"
+    append top [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $trim 3] \
+        [loop::bits tail $tail 3] [loop::bits c $coarse 4] [loop::bits md $medium 4]]]
+    append top "
+* reference through 50 ohm with 200 ps edges
+vref ref_source 0 pulse(0 {vdd} $delay 200p 200p 4.8n 10n)
+rref ref_source ref_in 50
+
+* detector reset until the release, divider and modulator reset for the first nanosecond
+vrst_pfd rst_pfd_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + 100e-12}] 0)
+xrst_pfd rst_pfd rst_pfd_source vdd 0 sg13g2_buf_1
+vrst_div rst_div_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+xrst_div rst_div rst_div_source vdd 0 sg13g2_buf_1
+vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
+
+xtop ref_in ref_clk fb clk_i_p clk_i_n clk_q_p clk_q_n m0 m1 m2 m3 m4
++ en rst_pfd rst_div p0 p1 hold boost t0 t1 t2 tail0 tail1 tail2
++ c0 c1 c2 c3 md0 md1 md2 md3 vdd 0 analog_top
+
+* next stages of the outputs
+xload_ip load_ip clk_i_p vdd 0 sg13g2_inv_4
+xload_in load_in clk_i_n vdd 0 sg13g2_inv_4
+xload_qp load_qp clk_q_p vdd 0 sg13g2_inv_4
+xload_qn load_qn clk_q_n vdd 0 sg13g2_inv_4
+cwire_ip clk_i_p 0 50f
+cwire_in clk_i_n 0 50f
+cwire_qp clk_q_p 0 50f
+cwire_qn clk_q_n 0 50f
+
+* modulator RTL through d_cosim
+.model modulator_rtl d_cosim simulation=\"ivlng\" delay=180p
++ sim_args=\[\"$program\" \"+fraction=[expr {$fraction}]\" \"+integer=$integer\"\]
+xmodulator fb rst_n m0 m1 m2 m3 m4 vdd 0 modulator_cosim
+
+* start the filter at the lock voltage and the detector cleared, or the operating point fails
+.ic v(xtop.tank_p)=[expr {$vdd + 0.2}] v(xtop.tank_n)=[expr {$vdd - 0.2}]
++ v(xtop.cp)=$vlock v(xtop.filter_in)=$vlock v(xtop.vtune)=$vlock v(xtop.xfilter.r3top)=$vlock v(xtop.vbuf)=$vlock
+.nodeset v(xtop.up)=0 v(xtop.upb)={vdd} v(xtop.dn)=0 v(xtop.dnb)={vdd}
++ v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0 v(xtop.xpfd.qupb)={vdd} v(xtop.xpfd.qdnb)={vdd}
+.options method=trap
+$extra
+.control
+save v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(m1) v(m2) v(m3) v(m4)
++ i(v.xtop.vprobe_cp) i(vdd) v(xtop.vtune) v(clk_i_p) v(clk_q_p) v(clk_i_n) v(clk_q_n)
+tran 6.4p $stop 0 6.4p
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+wrdata $name.dat v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(m1) v(m2) v(m3) v(m4) i(v.xtop.vprobe_cp) i(vdd) v(xtop.vtune) v(clk_i_p) v(clk_q_p) v(clk_i_n) v(clk_q_n)
+.endc
+.end
+"
+    bench::write $name $top
+    bench::ngspice $name
 }

@@ -10,4 +10,4 @@ The matching loop runs from the amplifier through vbp to the replica PMOS and ba
 
 ## Fix
 
-A 5 kohm rppd resistor now ties rx to vbuf. It carries no current when the replica branch is balanced, so the match is kept, but it moves the rx pole above 100 MHz and lowers the gain from vbp to rx to about 8 dB. The loop now crosses unity near 10 MHz with 84 degrees of margin. Note that an offset of the amplifier now appears as a current error of the offset divided by 5 kohm, about 0.7% of the replica current per millivolt.
+An rppd resistor now ties rx to vbuf. It carries no current when the replica branch is balanced, so the match is kept, but it moves the rx pole far above the loop's crossover. Note that an offset of the amplifier then appears as a current error of the offset divided by the resistor. The resistor is 20 kohm (0.2% of the replica current per millivolt), and the amplifier runs from 2.5 uA tails into 4 pF on vbp, so the loop crosses unity near 2.5 MHz with about 87 degrees of margin (see the note on pump mismatch).

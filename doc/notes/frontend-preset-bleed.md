@@ -10,4 +10,4 @@ The bleed stayed on during preset and drew its 16 uA from out through the preset
 
 ## Fix
 
-The bleed switch is now gated by en and by the absence of a preset, and the preset gate was doubled to w=8u (NMOS) and w=16u (PMOS).
+The bleed switch is now gated by en and by the absence of a preset, so the preset gate carries only the charging current of C1.

@@ -10,4 +10,4 @@ The medium bank spans about three coarse steps, so several band pairs put 3.125 
 
 ## Fix
 
-The band is chosen in the order of the band search. The coarse code is the one whose middle medium code (7) lands nearest 3.125 GHz at vmid, and the medium code is then the one that puts 3.125 GHz nearest vmid. The bench keeps the codes from the first fit for the refit, so the printed codes and the gain come from the same band.
+The band is chosen in the order of the band search. The coarse code is the one whose middle medium code (7) lands nearest 3.125 GHz at vmid, and the medium code is then the one that puts 3.125 GHz nearest vmid. The bench keeps the codes from the first fit for the refit, so the printed codes and the gain come from the same band. See also the note on the capacitance-to-frequency map.

@@ -10,4 +10,4 @@ The core, varactor and banks together give only about 0.78 pF across the 1.6 nH 
 
 ## Fix
 
-A fixed cap_cmim is placed across the tank as two plates in opposite directions, so that both nodes are loaded alike. It was 0.89 pF at first and was trimmed to 0.8 pF after the pair grew (see the start-up note). If you change the pair, varactor or bank switches, rerun the tuning bench and adjust this capacitor to keep the typical range at 2.75 to 3.60 GHz.
+A fixed cap_cmim is placed across the tank as two plates in opposite directions, so that both nodes are loaded alike. It was 0.89 pF at first and is 0.72 pF now, because the pair and the bank switches grew (see the start-up note). If you change the pair, varactor or bank switches, rerun the tuning bench and adjust this capacitor to keep the typical range at 2.75 to 3.60 GHz.

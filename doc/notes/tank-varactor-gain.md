@@ -10,4 +10,4 @@ The tank swings about 0.4 V on each side, so the varactor sweeps through depleti
 
 ## Fix
 
-The varactor is 5 um x 1 um a side, which gives about 50 MHz/V at 3.125 GHz. The gain is lower at vlo than at vhi (about 36 and 50 MHz/V at typical), which the loop's model must take from the tuning bench rather than from one number.
+The varactor is 5 um x 1 um a side, which gives 45 to 48 MHz/V at vmid over the corners. The gain is lower at vlo than at vhi (34 and 46 MHz/V at typical, 28 and 48 MHz/V at the fast corner). The loop model must take all three from the tuning bench rather than use one number.
