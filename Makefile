@@ -41,7 +41,7 @@ check: test rtl
 
 # Run the whole transistor loop at one corner
 loop-full: venv rtl
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	signoff sim benches/loop_full.toml loop --corner $(CORNER)
 
 # Redraw the plots
 plots: venv

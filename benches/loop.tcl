@@ -36,4 +36,18 @@ if {$mode eq "model"} {
     exit 0
 }
 
-bench::fail "the whole transistor loop run is not built yet"
+# Whole loop from preset codes and vtune, a phase step late of balance
+set step 200e-12
+set duration 2e-6
+set period [expr {1.0 / $loop::reference}]
+set kvco [loop::gain $curve $vlock]
+set balance [loop::balance $pump]
+set start [loop::start_run $coarse $medium $vlock]
+lassign [loop::placement $start $balance $step] source_edge release reference_edge
+bench::say "step of [expr {$step * 1e12}] ps at [format %.3f [expr {$reference_edge * 1e9}]] ns, run to [expr {$duration * 1e6}] us"
+loop::whole_loop loop $coarse $medium $vlock $source_edge $release [expr {$reference_edge + $duration}]
+
+# Compare the detector's time errors, less the modulator's own quantization, with the model
+bench::figures [bench::python -m model.loop_run [file join $bench::dir loop.dat] $filter \
+    --level [expr {[bench::corner VDD] / 2.0}] --start $reference_edge \
+    --kvco $kvco --icp $icp --ratio $ratio]

@@ -277,8 +277,10 @@ proc lock_deck {name offset with_bias with_refbuf cycles file} {
     append text "vdd vdd 0 {vdd}\n"
     append text [bias_part $with_bias]
     append text [logic_part [list en 1 preset0 0 preset1 0 hold 0 boost 0 trim0 0 trim1 0 trim2 1]]
-    append text "* detector held in reset until just before the first reference edge, as the logic does on wake\n"
-    append text "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)\n"
+    # Hold the detector in reset past the first reference edge, which the AC-coupled
+    # receiver can lose while its input settles, and release it before the second
+    append text "* detector held in reset until just before the second reference edge, as the logic does on wake\n"
+    append text "vrst rst 0 pwl(0 {vdd} 11n {vdd} 11.1n 0)\n"
     append text "* reference through 50 ohm with 200 ps edges\n"
     append text "vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)\n"
     append text "rref ref_source ref_in 50\n"

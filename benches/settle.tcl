@@ -25,25 +25,30 @@ bench::say "lock at [format %.3f $vlock] V, gain [format %.1f [expr {$kvco / 1e6
 set pump [loop::pump_currents pump $vlock]
 set icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
 set bleed [dict get $pump bleed]
-set drain [expr {$bleed > 0 ? [dict get $pump down] : [dict get $pump up]}]
-set balance [expr {-$bleed / $drain * $period}]
+set balance [loop::balance $pump]
 bench::say "pump [format %.1f [expr {$icp * 1e6}]] uA, bleed [format %.2f [expr {$bleed * 1e6}]] uA, balance [format %.0f [expr {$balance * 1e12}]] ps"
 set filter [loop::filter_impedance filter $vlock]
 
-# Place the first feedback edge a step late of the balance point
-set first_reference 2.1e-9
+# Place the feedback edges a step late of the balance point. The first reference
+# edge is lost in the AC-coupled receiver, so the detector is released before the
+# second, and the receiver's delay is taken as 150 ps.
+set first_reference 2.25e-9
 set first_feedback [expr {$first_reference + $balance + $step}]
 set phase [expr {-2.0 * acos(-1) * $loop::reference * $first_feedback}]
 lassign $curve a0 a1 a2
 
 set text [bench::preamble "* Settling run, behavioural oscillator and dividers"]
 append text "vdd vdd 0 {vdd}\n"
-append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0 rst 0} [loop::bits t $loop::trim 3]]]
+append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $loop::trim 3]]]
 append text "
 * reference through 50 ohm with 200 ps edges
 vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 rref ref_source ref_in 50
 xrefbuf ref_in ref_clk vdd 0 refbuf
+
+* detector reset until 3 ns before the second reference edge
+vrst rst_source 0 pwl(0 {vdd} 9n {vdd} 9.1n 0)
+xrst rst rst_source vdd 0 sg13g2_buf_1
 
 * bias and charge pump
 xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias

@@ -1,4 +1,4 @@
-Bias generator
+* Bias generator
 .subckt bias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd vss
 
 * enable inverter

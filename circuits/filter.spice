@@ -1,4 +1,4 @@
-Loop filter with boost and hold switches
+* Loop filter with boost and hold switches
 .subckt filter in vtune vbuf hold boost vdd vss
 
 xholdb holdb hold vdd vss sg13g2_inv_1

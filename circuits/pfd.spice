@@ -1,4 +1,4 @@
-Tristate phase detector
+* Tristate phase detector
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
 * edge flip-flops

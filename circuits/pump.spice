@@ -1,4 +1,4 @@
-Charge pump with replica buffer
+* Charge pump with replica buffer
 .subckt pump up upb dn dnb out vbuf vlo vmid vhi iref en preset0 preset1 hold boost trim0 trim1 trim2 vdd vss
 
 * control decode, the buffer stays up for hold and preset

@@ -1,4 +1,4 @@
-Reference receiver
+* Reference receiver
 .subckt refbuf ref_in ref_clk vdd vss
 
 * threshold replica, a quarter of the first stage

@@ -19,22 +19,22 @@ First review of the plan
      - Jitter at typical. The modulator's time error swings on both sides of zero, so pump mismatch folds shaped noise into the band (1.52 ps with 3.5% mismatch).
      - Serious
      - Bleed of 15% of the pump current keeps the detector on one side. Filter ratio 40, third pole at 8 MHz. The model takes the pump as two currents with the measured mismatch and bleed.
-     - pump bench (mismatch_pct, bleed_ua). The model's jitter run and its test against mismatch with and without the bleed are not built yet.
+     - pump bench (mismatch_pct, bleed_pct). The model's jitter run and its test against mismatch with and without the bleed are not built yet (pending row jitter).
    * - 2
      - Phase margin at the slow corner falls to 45 to 51 degrees with a constant-gm pump current and the varactor's local slope.
      - Serious
-     - Pump current from a V/R reference on rppd, so that pump current times R1 holds. The search trims the pump to the measured gain (logic not built yet).
-     - model bench pm_deg at every corner from the tuning run's local gain; bias bench icp_r1_ratio. The logic bench case for the trim is not built yet.
+     - Pump current from a bandgap current on rppd, so that pump current times R1 holds (bias bench icp_r1_ratio 0.99 to 1.03). The search is planned to trim the pump to the measured gain (logic not built yet).
+     - model bench pm_deg at every corner, worst of the gains at vlo, vmid, vhi and the lock voltage of the searched band. The logic bench case for the trim is not built yet.
    * - 3
      - Relock from the end of the control window takes 4.7 to 5.3 us, and the modulator's frequency noise never stays within 16 kHz.
      - Serious
-     - Boost doubles the pump and shorts 30% of R1 for 3 us after a wake. Relock is judged on the frequency averaged over 64 reference cycles.
-     - filter and pump with the boost switch (pump bench prints the boosted current). The model's relock run is not built yet.
+     - Boost doubles the pump and shorts 30% of R1 after a wake. Relock is judged on the frequency averaged over 64 reference cycles.
+     - pump bench boost_ratio (1.92) and boost_short_pct (29.5%). The model's relock run is not built yet (pending row relock).
    * - 4
      - Standby droop of 180 to 240 mV in 10 ms from the varactor's gate current at 125 C.
      - Serious
      - The hold switch opens between the C1/C2 node and R3, and the replica buffer drives the varactor side through vbuf.
-     - filter and pump (hold switch and vbuf). The hold bench at every corner is not built yet.
+     - pump bench hold_drift at 125 C (a 10 us run, extrapolated to 10 ms). The hold bench at every corner with both ends of the window is not built yet (hold-bench).
    * - 5
      - Standby entry and wake move the output phase by up to 188 ps (lost modulator step) and 125 ps (uncounted wake cycles).
      - Serious
@@ -54,7 +54,7 @@ First review of the plan
      - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
      - Serious
      - A copy of the first 2/3 cell's input stage loads Q.
-     - divider bench, quadrature row, 30 mismatch samples.
+     - divider bench, quadrature row, 30 mismatch samples. The row is still unmet under mismatch (6.87 degrees, from the output buffers).
    * - 9
      - Power-up deadlock: RESET turned refbuf off, and the register bus runs on ref_clk.
      - Serious
@@ -64,7 +64,7 @@ First review of the plan
      - CPU time. The whole transistor loop needs 60 to 100 minutes a corner.
      - Serious
      - The settle and cycles runs carry every corner. The whole loop stays in CI only where it finishes in 30 minutes, otherwise it is a make target with recorded results.
-     - settle and cycles benches; the measured cost per step in the README.
+     - settle and cycles benches at every corner; the measured cost per step in the README. The whole loop after a phase step needs 3 to 4.5 hours and is make loop-full.
    * - 11
      - The lock flag rose no earlier than 10.4 us after a wake.
      - Minor
@@ -96,25 +96,25 @@ Second review of the plan
    * - 1
      - The detector wakes from standby with UP set, because fb stops while ref runs. The loop then gains a whole reference cycle before it settles, and relock exceeds 5 us.
      - Serious
-     - pfd has an rst input that clears and holds both flip-flops. The logic asserts it whenever the pump is off and releases it just after the reference edge that releases the divider.
-     - pfd rst in the pump bench. The logic's wake sequence and a relock run through it are not built yet.
+     - pfd has an rst input that clears and holds both flip-flops. The logic must assert it whenever the pump is off and release it just after the reference edge that releases the divider (the logic is not built yet).
+     - The pump, cycles and settle benches release rst before the second reference edge. The logic's wake case is not built yet (signoff/pending, logic-wake-detector-reset).
    * - 2
      - Ending boost with a fixed 15 uA bleed moves the balance point from 0.75 to 1.5 ns, and settling starts again (error under 10 ppm only at 6.5 us).
      - Serious
-     - The bleed is mirrored from the trimmed and boosted pump current at 15%, so the balance point does not move when boost ends.
-     - pump bench bleed_ua in boost. The relock model with the bleed offset and the boost change is not built yet.
+     - The bleed is mirrored from the trimmed pump current at 15%, and boost doubles every mirrored current, the bleed included, so the balance point stays where it is.
+     - pump bench bleed_pct (15.3% at trim 4) and pump_ua_boost. The bleed in boost is not printed on its own yet. The relock model with the bleed offset is not built yet (model-relock).
    * - 3
      - After a wake, lock rises about 0.8 us after release while the frequency is still hundreds of ppm off, and boost ending with CLOSE restores the slow tail.
      - Serious
-     - Boost runs from its own 3 us timer. After a wake, lock stays low until a timer set from the worst-corner relock time has expired and the last 64 cycles were good.
-     - Logic bench wake case. Not built yet.
+     - Planned for the logic: boost runs from its own 3 us timer, and after a wake lock stays low until a timer set from the worst-corner relock time has run out and the last 64 cycles were good.
+     - Logic bench wake case, not built yet (logic-boost-timer).
    * - 4
      - A fixed bleed puts a 3 ns offset at 50 uA, which defeats the lock test, and loses its purpose at 150 uA.
      - Serious
-     - Bleed of 15% of the trimmed pump current, as in case 2.
-     - pump bench bleed at trim 0 and 7. The logic bench's lock test at both trim extremes is not built yet.
+     - The bleed is 15% of the trimmed pump current, as in case 2, so the offset is 1.5 ns at every trim.
+     - pump bench bleed_pct. The logic bench's lock test at trim 0 and 7 is not built yet (logic-trim-lock).
    * - 5
      - Standby of several seconds drains C1 through the off pump's leakage, far beyond both tested relock starts.
      - Serious
-     - During standby the loop is relocked briefly, with the outputs gated, at an interval set by the worst hot leakage.
-     - Logic bench case and a wake case after several seconds. Not built yet.
+     - Planned for the logic: the loop is relocked briefly during standby with the outputs gated, at an interval set by the worst hot leakage.
+     - Logic bench case after several seconds of standby, not built yet (logic-long-standby).

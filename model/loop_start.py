@@ -15,11 +15,14 @@ def first_edge_after(edges, after):
     return float(later[0])
 
 
-def buffer_delay(inputs, outputs):
-    """Mean delay from each input edge to the next output edge."""
+def buffer_delay(inputs, outputs, longest):
+    """Mean delay from each input edge to the next output edge within the longest delay.
+
+    An AC-coupled buffer can miss its first edge, which then has no output edge of its own.
+    """
     delays = []
     for edge in inputs:
-        following = outputs[outputs > edge]
+        following = outputs[(outputs > edge) & (outputs < edge + longest)]
         if following.size:
             delays.append(following[0] - edge)
     if not delays:
@@ -41,7 +44,7 @@ def _main(argv):
     divider_input = waves.column(table, "v(xtop.div_p)") - waves.column(table, "v(xtop.div_n)")
     rate = waves.frequency(time, divider_input, 0.0, arguments.after, swing=0.2)
     print(f"feedback_edge = {first_edge_after(feedback, arguments.after):.12g}")
-    print(f"refbuf_delay = {buffer_delay(inputs, outputs):.6g}")
+    print(f"refbuf_delay = {buffer_delay(inputs, outputs, 2e-9):.6g}")
     print(f"oscillator_hz = {2 * rate:.9g}")
 
 

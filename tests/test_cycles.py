@@ -89,9 +89,11 @@ def test_first_edge_and_buffer_delay():
     from model.waves import MeasureError
     inputs = np.array([2e-9, 12e-9, 22e-9])
     outputs = inputs + 150e-12
-    assert buffer_delay(inputs, outputs) == pytest.approx(150e-12)
-    # the output one period late would read as a negative delay if pairs were swapped
-    assert buffer_delay(outputs, inputs + 10e-9) == pytest.approx(10e-9 - 150e-12)
+    assert buffer_delay(inputs, outputs, 2e-9) == pytest.approx(150e-12)
+    # a missed first edge pairs with nothing, and a later edge keeps its own delay
+    assert buffer_delay(inputs, np.array([12.2e-9, 22.2e-9]), 2e-9) == pytest.approx(200e-12)
+    with pytest.raises(MeasureError):
+        buffer_delay(outputs, inputs, 2e-9)
     assert first_edge_after(outputs, 10e-9) == pytest.approx(12.15e-9)
     with pytest.raises(MeasureError):
         first_edge_after(outputs, 30e-9)

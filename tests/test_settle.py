@@ -67,3 +67,25 @@ def test_a_run_without_a_step_fails():
     times = np.arange(100) * PERIOD
     with pytest.raises(ModelError):
         compare(times, np.full(100, -1.5e-9), loop)
+
+
+def test_quantization_follows_the_periods():
+    from model.loop_run import quantization
+    period = 640e-12
+    counts = [15, 16, 16, 15]
+    edges = np.concatenate([[0.0], np.cumsum(counts)]) * period + 1e-12
+    inputs = np.arange(0, sum(counts) + 1) * period
+    shift = quantization(edges, inputs, 15.5, period)
+    assert np.allclose(shift / period, [0.0, -0.5, 0.0, 0.5, 0.0])
+    # a late feedback edge from a long period leads the grid less, not more
+    counts = [16, 15, 15, 16]
+    edges = np.concatenate([[0.0], np.cumsum(counts)]) * period + 1e-12
+    assert np.allclose(quantization(edges, inputs, 15.5, period) / period, [0.0, 0.5, 0.0, -0.5, 0.0])
+
+
+def test_quantization_refuses_a_period_out_of_range():
+    from model.loop_run import quantization
+    period = 640e-12
+    edges = np.array([0.0, 40 * period]) + 1e-12
+    with pytest.raises(ModelError):
+        quantization(edges, np.arange(0, 41) * period, 15.5, period)

@@ -39,7 +39,7 @@ proc loop::bits {prefix value count} {
     return $pairs
 }
 
-# Measure the oscillator at one band for a list of vtune values
+# Measure the loaded oscillator at one band for a list of vtune values
 proc loop::tank_frequencies {name coarse medium vtunes} {
     variable tail
     set text [bench::preamble "* Tank at coarse $coarse medium $medium" tank]
@@ -56,6 +56,13 @@ vtune tune_source 0 {vt}
 rtune tune_source vtune 33k
 ctune vtune 0 0.3p
 xtank tp tn vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 m0 m1 m2 m3 vdd 0 tank
+
+* the quadrature divider loads the tank, and moves it by 20 to 30 MHz
+xload tp tn i_p i_n q_p q_n ibn_cml en vdd 0 div2
+cwire_ip i_p 0 20f
+cwire_in i_n 0 20f
+cwire_qp q_p 0 20f
+cwire_qn q_n 0 20f
 * kick the tank from its operating point, so that the bias has settled
 .ic v(tp)={vdd+0.2} v(tn)={vdd-0.2}
 .options method=trap
@@ -125,6 +132,20 @@ proc loop::band_search {target} {
         }
     }
     set medium $low
+
+    # take the next code up when it lands nearer the target
+    if {$medium < 14} {
+        set next [expr {$medium + 1}]
+        if {![dict exists $cache $next]} {
+            dict set cache $next [lindex [loop::tank_frequencies search_m$next $coarse $next 0.6] 0]
+        }
+        if {![dict exists $cache $medium]} {
+            dict set cache $medium [lindex [loop::tank_frequencies search_m$medium $coarse $medium 0.6] 0]
+        }
+        if {abs([dict get $cache $next] - $target) < abs([dict get $cache $medium] - $target)} {
+            set medium $next
+        }
+    }
     return [list $coarse $medium]
 }
 
@@ -313,4 +334,43 @@ wrdata $name.dat v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(
 "
     bench::write $name $top
     bench::ngspice $name
+}
+
+# Run the whole loop with the detector held in reset, and return the second divider
+# edge, the reference buffer's delay and the oscillator's frequency with its real load
+proc loop::start_run {coarse medium vlock} {
+    set level [expr {[bench::corner VDD] / 2.0}]
+    set first_run 20e-9
+    loop::whole_loop start $coarse $medium $vlock 0.5e-9 $first_run $first_run
+    set output [bench::python -m model.loop_start [file join $bench::dir start.dat] --level $level --after 12e-9]
+    set result [dict create]
+    foreach name {feedback_edge refbuf_delay oscillator_hz} {
+        if {![regexp "$name = (\\S+)" $output -> value]} {
+            bench::fail "no $name in the start run: $output"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Return the source edge, release and reference edge that put a feedback edge an offset late of balance
+proc loop::placement {start balance offset} {
+    variable reference
+    set period [expr {1.0 / $reference}]
+    # The first reference edge is lost in the AC-coupled receiver, so the second
+    # feedback edge is paired, and the detector is released 3 ns before it.
+    set reference_edge [expr {[dict get $start feedback_edge] - $balance - $offset}]
+    set source_edge [expr {$reference_edge - [dict get $start refbuf_delay] - 100e-12}]
+    if {$source_edge < $period} {
+        bench::fail "the second divider edge leaves no earlier reference edge"
+    }
+    return [list $source_edge [expr {$reference_edge - 3e-9}] $reference_edge]
+}
+
+# Return the detector's time error at which the bleed balances the pump, late positive
+proc loop::balance {pump} {
+    variable reference
+    set bleed [dict get $pump bleed]
+    set drain [expr {$bleed > 0 ? [dict get $pump down] : [dict get $pump up]}]
+    return [expr {-$bleed / $drain / $reference}]
 }
