@@ -57,19 +57,33 @@ def charges(time, current, centres, period):
     return np.array(result)
 
 
-def sign_errors(errors, balance, delivered, dead_band):
-    """Cycles whose net charge has the wrong sign for their time error.
+def sign_errors(errors, delivered, dead_band):
+    """Cycle pairs whose change of net charge has the wrong sign for their change of time error.
 
-    A feedback edge later than the balance point must bring a positive net
-    charge, which raises vtune and the oscillator's frequency.
+    A feedback edge later than in the cycle before must bring more net charge,
+    which raises vtune and the oscillator's frequency. Judging the change keeps
+    the test free of the balance point, which the pump's switching moves away
+    from its static estimate.
     """
+    errors = np.asarray(errors, dtype=float)
+    delivered = np.asarray(delivered, dtype=float)
+    if errors.size != delivered.size or errors.size < 2:
+        raise ModelError("time errors and charges do not pair up")
+    moves = np.diff(errors)
+    changes = np.diff(delivered)
+    judged = np.abs(moves) > dead_band
+    wrong = judged & (np.sign(moves) != np.sign(changes))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+
+
+def balance_sign_errors(errors, balance, delivered, dead_band):
+    """Cycles whose net charge has the wrong sign against a balance point given from outside."""
     errors = np.asarray(errors, dtype=float) - balance
     delivered = np.asarray(delivered, dtype=float)
     if errors.size != delivered.size or errors.size == 0:
         raise ModelError("time errors and charges do not pair up")
     judged = np.abs(errors) > dead_band
-    wrong = judged & (np.sign(errors) != np.sign(delivered))
-    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))
+    return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(delivered))))
 
 
 def _main(argv):
@@ -77,7 +91,7 @@ def _main(argv):
     parser.add_argument("waves")
     parser.add_argument("--level", type=float, required=True)
     parser.add_argument("--start", type=float, required=True, help="first reference edge to judge")
-    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--cycles", type=int, default=10, help="reference cycles judged, each against the one before")
     parser.add_argument("--balance", type=float, required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--fraction", type=int, required=True)
@@ -94,14 +108,15 @@ def _main(argv):
     # Time errors and charges of the judged cycles
     reference = waves.crossings(time, waves.column(table, "v(ref_clk)"), arguments.level, "rise")
     feedback = waves.crossings(time, waves.column(table, "v(fb)"), arguments.level, "rise")
-    reference = reference[(reference >= arguments.start - period / 4) & (reference <= stop)]
-    if reference.size != arguments.cycles:
-        raise ModelError(f"{reference.size} reference edges in the judged window, expected {arguments.cycles}")
+    reference = reference[(reference >= arguments.start - 1.25 * period) & (reference <= stop)]
+    if reference.size != arguments.cycles + 1:
+        raise ModelError(f"{reference.size} reference edges in the judged window, expected {arguments.cycles + 1}")
     centres, errors = time_errors(reference, feedback, period)
-    if centres.size != arguments.cycles:
+    if centres.size != arguments.cycles + 1:
         raise ModelError("a judged reference cycle has no feedback edge")
     delivered = charges(time, waves.column(table, "i(v.xtop.vprobe_cp)"), centres, period)
-    wrong, judged = sign_errors(errors, arguments.balance, delivered, arguments.dead_band)
+    wrong, judged = sign_errors(errors, delivered, arguments.dead_band)
+    against_balance = balance_sign_errors(errors[1:], arguments.balance, delivered[1:], arguments.dead_band)
 
     # Divider periods against the modulus
     divider_input = waves.column(table, "v(xtop.div_p)") - waves.column(table, "v(xtop.div_n)")
@@ -119,17 +134,18 @@ def _main(argv):
 
     # Supply power over the judged cycles
     supply = -waves.column(table, "i(vdd)") * arguments.vdd
-    window = (time >= centres[0] - period / 2) & (time <= centres[-1] + period / 2)
+    window = (time >= centres[1] - period / 2) & (time <= centres[-1] + period / 2)
     power = float(np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0]))
 
     print(f"count_errors = {miscounts}")
     print(f"sign_errors = {wrong}")
     print(f"cycles_judged = {judged}")
+    print(f"static_balance_sign_errors = {against_balance}")
     print(f"periods_counted = {len(counts)}")
     print(f"modulator_mismatches = {model_mismatches}")
     print(f"power_mw = {power * 1e3:.6g}")
-    print(f"error_mean_ps = {float(np.mean(errors)) * 1e12:.6g}")
-    print(f"error_spread_ps = {float(np.ptp(errors)) * 1e12:.6g}")
+    print(f"error_mean_ps = {float(np.mean(errors[1:])) * 1e12:.6g}")
+    print(f"error_spread_ps = {float(np.ptp(errors[1:])) * 1e12:.6g}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.cycles import charges, count_errors, modulus_at, sign_errors
+from model.cycles import balance_sign_errors, charges, count_errors, modulus_at, sign_errors
 from model.loop import ModelError
 
 INPUT_PERIOD = 625e-12
@@ -58,23 +58,35 @@ def test_charge_past_the_waveform_fails():
         charges(time, np.zeros_like(time), [18e-9], 10e-9)
 
 
-def test_signs_of_late_and_early_edges():
-    balance = -1.5e-9
+def test_later_edges_must_bring_more_charge():
     errors = np.array([-1.2e-9, -1.8e-9, -1.3e-9, -1.7e-9])
-    right = np.array([2e-15, -2e-15, 1e-15, -1e-15])
-    assert sign_errors(errors, balance, right, 20e-12) == (0, 4)
-    assert sign_errors(errors, balance, -right, 20e-12) == (4, 4)
+    right = np.array([2e-15, -4e-15, 1e-15, -3e-15])
+    assert sign_errors(errors, right, 20e-12) == (0, 3)
+    assert sign_errors(errors, -right, 20e-12) == (3, 3)
 
 
-def test_cycles_at_the_balance_are_not_judged():
+def test_one_wrong_change_is_one_error():
+    errors = np.array([0.0, 100e-12, 300e-12, 200e-12])
+    delivered = np.array([0.0, 10e-15, 5e-15, 20e-15])
+    assert sign_errors(errors, delivered, 20e-12) == (2, 3)
+
+
+def test_small_moves_are_not_judged():
     errors = np.array([-1.5e-9, -1.505e-9, -1.2e-9])
     delivered = np.array([-1e-15, 1e-15, 1e-15])
-    assert sign_errors(errors, -1.5e-9, delivered, 20e-12) == (0, 1)
+    assert sign_errors(errors, delivered, 20e-12) == (1, 1)
 
 
 def test_sign_errors_refuse_unpaired_input():
     with pytest.raises(ModelError):
-        sign_errors(np.zeros(3), 0.0, np.zeros(2), 20e-12)
+        sign_errors(np.zeros(3), np.zeros(2), 20e-12)
+
+
+def test_signs_against_a_balance_point():
+    errors = np.array([-1.2e-9, -1.8e-9, -1.3e-9, -1.7e-9])
+    right = np.array([2e-15, -2e-15, 1e-15, -1e-15])
+    assert balance_sign_errors(errors, -1.5e-9, right, 20e-12) == 0
+    assert balance_sign_errors(errors, -1.5e-9, -right, 20e-12) == 4
 
 
 def test_modulus_read_from_bits():

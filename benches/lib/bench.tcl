@@ -1,8 +1,4 @@
 # Bench helpers
-#
-# A command bench sources this file, writes its decks into $SIGNOFF_DIR, runs
-# ngspice on them one thread at a time and prints its figures as name = value.
-# Any failure ends the script with a non-zero exit and a message on stderr.
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]

@@ -1,8 +1,4 @@
 # Loop bench steps
-#
-# Measurements of the blocks at the bench's corner that the loop runs and the
-# model start from: the band search, the tuning curve around lock, the pump's
-# currents and the filter's impedances.
 
 namespace eval loop {
     variable reference 100e6

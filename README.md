@@ -19,7 +19,53 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the bench named in the last column, with the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). The model's figures come from the phase-domain model fed by block measurements that the same bench makes at that corner. A row marked open is listed in `signoff/pending`.
+
+| Row | Limit | Typical | Slow | Fast | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency over every code and the control window | at most 3.05 GHz | 2.734 | 2.624 | 2.828 | tuning, schematic |
+| Highest frequency | at least 3.20 GHz | 3.568 | 3.494 | 3.628 | tuning, schematic |
+| Least overlap of adjacent bands | at least 30% | 54.0 | 49.0 | 56.3 | tuning, schematic |
+| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.87 (open) | | | divider, schematic |
+| Lowest duty cycle, 30 mismatch samples | at least 48.5% | 49.37 | | | divider, schematic |
+| Highest duty cycle, 30 mismatch samples | at most 51.5% | 50.56 | | | divider, schematic |
+| Reference spur | at most -40 dBc | -64.1 | -66.4 | -62.4 | pump, schematic |
+| Phase margin, worst over the searched band's window | at least 50 deg | 60.8 | 56.8 | 61.7 | model, model fed by the schematic |
+| Power over ten reference cycles in lock | at most 90 mW | 15.2 | 12.2 | 18.5 | cycles, schematic |
+| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
+| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 16.0 | 3.0 | 1.5 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 6.2 | 3.5 | 5.6 | settle, model and schematic |
+| Hold error after a phase step, whole transistor loop | at most 20 ps | open | | | loop (`make loop-full`), not completed |
+| Model against the whole transistor loop | at most 20% | open | | | loop (`make loop-full`), not completed |
+| Integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | open | | | model, not built |
+| Relock from standby | at most 5 us | open | | | model, not built |
+| Worst near-integer fractional spur (stretch) | at most -45 dBc | open | | | model, not built |
+| Logic bench, reset test, flow | | open | | | not built |
+| Divider chain periods against the modulus, ratios 8 to 31 | 0 | 0 | 0 | 0 | chain, schematic |
+
+The settling run's phase step is the distance from the first detector time error to the balance point that the bleed sets (1.46 to 1.59 ns late): 435, 495 and 371 ps at typical, slow and fast, larger than the 200 ps aimed at because the receiver and buffer delays are estimated. At typical its balance point still drifts slowly at the end of the run (`doc/notes/settle-balance-drift.md`).
+
+The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects (coarse 6 and medium 8 at typical, 4 and 9 at slow, 8 and 8 at fast), with vtune at the lock voltage of that band and the second divider edge 100 ps late of the balance point, and judges the ten reference cycles that follow the first. The modulator runs from its RTL through d_cosim, and its modulus sequence matched the bit-exact model in every run. A pump correction is judged against the cycle before it, because the pump's switching moves the real balance point up to 170 ps from the one that its static currents predict (`doc/notes/cycles-sign-reference.md`).
+
+The figures of the cycles rows were computed by `model/cycles.py` on the waveforms of those runs after its sign test was changed, so they are the same measurement that the bench now makes.
+
+Block figures that no row judges, from the same runs:
+
+| Figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| Oscillator gain at the searched band's lock voltage (MHz/V) | 35.0 | 44.4 | 41.7 | settle |
+| Tank current (mA) | 4.07 | 3.60 | 4.57 | tuning |
+| Pump current at trim 4 (uA) | 109.7 | 98.1 | 124.8 | pump |
+| Bleed, share of the pump current (%) | 15.3 | 15.3 | 15.3 | pump |
+| Up and down mismatch, worst over 0.3 to 0.9 V (%) | -1.11 | -1.18 | -1.18 | pump |
+| Detector reset path (ns) | 0.63 | 0.88 | 0.47 | pump |
+| Loop bandwidth at the gain of the least margin (MHz) | 0.80 | 0.90 | 0.45 | model |
+| Bias unit current (uA, 50 nominal) | 50.1 | 45.8 | 55.5 | bias |
+| Pump current times R1, against typical | 1.000 | 1.026 | 0.989 | bias |
+| Modulus loop between the first two 2/3 cells (ps, 625 available) | 400 | 535 | 308 | chain |
+| Reference receiver delay (ps) | 152 | 203 | 113 | refbuf |
+
 
 ## What you need
 
@@ -48,7 +94,21 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-COST_TABLE
+The cost of each bench at typical on one core of this machine, from the ngspice logs of the runs above. The machine ran up to nine benches at once, which slows each by up to two times.
+
+| Bench | Decks | Time steps | ms a step | Minutes |
+|---|---|---|---|---|
+| tuning | .ac of every code, 18 transients, start-up | 22,258 | 11 to 14 | 5.7 |
+| divider | one transient a mismatch sample | 1,508 a sample | 7 to 26 | 2 for 30 samples |
+| chain | three ratio pairs | 14,842 | 19 to 21 | 5 |
+| pump | currents, presets, hold, gain, two lock runs | 39,808 | 3 to 11 | 4.1 |
+| model | band search, tuning curve, pump currents, filter .ac | about 18,000 | 12 to 40 | 5 |
+| settle | as model, then 3 us of the settling run | 68,048 in the settling run | 9.8 | 16 |
+| cycles | band search, tuning curve, pump currents, then the whole loop for 20 ns and for 131 ns | 3,506 and 21,940 in the whole loop | 52 to 56 | 25 |
+| loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 36 to 59 | 190 to 310, estimated from the cycles run |
+
+The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
+
 
 ## Open items
 
