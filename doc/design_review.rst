@@ -118,3 +118,53 @@ Second review of the plan
      - Serious
      - Planned for the logic: the loop is relocked briefly during standby with the outputs gated, at an interval set by the worst hot leakage.
      - Logic bench case after several seconds of standby, not built yet (logic-long-standby).
+
+Review of the block-level changes
+---------------------------------
+
+The first cut changed the plan in places: pfd gained an rst input, the bleed became 15% of the trimmed pump current, the pump gained the vbuf port, C1 moved above R1, the bias derives its currents from a bandgap, the coil gained a centre tap, every loop bench releases the detector before the second reference edge, the loop benches pick the nearer of two medium codes, and the ten-cycle run judges each pump correction against the cycle before it. A review that had no part in these changes read them against the requirements, the plan and the built netlists, by reading and arithmetic, with no new simulation. The leakage, gate-delay spread, relock times, spur and sink figures below are its own estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One en powers bias, pump, tank and dividers in analog_top. In standby en is low, so the bias cuts iref_cp and the replica buffer that must hold vbuf has no tail current. The open hold switch then sees 0.6 to 0.9 V, and about 1 nA at 125 C moves C1 by 0.25 to 0.4 V in 10 ms. On wake the bias needs 139 to 245 ns to settle, against a 160 ns WAKE.
+     - Serious
+     - Not fixed yet. Give the bias and the buffer an enable of their own that stays high in standby, and add the port to analog_top.
+     - A hold bench through analog_top with en low and hold high at every corner, and a wake run that checks bias and vbuf before the divider is released. Not built yet (signoff/pending, standby-enable-split).
+   * - 2
+     - The chain's modulus register resets to 0, so the first period after rst_div is 8 input periods. Released on a reference edge, the first feedback edge comes 5.6 to 6.1 ns later, 4 to 6 ns from the 1.5 ns balance, and div23_cml has no reset (another 640 ps). A linear estimate gives 4.9 to 5.3 us of relock from that start alone.
+     - Serious
+     - Not fixed yet. Load the register from the integer part during reset, or send a first modulus that absorbs the short period, and give div23_cml a reset.
+     - A wake run released as the logic will do it, whose first paired error must lie within 0.5 ns of the balance. Not built yet (wake-divider-phase).
+   * - 3
+     - The lock test's 3 ns window has no margin. The modulator's accumulated error spans 1.99 input periods, so the feedback edge reaches 1.71 + 1.99 x 0.640 = 2.99 ns at 3.125 GHz and 3.02 ns at 3.05 GHz, and a window built from gate delays would be shorter still at the fast corner.
+     - Serious
+     - Planned for the logic: an upper limit of at least 3.5 ns, counted in divider-input periods.
+     - Logic bench cases at FRAC 0xF830 and 0xA000 with the window at its fast-corner value. Not built yet (logic-lock-window).
+   * - 4
+     - The bleed runs while the detector is held in reset, so 16 cycles of WAKE remove 2.6 pC from C1 (64 mV at trim 4, 88 mV at trim 7).
+     - Minor
+     - Not fixed yet. Gate the bleed with the detector's reset.
+     - Pump bench with rst high for 160 ns. Not built yet (bleed-in-reset).
+   * - 5
+     - No gated row pins the balance point. A pump whose bleed is three times too large moves every time error to 3.2 to 5.8 ns, outside the lock window, yet the cycle-to-cycle sign test, the count test and the settling fit still pass. The model also takes the static 107 uA where the cycles data show an effective 89 uA.
+     - Serious
+     - Not fixed yet. Fit the charge against the time error over the judged cycles, bound its zero (about 1.2 to 1.9 ns) and its slope (within 25% of the up current), and feed the slope to the model.
+     - A planted bleed fault that must fail the cycles rows. Not built yet (cycles-balance-fit).
+   * - 6
+     - The benches take the nearer of two medium codes, while the plan's search keeps the highest code at or above the target, which can leave the lock voltage at 0.30 V. lock_voltage also clamps to the window's ends without failing.
+     - Minor
+     - Not fixed yet. Make the benches and the logic use one rule, and fail when the lock voltage falls outside the window.
+     - cycles and settle runs with the target just below a medium code. Not built yet (band-rule).
+   * - 7
+     - The replica buffer's sink is 300 uA, exactly the boosted up current at trim 7, so a 5% shortfall lifts vbuf by about 4.4 mV/ns while DN is on.
+     - Minor
+     - Not fixed yet. Use 40 sink units.
+     - Pump bench at trim 7 with boost and DN held for 20 ns. Not built yet (buffer-sink-margin).

@@ -44,7 +44,7 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | Logic bench, reset test, flow | | open | | | not built |
 | Divider chain periods against the modulus, ratios 8 to 31 | 0 | 0 | 0 | 0 | chain, schematic |
 
-The settling run's phase step is the distance from the first detector time error to the balance point that the bleed sets (1.46 to 1.59 ns late): 435, 495 and 371 ps at typical, slow and fast, larger than the 200 ps aimed at because the receiver and buffer delays are estimated. At typical its balance point still drifts slowly at the end of the run (`doc/notes/settle-balance-drift.md`).
+The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. Its phase step is the distance from the first detector time error to the balance point that the bleed sets (1.46 to 1.59 ns late): 435, 495 and 371 ps at typical, slow and fast, larger than the 200 ps aimed at because the receiver and buffer delays are estimated. At typical its balance point still drifts slowly at the end of the run (`doc/notes/settle-balance-drift.md`).
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects (coarse 6 and medium 8 at typical, 4 and 9 at slow, 8 and 8 at fast), with vtune at the lock voltage of that band and the second divider edge 100 ps late of the balance point, and judges the ten reference cycles that follow the first. The modulator runs from its RTL through d_cosim, and its modulus sequence matched the bit-exact model in every run. A pump correction is judged against the cycle before it, because the pump's switching moves the real balance point up to 170 ps from the one that its static currents predict (`doc/notes/cycles-sign-reference.md`).
 
