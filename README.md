@@ -19,7 +19,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the bench named in the last column, with the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). The model's figures come from the phase-domain model fed by block measurements that the same bench makes at that corner. A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). Each was printed by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the bench named in the last column while the blocks were designed, and the rows were reproduced by the whole `signoff run signoff/pll.toml` that `.ci/run` makes on a clean clone. That run ended in SIGNOFF OPEN, with everything that failed listed in `signoff/pending`, and its specification checks took 41 minutes on 8 cores. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). The model's figures come from the phase-domain model fed by block measurements that the same bench makes at that corner. A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -47,8 +47,6 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. Its phase step is the distance from the first detector time error to the balance point that the bleed sets (1.46 to 1.59 ns late): 435, 495 and 371 ps at typical, slow and fast, larger than the 200 ps aimed at because the receiver and buffer delays are estimated. At typical its balance point still drifts slowly at the end of the run (`doc/notes/settle-balance-drift.md`).
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects (coarse 6 and medium 8 at typical, 4 and 9 at slow, 8 and 8 at fast), with vtune at the lock voltage of that band and the second divider edge 100 ps late of the balance point, and judges the ten reference cycles that follow the first. The modulator runs from its RTL through d_cosim, and its modulus sequence matched the bit-exact model in every run. A pump correction is judged against the cycle before it, because the pump's switching moves the real balance point up to 170 ps from the one that its static currents predict (`doc/notes/cycles-sign-reference.md`).
-
-The figures of the cycles rows were computed by `model/cycles.py` on the waveforms of those runs after its sign test was changed, so they are the same measurement that the bench now makes.
 
 Block figures that no row judges, from the same runs:
 
