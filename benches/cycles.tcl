@@ -12,14 +12,8 @@ set cycles 10
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
 # Measure the band, lock voltage and balance point at this corner
-lassign [loop::band_search $target] coarse medium
-set vtunes {0.45 0.6 0.75}
-set curve [loop::curve $vtunes [loop::tank_frequencies curve $coarse $medium $vtunes]]
-set vlock [loop::lock_voltage $curve $target]
-set kvco [loop::gain $curve $vlock]
-set pump [loop::pump_currents pump $vlock]
-set balance [loop::balance $pump]
-bench::say "band $coarse/$medium, lock at [format %.3f $vlock] V, balance [format %.0f [expr {$balance * 1e12}]] ps"
+set point [loop::operating_point $target]
+dict with point {}
 
 # Find the divider's edges in a start with the detector held in reset
 set start [loop::start_run $coarse $medium $vlock]

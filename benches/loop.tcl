@@ -13,13 +13,8 @@ set target [expr {$ratio * $loop::reference}]
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
 # Measure the blocks at this corner
-lassign [loop::band_search $target] coarse medium
-set vtunes {0.45 0.6 0.75}
-set frequencies [loop::tank_frequencies curve $coarse $medium $vtunes]
-set curve [loop::curve $vtunes $frequencies]
-set vlock [loop::lock_voltage $curve $target]
-set pump [loop::pump_currents pump $vlock]
-set icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
+set point [loop::operating_point $target]
+dict with point {}
 set filter [loop::filter_impedance filter $vlock]
 
 # Judge the margin over the control window of the selected band
@@ -40,8 +35,6 @@ if {$mode eq "model"} {
 set step 200e-12
 set duration 2e-6
 set period [expr {1.0 / $loop::reference}]
-set kvco [loop::gain $curve $vlock]
-set balance [loop::balance $pump]
 set start [loop::start_run $coarse $medium $vlock]
 lassign [loop::placement $start $balance $step] source_edge release reference_edge
 bench::say "step of [expr {$step * 1e12}] ps at [format %.3f [expr {$reference_edge * 1e9}]] ns, run to [expr {$duration * 1e6}] us"

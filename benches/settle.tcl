@@ -9,24 +9,10 @@ set period [expr {1.0 / $loop::reference}]
 set step 200e-12
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
-# Search the band on the transistor tank
-lassign [loop::band_search $target] coarse medium
-bench::say "band: coarse $coarse, medium $medium"
-
-# Fit the oscillator around vmid at that band
-set vtunes {0.45 0.6 0.75}
-set frequencies [loop::tank_frequencies curve $coarse $medium $vtunes]
-set curve [loop::curve $vtunes $frequencies]
-set vlock [loop::lock_voltage $curve $target]
-set kvco [loop::gain $curve $vlock]
-bench::say "lock at [format %.3f $vlock] V, gain [format %.1f [expr {$kvco / 1e6}]] MHz/V"
-
-# Measure the pump and the filter at the lock voltage
-set pump [loop::pump_currents pump $vlock]
-set icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
+# Measure the tank and pump at this corner
+set point [loop::operating_point $target]
+dict with point {}
 set bleed [dict get $pump bleed]
-set balance [loop::balance $pump]
-bench::say "pump [format %.1f [expr {$icp * 1e6}]] uA, bleed [format %.2f [expr {$bleed * 1e6}]] uA, balance [format %.0f [expr {$balance * 1e12}]] ps"
 set filter [loop::filter_impedance filter $vlock]
 
 # Place the feedback edges a step late of the balance point. The first reference

@@ -244,7 +244,14 @@ proc loop::lock_voltage {curve target} {
     lassign $curve a0 a1 a2
     set low 0.3
     set high 0.9
-    set rising [expr {$a1 > 0}]
+    foreach end [list $low $high] {
+        set x [expr {$end - 0.6}]
+        lappend ends [expr {$a0 + $a1 * $x + $a2 * $x * $x - $target}]
+    }
+    if {[lindex $ends 0] * [lindex $ends 1] > 0} {
+        bench::fail "the band does not reach [expr {$target / 1e9}] GHz inside the control window"
+    }
+    set rising [expr {[lindex $ends 1] > [lindex $ends 0]}]
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         set x [expr {$middle - 0.6}]
@@ -369,4 +376,20 @@ proc loop::balance {pump} {
     set bleed [dict get $pump bleed]
     set drain [expr {$bleed > 0 ? [dict get $pump down] : [dict get $pump up]}]
     return [expr {-$bleed / $drain / $reference}]
+}
+
+# Search the band, fit its tuning curve and measure the pump at the lock voltage
+proc loop::operating_point {target} {
+    lassign [loop::band_search $target] coarse medium
+    set vtunes {0.45 0.6 0.75}
+    set curve [loop::curve $vtunes [loop::tank_frequencies curve $coarse $medium $vtunes]]
+    set vlock [loop::lock_voltage $curve $target]
+    set pump [loop::pump_currents pump $vlock]
+    set point [dict create coarse $coarse medium $medium vtunes $vtunes curve $curve vlock $vlock \
+        kvco [loop::gain $curve $vlock] pump $pump \
+        icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}] balance [loop::balance $pump]]
+    bench::say [format "band %d/%d, lock at %.3f V, gain %.1f MHz/V, pump %.1f uA, balance %.0f ps" \
+        $coarse $medium $vlock [expr {[dict get $point kvco] / 1e6}] \
+        [expr {[dict get $point icp] * 1e6}] [expr {[dict get $point balance] * 1e12}]]
+    return $point
 }
