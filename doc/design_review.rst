@@ -161,7 +161,7 @@ The first cut changed the plan in places: pfd gained an rst input, the bleed bec
    * - 6
      - The benches take the nearer of two medium codes, while the plan's search keeps the highest code at or above the target, which can leave the lock voltage at 0.30 V. lock_voltage also clamps to the window's ends without failing.
      - Minor
-     - Not fixed yet. Make the benches and the logic use one rule, and fail when the lock voltage falls outside the window.
+     - The loop benches now fail when the searched band cannot reach the target inside the window. The rule itself is not settled yet: the benches and the logic must use one.
      - cycles and settle runs with the target just below a medium code. Not built yet (band-rule).
    * - 7
      - The replica buffer's sink is 300 uA, exactly the boosted up current at trim 7, so a 5% shortfall lifts vbuf by about 4.4 mV/ns while DN is on.
