@@ -1,6 +1,8 @@
 # Model run and whole transistor loop
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
+source [file join [file dirname [info script]] lib relock.tcl]
+source [file join [file dirname [info script]] lib noise.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {model loop}} {
@@ -16,27 +18,41 @@ bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 
 set point [loop::operating_point $target]
 dict with point {}
 set filter [loop::filter_impedance filter $vlock]
+set measured [loop::pump_balance balance $vlock $balance]
 
-# Judge the margin over the control window of the selected band
-set gains {}
-foreach vtune [concat $vtunes $vlock] {
-    lappend gains [loop::gain $curve $vtune]
-}
-bench::figures [bench::python -m model.margin $filter --gains {*}$gains --icp $icp --ratio $ratio]
+# Judge the margin over the searched band's control window and at the lock voltage,
+# with the detector's sampling delay and the measured receiver and buffer delays.
+# The receiver's delay lies outside the loop, and is kept in the delay as margin.
+bench::figures [bench::python -m model.margin $filter --gains $kvco \
+    --vtunes {*}$window_vtunes --frequencies {*}$window_frequencies \
+    --icp $icp --ratio $ratio --sampled \
+    --receiver [dict get $measured receiver] --buffer [dict get $measured buffer]]
 bench::figure icp_ua [expr {$icp * 1e6}]
 bench::figure code_coarse $coarse
 bench::figure code_medium $medium
+bench::figure vlock_v $vlock
+bench::figure balance_ps [expr {[dict get $measured balance] * 1e12}]
+bench::figure pump_gain_ua [expr {[dict get $measured pump_gain] * 1e6}]
+bench::figure receiver_delay_ps [expr {[dict get $measured receiver] * 1e12}]
 
 if {$mode eq "model"} {
+    # Relock from standby and both ends of the window, and the fractional spur
+    bench::figures [relock::run $point $filter]
+
+    # Estimate the jitter, whose row is at the typical corner alone
+    if {[bench::corner CORNER] eq "typ"} {
+        bench::figures [noise::run $point $filter]
+    }
     exit 0
 }
 
 # Whole loop from preset codes and vtune, a phase step late of balance
 set step 200e-12
 set duration 2e-6
-set period [expr {1.0 / $loop::reference}]
-set start [loop::start_run $coarse $medium $vlock]
-lassign [loop::placement $start $balance $step] source_edge release reference_edge
+set cycles 10
+set start [loop::start $point $target]
+set vlock [dict get $start vlock]
+lassign [loop::placement $start [dict get $measured balance] $step $target $cycles] source_edge release reference_edge
 bench::say "step of [expr {$step * 1e12}] ps at [format %.3f [expr {$reference_edge * 1e9}]] ns, run to [expr {$duration * 1e6}] us"
 loop::whole_loop loop $coarse $medium $vlock $source_edge $release [expr {$reference_edge + $duration}]
 
@@ -44,3 +60,4 @@ loop::whole_loop loop $coarse $medium $vlock $source_edge $release [expr {$refer
 bench::figures [bench::python -m model.loop_run [file join $bench::dir loop.dat] $filter \
     --level [expr {[bench::corner VDD] / 2.0}] --start $reference_edge \
     --kvco $kvco --icp $icp --ratio $ratio]
+bench::figure vlock_start_v $vlock

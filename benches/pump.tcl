@@ -58,9 +58,16 @@ proc logic_part {levels} {
     return $text
 }
 
-# Return the pump instance with its own supply for the off current
-proc pump_part {out} {
-    return "vpump vdd_pump 0 {vdd}\nxpump up upb dn dnb $out vbuf vlo vmid vhi iref_cp en preset0 preset1 hold boost trim0 trim1 trim2 vdd_pump 0 pump\n"
+# Return the pump instance with its own supply for the off current, its detector reset
+# low unless a reset net is given
+proc pump_part {out {rst ""}} {
+    set text "vpump vdd_pump 0 {vdd}\n"
+    if {$rst eq ""} {
+        set rst pump_rst
+        append text "vpump_rst pump_rst 0 0\n"
+    }
+    append text "xpump up upb dn dnb $out vbuf vlo vmid vhi iref_cp en $rst preset0 preset1 hold boost trim0 trim1 trim2 vdd_pump 0 pump\n"
+    return $text
 }
 
 if {$with_bias} {
@@ -101,6 +108,10 @@ foreach level $levels {
 foreach {label code boost} {t0 0 0 t4 4 0 t7 7 0 boost 4 1} {
     lappend segments [list $middle off $code $boost 1 $label] [list $middle dn $code $boost 1 $label]
 }
+# Make the replica buffer sink and source the largest currents that the pump dumps into vbuf
+foreach state {dn up} {
+    lappend segments [list $middle $state 7 1 1 sink]
+}
 # Give the pump five segments to discharge its bias nodes after en falls
 foreach count {1 2 3 4} {
     lappend segments [list $middle off $trim 0 0 settling]
@@ -137,6 +148,7 @@ foreach segment $segments {
     set at [format %.6e [expr {($index + 1) * $length - 10e-9}]]
     append text "meas tran pushed_$index find i(vout) at=$at\n"
     append text "meas tran supply_$index find i(vpump) at=$at\n"
+    append text "meas tran buffer_$index find v(vbuf) at=$at\n"
     incr index
 }
 append text "rusage\n.endc\n.end\n"
@@ -151,6 +163,11 @@ foreach segment $segments {
     if {$label eq "sweep"} {
         set sweep($level,$state) $pushed
     } elseif {$label eq "settling"} {
+    } elseif {$label eq "sink"} {
+        set error [expr {abs([bench::measured $log buffer_$index] - $level) * 1e3}]
+        if {![info exists buffer_error] || $error > $buffer_error} {
+            set buffer_error $error
+        }
     } elseif {$label eq "disabled"} {
         set off [format %.5g [expr {-[bench::measured $log supply_$index] * 1e6}]]
     } else {
@@ -296,7 +313,7 @@ proc lock_deck {name offset with_bias with_refbuf cycles file} {
     append text "xfbbuf fb fb_source vdd 0 sg13g2_buf_2\n"
     append text "* wire load\ncwire_fb fb 0 20f\n"
     append text "xpfd ref_clk fb rst up upb dn dnb vdd 0 pfd\n"
-    append text [pump_part cp]
+    append text [pump_part cp rst]
     append text "xfilter cp vtune vbuf hold boost vdd 0 filter\n"
     append text "xvaractor vdd vdd vtune 0 varactor\n"
     append text ".ic v(cp)=0.6 v(vtune)=0.6 v(xfilter.r3top)=0.6 v(vbuf)=0.6\n"
@@ -337,6 +354,7 @@ bench::figure bleed_pct [format %.4g [expr {100.0 * $bleed / (($up + $dn) / 2.0)
 foreach label {t0 t4 t7 boost} {
     bench::figure pump_ua_$label $current($label)
 }
+bench::figure buffer_error_mv [format %.4g $buffer_error]
 bench::figure boost_ratio [format %.4g [expr {$current(boost) / $current(t4)}]]
 bench::figure pump_off_ua $off
 bench::figure r1_kohm $r1

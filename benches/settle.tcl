@@ -7,6 +7,12 @@ set ratio [loop::ratio]
 set target [expr {$ratio * $loop::reference}]
 set period [expr {1.0 / $loop::reference}]
 set step 200e-12
+# the hold window and the drift are judged over the run's last microsecond
+set duration 4e-6
+# Keep the largest step at 50 ps. The behavioural feedback edge is not seen by the
+# truncation error, so at 100 ps its timing follows the step grid and single time
+# errors move by up to 35 ps.
+set largest_step 50e-12
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
 # Measure the tank and pump at this corner
@@ -39,7 +45,7 @@ xrst rst rst_source vdd 0 sg13g2_buf_1
 * bias and charge pump
 xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
 xpfd ref_clk fb rst up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en p0 p1 hold boost t0 t1 t2 vdd 0 pump
+xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
 xfilter cp vtune vbuf hold boost vdd 0 filter
 * varactor with its gates at the tank's mean level
 xvaractor vdd vdd vtune 0 varactor
@@ -59,7 +65,7 @@ cwire_fb fb 0 20f
 .nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}
 .options method=trap
 .control
-tran 10p 3u 0 50p
+tran 10p $duration 0 $largest_step
 set wr_vecnames
 set wr_singlescale
 wrdata settle.dat v(ref_clk) v(fb) v(vtune)

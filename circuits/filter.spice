@@ -14,9 +14,11 @@ xc1b in c1low cap_cmim w=81.6u l=81.6u
 xc1c in c1low cap_cmim w=81.6u l=81.6u
 xc1d in c1low cap_cmim w=81.6u l=81.6u
 
-* R1, 22.4 kohm kept and 9.6 kohm shorted by boost
-xr1keep c1low r1mid vss rppd w=0.5u l=43.83u b=0
-xr1boost r1mid vss vss rppd w=0.5u l=18.63u b=0
+* R1, 17.6 kohm kept and 14.4 kohm shorted by boost
+* boost doubles the pump and shorts 45% of R1, the share that relocks fastest at the slow
+* corner while the boosted loop keeps 50 degrees of margin at the lock voltage
+xr1keep c1low r1mid vss rppd w=0.5u l=34.38u b=0
+xr1boost r1mid vss vss rppd w=0.5u l=28.08u b=0
 xboost r1mid boost vss vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * hold switch, opened in standby while vbuf takes over the R3 side

@@ -1,10 +1,11 @@
 * Charge pump with replica buffer
-.subckt pump up upb dn dnb out vbuf vlo vmid vhi iref en preset0 preset1 hold boost trim0 trim1 trim2 vdd vss
+.subckt pump up upb dn dnb out vbuf vlo vmid vhi iref en rst preset0 preset1 hold boost trim0 trim1 trim2 vdd vss
 
-* control decode, the buffer stays up for hold and preset
+* control decode
+* Everything but the bleed runs while awake, which hold keeps high through standby,
+* so the matching loop holds vbp and full up current is there when the detector is released.
 xonor awake en hold preset0 preset1 vdd vss sg13g2_or4_1
 xawakeb awakeb awake vdd vss sg13g2_inv_1
-xenb enb en vdd vss sg13g2_inv_1
 xboostb boostb boost vdd vss sg13g2_inv_1
 xtrim0b trim0b trim0 vdd vss sg13g2_inv_1
 xtrim1b trim1b trim1 vdd vss sg13g2_inv_1
@@ -34,8 +35,8 @@ xt2 t2 pg vdd vdd sg13_lv_pmos w=1u l=2u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xt2sw nsum trim2b t2 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * set diode, half of it dropped out by boost to double every mirrored current
-xsetsw nsum en nset vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsetoff nset enb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsetsw nsum awake nset vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsetoff nset awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsetdiode nset nset vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsetboost nboost nset vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsetboostsw nset boostb nboost vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -47,25 +48,32 @@ xdndump vbuf dnb nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u
 
 * up current, gate set by the matching amplifier
 xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=2u m=40 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* steering switches in their own n-well on nu: a well at vdd leaks about 60 pA
-* for each micron of width into out at 125 C, which would drain C1 in standby
-xupout out upb nu nu sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xupdump vbuf up nu nu sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* steering switches in their own n-well on vbuf: a well at vdd leaks about 60 pA
+* for each micron of width into out at 125 C, which would drain C1 in standby.
+* The well is not on nu, because in standby the up current flows through the dump
+* switch and lifts nu about 40 mV above out.
+xupout out upb nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xupdump vbuf up nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * bleed, 15% of the down current, sinking from out
 xbleed nbl nset vss vss sg13_lv_nmos w=2u l=2u m=3 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * series switch stacks the leakage onto out when the pump is off, and keeps the bleed out of a preset
-xbleedon bleedon en selout vdd vss sg13g2_and2_1
+* and out of the detector's reset, which would otherwise drain C1 through the wake cycles
+xrstb rstb rst vdd vss sg13g2_inv_1
+xbleedon bleedon en selout rstb vdd vss sg13g2_and3_1
 xbleedsw out bleedon nbl vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * while the bleed is off, hold its inner node at vbuf so that the switch sees no drain voltage
 xbleedoff bleedoff bleedon vdd vss sg13g2_inv_1
 xbleedguard vbuf bleedoff nbl vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica branch at a quarter scale, drain held at out's level by the matching amplifier
-xrepdn rn nset vss vss sg13_lv_nmos w=2u l=2u m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrepdnsw rx vdd rn vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=2u m=10 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xrepupsw rx vss rp rp sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* replica branch at half scale, drain held at out's level by the matching amplifier
+* Half rather than a quarter of the pump current halves the share of the up current that
+* the amplifier's offset, the replica's own mismatch and a vbuf error take. Each switch
+* carries the current density of its pump switch.
+xrepdn rn nset vss vss sg13_lv_nmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrepdnsw rx vdd rn vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=2u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xrepupsw rx vss rp rp sg13_lv_pmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 20 kohm to vbuf keeps rx a low-impedance node, so vbp alone sets the loop's pole
 xrepload rx vbuf vss rppd w=0.5u l=39.1u b=0
 
@@ -77,22 +85,22 @@ xnboff nb awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68
 * matching amplifier: rx against out, complementary inputs for 0.3 to 0.9 V
 * tails of about 2.5 uA keep its crossover near 10 MHz
 xmantail mant nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmantailsw mans en mant vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmantailsw mans awake mant vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xman1 mapd rx mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xman2 vbp out mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmapd mapd mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmapm vbp mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmaptail mapt pg vdd vdd sg13_lv_pmos w=1u l=2u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmaptailsw maps enb mapt vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaptailsw maps awakeb mapt vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmap1 mand rx maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmap2 vbp out maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmand mand mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmanm vbp mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * footer blocks the path from the pulled-up vbp through the idle PMOS pair
-xmanfoot manf en vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmanfoot manf awake vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * dominant pole on vbp, 4 pF against vdd
 xmacomp vdd vbp cap_cmim w=51.5u l=51.5u
-xmaoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmaoff vbp awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * buffer input select, out or a preset tap
 * sel reaches only gates, so NMOS switches alone pass every level and add no PMOS
@@ -116,9 +124,10 @@ xbnm bo bnd bnf vss sg13_lv_nmos w=2u l=0.5u m=1 ad=0.68p as=0.68p pd=4.68u ps=4
 xbnfoot bnf awake vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbooff bo awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* replica buffer output stage, 300 uA class A to sink a whole boosted up current
+* replica buffer output stage, class A
 xbout vbuf bo vdd vdd sg13_lv_pmos w=4u l=0.5u m=40 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xbsink vbuf nb vss vss sg13_lv_nmos w=2u l=1u m=30 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 400 uA sink, a third over the 300 uA boosted up current at trim 7 that a down pulse dumps into vbuf
+xbsink vbuf nb vss vss sg13_lv_nmos w=2u l=1u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbcomp bo bz cap_cmim w=51.5u l=51.5u
 xbzero bz vbuf vss rppd w=0.5u l=2u b=0
 * 3 pF on the dump node soaks up a whole pulse of unsteered current

@@ -19,37 +19,37 @@ First review of the plan
      - Jitter at typical. The modulator's time error swings on both sides of zero, so pump mismatch folds shaped noise into the band (1.52 ps with 3.5% mismatch).
      - Serious
      - Bleed of 15% of the pump current keeps the detector on one side. Filter ratio 40, third pole at 8 MHz. The model takes the pump as two currents with the measured mismatch and bleed.
-     - pump bench (mismatch_pct, bleed_pct). The model's jitter run and its test against mismatch with and without the bleed are not built yet (pending row jitter).
+     - model bench at typical: the modulator's feedback errors through a cycle-by-cycle pump with the measured up, down and bleed currents give 0.56 ps at 3% mismatch with the bleed and 0.99 ps without it, and the detector stays on one side (rows mismatch_folding and detector_one_side); tests/test_noise.py checks jitter against mismatch with and without the bleed. Pump matching under mismatch is the match bench (row pump_match).
    * - 2
      - Phase margin at the slow corner falls to 45 to 51 degrees with a constant-gm pump current and the varactor's local slope.
      - Serious
      - Pump current from a bandgap current on rppd, so that pump current times R1 holds (bias bench icp_r1_ratio 0.99 to 1.03). The search is planned to trim the pump to the measured gain (logic not built yet).
-     - model bench pm_deg at every corner, worst of the gains at vlo, vmid, vhi and the lock voltage of the searched band. The logic bench case for the trim is not built yet.
+     - model bench pm_deg at every corner over the searched band's whole window (finding 23 below). Logic bench gain cases at 0.75 and 1.25 of nominal: trim 7 leaves the product 10.8% low and trim 3 leaves it 1.8% low.
    * - 3
      - Relock from the end of the control window takes 4.7 to 5.3 us, and the modulator's frequency noise never stays within 16 kHz.
      - Serious
-     - Boost doubles the pump and shorts 30% of R1 after a wake. Relock is judged on the frequency averaged over 64 reference cycles.
-     - pump bench boost_ratio (1.92) and boost_short_pct (29.5%). The model's relock run is not built yet (pending row relock).
+     - After a wake, boost doubles the pump and shorts 45% of R1 (30% before) for 300 reference cycles from the detector's release. Relock is judged on the frequency averaged over 64 reference cycles.
+     - model bench relock_us at every corner from 10 ms of standby and both ends of the window (row relock); pump bench boost_ratio and boost_short_pct (rows boost_ratio and boost_short).
    * - 4
      - Standby droop of 180 to 240 mV in 10 ms from the varactor's gate current at 125 C.
      - Serious
      - The hold switch opens between the C1/C2 node and R3, and the replica buffer drives the varactor side through vbuf.
-     - pump bench hold_drift at 125 C (a 10 us run, extrapolated to 10 ms). The hold bench at every corner with both ends of the window is not built yet (hold-bench).
+     - hold bench at every corner from 0.3 and 0.9 V with the varactor in place (row hold_droop, at most 150 mV); pump bench at 125 C from 0.6 V (row pump_hold_drift).
    * - 5
      - Standby entry and wake move the output phase by up to 188 ps (lost modulator step) and 125 ps (uncounted wake cycles).
      - Serious
      - The modulator clock is gated first, from a signal synchronised into the divider domain. Reference cycles are counted from the last modulator step to the release edge, wake cycles included.
-     - Logic bench case with FRAC 0x4CCD and standby of 1, 2, 17 cycles and 10 ms. Not built yet.
+     - Logic bench cases with FRAC 0x4CCD and standby of 1, 2 and 17 reference cycles and 10.5 ms past one refresh: the I phase against the reference moves by at most 0.1 ps with no slipped cycle. The planted fault logic_wake_fraction moves it by 320 ps and fails the logic bench.
    * - 6
      - A lock detector allowing 2 counts in 256 read a loop parked on a rail as locked, and CLOSE had no exit.
      - Serious
-     - Lock is the cumulative count difference since CLOSE within one, plus a detector time error inside 3 ns. CLOSE times out to SEARCH. A write to INT, FRAC or BAND restarts the search.
-     - Logic bench cases (fraction write while locked, target above the range, INT write in standby). Not built yet.
+     - Lock is the cumulative count difference since the release within one, plus a detector time error between 0 and 5.0 ns (half a reference period, 7.6 to 8.0 divider-input periods). CLOSE re-arms on a count difference of 2 and times out to SEARCH after 32 windows. A write to INT, FRAC or BAND restarts the search.
+     - Logic bench cases: target above the range, INT, FRAC and BAND writes while locked and in standby, CLOSE timeout with a forced band, loss of lock, refused INT writes.
    * - 7
      - Counters that sample the divider output with the reference alias and go metastable in lock.
      - Serious
      - Counters run in the divider domain with asynchronous reset and hand their counts to ref_clk. The flow declares both clocks.
-     - Logic bench search, reset test with the divider clock stopped, flow with both clocks. Not built yet.
+     - Logic bench search, counted in the fb domain and handed over by request and acknowledge. Reset test with the divider clock stopped (unknown_outputs 0). The flow with both clocks is not built yet (flow rows in signoff/pending).
    * - 8
      - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
      - Serious
@@ -59,7 +59,7 @@ First review of the plan
      - Power-up deadlock: RESET turned refbuf off, and the register bus runs on ref_clk.
      - Serious
      - refbuf has no enable and is on with the supply.
-     - refbuf bench. The reset test and the logic bench's power-up case are not built yet.
+     - refbuf bench. Reset test: enable written and STATUS read over the bus with fb stopped. Every logic bench case starts from a bus write. The logic testbench's reference is its own clock, not refbuf's model.
    * - 10
      - CPU time. The whole transistor loop needs 60 to 100 minutes a corner.
      - Serious
@@ -69,12 +69,12 @@ First review of the plan
      - The lock flag rose no earlier than 10.4 us after a wake.
      - Minor
      - Lock after 64 good cycles of the lock test.
-     - Logic bench wake case. Not built yet.
+     - Logic bench wake cases: lock 6.0 us after the wake request, after the 5 us relock timer and 64 good cycles.
    * - 12
      - No converter between the CML cell and the CMOS cells, and the modulus loop between cells 1 and 2 has one 625 ps period to close.
      - Minor
      - div23_cml ends in its own converter. The loop between cells 1 and 2 is timed at the slow corner.
-     - chain bench at every corner, ratios 8, 12, 16, 20 and 31 (row chain_ratio of the project's configuration).
+     - chain bench at every corner at 1.90 and 1.25 GHz of divider input, ratios 8, 12, 16, 20 and 31 (row chain_ratio), with modulus_loop_ps of 274, 354 and 217 ps at typical, slow and fast against 526 ps.
    * - 13
      - A reset path of 150 to 250 ps cannot be built from kit flip-flops.
      - Minor
@@ -97,27 +97,27 @@ Second review of the plan
      - The detector wakes from standby with UP set, because fb stops while ref runs. The loop then gains a whole reference cycle before it settles, and relock exceeds 5 us.
      - Serious
      - pfd has an rst input that clears and holds both flip-flops. The logic must assert it whenever the pump is off and release it just after the reference edge that releases the divider (the logic is not built yet).
-     - The pump, cycles and settle benches release rst before the second reference edge. The logic's wake case is not built yet (signoff/pending, logic-wake-detector-reset).
+     - Logic bench wake cases: rst_pfd released just after the release edge, and the reference minus feedback edge count reads 1 after relock, so no cycle slipped. A transistor wake run released by the logic is not built yet (wake-divider-phase).
    * - 2
      - Ending boost with a fixed 15 uA bleed moves the balance point from 0.75 to 1.5 ns, and settling starts again (error under 10 ppm only at 6.5 us).
      - Serious
      - The bleed is mirrored from the trimmed pump current at 15%, and boost doubles every mirrored current, the bleed included, so the balance point stays where it is.
-     - pump bench bleed_pct (15.3% at trim 4) and pump_ua_boost. The bleed in boost is not printed on its own yet. The relock model with the bleed offset is not built yet (model-relock).
+     - pump bench bleed_pct (row bleed_share) and pump_ua_boost. The relock model takes the measured boosted and normal currents and the bleed (model bench relock_us).
    * - 3
      - After a wake, lock rises about 0.8 us after release while the frequency is still hundreds of ppm off, and boost ending with CLOSE restores the slow tail.
      - Serious
-     - Planned for the logic: boost runs from its own 3 us timer, and after a wake lock stays low until a timer set from the worst-corner relock time has run out and the last 64 cycles were good.
-     - Logic bench wake case, not built yet (logic-boost-timer).
+     - Boost runs from its own 300-cycle timer after the detector's release, and after a wake lock stays low until the 500-cycle relock timer has run out and the last 64 cycles were good.
+     - Logic bench wake cases: boost lasts exactly 300 reference cycles from the release, and lock rises no earlier than 6.0 us after the wake request.
    * - 4
      - A fixed bleed puts a 3 ns offset at 50 uA, which defeats the lock test, and loses its purpose at 150 uA.
      - Serious
      - The bleed is 15% of the trimmed pump current, as in case 2, so the offset is 1.5 ns at every trim.
-     - pump bench bleed_pct. The logic bench's lock test at trim 0 and 7 is not built yet (logic-trim-lock).
+     - pump bench bleed_pct (row bleed_share). Logic bench at pump trim 0 and 7: time error 0.324 to 2.776 ns and 0.292 to 2.808 ns inside 0 to 5.0 ns, and lock held for 100 us.
    * - 5
      - Standby of several seconds drains C1 through the off pump's leakage, far beyond both tested relock starts.
      - Serious
-     - Planned for the logic: the loop is relocked briefly during standby with the outputs gated, at an interval set by the worst hot leakage.
-     - Logic bench case after several seconds of standby, not built yet (logic-long-standby).
+     - The loop is relocked every 10 ms of standby (REFRESH_CYCLES) with the outputs gated and lock low.
+     - Logic bench case after 10.5 ms of standby, which sees one refresh. Several seconds of standby are not run (logic-long-standby).
 
 Review of the block-level changes
 ---------------------------------
@@ -136,35 +136,180 @@ The first cut changed the plan in places: pfd gained an rst input, the bleed bec
    * - 1
      - One en powers bias, pump, tank and dividers in analog_top. In standby en is low, so the bias cuts iref_cp and the replica buffer that must hold vbuf has no tail current. The open hold switch then sees 0.6 to 0.9 V, and about 1 nA at 125 C moves C1 by 0.25 to 0.4 V in 10 ms. On wake the bias needs 139 to 245 ns to settle, against a 160 ns WAKE.
      - Serious
-     - Not fixed yet. Give the bias and the buffer an enable of their own that stays high in standby, and add the port to analog_top.
-     - A hold bench through analog_top with en low and hold high at every corner, and a wake run that checks bias and vbuf before the divider is released. Not built yet (signoff/pending, standby-enable-split).
+     - The bias has its own enable, en_bias, a port of analog_top that stays high in standby. The pump's set diode, matching loop and both sources run whenever it is awake (en, hold or a preset), so the replica buffer holds vbuf in standby.
+     - wake bench at every corner (rows wake_up_current and wake_vtune) and hold bench at every corner (row hold_droop); bias bench start_ok (row bias_start).
    * - 2
      - The chain's modulus register resets to 0, so the first period after rst_div is 8 input periods. Released on a reference edge, the first feedback edge comes 5.6 to 6.1 ns later, 4 to 6 ns from the 1.5 ns balance, and div23_cml has no reset (another 640 ps). A linear estimate gives 4.9 to 5.3 us of relock from that start alone.
      - Serious
-     - Not fixed yet. Load the register from the integer part during reset, or send a first modulus that absorbs the short period, and give div23_cml a reset.
-     - A wake run released as the logic will do it, whose first paired error must lie within 0.5 ns of the balance. Not built yet (wake-divider-phase).
+     - While rst_div is high every cell holds the state after an edge of fb and the chain's register follows m0..m4, so the first period is the modulus set (16 from the modulator's reset). div23_cml has a reset and is released about 0.4 ns after the CMOS cells.
+     - chain bench first_period_errors, 0 at every corner (row chain_first_period). The wake run released by the logic is not built yet (wake-divider-phase).
    * - 3
      - The lock test's 3 ns window has no margin. The modulator's accumulated error spans 1.99 input periods, so the feedback edge reaches 1.71 + 1.99 x 0.640 = 2.99 ns at 3.125 GHz and 3.02 ns at 3.05 GHz, and a window built from gate delays would be shorter still at the fast corner.
      - Serious
-     - Planned for the logic: an upper limit of at least 3.5 ns, counted in divider-input periods.
-     - Logic bench cases at FRAC 0xF830 and 0xA000 with the window at its fast-corner value. Not built yet (logic-lock-window).
+     - The lock test's upper limit is the falling reference edge, 5.0 ns, which is 7.6 to 8.0 divider-input periods and does not depend on gate delays.
+     - Logic bench at FRAC 0xF830 (0.245 to 2.818 ns) and 0xA000 (0.617 to 2.346 ns).
    * - 4
      - The bleed runs while the detector is held in reset, so 16 cycles of WAKE remove 2.6 pC from C1 (64 mV at trim 4, 88 mV at trim 7).
      - Minor
-     - Not fixed yet. Gate the bleed with the detector's reset.
-     - Pump bench with rst high for 160 ns. Not built yet (bleed-in-reset).
+     - The bleed's switch is gated with the detector's reset (pump port rst).
+     - wake bench reset_bleed_na at every corner (row wake_reset_bleed).
    * - 5
      - No gated row pins the balance point. A pump whose bleed is three times too large moves every time error to 3.2 to 5.8 ns, outside the lock window, yet the cycle-to-cycle sign test, the count test and the settling fit still pass. The model also takes the static 107 uA where the cycles data show an effective 89 uA.
      - Serious
      - Not fixed yet. Fit the charge against the time error over the judged cycles, bound its zero (about 1.2 to 1.9 ns) and its slope (within 25% of the up current), and feed the slope to the model.
-     - A planted bleed fault that must fail the cycles rows. Not built yet (cycles-balance-fit).
+     - cycles bench rows lock_frequency and lock_charge at every corner. The fit of net charge against time error is printed as pump_gain_ua and balance_ps by the model and cycles benches, but bounded by no row, and no planted bleed fault is built (cycles-balance-fit).
    * - 6
      - The benches take the nearer of two medium codes, while the plan's search keeps the highest code at or above the target, which can leave the lock voltage at 0.30 V. lock_voltage also clamps to the window's ends without failing.
      - Minor
-     - The loop benches now fail when the searched band cannot reach the target inside the window. The rule itself is not settled yet: the benches and the logic must use one.
-     - cycles and settle runs with the target just below a medium code. Not built yet (band-rule).
+     - The logic uses the benches' rule: the highest coarse and then medium code at or above the target at vmid, then the next medium code up when it is nearer. The loop benches fail when the searched band cannot reach the target inside the window.
+     - The logic bench checks each chosen band against the same rule on its plant, within one count (about 3 MHz).
    * - 7
      - The replica buffer's sink is 300 uA, exactly the boosted up current at trim 7, so a 5% shortfall lifts vbuf by about 4.4 mV/ns while DN is on.
      - Minor
-     - Not fixed yet. Use 40 sink units.
-     - Pump bench at trim 7 with boost and DN held for 20 ns. Not built yet (buffer-sink-margin).
+     - 40 sink units (400 uA).
+     - pump bench buffer_error_mv at trim 7 with boost (row buffer_sink).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was reviewed by reading its netlists, benches and model, by reading the waveforms of a clean-clone sign-off run, and by a reading review that recomputed the relock, trim and divider margins. Finding 26 came from a time-stepped loop model with each corner's measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The ten-cycle run was not started in lock. At typical the whole-loop oscillator ran 500 ppm low at the tank bench's lock voltage, the bleed pulled vtune down while the detector was held in reset, and the time error averaged 1206 ps against a balance point of 1524 ps.
+     - Serious
+     - The bleed is gated with the detector's reset. A start run times the whole loop's oscillator over a whole divider period and shifts the tank curve to it. The judged time errors, less the modulator's accumulated quantization, are placed at the balance point that the switching pump keeps, measured by the detector and pump at two time errors. Over the judged cycles the oscillator still ran about 300 ppm fast before the tail mirror's filter was added (cycles-start-frequency note).
+     - cycles bench rows lock_frequency (within 100 ppm) and lock_charge (within 10 fC) at every corner.
+   * - 15
+     - The settling run's balance point drifted, and the run stopped at 3 us, so the hold window hid it.
+     - Serious
+     - The settling run lasts 4 us with the hold window at its end and prints drift_ps. The pump, filter, varactor and bias alone, for 6 us at a fixed detector input, move only with C1, forty times too little for the drift, so the moving part is not in them (frontend-balance-drift-search and settle-drift-4us notes). The cause is not found.
+     - settle bench row settle_drift (within 5 ps over the last microsecond) at every corner.
+   * - 16
+     - No up current for about 1.3 us after a wake at the slow corner (0.13% of final at release), because xmaoff held vbp at vdd in standby.
+     - Serious
+     - The pump's set diode, matching loop and both sources run whenever it is awake (en, hold or a preset), with both currents dumped into vbuf while the detector is held in reset. en gates only the bleed, which also stays off while rst is high. The steering switches' n-well moved from nu to vbuf. The bias has its own enable, high in standby.
+     - wake bench at every corner (rows wake_up_current, wake_vtune, wake_reset_bleed): 99.99, 100.00 and 100.01% of the final up current at release at typical, slow and fast.
+   * - 17
+     - Relock misses 5 us at the slow corner even after a clean wake (R1 C1 is 1.58 us there).
+     - Serious
+     - The relock model at the slow corner gave 6.24 us from 0.3 V with 30% of R1 shorted. Longer, ramped and staged boost ends gained nothing, because ending boost kicks the time error by about 20 ps. Boost now shorts 45% of R1 for 300 reference cycles (relock-boost note).
+     - model bench relock_us at every corner, from 10 ms of standby and from both ends of the window (row relock).
+   * - 18
+     - The gain trim cannot resolve its 25% target with counts over 1024 reference cycles, and the window average is not the gain at the lock voltage.
+     - Serious
+     - Counts of 16,384 cycles at vmid and at the tap on the lock voltage's side, trim nearest the nominal gain-current product.
+     - Logic bench gain cases at 0.75 and 1.25 of nominal.
+   * - 19
+     - hold_drift_mv_10ms, boost_ratio, boost_short_pct, mismatch_pct, bleed_pct, reset_path_ns and start_ok were printed but judged by nothing.
+     - Serious
+     - Project rows pump_hold_drift, boost_ratio, boost_short, pump_mismatch, pump_match (30 mismatch samples), bleed_share, reset_path, bias_start and buffer_sink, with limits from the design.
+     - the rows themselves, in signoff/pll.toml.
+   * - 20
+     - The first 2/3 cell was shown only at 1.6 GHz, while the tank reaches 3.494 GHz at slow (1.747 GHz on div23_cml) and 3.628 GHz at fast.
+     - Serious
+     - The chain bench runs 1.90 and 1.25 GHz at every corner. At 1.90 GHz at slow the modulus loop took 618 ps against 526, so cell 2's modulus flip-flop is built from transistors and opened from the first cell's converter, the first cell's modulus inverter and converters are stronger, and the register is clocked by cell 3's modulus output with p0 buffered (divider-chain-speed note).
+     - chain bench ratio_errors at every corner (row chain_ratio).
+   * - 21
+     - Quadrature error of 6.87 degrees over 30 samples against 2 degrees, from the output buffers.
+     - Serious
+     - Not fixed yet. The output buffers are to be redesigned with the medium bank's layout work.
+     - divider bench, quadrature row (signoff/pending).
+   * - 22
+     - CI took 41 minutes on 8 cores, with cycles 68, settle 40 and model 14 CPU minutes over three corners, and each loop bench repeats the band search at every corner.
+     - Serious
+     - The band search keeps every probe for the rest of the bench run (7 probes instead of 9, code 0 only when the search ends there), and the window curve runs in one deck. A shorter probe moves its frequency by 700 ppm or more (loop-probe-length note), and a settling step above 50 ps moves single time errors by up to 35 ps (settle-step-size note), so neither was taken. The longer settling run, the start run and the new benches raised the cost instead (ci-cost in signoff/pending).
+     - README cost table, from the ngspice logs of the clean-clone run.
+   * - 23
+     - Phase margin was judged at 0.45, 0.6 and 0.75 V and the lock voltage, not over the 0.3 to 0.9 V window.
+     - Minor
+     - The operating point measures the searched band at 0.3, 0.45, 0.6, 0.75 and 0.9 V, and the model bench judges the margin at the gain of each point and at the lock voltage.
+     - model bench pm_deg at every corner (row phase_margin).
+   * - 24
+     - The modulus may change until 3.5 ns after fb in the divider chain's comment and 4.0 ns in the RTL's.
+     - Minor
+     - Measured as the register clock after fb less the register's setup time, ratio 8 at 1.90 GHz: 2.86, 2.91 and 2.81 ns at typical, slow and fast. The one figure, 2.8 ns, is in the chain's netlist and the RTL's comment, and the flow's constraint is to take it.
+     - chain bench modulus_window_ns (row chain_modulus_window, at least 2.8 ns).
+   * - 25
+     - The oscillator's tail mirror gate had no filter, so the bias noise reached the tail multiplied by 41 at trim 4.
+     - Minor
+     - The noise model carries the tail and bias noise, which gave 1.32 of 1.59 ps at typical, 92% of it from the bias block. An RC on the mirror gate (200 kohm rppd and 4 pF with the tail gates, corner near 90 kHz) now filters it, and the model takes each device's noise at five points a decade from 1 kHz to 100 MHz so that the filter shows. It is bypassed while the core is off, and the footer alone switches the core, so the gates keep their bias through standby (noise-tail-bias-flicker note).
+     - model bench jitter_oscillator_tail_and_bias_ps and jitter_ps at typical (row jitter).
+   * - 26
+     - Relock from the low end of the window at the fast corner, where the gain falls to about 13 MHz/V at 0.3 V.
+     - Serious
+     - The relock model takes the searched band's curve over the whole window. With boost, the falling gain costs 0.17 us at slow and nothing at fast. The low gain at 0.3 V also costs phase margin at the bottom of the window (model-window-margin note).
+     - model bench relock_us from 0.3 and 0.9 V at every corner, and pm_deg over the window.
+   * - 27
+     - The margin left out the detector's sampling delay.
+     - Minor
+     - The model bench passes half a reference period plus the receiver and feedback buffer delays that the pump balance run measures (5.16 ns at typical). The receiver's share lies outside the loop and is kept as margin.
+     - model bench pm_deg and loop_delay_ns.
+
+Review of the changes to the first loop
+---------------------------------------
+
+The repairs above, the logic, the tail mirror's filter and the divider chain's reset changed the plan in places. A review that had no part in these changes read them against the specification, the plan and the built netlists, RTL and models, by reading and arithmetic, with no new simulation. The device-charge, pushing and time figures are its own estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Wake with the tail mirror's filter. In standby the footer is off, the tail's source floats up and its channel empties. When en rose, the bypass opened at once, so the tail's channel charge (0.75 to 1.0 pC) came from the filter capacitor. The gate fell by about 0.1 V and recovered through 200 kohm with a time constant of about 2 us, so the oscillator would run tens of MHz high at the divider's release.
+     - Serious
+     - The bypass is held for about 70 ns after en rises by an RC delay (100 kohm and 1 pF) into a kit inverter, so the diode refills the gates before the filter opens, well inside the 16 wake cycles.
+     - corewake bench at every corner: tail current and frequency at the end of the 16 wake cycles against a run that never slept.
+   * - 29
+     - The relock model starts from a first edge that the logic never gives. The modulus register holds INT plus the last modulator output through standby, and the chain loads that value, so the first two periods after a wake run at it. At FRAC 0xA000 the first errors lie about -4.0 to +1.5 ns from the 1.5 ns balance, against the model's -1.26 ns, and the release delay of about 1 ns is not in the model.
+     - Serious
+     - Not fixed yet. Present INT plus a fixed k while gated and during rst_div, chosen so that the first edge lands at the balance point, and feed the relock model the RTL's moduli and the measured release delay.
+     - Logic bench first paired error within 0.5 ns after wakes of 1, 2, 17 and 10^6 cycles, and the model bench relock_us with the RTL's moduli. Not built yet (wake-first-edge in signoff/pending).
+   * - 30
+     - Phase margin at the bottom of the window. Judged over 0.3 to 0.9 V, the margin at the fast corner is 38.9 degrees at 5.3 MHz/V, and in boost the relock model prints 37.6, 52.4 and 28.6 degrees at typical, slow and fast.
+     - Serious
+     - A flatter varactor over the window (finding 26). Listed in signoff/pending until met.
+     - model bench pm_deg at every corner over the window, and pm_boost_deg.
+   * - 31
+     - CI time. One corner of the cycles bench takes about 40 CPU minutes and the settle bench about 26, so CI cannot finish in 30 minutes on any number of cores, and the benches sum to far over 200 CPU minutes.
+     - Serious
+     - Not fixed yet. Cut the repeated operating point and the start deck, and bring the longest bench-corner under 30 minutes.
+     - README cost table from the clean-clone run (ci-cost in signoff/pending).
+   * - 32
+     - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.
+     - Minor
+     - Not fixed yet. Apply the tail code only while en is low, or treat a tail write like a BAND write.
+     - Logic bench case with a tail write while locked (tail-write in signoff/pending).
+   * - 33
+     - The lock test's window is half a reference period less the reset path, 4.1 to 4.5 ns at 50% duty, not 5.0 ns. At refbuf's 35% duty floor it falls to 3.5 ns, and at slow the latest feedback edge with its reset path reaches 3.65 ns.
+     - Minor
+     - Not fixed yet. State the window as half a reference period less the reset path, and require refbuf's duty of at least 40%.
+     - A row on refbuf's duty at every corner (lock-window-duty in signoff/pending).
+   * - 34
+     - The relock timer is loaded when en rises, so lock rose 6.0 us after the wake request in every wake case, although the model relocks in under 5 us.
+     - Minor
+     - Not fixed yet. Count the timer from the wake request.
+     - Logic bench lock time after a wake (lock-after-wake in signoff/pending).
+   * - 35
+     - The logic bench's plant cut R1 by 30% in boost, after the filter moved to 45%.
+     - Minor
+     - The plant takes 55% of R1 in boost.
+     - logic bench wake cases.
+   * - 36
+     - The README, signoff/pending and two notes still gave figures of the first loop.
+     - Minor
+     - Updated from the clean-clone run.
+     - README results table against the clean-clone run.

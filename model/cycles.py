@@ -7,6 +7,7 @@ import numpy as np
 
 from model import mash, waves
 from model.loop import ModelError
+from model.loop_run import quantization
 from model.settle import time_errors
 
 
@@ -86,6 +87,19 @@ def balance_sign_errors(errors, balance, delivered, dead_band):
     return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(delivered))))
 
 
+def frequency_error_ppm(input_edges, start, stop, target):
+    """Oscillator frequency from the divider input's edges in a window, in ppm from the target.
+
+    The divider input is the quadrature clock, at half the oscillator's frequency.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    inside = input_edges[(input_edges >= start) & (input_edges <= stop)]
+    if inside.size < 3:
+        raise ModelError(f"{inside.size} divider input edges between {start:g} and {stop:g} s")
+    oscillator = 2.0 * (inside.size - 1) / (inside[-1] - inside[0])
+    return float((oscillator / target - 1.0) * 1e6)
+
+
 def _main(argv):
     parser = argparse.ArgumentParser(description="ten reference cycles started in lock")
     parser.add_argument("waves")
@@ -132,6 +146,15 @@ def _main(argv):
     expected = np.array([value for _, value in mash.moduli(arguments.integer, arguments.fraction, read.size)])
     model_mismatches = int(np.count_nonzero(read != expected))
 
+    # Frequency, net charge and the loop's own error over the judged cycles
+    target = 2.0 * (arguments.integer + arguments.fraction / 65536.0) * arguments.reference
+    frequency_ppm = frequency_error_ppm(inputs, centres[1] - period / 2, centres[-1] + period / 2, target)
+    net_charge = float(np.mean(delivered[1:]))
+    paired = np.array([feedback[np.argmin(np.abs(feedback - (centre + error)))]
+                       for centre, error in zip(centres, errors)])
+    shift = quantization(paired, inputs, target / (2.0 * arguments.reference), 2.0 / target)
+    own = errors - shift
+
     # Supply power over the judged cycles
     supply = -waves.column(table, "i(vdd)") * arguments.vdd
     window = (time >= centres[1] - period / 2) & (time <= centres[-1] + period / 2)
@@ -146,6 +169,10 @@ def _main(argv):
     print(f"power_mw = {power * 1e3:.6g}")
     print(f"error_mean_ps = {float(np.mean(errors[1:])) * 1e12:.6g}")
     print(f"error_spread_ps = {float(np.ptp(errors[1:])) * 1e12:.6g}")
+    print(f"balance_ps = {arguments.balance * 1e12:.6g}")
+    print(f"own_error_spread_ps = {float(np.ptp(own[1:])) * 1e12:.6g}")
+    print(f"freq_error_ppm = {frequency_ppm:.6g}")
+    print(f"net_charge_fc = {net_charge * 1e15:.6g}")
 
 
 if __name__ == "__main__":

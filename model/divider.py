@@ -53,6 +53,70 @@ def delays_after(reference, events):
     return np.array(found)
 
 
+def first_period(clock_rises, release, fb_falls, fb_rises):
+    """Input periods from the release of reset to the first rising edge of fb.
+
+    fb is high in reset and falls at the first input edge that the chain takes, so that edge
+    stands for an edge of fb less one high time. The high time of the pulses that follow
+    takes out the difference between the rising and falling delays of fb.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    fb_falls = np.asarray(fb_falls, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    falls = fb_falls[fb_falls > release]
+    if len(falls) < 2:
+        raise MeasureError("fb does not fall twice after the release")
+    rises = fb_rises[fb_rises > falls[0]]
+    if len(rises) < 2:
+        raise MeasureError("fb does not rise twice after the release")
+    highs = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) and after[0] < rise + 0.5 * (rises[1] - rises[0]):
+            highs.append(after[0] - rise)
+    if not highs:
+        raise MeasureError("no whole pulse of fb after the release")
+    late = clock_rises[clock_rises > release]
+    if len(late) < 3:
+        raise MeasureError("too few clock edges after the release")
+    period = float(np.median(np.diff(late)))
+    return int(round((rises[0] - falls[0] + float(np.mean(highs))) / period))
+
+
+def take_after_fb(fb_rises, take_rises):
+    """Time from each rising edge of fb to the next register clock."""
+    take_rises = np.asarray(take_rises, dtype=float)
+    found = []
+    for edge in fb_rises:
+        later = take_rises[take_rises > edge]
+        if len(later):
+            found.append(later[0] - edge)
+    if not found:
+        raise MeasureError("no register clock follows an edge of fb")
+    return np.array(found)
+
+
+def setup_time(samples, push=1.1):
+    """Least data-to-clock margin that a flip-flop still takes, from (margin, delay) samples.
+
+    delay is the clock-to-output time, or None where the output never took the new value. A
+    sample counts as taken while its delay stays within push times that of the widest margin,
+    and the answer is the edge of the run of taken samples that starts at the widest margin.
+    """
+    if len(samples) < 2:
+        raise MeasureError("fewer than two setup samples")
+    ordered = sorted(samples, key=lambda sample: -sample[0])
+    nominal = ordered[0][1]
+    if nominal is None:
+        raise MeasureError(f"the widest margin, {1e12 * ordered[0][0]:.0f} ps, is not taken")
+    taken = ordered[0][0]
+    for margin, delay in ordered[1:]:
+        if delay is None or delay > push * nominal:
+            return taken
+        taken = margin
+    raise MeasureError(f"every margin down to {1e12 * taken:.0f} ps is taken, the sweep does not reach the setup edge")
+
+
 # Command line
 
 def _differential(table, positive, negative):
@@ -61,7 +125,7 @@ def _differential(table, positive, negative):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: divider.py ratio|delay FILE ...")
+        raise MeasureError("usage: divider.py ratio|first|take|setup|delay FILE ...")
     command, path = argv[0], argv[1]
     table = load(path)
     time = table[next(iter(table))]
@@ -76,6 +140,42 @@ def _main(argv):
         print(f"ratio_errors = {ratio_errors(periods, chosen)}")
         print(f"ratio_seen_min = {min(periods)}")
         print(f"ratio_seen_max = {max(periods)}")
+    elif command == "first":
+        clock_p, clock_n, fb, reset = argv[2:6]
+        level, expected = float(argv[6]), int(argv[7])
+        releases = edges(time, column(table, reset), level, "fall", least=1)
+        fb_wave = column(table, fb)
+        if np.interp(releases[0], time, fb_wave) < level:
+            raise MeasureError("fb is low at the release, the chain did not reset")
+        clock_rises = edges(time, _differential(table, clock_p, clock_n), 0.0, "rise")
+        fb_falls = edges(time, fb_wave, level, "fall", releases[0])
+        fb_rises = edges(time, fb_wave, level, "rise", releases[0])
+        counted = first_period(clock_rises, releases[0], fb_falls, fb_rises)
+        print(f"first_period = {counted}")
+        print(f"first_period_errors = {int(counted != expected)}")
+    elif command == "take":
+        fb, take = argv[2], argv[3]
+        level, after = float(argv[4]), float(argv[5])
+        fb_rises = edges(time, column(table, fb), level, "rise", after, least=1)
+        take_rises = edges(time, column(table, take), level, "rise", after, least=1)
+        print(f"take_after_fb_ps = {1e12 * float(np.min(take_after_fb(fb_rises, take_rises))):.6g}")
+    elif command == "setup":
+        level = float(argv[2])
+        groups = argv[3:]
+        if len(groups) == 0 or len(groups) % 4:
+            raise MeasureError("setup needs groups of clock, data, output and edge")
+        worst = {}
+        for start in range(0, len(groups), 4):
+            clock, data, output, edge = groups[start:start + 4]
+            clock_edge = edges(time, column(table, clock), level, "rise", least=1)[0]
+            data_edge = edges(time, column(table, data), level, edge, least=1)[0]
+            taken = edges(time, column(table, output), level, edge, least=0)
+            taken = taken[taken > clock_edge]
+            delay = float(taken[0] - clock_edge) if len(taken) else None
+            worst.setdefault(edge, []).append((clock_edge - data_edge, delay))
+        for edge, samples in sorted(worst.items()):
+            print(f"setup_{edge}_ps = {1e12 * setup_time(samples):.6g}")
+        print(f"setup_ps = {1e12 * max(setup_time(samples) for samples in worst.values()):.6g}")
     elif command == "delay":
         reference_p, reference_n, name = argv[2], argv[3], argv[4]
         level, edge, after = float(argv[5]), argv[6], float(argv[7])

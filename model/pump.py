@@ -129,6 +129,55 @@ def preset(time, value, target, start, stop, tolerance):
     return float(error[-1]), float(settled)
 
 
+# Wake
+
+def wake(time, en, rst, up, bleed, vtune, held, level, reference_time, reference_up):
+    """Up current at the detector's release as a share of a run that never slept (%), vtune's move
+    over the wake (V) and the largest bleed current into out over the wake (A).
+
+    The wake runs from the first rising edge of en to the first falling edge of
+    the detector's reset after it. The up current of the run that never slept is
+    read at the same instant. vtune's move is counted from the level that C1 held
+    (held, the filter's input) when en rose, because in standby the varactor side
+    follows vbuf, whose offset it gives back as soon as the hold switch closes.
+    """
+    starts = waves.crossings(time, en, level, "rise")
+    if len(starts) == 0:
+        raise MeasureError("en never rises")
+    start = starts[0]
+    releases = waves.crossings(time, rst, level, "fall")
+    releases = releases[releases > start]
+    if len(releases) == 0:
+        raise MeasureError("the detector is never released after en rises")
+    release = releases[0]
+    reference_time = np.asarray(reference_time, dtype=float)
+    if release < reference_time[0] or release > reference_time[-1]:
+        raise MeasureError(f"the run that never slept does not reach {release:g} s")
+    final = float(np.interp(release, reference_time, reference_up))
+    if final <= 0:
+        raise MeasureError("the run that never slept has no up current")
+    at_release = float(np.interp(release, time, up))
+    move = float(np.interp(release, time, vtune) - np.interp(start, time, held))
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= release)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("fewer than three points between en and the release")
+    leak = float(np.max(np.abs(np.asarray(bleed, dtype=float)[inside])))
+    return 100.0 * at_release / final, move, leak
+
+
+# Matching under mismatch
+
+def match(level_up, pushed_up, level_dn, pushed_dn, level_off, pushed_off, low, high):
+    """Worst up-to-down mismatch over a window, in %, from three sweeps of the current pushed into out."""
+    for level in (level_dn, level_off):
+        if len(level) != len(level_up) or not np.allclose(level, level_up, atol=1e-6):
+            raise MeasureError("the three sweeps do not share their levels of out")
+    up, dn, _ = sweep_currents({"up": np.asarray(pushed_up, dtype=float), "dn": np.asarray(pushed_dn, dtype=float),
+                                "off": np.asarray(pushed_off, dtype=float)}, "up", "dn", "off")
+    return worst_mismatch_pct(level_up, up, dn, low, high)
+
+
 def vector(table, name):
     """A column by its bare name or as v(name)."""
     if name in table:
@@ -140,7 +189,7 @@ def vector(table, name):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: pump.py sweep|lock|slope|preset|gain ...")
+        raise MeasureError("usage: pump.py sweep|lock|slope|preset|gain|wake|match ...")
     command = argv[0]
     if command == "sweep":
         path, low, high, middle = argv[1], float(argv[2]), float(argv[3]), float(argv[4])
@@ -196,6 +245,27 @@ def _main(argv):
         print(f"f_low_ghz = {found[0] / 1e9:.6g}")
         print(f"f_high_ghz = {found[1] / 1e9:.6g}")
         print(f"vco_gain_mhz_per_v = {gain(found[0], found[1], step) / 1e6:.6g}")
+    elif command == "wake":
+        path, reference_path, level = argv[1], argv[2], float(argv[3])
+        table = waves.load(path)
+        reference = waves.load(reference_path)
+        share, move, leak = wake(table[next(iter(table))], vector(table, "en"), vector(table, "rst"),
+                                 vector(table, "iup"), vector(table, "ibleed"), vector(table, "vtune"),
+                                 vector(table, "cp"), level,
+                                 reference[next(iter(reference))], vector(reference, "iup"))
+        print(f"up_at_release_pct = {share:.5g}")
+        print(f"wake_vtune_mv = {move * 1e3:.4g}")
+        print(f"reset_bleed_na = {leak * 1e9:.4g}")
+    elif command == "match":
+        paths, low, high = argv[1:4], float(argv[4]), float(argv[5])
+        sweeps = []
+        for sweep_path in paths:
+            table = waves.load(sweep_path)
+            names = list(table)
+            if len(names) != 2:
+                raise MeasureError(f"{sweep_path} holds {len(names)} columns, expected the level and i(vout)")
+            sweeps += [table[names[0]], table[names[1]]]
+        print(f"mismatch_pct = {match(*sweeps, low, high):.4g}")
     else:
         raise MeasureError(f"unknown measurement {command}")
 

@@ -40,6 +40,25 @@ def read_filter(path):
     return frequency, input_impedance, impedance
 
 
+def drift_ps(times, errors, span=1e-6):
+    """Move of the time error over the last span of the run, from a straight line through it, in ps.
+
+    A loop that holds its balance point reads near zero whatever its cycle-to-cycle
+    ripple, while a balance point that still moves reads its full move.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 2:
+        raise ModelError("times and time errors do not pair up")
+    if times[-1] - times[0] < span:
+        raise ModelError(f"the run holds {(times[-1] - times[0]) * 1e6:.2f} us of time errors, under the {span * 1e6:.2f} us judged")
+    last = times >= times[-1] - span
+    if np.count_nonzero(last) < 20:
+        raise ModelError("fewer than 20 time errors in the judged span")
+    slope, _ = np.polyfit(times[last] - times[-1], errors[last], 1)
+    return float(slope * span * 1e12)
+
+
 def compare(times, errors, loop, count=32):
     """Hold error, and the largest departure from the model's step response.
 
@@ -54,6 +73,7 @@ def compare(times, errors, loop, count=32):
     model = final + step * unit
     return {
         "hold_error_ps": hold_error_ps(errors, count),
+        "drift_ps": drift_ps(times, errors),
         "step_error_pct": step_error_pct(times, errors, model, step),
         "step_ps": step * 1e12,
         "final_error_ps": final * 1e12,

@@ -4,7 +4,8 @@
 // The modulus changes on the rising edge of the divider output (fb), one
 // clock-to-output delay after it (0.4 ns at typical with the co-simulation
 // buffers). The divider chain accepts a change from the rising edge of fb
-// until 4.0 ns after it and uses the new value from the next rising edge.
+// until 2.8 ns after it (chain bench, least over the corners) and uses the new
+// value from the next rising edge.
 // Reset loads 16, because an asynchronous reset cannot load the integer part.
 module modulus (
     input  logic              clk,

@@ -96,8 +96,8 @@ def test_modulus_read_from_bits():
     assert list(modulus_at(time, bits, [0.5e-9], 0.6)) == [19]
 
 
-def test_first_edge_and_buffer_delay():
-    from model.loop_start import buffer_delay, first_edge_after
+def test_buffer_delay():
+    from model.loop_start import buffer_delay
     from model.waves import MeasureError
     inputs = np.array([2e-9, 12e-9, 22e-9])
     outputs = inputs + 150e-12
@@ -106,6 +106,103 @@ def test_first_edge_and_buffer_delay():
     assert buffer_delay(inputs, np.array([12.2e-9, 22.2e-9]), 2e-9) == pytest.approx(200e-12)
     with pytest.raises(MeasureError):
         buffer_delay(outputs, inputs, 2e-9)
-    assert first_edge_after(outputs, 10e-9) == pytest.approx(12.15e-9)
+
+
+def test_cycle_frequency_ignores_the_chain_delay():
+    from model.loop_start import cycle_frequency
+    from model.waves import MeasureError
+    # quadrature clock 300 ppm slow of 1.5625 GHz, and a first feedback edge 4 ps late of its usual delay
+    period = 640e-12 * (1 + 300e-6)
+    inputs = np.arange(60) * period
+    feedback = np.array([2 * period + 204e-12, 18 * period + 200e-12])
+    assert cycle_frequency(feedback, inputs) == pytest.approx(2.0 / period, rel=1e-9)
     with pytest.raises(MeasureError):
-        first_edge_after(outputs, 30e-9)
+        cycle_frequency(feedback[:1], inputs)
+    with pytest.raises(MeasureError):
+        cycle_frequency(np.array([2e-9, 40e-9]), inputs)
+
+
+def test_frequency_error_of_a_known_clock():
+    from model.cycles import frequency_error_ppm
+    target = 3.125e9
+    # the divider input runs at half the oscillator, here 200 ppm fast
+    period = 2.0 / (target * (1 + 200e-6))
+    edges = np.arange(400) * period
+    assert frequency_error_ppm(edges, 0.0, 1.0, target) == pytest.approx(200.0, abs=0.01)
+    slow = np.arange(400) * 2.0 / (target * (1 - 50e-6))
+    assert frequency_error_ppm(slow, 0.0, 1.0, target) == pytest.approx(-50.0, abs=0.01)
+
+
+def test_frequency_error_needs_edges_in_its_window():
+    from model.cycles import frequency_error_ppm
+    with pytest.raises(ModelError):
+        frequency_error_ppm(np.arange(10) * 640e-12, 1e-6, 2e-6, 3.125e9)
+
+
+def test_corrected_voltage_solves_the_secant():
+    from model.loop_start import corrected_voltage
+    # 40 MHz/V through 3.1234 GHz at 0.474 V
+    line = lambda vtune: 3.1234e9 + 40e6 * (vtune - 0.474)
+    vlock, gain = corrected_voltage([0.474, 0.52], [line(0.474), line(0.52)], 3.125e9)
+    assert gain == pytest.approx(40e6)
+    assert vlock == pytest.approx(0.474 + 1.6e6 / 40e6)
+    # the points in the other order give the same answer
+    assert corrected_voltage([0.52, 0.474], [line(0.52), line(0.474)], 3.125e9)[0] == pytest.approx(vlock)
+
+
+def test_corrected_voltage_refuses_bad_points():
+    from model.loop_start import corrected_voltage
+    with pytest.raises(ModelError):
+        corrected_voltage([0.5, 0.6], [3.13e9, 3.12e9], 3.125e9)
+    with pytest.raises(ModelError):
+        corrected_voltage([0.5, 0.5], [3.12e9, 3.13e9], 3.125e9)
+    with pytest.raises(ModelError):
+        corrected_voltage([0.5, 0.6], [3.0e9, 3.001e9], 3.125e9)
+    with pytest.raises(ModelError):
+        corrected_voltage([0.5, float("nan")], [3.12e9, 3.13e9], 3.125e9)
+
+
+def test_quantization_steps_follow_the_modulus_sequence():
+    from model import mash
+    from model.loop_start import quantization_steps
+    moduli = [modulus for _, modulus in mash.moduli(15, 0xA000, 12)]
+    steps = quantization_steps(15, 0xA000, 2, 10)
+    assert steps[0] == 0.0
+    # the period after the paired edge 2 took the modulus read after edge 1
+    assert steps[1] == pytest.approx(moduli[1] - 15.625)
+    assert steps[10] == pytest.approx(sum(moduli[1:11]) - 10 * 15.625)
+    with pytest.raises(ModelError):
+        quantization_steps(15, 0xA000, 0, 10)
+
+
+def test_reference_edge_takes_out_the_mean_quantization():
+    from model.loop_start import reference_edge
+    steps = np.array([0.0, 0.5, -0.5, 1.0])
+    # judged mean +1/3 of an input period of 640 ps
+    edge = reference_edge(20e-9, 1.5e-9, steps, 640e-12)
+    assert edge == pytest.approx(20e-9 + 640e-12 / 3 - 1.5e-9)
+    # a later balance point needs an earlier reference edge
+    assert reference_edge(20e-9, 1.7e-9, steps, 640e-12) < edge
+
+
+def test_balance_line_of_a_known_pump():
+    from model.loop_start import balance_line
+    # 98 uA of up current against a bleed of 16.5 uA over 10 ns
+    charge = lambda error: 98e-6 * error - 16.5e-6 * 10e-9
+    errors = [1.2e-9, 2.0e-9]
+    zero, slope = balance_line(errors, [charge(error) for error in errors])
+    assert zero == pytest.approx(16.5e-6 * 10e-9 / 98e-6)
+    assert slope == pytest.approx(98e-6)
+    assert balance_line(errors[::-1], [charge(error) for error in errors[::-1]])[0] == pytest.approx(zero)
+
+
+def test_balance_line_refuses_a_swapped_pump_and_bad_points():
+    from model.loop_start import balance_line
+    with pytest.raises(ModelError):
+        balance_line([1.2e-9, 2.0e-9], [5e-15, -5e-15])
+    with pytest.raises(ModelError):
+        balance_line([1.5e-9, 1.51e-9], [-1e-15, 1e-15])
+    with pytest.raises(ModelError):
+        balance_line([1.5e-9], [0.0])
+    with pytest.raises(ModelError):
+        balance_line([1.2e-9, float("nan")], [-1e-15, 1e-15])

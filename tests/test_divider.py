@@ -161,3 +161,163 @@ def test_command_fails_on_a_missing_vector(tmp_path):
     result = run("ratio", path, "v(div_p)", "v(div_n)", "v(out)", "v(select)", 0.6, 20, 12, 0)
     assert result.returncode != 0
     assert "no vector" in result.stderr
+
+
+# First period after the release of reset
+
+def reset_waves(first, ratios, release_phase=0.3, high=1.0):
+    """Clock edges, the release, and fb high in reset, falling at the first edge taken and rising first periods after the release."""
+    clock = clock_rises(200)
+    release = (3 + release_phase) * PERIOD
+    delay = 200e-12
+    fall = 4 * PERIOD + delay
+    rises = [4 * PERIOD + (first - 1) * PERIOD + delay]
+    for ratio in ratios:
+        rises.append(rises[-1] + ratio * PERIOD)
+    falls = [fall] + [rise + high * PERIOD for rise in rises]
+    return clock, release, np.array(falls), np.array(rises)
+
+
+def test_first_period_counts_from_the_release():
+    print("release, then fb rises 12 input periods later")
+    assert divider.first_period(*reset_waves(12, [20, 12])) == 12
+
+
+def test_first_period_does_not_halve_or_double():
+    print("first periods of 8 and 16, and a short fb pulse")
+    assert divider.first_period(*reset_waves(8, [16, 8])) == 8
+    assert divider.first_period(*reset_waves(16, [8, 16], high=0.6)) == 16
+
+
+def test_first_period_needs_fb_to_fall_and_rise():
+    clock, release, falls, rises = reset_waves(12, [20])
+    with pytest.raises(MeasureError):
+        divider.first_period(clock, release, falls[:1], rises)
+    with pytest.raises(MeasureError):
+        divider.first_period(clock, release, falls, rises[:1])
+
+
+# Register clock after fb
+
+def test_register_clock_after_fb_takes_the_shortest_period():
+    print("register clock one period before each edge of fb, at ratios 8 and 16 in both orders")
+    for ratios in ([8, 16, 8], [16, 8, 16]):
+        rises = fb_rises(ratios)
+        takes = rises[1:] - PERIOD + 50e-12
+        found = divider.take_after_fb(rises, takes)
+        assert np.min(found) == pytest.approx(7 * PERIOD + 50e-12)
+        assert np.max(found) == pytest.approx(15 * PERIOD + 50e-12)
+
+
+def test_register_clock_needs_a_clock_after_fb():
+    with pytest.raises(MeasureError):
+        divider.take_after_fb(fb_rises([8]), [0.1e-9])
+
+
+# Command line after a reset
+
+def write_reset_waves(path, first, ratios, fb_high_in_reset=True):
+    """A clock, a reset released at 2.1 ns and fb from the chain after the release."""
+    clock_rise, release, falls, rises = reset_waves(first, ratios)
+    time = np.arange(0, rises[-1] + 2e-9, PERIOD / 50)
+    clock = 0.2 * np.sin(2 * np.pi * time / PERIOD)
+    reset = np.where(time < release, 1.2, 0.0)
+    fb = np.zeros_like(time)
+    if fb_high_in_reset:
+        fb[time < falls[0]] = 1.2
+    for rise, fall in zip(rises, falls[1:]):
+        fb[(time >= rise) & (time < fall)] = 1.2
+    with open(path, "w") as handle:
+        handle.write("time v(div_p) v(div_n) v(fb) v(rst)\n")
+        for row in zip(time, 1.0 + clock, 1.0 - clock, fb, reset):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_command_checks_the_first_period(tmp_path):
+    print("a first period of 12 against 12 and against 16")
+    path = tmp_path / "reset.dat"
+    write_reset_waves(path, 12, [20, 12])
+    result = run("first", path, "v(div_p)", "v(div_n)", "v(fb)", "v(rst)", 0.6, 12)
+    assert result.returncode == 0, result.stderr
+    assert "first_period = 12" in result.stdout
+    assert "first_period_errors = 0" in result.stdout
+    result = run("first", path, "v(div_p)", "v(div_n)", "v(fb)", "v(rst)", 0.6, 16)
+    assert "first_period_errors = 1" in result.stdout
+
+
+def test_command_fails_when_fb_is_low_in_reset(tmp_path):
+    path = tmp_path / "reset.dat"
+    write_reset_waves(path, 8, [16, 8], fb_high_in_reset=False)
+    result = run("first", path, "v(div_p)", "v(div_n)", "v(fb)", "v(rst)", 0.6, 8)
+    assert result.returncode != 0
+    assert "did not reset" in result.stderr
+
+
+def test_command_prints_the_register_clock(tmp_path):
+    print("the register clock is v(rst) read as a pulse 7.5 periods after fb")
+    path = tmp_path / "take.dat"
+    write_waves(path, [16, 16, 16], [0, 0, 0])
+    table = np.loadtxt(path, skiprows=1)
+    rises = fb_rises([16, 16, 16])
+    take = np.zeros(len(table))
+    for edge in rises:
+        take[(table[:, 0] >= edge + 7.5 * PERIOD) & (table[:, 0] < edge + 8.5 * PERIOD)] = 1.2
+    with open(path, "w") as handle:
+        handle.write("time v(fb) v(take)\n")
+        for row in zip(table[:, 0], table[:, 3], take):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    result = run("take", path, "v(fb)", "v(take)", 0.6, 0)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(7.5 * PERIOD * 1e12, abs=15)
+
+
+# Register setup time
+
+def test_setup_time_is_the_last_margin_taken():
+    print("margins of 300 to 0 ps, taken down to 120 ps with a 10% push-out limit")
+    samples = [(300e-12, 200e-12), (150e-12, 205e-12), (120e-12, 215e-12), (90e-12, 260e-12), (60e-12, None), (30e-12, None)]
+    assert divider.setup_time(samples) == pytest.approx(120e-12)
+    assert divider.setup_time(list(reversed(samples))) == pytest.approx(120e-12)
+
+
+def test_setup_time_stops_at_the_first_margin_missed():
+    print("a late sample taken below a missed one does not widen the window")
+    samples = [(300e-12, 200e-12), (150e-12, None), (120e-12, 200e-12), (0.0, None)]
+    assert divider.setup_time(samples) == pytest.approx(300e-12)
+
+
+def test_setup_time_needs_the_widest_margin_taken():
+    with pytest.raises(MeasureError):
+        divider.setup_time([(300e-12, None), (100e-12, None)])
+
+
+def test_setup_time_needs_a_margin_missed():
+    with pytest.raises(MeasureError):
+        divider.setup_time([(300e-12, 200e-12), (100e-12, 205e-12)])
+
+
+def test_command_prints_the_setup_time(tmp_path):
+    print("a clock at 1 ns, data 300, 150 and 50 ps ahead, outputs taken for the first two")
+    time = np.arange(0, 2e-9, 2e-12)
+    clock = np.where(time >= 1e-9, 1.2, 0.0)
+    names = ["time", "v(clock)"]
+    columns = [time, clock]
+    for number, (margin, delay) in enumerate([(300e-12, 200e-12), (150e-12, 210e-12), (50e-12, None)]):
+        data = np.where(time >= 1e-9 - margin, 1.2, 0.0)
+        output = np.zeros_like(time) if delay is None else np.where(time >= 1e-9 + delay, 1.2, 0.0)
+        names += [f"v(d{number})", f"v(p{number})"]
+        columns += [data, output]
+    path = tmp_path / "setup.dat"
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    groups = []
+    for number in range(3):
+        groups += ["v(clock)", f"v(d{number})", f"v(p{number})", "rise"]
+    result = run("setup", path, 0.6, *groups)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("setup_rise_ps =")[1].split()[0])
+    assert value == pytest.approx(150, abs=5)
+    result = run("setup", path, 0.6, *groups[:-1])
+    assert result.returncode != 0

@@ -127,3 +127,43 @@ def test_worst_margin_needs_a_gain():
     from model.margin import worst_margin
     with pytest.raises(ModelError):
         worst_margin([], 100e-6, 31.25, 100e6, PLAN)
+
+
+def test_window_gains_of_a_known_curve_in_any_order():
+    from model.margin import window_gains
+    vtunes = np.array([0.3, 0.45, 0.6, 0.75, 0.9])
+    # 35 MHz/V at 0.6 V, falling by 60 MHz/V^2 on each side of it
+    frequencies = 3.125e9 + 35e6 * (vtunes - 0.6) - 30e6 * (vtunes - 0.6) ** 2
+    expected = 35e6 - 60e6 * (vtunes - 0.6)
+    assert np.allclose(window_gains(vtunes, frequencies), expected, rtol=1e-6)
+    order = np.array([3, 0, 4, 2, 1])
+    assert np.allclose(window_gains(vtunes[order], frequencies[order]), expected[order], rtol=1e-6)
+
+
+def test_window_gains_refuse_garbled_points():
+    from model.margin import window_gains
+    with pytest.raises(ModelError):
+        window_gains([0.3, 0.6], [3.1e9, 3.12e9])
+    with pytest.raises(ModelError):
+        window_gains([0.3, 0.6, 0.6], [3.1e9, 3.12e9, 3.13e9])
+    with pytest.raises(ModelError):
+        window_gains([0.3, 0.6, 0.9], [3.1e9, float("nan"), 3.13e9])
+    with pytest.raises(ModelError):
+        window_gains([0.3, 0.6, 0.9], [3.1e9, 3.12e9])
+
+
+def test_loop_delay_adds_half_a_reference_period():
+    from model.margin import loop_delay
+    assert loop_delay(100e6, 150e-12, 60e-12) == pytest.approx(5.21e-9)
+    with pytest.raises(ModelError):
+        loop_delay(100e6, -1e-12, 0.0)
+    with pytest.raises(ModelError):
+        loop_delay(0.0, 0.0, 0.0)
+
+
+def test_the_least_gain_of_a_window_sets_the_margin():
+    from model.margin import worst_margin
+    gains = [13e6, 25e6, 40e6, 30e6, 20e6]
+    margin, _, gain = worst_margin(gains, 100e-6, 31.25, 100e6, PLAN, delay=5e-9)
+    assert gain == 13e6
+    assert margin < worst_margin([40e6], 100e-6, 31.25, 100e6, PLAN, delay=5e-9)[0]

@@ -89,3 +89,23 @@ def test_quantization_refuses_a_period_out_of_range():
     edges = np.array([0.0, 40 * period]) + 1e-12
     with pytest.raises(ModelError):
         quantization(edges, np.arange(0, 41) * period, 15.5, period)
+
+
+def test_drift_reads_a_ramp_over_the_last_microsecond():
+    from model.settle import drift_ps
+    times = np.arange(400) * PERIOD
+    ripple = 2e-12 * np.where(np.arange(400) % 2, 1.0, -1.0)
+    # flat for 3 us, then 6 ps later over the last microsecond
+    ramp = np.clip(times - 3e-6, 0, None) * 6e-6
+    assert drift_ps(times, -1.5e-9 + ripple + ramp) == pytest.approx(6.0, abs=0.2)
+    assert drift_ps(times, -1.5e-9 + ripple - ramp) == pytest.approx(-6.0, abs=0.2)
+    assert abs(drift_ps(times, -1.5e-9 + ripple)) < 0.2
+
+
+def test_drift_needs_a_long_enough_run():
+    from model.settle import drift_ps
+    times = np.arange(50) * PERIOD
+    with pytest.raises(ModelError):
+        drift_ps(times, np.zeros(50))
+    with pytest.raises(ModelError):
+        drift_ps(np.arange(400) * PERIOD, np.zeros(399))

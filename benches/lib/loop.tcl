@@ -7,6 +7,9 @@ namespace eval loop {
     variable integer 15
     variable trim 4
     variable tail 4
+    variable window {0.3 0.45 0.6 0.75 0.9}
+    # tank frequencies measured in this bench run, by coarse, medium and vtune
+    variable probes [dict create]
 }
 
 # Return the oscillator's ratio to the reference
@@ -72,6 +75,10 @@ set wr_singlescale
         append text "tran 5p 7n 0 5p\n"
         append text "let vd = v(tp) - v(tn)\n"
         append text "wrdata $name.$index.dat vd\n"
+        # every analysis reports its own cost, and the last is reported at the deck's end
+        if {$index < [llength $vtunes] - 1} {
+            append text "rusage trantime\n"
+        }
         incr index
     }
     append text ".endc\n.end\n"
@@ -89,21 +96,38 @@ set wr_singlescale
     return $frequencies
 }
 
+# Return the tank frequencies of one band at a list of vtune values, running only
+# the points that this bench has not measured yet
+proc loop::band_frequencies {name coarse medium vtunes} {
+    variable probes
+    set missing {}
+    foreach vtune $vtunes {
+        if {![dict exists $probes "$coarse $medium $vtune"]} {
+            lappend missing $vtune
+        }
+    }
+    if {[llength $missing]} {
+        foreach vtune $missing frequency [loop::tank_frequencies $name $coarse $medium $missing] {
+            dict set probes "$coarse $medium $vtune" $frequency
+        }
+    }
+    set frequencies {}
+    foreach vtune $vtunes {
+        lappend frequencies [dict get $probes "$coarse $medium $vtune"]
+    }
+    return $frequencies
+}
+
 # Search the band as the logic does: coarse, then medium, at vmid
 proc loop::band_search {target} {
-    set cache [dict create]
     set search_medium 7
 
     # find the highest coarse code still at or above the target
     set low 0
     set high 15
-    set first [lindex [loop::tank_frequencies search_c0 0 $search_medium 0.6] 0]
-    if {$first < $target} {
-        bench::fail "the oscillator reaches only [expr {$first / 1e9}] GHz at the lowest code, below the target"
-    }
     while {$low < $high} {
         set middle [expr {($low + $high + 1) / 2}]
-        set frequency [lindex [loop::tank_frequencies search_c$middle $middle $search_medium 0.6] 0]
+        set frequency [loop::band_frequencies search_c$middle $middle $search_medium 0.6]
         bench::say "coarse $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
         if {$frequency >= $target} {
             set low $middle
@@ -113,13 +137,20 @@ proc loop::band_search {target} {
     }
     set coarse $low
 
-    # then the medium code nearest the target
+    # the search never probes code 0, so check it only when the search ends there
+    if {$coarse == 0} {
+        set first [loop::band_frequencies search_c0 0 $search_medium 0.6]
+        if {$first < $target} {
+            bench::fail "the oscillator reaches only [expr {$first / 1e9}] GHz at the lowest code, below the target"
+        }
+    }
+
+    # then the highest medium code still at or above the target
     set low 0
     set high 14
     while {$low < $high} {
         set middle [expr {($low + $high + 1) / 2}]
-        set frequency [lindex [loop::tank_frequencies search_m$middle $coarse $middle 0.6] 0]
-        dict set cache $middle $frequency
+        set frequency [loop::band_frequencies search_m$middle $coarse $middle 0.6]
         bench::say "medium $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
         if {$frequency >= $target} {
             set low $middle
@@ -132,13 +163,9 @@ proc loop::band_search {target} {
     # take the next code up when it lands nearer the target
     if {$medium < 14} {
         set next [expr {$medium + 1}]
-        if {![dict exists $cache $next]} {
-            dict set cache $next [lindex [loop::tank_frequencies search_m$next $coarse $next 0.6] 0]
-        }
-        if {![dict exists $cache $medium]} {
-            dict set cache $medium [lindex [loop::tank_frequencies search_m$medium $coarse $medium 0.6] 0]
-        }
-        if {abs([dict get $cache $next] - $target) < abs([dict get $cache $medium] - $target)} {
+        set above [loop::band_frequencies search_m$medium $coarse $medium 0.6]
+        set below [loop::band_frequencies search_m$next $coarse $next 0.6]
+        if {abs($below - $target) < abs($above - $target)} {
             set medium $next
         }
     }
@@ -159,7 +186,8 @@ vupb upb 0 {vdd - upon * vdd}
 vdn dn 0 {dnon * vdd}
 vdnb dnb 0 {vdd - dnon * vdd}
 xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
-xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en p0 p1 hold boost t0 t1 t2 vdd 0 pump
+vpump_rst pump_rst 0 0
+xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en pump_rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
 rvbuf vbuf 0 1meg
 .control
 op
@@ -299,7 +327,7 @@ xrst_div rst_div rst_div_source vdd 0 sg13g2_buf_1
 vrst_n rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 xtop ref_in ref_clk fb clk_i_p clk_i_n clk_q_p clk_q_n m0 m1 m2 m3 m4
-+ en rst_pfd rst_div p0 p1 hold boost t0 t1 t2 tail0 tail1 tail2
++ en en rst_pfd rst_div p0 p1 hold boost t0 t1 t2 tail0 tail1 tail2
 + c0 c1 c2 c3 md0 md1 md2 md3 vdd 0 analog_top
 
 * next stages of the outputs
@@ -340,14 +368,15 @@ wrdata $name.dat v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(
 }
 
 # Run the whole loop with the detector held in reset, and return the second divider
-# edge, the reference buffer's delay and the oscillator's frequency with its real load
+# edge with its count from reset, the reference buffer's delay and the oscillator's
+# frequency with its real load
 proc loop::start_run {coarse medium vlock} {
     set level [expr {[bench::corner VDD] / 2.0}]
-    set first_run 20e-9
+    set first_run 26e-9
     loop::whole_loop start $coarse $medium $vlock 0.5e-9 $first_run $first_run
-    set output [bench::python -m model.loop_start [file join $bench::dir start.dat] --level $level --after 12e-9]
+    set output [bench::python -m model.loop_start start [file join $bench::dir start.dat] --level $level --after 12e-9]
     set result [dict create]
-    foreach name {feedback_edge refbuf_delay oscillator_hz} {
+    foreach name {feedback_edge feedback_index refbuf_delay oscillator_hz} {
         if {![regexp "$name = (\\S+)" $output -> value]} {
             bench::fail "no $name in the start run: $output"
         }
@@ -356,13 +385,42 @@ proc loop::start_run {coarse medium vlock} {
     return $result
 }
 
-# Return the source edge, release and reference edge that put a feedback edge an offset late of balance
-proc loop::placement {start balance offset} {
+# Start the whole loop at the lock voltage of its own oscillator. The start run at
+# the tank curve's lock voltage measures the frequency that the whole loop really
+# runs at, the curve is shifted by the difference, and the divider edge is moved
+# to the corrected frequency.
+proc loop::start {point target} {
+    set vlock [dict get $point vlock]
+    set start [loop::start_run [dict get $point coarse] [dict get $point medium] $vlock]
+    set measured [dict get $start oscillator_hz]
+    lassign [dict get $point curve] a0 a1 a2
+    set x [expr {$vlock - 0.6}]
+    set shift [expr {$measured - ($a0 + $a1 * $x + $a2 * $x * $x)}]
+    set corrected [loop::lock_voltage [list [expr {$a0 + $shift}] $a1 $a2] $target]
+    set edge [expr {[dict get $start feedback_edge] * $measured / $target}]
+    bench::say [format "whole-loop oscillator at %.4f GHz (%+.0f ppm) at %.3f V, lock voltage corrected to %.3f V" \
+        [expr {$measured / 1e9}] [expr {($measured / $target - 1.0) * 1e6}] $vlock $corrected]
+    dict set start vlock_tank $vlock
+    dict set start vlock $corrected
+    dict set start feedback_edge $edge
+    return $start
+}
+
+# Return the source edge, release and reference edge that put the judged time
+# errors, less the modulator's accumulated quantization, an offset late of balance
+proc loop::placement {start balance offset target cycles} {
     variable reference
+    variable integer
+    variable fraction
     set period [expr {1.0 / $reference}]
+    set output [bench::python -m model.loop_start place --edge [dict get $start feedback_edge] \
+        --index [dict get $start feedback_index] --balance [expr {$balance + $offset}] --target $target \
+        --integer $integer --fraction [expr {$fraction}] --cycles $cycles]
+    if {![regexp {reference_edge = (\S+)} $output -> reference_edge]} {
+        bench::fail "no reference edge from the placement: $output"
+    }
     # The first reference edge is lost in the AC-coupled receiver, so the second
     # feedback edge is paired, and the detector is released 3 ns before it.
-    set reference_edge [expr {[dict get $start feedback_edge] - $balance - $offset}]
     set source_edge [expr {$reference_edge - [dict get $start refbuf_delay] - 100e-12}]
     if {$source_edge < $period} {
         bench::fail "the second divider edge leaves no earlier reference edge"
@@ -370,7 +428,7 @@ proc loop::placement {start balance offset} {
     return [list $source_edge [expr {$reference_edge - 3e-9}] $reference_edge]
 }
 
-# Return the detector's time error at which the bleed balances the pump, late positive
+# Return the detector's time error at which the bleed balances the static pump currents, late positive
 proc loop::balance {pump} {
     variable reference
     set bleed [dict get $pump bleed]
@@ -378,18 +436,93 @@ proc loop::balance {pump} {
     return [expr {-$bleed / $drain / $reference}]
 }
 
+# Measure the balance point that the switching pump keeps, and the receiver and
+# feedback buffer delays, with real detector edges at two time errors
+proc loop::pump_balance {name vlock static} {
+    variable trim
+    set level [expr {[bench::corner VDD] / 2.0}]
+    set text [bench::preamble "* Pump balance at $vlock V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $trim 3]]]
+    append text "
+* reference through 50 ohm with 200 ps edges, feedback from a kit buffer
+.param lag=[format %.4e $static]
+vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+rref ref_source ref_in 50
+xrefbuf ref_in ref_clk vdd 0 refbuf
+vfb fb_drive 0 pulse(0 {vdd} {2.15n + lag} 100p 100p 4.9n 10n)
+xfbsource fb_source fb_drive vdd 0 sg13g2_buf_1
+xfbbuf fb fb_source vdd 0 sg13g2_buf_2
+cwire_fb fb 0 20f
+
+* detector reset until 3 ns before the second reference edge, shared with the pump
+vrst rst_source 0 pwl(0 {vdd} 9n {vdd} 9.1n 0)
+xrst rst rst_source vdd 0 sg13g2_buf_1
+
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpfd ref_clk fb rst up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
+* current probe of 0 V for the charge a cycle
+vprobe cp filter_in 0
+xfilter filter_in vtune vbuf hold boost vdd 0 filter
+xvaractor vdd vdd vtune 0 varactor
+.ic v(cp)=$vlock v(filter_in)=$vlock v(vtune)=$vlock v(vbuf)=$vlock v(xfilter.r3top)=$vlock
+.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+"
+    set files {}
+    set index 0
+    foreach lag [list [expr {$static - 400e-12}] [expr {$static + 400e-12}]] {
+        append text "alterparam lag=[format %.4e $lag]\nreset\n"
+        append text "tran 10p 48n 0 50p\n"
+        append text "wrdata $name.$index.dat v(ref_in) v(ref_clk) v(fb_source) v(fb) i(vprobe)\n"
+        lappend files [file join $bench::dir $name.$index.dat]
+        if {$index == 0} {
+            append text "rusage trantime\n"
+        }
+        incr index
+    }
+    append text ".endc\n.end\n"
+    bench::write $name $text
+    bench::ngspice $name
+    set output [bench::python -m model.loop_start balance {*}$files --level $level --start 21e-9]
+    set result [dict create]
+    foreach {key name} {balance balance_s pump_gain pump_gain_a receiver receiver_delay_s buffer buffer_delay_s} {
+        if {![regexp "$name = (\\S+)" $output -> value]} {
+            bench::fail "no $name in the pump balance run: $output"
+        }
+        dict set result $key $value
+    }
+    bench::say [format "balance %.0f ps (static %.0f ps), pump gain %.1f uA, receiver %.0f ps, feedback buffer %.0f ps" \
+        [expr {[dict get $result balance] * 1e12}] [expr {$static * 1e12}] [expr {[dict get $result pump_gain] * 1e6}] \
+        [expr {[dict get $result receiver] * 1e12}] [expr {[dict get $result buffer] * 1e12}]]
+    return $result
+}
+
 # Search the band, fit its tuning curve and measure the pump at the lock voltage
 proc loop::operating_point {target} {
+    variable window
     lassign [loop::band_search $target] coarse medium
+    set window_frequencies [loop::band_frequencies curve $coarse $medium $window]
     set vtunes {0.45 0.6 0.75}
-    set curve [loop::curve $vtunes [loop::tank_frequencies curve $coarse $medium $vtunes]]
+    set frequencies {}
+    foreach vtune $vtunes {
+        lappend frequencies [lindex $window_frequencies [lsearch -exact $window $vtune]]
+    }
+    set curve [loop::curve $vtunes $frequencies]
     set vlock [loop::lock_voltage $curve $target]
     set pump [loop::pump_currents pump $vlock]
     set point [dict create coarse $coarse medium $medium vtunes $vtunes curve $curve vlock $vlock \
         kvco [loop::gain $curve $vlock] pump $pump \
-        icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}] balance [loop::balance $pump]]
+        icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}] balance [loop::balance $pump] \
+        window_vtunes $window window_frequencies $window_frequencies]
     bench::say [format "band %d/%d, lock at %.3f V, gain %.1f MHz/V, pump %.1f uA, balance %.0f ps" \
         $coarse $medium $vlock [expr {[dict get $point kvco] / 1e6}] \
         [expr {[dict get $point icp] * 1e6}] [expr {[dict get $point balance] * 1e12}]]
+    bench::say "window [join [lmap vtune $window frequency $window_frequencies {format "%.2f V %.4f GHz" $vtune [expr {$frequency / 1e9}]}] {, }]"
     return $point
 }

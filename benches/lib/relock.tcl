@@ -1,0 +1,244 @@
+# Standby and relock steps
+
+namespace eval relock {
+    variable window {0.3 0.45 0.6 0.75 0.9}
+    # boost timer after the detector's release, in reference cycles
+    variable boost_cycles 300
+    # hold run: length, and the time after which its drift is fitted
+    variable hold_length 20e-6
+    variable hold_settle 8e-6
+}
+
+# Run the filter and varactor in standby from one vtune, and return the change of vtune
+# and of C1's voltage over 10 ms of standby, in mV
+proc relock::hold {name vstart} {
+    variable hold_length
+    variable hold_settle
+    set text [bench::preamble "* Standby hold from $vstart V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en_bias 1 en 0 rst 1 p0 0 p1 0 hold 1 boost 0 up 0 upb 1 dn 0 dnb 1} \
+        [loop::bits t $loop::trim 3]]]
+    append text "
+* bias stays up in standby, the pump is off with its buffer driving the R3 side
+xbias en_bias iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+* core and CML tails as the bias cell's loads
+xcorediode ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+xcml vdd ibn_cml 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbuf vdd ibn_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpump up upb dn dnb cp vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
+xfilter cp vtune vbuf hold boost vdd 0 filter
+* varactor gates at the tank's mean level, as in standby with the core off
+xvaractor vdd vdd vtune 0 varactor
+
+.ic v(cp)=$vstart v(vtune)=$vstart v(xfilter.r3top)=$vstart v(vbuf)=$vstart
+.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+tran 20n $hold_length 0 20n
+let c1 = v(cp) - v(xfilter.c1low)
+wrdata $name.dat v(vtune) c1
+.endc
+.end
+"
+    bench::write $name $text
+    bench::ngspice $name
+    set path [file join $bench::dir $name.dat]
+    set result [dict create]
+    foreach {key vector} {vtune v(vtune) c1 c1} {
+        set output [bench::python -m model.relock droop $path $vector --after $hold_settle]
+        dict set result $key [bench::measured $output droop_mv]
+    }
+    return $result
+}
+
+# Return the droop over 10 ms of standby at both ends of the window, in mV, and the worst
+proc relock::droop {} {
+    set result [dict create]
+    set worst 0.0
+    foreach {label vstart} {low 0.3 high 0.9} {
+        set changes [relock::hold hold_$label $vstart]
+        foreach key {vtune c1} {
+            set droop [dict get $changes $key]
+            dict set result ${key}_$label $droop
+            if {abs($droop) > $worst} {
+                set worst [expr {abs($droop)}]
+            }
+        }
+        bench::say [format "hold from %.2f V: vtune %+.2f mV, C1 %+.2f mV in 10 ms" $vstart \
+            [dict get $result vtune_$label] [dict get $result c1_$label]]
+    }
+    dict set result worst $worst
+    return $result
+}
+
+# Measure the detector's reset path with the pump as its load
+proc relock::reset_path {name} {
+    set text [bench::preamble "* Detector reset path"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en 1 rst 0 p0 0 p1 0 hold 0 boost 0} [loop::bits t $loop::trim 3]]]
+    set half [expr {[bench::corner VDD] / 2.0}]
+    append text {
+* reference and feedback from kit buffers, feedback 1 ns late
+vref ref_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+xrefdrive ref ref_source vdd 0 sg13g2_buf_2
+vfb fb_source 0 pulse(0 {vdd} 6n 100p 100p 4.9n 10n)
+xfbdrive fb fb_source vdd 0 sg13g2_buf_2
+* wire load
+cwire_ref ref 0 20f
+cwire_fb fb 0 20f
+xpfd ref fb rst up upb dn dnb vdd 0 pfd
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
+vout out 0 0.6
+.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd} v(xpfd.qup)=0 v(xpfd.qdn)=0 v(xpfd.qupb)={vdd} v(xpfd.qdnb)={vdd}
+.options method=trap
+}
+    append text "
+.control
+tran 10p 25n 0 10p
+meas tran dn_width trig v(dn) val=$half rise=2 targ v(dn) val=$half fall=2
+meas tran up_width trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+meas tran fb_to_dn trig v(fb) val=$half rise=2 targ v(dn) val=$half rise=2
+meas tran ref_to_up trig v(ref) val=$half rise=2 targ v(up) val=$half rise=2
+.endc
+.end
+"
+    bench::write $name $text
+    set log [bench::ngspice $name]
+    foreach key {dn_width up_width fb_to_dn ref_to_up} {
+        set $key [bench::measured $log $key]
+    }
+    if {$dn_width <= 0 || $up_width <= $dn_width} {
+        bench::fail "detector pulses out of order: up $up_width s, down $dn_width s"
+    }
+    return [dict create reset $dn_width up_delay $ref_to_up dn_delay $fb_to_dn]
+}
+
+# Measure the pump's up, down and bleed currents into out with boost on
+proc relock::pump_boost {name vout} {
+    set text [bench::preamble "* Boosted pump currents at $vout V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels [concat {en 1 rst 0 p0 0 p1 0 hold 0 boost 1} [loop::bits t $loop::trim 3]]]
+    append text "vout out 0 $vout\n"
+    append text {
+.param upon=0 dnon=0
+vup up 0 {upon * vdd}
+vupb upb 0 {vdd - upon * vdd}
+vdn dn 0 {dnon * vdd}
+vdnb dnb 0 {vdd - dnon * vdd}
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
+rvbuf vbuf 0 1meg
+.control
+op
+print i(vout) > boost_bleed.txt
+alterparam upon=1
+reset
+op
+print i(vout) > boost_up.txt
+alterparam upon=0
+alterparam dnon=1
+reset
+op
+print i(vout) > boost_down.txt
+.endc
+.end
+}
+    bench::write $name $text
+    bench::ngspice $name
+    foreach state {bleed up down} {
+        set path [file join $bench::dir boost_$state.txt]
+        if {![file readable $path]} {
+            bench::fail "the boosted pump run left no $state current"
+        }
+        set handle [open $path r]
+        set line [read $handle]
+        close $handle
+        if {![regexp {=\s*(\S+)} $line -> current] || ![string is double -strict $current]} {
+            bench::fail "unparsed pump current in $path: $line"
+        }
+        set pushed($state) $current
+    }
+    return [dict create bleed $pushed(bleed) up [expr {$pushed(up) - $pushed(bleed)}] \
+                down [expr {$pushed(bleed) - $pushed(down)}]]
+}
+
+# Measure the filter's impedances with boost on, as loop::filter_impedance does without
+proc relock::filter_boost {name vtune} {
+    set text [bench::preamble "* Boosted filter impedances at $vtune V"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels {hold 0 boost 1}]
+    append text "vbias bias 0 $vtune\nvvbuf vbuf 0 $vtune\n"
+    append text {
+iac 0 in dc 0 ac 1
+rbias bias in 1g
+xfilter in vtune vbuf hold boost vdd 0 filter
+xvaractor vdd vdd vtune 0 varactor
+.control
+ac dec 10 1k 100meg
+let zinr = real(v(in))
+let zini = imag(v(in))
+let ztr = real(v(vtune))
+let zti = imag(v(vtune))
+set wr_vecnames
+set wr_singlescale
+}
+    append text "wrdata $name.dat zinr zini ztr zti\n.endc\n.end\n"
+    bench::write $name $text
+    bench::ngspice $name
+    return [file join $bench::dir $name.dat]
+}
+
+# Return the searched band's frequencies over the control window
+proc relock::window_frequencies {point} {
+    variable window
+    if {[dict exists $point window_vtunes] && [dict exists $point window_frequencies]} {
+        return [list [dict get $point window_vtunes] [dict get $point window_frequencies]]
+    }
+    set frequencies [loop::tank_frequencies window [dict get $point coarse] [dict get $point medium] $window]
+    return [list $window $frequencies]
+}
+
+# Return whichever of two values is larger in size
+proc relock::worse {first second} {
+    return [expr {abs($second) > abs($first) ? $second : $first}]
+}
+
+# Relock from wake and the fractional spur, from the operating point and the filter's impedances
+proc relock::run {point filter_data} {
+    variable boost_cycles
+    foreach key {coarse medium vlock pump} {
+        if {![dict exists $point $key]} {
+            bench::fail "the operating point has no $key"
+        }
+    }
+    set vlock [dict get $point vlock]
+    set pump [dict get $point pump]
+    lassign [relock::window_frequencies $point] vtunes frequencies
+    set droop [relock::droop]
+    set detector [relock::reset_path reset_path]
+    set boosted [relock::pump_boost pump_boost $vlock]
+    set boosted_filter [relock::filter_boost filter_boost $vlock]
+    bench::say [format "reset path %.0f ps, boosted pump up %.1f uA, down %.1f uA, bleed %.1f uA" \
+        [expr {[dict get $detector reset] * 1e12}] [expr {[dict get $boosted up] * 1e6}] \
+        [expr {[dict get $boosted down] * 1e6}] [expr {[dict get $boosted bleed] * 1e6}]]
+
+    # give numbers as --name=value, because a negative value would read as an option
+    set arguments [list $filter_data $boosted_filter --integer=$loop::integer --fraction=$loop::fraction \
+        --vtunes {*}$vtunes --frequencies {*}$frequencies \
+        --up=[dict get $pump up] --down=[dict get $pump down] --bleed=[dict get $pump bleed] \
+        --up-boost=[dict get $boosted up] --down-boost=[dict get $boosted down] \
+        --bleed-boost=[dict get $boosted bleed] --reset=[dict get $detector reset]]
+    set handle [open [file join $bench::dir relock_arguments.txt] w]
+    puts $handle $arguments
+    close $handle
+    set text [bench::python -m model.relock {*}$arguments --boost-cycles=$boost_cycles \
+        --droop-vtune=[relock::worse [dict get $droop vtune_low] [dict get $droop vtune_high]] \
+        --droop-c1=[relock::worse [dict get $droop c1_low] [dict get $droop c1_high]]]
+    append text "\n" [bench::python -m model.spur {*}$arguments]
+    append text "\nhold_droop_mv_10ms = [format %.4g [dict get $droop worst]]"
+    append text "\nreset_path_ns = [format %.4g [expr {[dict get $detector reset] * 1e9}]]"
+    return $text
+}

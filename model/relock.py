@@ -1,0 +1,532 @@
+"""Relock from wake, time-stepped"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from model import waves
+from model.loop import Filter, ModelError, fit_filter
+from model.margin import worst_margin
+from model.mash import RESET_MODULUS, Mash, Modulus, check_fraction, check_integer
+from model.settle import read_filter
+
+REFERENCE = 100e6
+WAKE_CYCLES = 16
+AVERAGE_CYCLES = 64
+TOLERANCE_PPM = 10.0
+STANDBY = 10e-3
+FILTER_GUESS = Filter(c1=40e-12, r1=32e3, c2=1.0e-12, r3=33e3, c3=0.6e-12)
+
+
+class Curve:
+    """Oscillator frequency against vtune through the window's measured points, straight beyond its ends."""
+
+    def __init__(self, vtunes, frequencies, shift=0.0):
+        vtunes = np.asarray(vtunes, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if vtunes.ndim != 1 or vtunes.size < 3 or vtunes.size != frequencies.size:
+            raise ModelError("the tuning curve needs at least three vtune and frequency pairs")
+        if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
+            raise ModelError("the tuning curve holds a value that is not finite")
+        if np.any(np.diff(vtunes) <= 0):
+            raise ModelError("the tuning curve's vtunes must rise")
+        if np.any(frequencies <= 0):
+            raise ModelError("the tuning curve holds a frequency that is not positive")
+        self.low = float(vtunes[0])
+        self.high = float(vtunes[-1])
+        self.centre = 0.5 * (self.low + self.high)
+        degree = min(vtunes.size - 1, 4)
+        self.coefficients = [float(value) for value in np.polyfit(vtunes - self.centre, frequencies + shift, degree)]
+        self.slopes = [float(value) for value in np.polyder(self.coefficients)]
+
+        # check one sign of gain over the window
+        grid = np.linspace(self.low, self.high, 61) - self.centre
+        gains = np.polyval(self.slopes, grid)
+        if not (np.all(gains > 0) or np.all(gains < 0)):
+            raise ModelError("the oscillator's frequency does not move one way over the window")
+        self.low_frequency = self._inside(self.low)
+        self.high_frequency = self._inside(self.high)
+        self.low_gain = self._gain_inside(self.low)
+        self.high_gain = self._gain_inside(self.high)
+
+    def _inside(self, vtune):
+        x = vtune - self.centre
+        total = 0.0
+        for coefficient in self.coefficients:
+            total = total * x + coefficient
+        return total
+
+    def _gain_inside(self, vtune):
+        x = vtune - self.centre
+        total = 0.0
+        for coefficient in self.slopes:
+            total = total * x + coefficient
+        return total
+
+    def __call__(self, vtune):
+        if vtune < self.low:
+            return self.low_frequency + self.low_gain * (vtune - self.low)
+        if vtune > self.high:
+            return self.high_frequency + self.high_gain * (vtune - self.high)
+        return self._inside(vtune)
+
+    def gain(self, vtune):
+        if vtune < self.low:
+            return self.low_gain
+        if vtune > self.high:
+            return self.high_gain
+        return self._gain_inside(vtune)
+
+    def voltage(self, frequency):
+        """vtune at which the oscillator runs at a frequency, inside the window."""
+        low, high = self.low, self.high
+        low_error = self(low) - frequency
+        if low_error * (self(high) - frequency) > 0:
+            raise ModelError(f"the band does not reach {frequency / 1e9:.6g} GHz inside the window")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if (self(middle) - frequency) * low_error > 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
+@dataclass
+class Pump:
+    """Pump currents: up and down as magnitudes, bleed as the current pushed into out."""
+    up: float
+    down: float
+    bleed: float
+
+    def __post_init__(self):
+        for name in ("up", "down"):
+            value = getattr(self, name)
+            if not (value > 0 and math.isfinite(value)):
+                raise ModelError(f"the pump's {name} current must be positive, not {value}")
+        if not math.isfinite(self.bleed):
+            raise ModelError(f"the bleed is not finite: {self.bleed}")
+
+    @property
+    def icp(self):
+        return 0.5 * (self.up + self.down)
+
+
+class Network:
+    """The filter's node equations in their own modes: C1's voltage, the pump node and vtune."""
+
+    def __init__(self, elements):
+        c1, r1, c2, r3, c3 = elements.c1, elements.r1, elements.c2, elements.r3, elements.c3
+        for name, value in (("c1", c1), ("r1", r1), ("c2", c2), ("r3", r3), ("c3", c3)):
+            if not (value > 0 and math.isfinite(value)):
+                raise ModelError(f"the filter's {name} must be positive, not {value}")
+        self.elements = elements
+        matrix = np.array([
+            [-1.0 / (r1 * c1), 1.0 / (r1 * c1), 0.0],
+            [1.0 / (r1 * c2), -1.0 / (r1 * c2) - 1.0 / (r3 * c2), 1.0 / (r3 * c2)],
+            [0.0, 1.0 / (r3 * c3), -1.0 / (r3 * c3)],
+        ])
+        rates, vectors = np.linalg.eig(matrix)
+        if np.max(np.abs(rates.imag)) > 1e-6 * np.max(np.abs(rates.real)):
+            raise ModelError("the filter's modes are not real")
+        self.rates = [float(value) for value in rates.real]
+        self.to_nodes = vectors.real
+        self.to_modes = np.linalg.inv(self.to_nodes)
+        self.drive = [float(value) for value in self.to_modes @ np.array([0.0, 1.0 / c2, 0.0])]
+        self.tune = [float(value) for value in self.to_nodes[2, :]]
+
+    def modes(self, nodes):
+        return [float(value) for value in self.to_modes @ np.asarray(nodes, dtype=float)]
+
+    def nodes(self, modes):
+        return self.to_nodes @ np.asarray(modes, dtype=float)
+
+    def step(self, duration):
+        """Over a duration: each mode's decay and its response to one ampere, and the
+        weights that give the integral of vtune from the modes and the current."""
+        decays, responses, weights = [], [], []
+        drift = 0.0
+        for rate, drive, tune in zip(self.rates, self.drive, self.tune):
+            product = rate * duration
+            decays.append(math.exp(product))
+            if abs(product) > 1e-5:
+                gain = math.expm1(product) / rate
+                area = (math.expm1(product) - product) / (rate * rate)
+            else:
+                gain = duration * (1.0 + product / 2.0)
+                area = duration * duration / 2.0 * (1.0 + product / 3.0)
+            responses.append(gain * drive)
+            weights.append(gain * tune)
+            drift += area * drive * tune
+        return decays, responses, weights, drift
+
+
+@dataclass
+class Plant:
+    curve: Curve
+    network: Network
+    pump: Pump
+    boosted_network: Network = None
+    boosted_pump: Pump = None
+
+    def boosted(self, level):
+        """Filter and pump part of the way from normal (0) to boosted (1), with R1 and the currents in proportion."""
+        if level <= 0 or self.boosted_network is None:
+            return self.network, self.pump
+        if level >= 1:
+            return self.boosted_network, self.boosted_pump
+        normal, boosted = self.network.elements, self.boosted_network.elements
+        r1 = normal.r1 + level * (boosted.r1 - normal.r1)
+        network = Network(Filter(c1=normal.c1, r1=r1, c2=normal.c2, r3=normal.r3, c3=normal.c3))
+        pump = Pump(*(getattr(self.pump, name) + level * (getattr(self.boosted_pump, name) - getattr(self.pump, name))
+                      for name in ("up", "down", "bleed")))
+        return network, pump
+
+
+@dataclass
+class Settings:
+    integer: int
+    fraction: int
+    reset: float                       # detector reset path, s
+    boost_cycles: int = 0              # reference cycles of boost from the detector's release
+    ramp_cycles: int = 0               # reference cycles over which boost ends
+    wake_cycles: int = WAKE_CYCLES     # reference cycles from wake to the divider's release
+    release_steps: int = 2             # time steps from the divider's release to the detector's
+    first_modulus: int = RESET_MODULUS
+    divider_delay: float = 0.0         # added to the first feedback edge, s
+    steps: int = 20                    # time steps a reference cycle
+
+    def __post_init__(self):
+        check_integer(self.integer)
+        check_fraction(self.fraction)
+        if not (self.reset >= 0 and math.isfinite(self.reset)):
+            raise ModelError(f"the reset path must be zero or positive, not {self.reset}")
+        if self.steps < 4 or self.boost_cycles < 0 or self.wake_cycles < 0 or self.ramp_cycles < 0:
+            raise ModelError("steps, boost and wake cycles are out of range")
+        if not 0 <= self.release_steps < self.steps:
+            raise ModelError("the detector must be released within the release cycle")
+
+    @property
+    def ratio(self):
+        """Oscillator over reference; the divider counts the quadrature clock."""
+        return 2.0 * (self.integer + self.fraction / 65536.0)
+
+
+def _moduli(settings):
+    yield settings.first_modulus
+    modulator = Mash(settings.fraction)
+    register = Modulus(settings.integer)
+    while True:
+        previous = modulator.y
+        modulator.step()
+        yield register.step(previous)
+
+
+def simulate(plant, settings, start, cycles):
+    """Oscillator phase in cycles and vtune at every reference edge from wake, and the detector's time errors.
+
+    start holds C1's voltage, the pump node and vtune at wake. The oscillator
+    runs from wake, the divider is released on a reference edge after the wake
+    cycles, and the detector and the bleed a few time steps later.
+    """
+    period = 1.0 / REFERENCE
+    width = period / settings.steps
+    network, pump = plant.network, plant.pump
+    curve = plant.curve
+    modes = network.modes(start)
+    tune = network.tune
+    vtune = sum(weight * mode for weight, mode in zip(tune, modes))
+    standard = network.step(width)
+    moduli = _moduli(settings)
+
+    phase = 0.0
+    target = math.inf
+    detector = False
+    boost = 0.0
+    up = down = False
+    reset_end = None
+    time = 0.0
+    phases = np.empty(cycles + 1)
+    vtunes = np.empty(cycles + 1)
+    errors = []
+    last_reference = None
+    boost_end = settings.wake_cycles + settings.boost_cycles
+
+    for cycle in range(cycles):
+        edge = cycle * period
+        phases[cycle] = phase
+        vtunes[cycle] = vtune
+
+        # set boost on the reference edge, ending it over the ramp
+        want = 0.0
+        if settings.boost_cycles > 0 and cycle >= settings.wake_cycles:
+            if cycle < boost_end:
+                want = 1.0
+            elif cycle < boost_end + settings.ramp_cycles:
+                want = 1.0 - (cycle - boost_end + 1) / (settings.ramp_cycles + 1)
+        if want != boost and plant.boosted_network is not None:
+            nodes = network.nodes(modes)
+            network, pump = plant.boosted(want)
+            modes = network.modes(nodes)
+            tune = network.tune
+            standard = network.step(width)
+            boost = want
+
+        # release the divider on this edge
+        if cycle == settings.wake_cycles:
+            target = phase + 2.0 * next(moduli) + settings.divider_delay * curve(vtune)
+
+        # clock the detector on the reference edge
+        if detector and reset_end is None:
+            last_reference = edge
+            up = True
+            if down:
+                reset_end = edge + settings.reset
+
+        for step in range(settings.steps):
+            if cycle == settings.wake_cycles and step == settings.release_steps:
+                detector = True
+            stop_step = edge + (step + 1) * width
+            while True:
+                stop = stop_step
+                event = False
+                if reset_end is not None and reset_end < stop:
+                    stop = reset_end
+                    event = True
+                duration = stop - time
+                current = (pump.up if up else 0.0) - (pump.down if down else 0.0) + (pump.bleed if detector else 0.0)
+                if abs(duration - width) < 1e-9 * width:
+                    decays, responses, weights, drift = standard
+                else:
+                    decays, responses, weights, drift = network.step(duration)
+                # advance the phase on the mean vtune over the step, which is exact for the filter
+                area = sum(weight * mode for weight, mode in zip(weights, modes)) + drift * current
+                phase_ahead = phase + curve(area / duration) * duration if duration > 0 else phase
+                ahead = [decay * mode + response * current for decay, mode, response in zip(decays, modes, responses)]
+                vtune_ahead = sum(weight * mode for weight, mode in zip(tune, ahead))
+                if phase_ahead >= target:
+                    # stop at a feedback edge inside this step
+                    share = (target - phase) / (phase_ahead - phase)
+                    part = share * duration
+                    decays, responses, _, _ = network.step(part)
+                    modes = [decay * mode + response * current for decay, mode, response in zip(decays, modes, responses)]
+                    vtune = sum(weight * mode for weight, mode in zip(tune, modes))
+                    phase = target
+                    time += part
+                    target += 2.0 * next(moduli)
+                    if detector and reset_end is None:
+                        down = True
+                        if last_reference is not None:
+                            errors.append((last_reference, time - last_reference))
+                        if up:
+                            reset_end = time + settings.reset
+                    continue
+                modes, vtune, phase, time = ahead, vtune_ahead, phase_ahead, stop
+                if event:
+                    up = down = False
+                    reset_end = None
+                    continue
+                break
+            time = stop_step
+    phases[cycles] = phase
+    vtunes[cycles] = vtune
+    return phases, vtunes, errors
+
+
+def averaged_error_ppm(phases, ratio, count=AVERAGE_CYCLES):
+    """Frequency error averaged over the count reference cycles ending at each edge, in ppm.
+
+    The first count edges have no whole window behind them and read as not finite.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if phases.size <= count:
+        raise ModelError(f"{phases.size} reference edges, need more than {count}")
+    error = np.full(phases.size, np.inf)
+    error[count:] = 1e6 * ((phases[count:] - phases[:-count]) / (count * ratio) - 1.0)
+    return error
+
+
+def relock_time(error_ppm, period, tolerance=TOLERANCE_PPM, confirm=300):
+    """Time of the first edge after which the averaged error stays under the tolerance.
+
+    The run must hold at least confirm cycles inside the tolerance after that edge.
+    """
+    error_ppm = np.asarray(error_ppm, dtype=float)
+    outside = np.nonzero(~(np.abs(error_ppm) < tolerance))[0]
+    if outside.size == 0:
+        raise ModelError("the frequency error has no window to judge")
+    first = int(outside[-1]) + 1
+    if error_ppm.size - first < confirm:
+        raise ModelError(f"no relock within {error_ppm.size * period * 1e6:.1f} us")
+    return first * period
+
+
+def droop(time, value, after, standby=STANDBY):
+    """Change of a held voltage from its start to the end of standby.
+
+    After the given time the waveform is fitted with a straight line plus one
+    decaying exponential, the buffer's settling, whose time constant is searched
+    over a grid; the fit is extrapolated to the end of standby. A time constant
+    over a third of the fitted span cannot be told from drift and is not tried.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 8:
+        raise ModelError("the hold waveform needs at least eight points")
+    inside = time >= after
+    if np.count_nonzero(inside) < 8 or time[-1] - after <= 0:
+        raise ModelError(f"fewer than eight points after {after:g} s")
+    t, v = time[inside] - after, value[inside]
+    level = float(np.mean(v))
+    v = v - level
+    span = t[-1]
+
+    def fit(constant):
+        columns = [np.ones_like(t), t]
+        if constant is not None:
+            columns.append(np.exp(-t / constant))
+        basis = np.column_stack(columns)
+        solution, *_ = np.linalg.lstsq(basis, v, rcond=None)
+        return float(np.sum((basis @ solution - v) ** 2)), solution
+
+    # search the time constant on a grid, then refine it between its neighbours
+    grid = np.geomspace(span / 200, span / 3, 40)
+    residuals = [fit(constant)[0] for constant in grid]
+    index = int(np.argmin(residuals))
+    low, high = grid[max(index - 1, 0)], grid[min(index + 1, grid.size - 1)]
+    found = optimize.minimize_scalar(lambda logarithm: fit(math.exp(logarithm))[0],
+                                     bounds=(math.log(low), math.log(high)), method="bounded",
+                                     options={"xatol": 1e-6})
+    best = min([fit(None), fit(math.exp(found.x))], key=lambda result: result[0])
+    offset, slope = best[1][0] + level, best[1][1]
+    return float(offset + slope * (standby - after) - value[0])
+
+
+def worst_start(times):
+    """The start with the longest relock, as its name and time."""
+    if not times:
+        raise ModelError("no start to judge")
+    name = max(times, key=lambda key: times[key])
+    return name, times[name]
+
+
+def lock_voltage(curve, ratio):
+    return curve.voltage(ratio * REFERENCE)
+
+
+def starts(curve, ratio, droop_c1, droop_vtune):
+    """Filter states at wake: after standby with the droop, and at either end of the window."""
+    vlock = lock_voltage(curve, ratio)
+    return {
+        "standby": [vlock + droop_c1, vlock + droop_c1, vlock + droop_vtune],
+        "low": [curve.low] * 3,
+        "high": [curve.high] * 3,
+    }
+
+
+def relock(plant, settings, start, length=30e-6):
+    """Relock time from one start, with the frequency error, vtune and time errors of the run."""
+    cycles = int(round(length * REFERENCE))
+    phases, vtunes, errors = simulate(plant, settings, start, cycles)
+    error = averaged_error_ppm(phases, settings.ratio)
+    return relock_time(error, 1.0 / REFERENCE), error, vtunes, errors
+
+
+def fitted(path):
+    frequency, input_impedance, impedance = read_filter(path)
+    return fit_filter(frequency, input_impedance, impedance, FILTER_GUESS)
+
+
+def _plant_and_settings(arguments):
+    curve = Curve(arguments.vtunes, arguments.frequencies)
+    network = fitted(arguments.filter)
+    boosted = fitted(arguments.boosted_filter)
+    plant = Plant(curve=curve, network=Network(network),
+                  pump=Pump(arguments.up, arguments.down, arguments.bleed),
+                  boosted_network=Network(boosted),
+                  boosted_pump=Pump(arguments.up_boost, arguments.down_boost, arguments.bleed_boost))
+    settings = Settings(integer=arguments.integer, fraction=arguments.fraction, reset=arguments.reset,
+                        boost_cycles=arguments.boost_cycles)
+    return plant, settings
+
+
+def parser(description):
+    result = argparse.ArgumentParser(description=description)
+    result.add_argument("filter", help="filter impedances from the model bench")
+    result.add_argument("boosted_filter", help="the same with boost on")
+    result.add_argument("--integer", type=lambda text: int(text, 0), required=True)
+    result.add_argument("--fraction", type=lambda text: int(text, 0), required=True)
+    result.add_argument("--vtunes", type=float, nargs="+", required=True)
+    result.add_argument("--frequencies", type=float, nargs="+", required=True)
+    for name in ("up", "down", "bleed", "up-boost", "down-boost", "bleed-boost", "reset"):
+        result.add_argument(f"--{name}", type=float, required=True)
+    return result
+
+
+def _main(argv):
+    command = argv[0] if argv else ""
+    if command == "droop":
+        options = argparse.ArgumentParser(description="droop of a held voltage over standby")
+        options.add_argument("waves")
+        options.add_argument("vector")
+        options.add_argument("--after", type=float, required=True)
+        options.add_argument("--standby", type=float, default=STANDBY)
+        arguments = options.parse_args(argv[1:])
+        table = waves.load(arguments.waves)
+        change = droop(waves.column(table, "time"), waves.column(table, arguments.vector),
+                       arguments.after, arguments.standby)
+        print(f"droop_mv = {change * 1e3:.6g}")
+        return
+
+    options = parser("relock from wake")
+    options.add_argument("--boost-cycles", type=int, required=True)
+    options.add_argument("--droop-c1", type=float, required=True, help="C1 over standby, mV")
+    options.add_argument("--droop-vtune", type=float, required=True, help="vtune over standby, mV")
+    arguments = options.parse_args(argv)
+    plant, settings = _plant_and_settings(arguments)
+    period = 1.0 / REFERENCE
+
+    # judge each start
+    times = {}
+    first_error = math.nan
+    for name, start in starts(plant.curve, settings.ratio, arguments.droop_c1 * 1e-3,
+                              arguments.droop_vtune * 1e-3).items():
+        print(f"relock: start {name}, vtune {start[2]:.4f} V", file=sys.stderr)
+        time, _, _, errors = relock(plant, settings, start)
+        times[name] = time
+        if name == "standby" and errors:
+            first_error = errors[0][1]
+    _, worst = worst_start(times)
+
+    # judge the margin with boost on, over the window and at the lock voltage
+    vlock = lock_voltage(plant.curve, settings.ratio)
+    gains = [plant.curve.gain(v) for v in np.linspace(plant.curve.low, plant.curve.high, 5)]
+    margin, crossover, _ = worst_margin(gains, plant.boosted_pump.icp, settings.ratio, REFERENCE,
+                                        plant.boosted_network.elements, delay=period / 2)
+    margin_lock, _, _ = worst_margin([plant.curve.gain(vlock)], plant.boosted_pump.icp, settings.ratio,
+                                     REFERENCE, plant.boosted_network.elements, delay=period / 2)
+
+    print(f"relock_us = {worst * 1e6:.6g}")
+    for name, time in times.items():
+        print(f"relock_{name}_us = {time * 1e6:.6g}")
+    print(f"relock_first_error_ps = {first_error * 1e12:.6g}")
+    print(f"boost_cycles = {settings.boost_cycles}")
+    print(f"pm_boost_deg = {margin:.6g}")
+    print(f"pm_boost_lock_deg = {margin_lock:.6g}")
+    print(f"bandwidth_boost_mhz = {crossover / 1e6:.6g}")
+    print(f"r1_boost_share_pct = {100.0 * (1.0 - plant.boosted_network.elements.r1 / plant.network.elements.r1):.4g}")
+    print(f"kvco_low_mhz_per_v = {plant.curve.gain(plant.curve.low) / 1e6:.6g}")
+    print(f"kvco_lock_mhz_per_v = {plant.curve.gain(vlock) / 1e6:.6g}")
+    print(f"kvco_high_mhz_per_v = {plant.curve.gain(plant.curve.high) / 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        _main(sys.argv[1:])
+    except (ModelError, waves.MeasureError, ValueError) as error:
+        print(f"relock: {error}", file=sys.stderr)
+        sys.exit(1)

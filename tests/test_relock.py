@@ -1,0 +1,176 @@
+"""Relock model"""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import relock
+from model.loop import Filter, ModelError
+
+PERIOD = 1.0 / relock.REFERENCE
+GAIN = 40e6
+CURRENT = 100e-6
+CENTRE = 3.2e9
+
+
+def linear_loop(zeta, c1=40e-12):
+    """A loop whose frequency error follows y'' + b y' + a y = 0 closely."""
+    a = GAIN * CURRENT / (CENTRE * PERIOD * c1)
+    b = 2.0 * zeta * math.sqrt(a)
+    r1 = b * CENTRE * PERIOD / (GAIN * CURRENT)
+    network = relock.Network(Filter(c1=c1, r1=r1, c2=0.5e-12, r3=1e3, c3=0.1e-12))
+    vtunes = [0.3, 0.6, 0.9]
+    curve = relock.Curve(vtunes, [CENTRE + GAIN * (v - 0.6) for v in vtunes])
+    plant = relock.Plant(curve=curve, network=network, pump=relock.Pump(CURRENT, CURRENT, 0.0))
+    settings = relock.Settings(integer=16, fraction=0, reset=0.0, wake_cycles=0, release_steps=0, first_modulus=16)
+    return plant, settings, a, b
+
+
+def closed_form_relock(a, b, step, cycles=3000):
+    roots = np.roots([1.0, b, a])
+    weights = np.linalg.solve(np.array([[1.0, 1.0], roots]), [step, -b * step])
+    fine = np.arange(0.0, cycles * PERIOD, PERIOD / 50)
+    error = np.real(weights[0] * np.exp(roots[0] * fine) + weights[1] * np.exp(roots[1] * fine))
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (error[1:] + error[:-1]) * PERIOD / 50)])
+    at_edges = np.interp(np.arange(cycles + 1) * PERIOD, fine, integral)
+    averaged = np.full(cycles + 1, np.inf)
+    averaged[64:] = 1e6 * (at_edges[64:] - at_edges[:-64]) / (64 * PERIOD)
+    return relock.relock_time(averaged, PERIOD)
+
+
+@pytest.mark.parametrize("zeta", [1.0, 1.5])
+def test_linear_loop_matches_closed_form(zeta):
+    print(f"linear loop, damping {zeta}")
+    plant, settings, a, b = linear_loop(zeta)
+    step = 2000e-6
+    start = [0.6 + step * CENTRE / GAIN] * 3
+    time, _, _, _ = relock.relock(plant, settings, start)
+    expected = closed_form_relock(a, b, step)
+    assert time == pytest.approx(expected, rel=0.03)
+
+
+def test_slow_start_relocks_from_below_too():
+    plant, settings, a, b = linear_loop(1.0)
+    step = 2000e-6
+    time, error, _, _ = relock.relock(plant, settings, [0.6 - step * CENTRE / GAIN] * 3)
+    assert error[64] < -300
+    assert time == pytest.approx(closed_form_relock(a, b, step), rel=0.03)
+
+
+def test_averaged_error_of_a_known_offset():
+    ratio = 31.25
+    phases = ratio * (1 + 25e-6) * np.arange(200)
+    error = relock.averaged_error_ppm(phases, ratio)
+    assert np.all(np.isinf(error[:64]))
+    assert np.allclose(error[64:], 25.0)
+    assert np.allclose(relock.averaged_error_ppm(ratio * (1 - 25e-6) * np.arange(200), ratio)[64:], -25.0)
+
+
+def test_relock_time_is_the_last_exit():
+    error = np.zeros(1000)
+    error[:64] = np.inf
+    error[100] = 12.0
+    error[400] = -11.0
+    assert relock.relock_time(error, PERIOD) == pytest.approx(401 * PERIOD)
+
+
+def test_unconfirmed_relock_fails():
+    error = np.zeros(500)
+    error[:64] = np.inf
+    error[400] = 20.0
+    with pytest.raises(ModelError):
+        relock.relock_time(error, PERIOD)
+
+
+def test_short_phase_record_fails():
+    with pytest.raises(ModelError):
+        relock.averaged_error_ppm(np.arange(50.0), 31.25)
+
+
+def test_worst_start_in_both_orders():
+    assert relock.worst_start({"low": 4.1e-6, "high": 3.2e-6}) == ("low", 4.1e-6)
+    assert relock.worst_start({"high": 3.2e-6, "low": 4.1e-6}) == ("low", 4.1e-6)
+    with pytest.raises(ModelError):
+        relock.worst_start({})
+
+
+def test_charge_shares_over_the_filter():
+    elements = Filter(c1=40e-12, r1=32e3, c2=1e-12, r3=33e3, c3=0.6e-12)
+    network = relock.Network(elements)
+    modes = network.modes([0.5, 0.5, 0.5])
+    decays, responses, _, _ = network.step(1e-9)
+    modes = [d * m + r * 10e-6 for d, m, r in zip(decays, modes, responses)]
+    decays, _, _, _ = network.step(50e-6)
+    settled = network.nodes([d * m for d, m in zip(decays, modes)])
+    assert np.allclose(settled, 0.5 + 10e-15 / 41.6e-12, atol=1e-7)
+
+
+def test_curve_follows_its_points_and_extends_straight():
+    curve = relock.Curve([0.3, 0.45, 0.6, 0.75, 0.9], [3.10e9, 3.11e9, 3.118e9, 3.124e9, 3.128e9])
+    assert curve(0.45) == pytest.approx(3.11e9)
+    assert curve.voltage(3.118e9) == pytest.approx(0.6, abs=1e-6)
+    assert curve(1.0) - curve(0.9) == pytest.approx(0.1 * curve.gain(0.9))
+    assert curve.gain(0.3) > curve.gain(0.9) > 0
+
+
+@pytest.mark.parametrize("vtunes, frequencies", [
+    ([0.3, 0.6], [3.1e9, 3.2e9]),
+    ([0.3, 0.6, 0.9], [3.1e9, 3.2e9]),
+    ([0.3, 0.6, 0.9], [3.1e9, float("nan"), 3.2e9]),
+    ([0.9, 0.6, 0.3], [3.1e9, 3.15e9, 3.2e9]),
+    ([0.3, 0.6, 0.9], [3.1e9, 3.2e9, 3.1e9]),
+])
+def test_garbled_curve_fails(vtunes, frequencies):
+    with pytest.raises(ModelError):
+        relock.Curve(vtunes, frequencies)
+
+
+def test_target_outside_the_window_fails():
+    curve = relock.Curve([0.3, 0.6, 0.9], [3.1e9, 3.12e9, 3.14e9])
+    with pytest.raises(ModelError):
+        curve.voltage(3.2e9)
+
+
+@pytest.mark.parametrize("up, down, bleed", [(0.0, 1e-4, 0.0), (1e-4, -1e-4, 0.0), (1e-4, 1e-4, float("nan"))])
+def test_bad_pump_fails(up, down, bleed):
+    with pytest.raises(ModelError):
+        relock.Pump(up, down, bleed)
+
+
+def test_missing_filter_file_fails(tmp_path):
+    print("relock command on a missing filter file")
+    command = [sys.executable, "-m", "model.relock", str(tmp_path / "none.dat"), str(tmp_path / "none.dat"),
+               "--integer", "15", "--fraction", "0xA000", "--vtunes", "0.3", "0.6", "0.9",
+               "--frequencies", "3.1e9", "3.12e9", "3.14e9", "--up", "1e-4", "--down", "1e-4",
+               "--bleed", "-1.5e-5", "--up-boost", "2e-4", "--down-boost", "2e-4", "--bleed-boost", "-3e-5",
+               "--reset", "6e-10", "--boost-cycles", "300", "--droop-c1", "1", "--droop-vtune", "1"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "relock_us" not in result.stdout
+
+
+def test_boost_level_sets_r1_and_currents_in_proportion():
+    normal = Filter(c1=40e-12, r1=32e3, c2=1e-12, r3=33e3, c3=0.6e-12)
+    boosted = Filter(c1=40e-12, r1=17.6e3, c2=1e-12, r3=33e3, c3=0.6e-12)
+    plant, _, _, _ = linear_loop(1.0)
+    plant.network = relock.Network(normal)
+    plant.boosted_network = relock.Network(boosted)
+    plant.pump = relock.Pump(100e-6, 101e-6, -15e-6)
+    plant.boosted_pump = relock.Pump(200e-6, 202e-6, -30e-6)
+    network, pump = plant.boosted(0.25)
+    assert network.elements.r1 == pytest.approx(28.4e3)
+    assert (pump.up, pump.down, pump.bleed) == pytest.approx((125e-6, 126.25e-6, -18.75e-6))
+    assert plant.boosted(0.0)[1] is plant.pump
+    assert plant.boosted(1.0)[0] is plant.boosted_network
+
+
+@pytest.mark.parametrize("changes", [{"integer": 40}, {"fraction": 70000}, {"reset": -1e-9},
+                                     {"steps": 2}, {"release_steps": 20}, {"boost_cycles": -1}])
+def test_bad_settings_fail(changes):
+    values = dict(integer=15, fraction=0xA000, reset=6e-10)
+    values.update(changes)
+    with pytest.raises((ModelError, ValueError)):
+        relock.Settings(**values)

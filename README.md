@@ -65,6 +65,57 @@ Block figures that no row judges, from the same runs:
 | Reference receiver delay (ps) | 152 | 203 | 113 | refbuf |
 
 
+## Logic
+
+The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. The sequencer, registers, band search and lock detector run on ref_clk. The modulator and the edge counters run on fb with asynchronous reset, and their counts reach ref_clk through two-flop synchronisers with a request and acknowledge, or in Gray code. The logic testbench (`benches/logic.tcl`) runs cocotb on Icarus around a behavioural tank, divider, detector, pump and filter, and the reset test (`benches/reset.tcl`) runs Icarus with the divider clock stopped.
+
+| State | What happens | Leaves when |
+|---|---|---|
+| RESET | refbuf alone is on, everything else off, codes 0, modulator in reset | enable set |
+| BIAS | en_bias high for 64 reference cycles | count done |
+| SEARCH | en high, detector in reset, preset vmid, modulator in reset so the divider runs at INT; coarse 0 at medium 7 first, then a binary search on the coarse code at medium 7 and on the medium code, then the next medium code up if it is nearer; each step waits 256 cycles and counts fb over 1024 | codes chosen, or coarse 0 at medium 7 below the target (CAL_FAIL) |
+| GAIN | counts of 16,384 cycles at vmid and at vlo (vmid at or above the target) or vhi, trim nearest the nominal gain-current product | trim set, or coarse 15 and medium 14 still above the target at vlo (CAL_FAIL) |
+| CAL_FAIL | codes held at the extreme, cal_fail set | enable cleared |
+| CLOSE | 256 cycles at the nearer tap with the divider and detector held, bookkeeping cleared, divider released on a reference edge and the detector just after it; re-armed if the count difference reaches 2 | 64 good cycles and the 500-cycle relock timer: LOCKED, or STANDBY if requested; 32 windows of 1024 cycles: SEARCH |
+| LOCKED | lock high | count difference 2 or phase test failing 4 cycles running: SEARCH (counted); a write: SEARCH; standby request: STANDBY |
+| STANDBY | modulator gated through the fb-domain synchroniser with the detector in reset and hold high, then en low and the divider held; en_bias stays high | standby released, or 10 ms passed (refresh relock with the outputs gated) |
+| WAKE | en high for 16 cycles, divider released on the 16th edge with the accumulated fraction added to the modulator's first stage, detector released just after | CLOSE with boost for 300 cycles, or SEARCH after a write to INT, FRAC or BAND |
+
+The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is more than 5.0 ns late (7.6 to 8.0 divider-input periods over 3.05 to 3.20 GHz). The window comes from ref_clk's duty cycle, so refbuf's duty must stay above 35% to keep it at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake, and lock stays low until the 500-cycle relock timer has run out and 64 good cycles have passed. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference from refbuf |
+| fb | in | 1 | divider output, clock of the divider domain |
+| rst_n | in | 1 | asynchronous reset, active low |
+| bus_address | in | 3 | register address |
+| bus_write_data | in | 16 | write data |
+| bus_write | in | 1 | write strobe, sampled on ref_clk |
+| bus_read_data | out | 16 | read data, one cycle after the address |
+| standby | in | 1 | standby pin, synchronised, ORed with CTRL standby |
+| up, dn | in | 1 each | detector outputs for the phase test |
+| en | out | 1 | oscillator core, pump and dividers |
+| en_bias | out | 1 | bias and replica buffer, high from BIAS on and in standby |
+| rst_pfd | out | 1 | detector held in reset, bleed off |
+| rst_div | out | 1 | divider chain held |
+| preset | out | 2 | 00 released, 01 vlo, 10 vmid, 11 vhi |
+| hold, boost | out | 1 each | filter hold switch, pump and R1 boost |
+| trim, tail | out | 3 each | pump trim, tail trim |
+| coarse_code, medium_code | out | 4 each | band codes |
+| modulus | out | 5 | divider modulus, fb domain |
+| out_en | out | 1 | clock buffers enabled, low while standby is requested |
+| lock | out | 1 | lock |
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [2] restart search (reads 0), [3] band override, [4] trim override, [7:5] pump trim, [10:8] tail trim | 0x0480 |
+| 1 | FRAC | [15:0] fraction | 0xA000 |
+| 2 | INT | [4:0] integer part | 15 |
+| 3 | BAND | [3:0] coarse, [7:4] medium; reads the selected codes, a write sets the forced codes and restarts the search | 0 |
+| 4 | STATUS | [0] lock, [1] searching, [2] cal_fail, [3] refused, [7:4] state, [15:8] loss-of-lock count | 0 |
+
+A write to INT or FRAC is taken, and restarts the search, only if every modulus stays within 8 to 31. That means INT 8 to 31 with FRAC 0, and INT 11 to 27 otherwise. A refused write keeps the old value, sets refused and leaves the loop running. The next accepted write clears refused.
+
 ## What you need
 
 | Tool | Use |
@@ -75,7 +126,7 @@ Block figures that no row judges, from the same runs:
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and standard cells |
 | Tcl 8.6, Python 3 with venv, make | bench scripts, the model, the build |
 
-`make venv` builds the Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, Matplotlib and pytest).
+`make venv` builds the Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb).
 
 ## Commands
 

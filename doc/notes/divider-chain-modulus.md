@@ -8,7 +8,7 @@ A second problem came with range extension. When the chain went from three cells
 
 ## Fix
 
-m0..m4 are taken into a register on the rising edge of cell 2's modulus output, which comes one input period before each rising edge of fb. The modulator may change m0..m4 from the rising edge of fb until 3.5 ns after it, and the value sets the period that begins at the next rising edge of fb. Cell 4 is held in reset while the registered m4 is low, so that it starts from a known state.
+m0..m4 are taken into a register on the rising edge of cell 2's modulus output, which comes one input period before each rising edge of fb. The value sets the period that begins at the next rising edge of fb. The register has since moved to cell 3's modulus output, and the window in which the modulator may change m0..m4 is 2.8 ns after the rising edge of fb (see the note on the modulus window). Cell 4 is held in reset while the registered m4 is low, so that it starts from a known state.
 
 ## Limits
 

@@ -12,6 +12,6 @@ Each latch stacks a data pair, a clock pair and a tail of bias units. At the slo
 
 Each latch now runs at 1 mA (20 bias units) with 560 ohm loads and 20 um devices, so that every device of the stack is in moderate inversion. The clock bias is 0.8 vdd, and the coupling capacitors are 220 fF, which passes about 77% of the tank swing. The divide-by-two then follows 2.5 and 3.7 GHz at the slow, typical and fast corners.
 
-## Still open
+## Later
 
-The CML 2/3 cell follows the divide-by-two up to 1.6 GHz at the slow corner but not 1.75 GHz, so its 1.85 GHz target is met only at the typical and fast corners. The divider chain never runs above 1.6 GHz.
+The CML 2/3 cell followed the divide-by-two up to 1.6 GHz at the slow corner but not 1.75 GHz. The chain was then made faster, and the chain bench now runs it at 1.90 and 1.25 GHz of divider input at every corner (see the note on the chain's speed).

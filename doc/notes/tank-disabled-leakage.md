@@ -11,3 +11,7 @@ With en low the tail gates are pulled to ground, but the tail is 788 um wide, an
 ## Fix
 
 A 200 um footer at minimum length is placed under the tail, with its gate on the buffered enable. With en low the two stacked devices cut the leakage to 0.05 uA at the slow corner, and with en high the footer drops about 20 mV at 5 mA. The tuning bench prints `disabled_current_ua` and `disabled_tank_v` at every corner.
+
+## Later
+
+The tail mirror's gate filter changed this. The tail gates now keep their filtered bias through standby, so that the core restarts at full current, and the footer alone holds the core off. The core then draws about 4.1 uA at typical and 4.7 uA at the slow corner with en low (tuning bench, `disabled_current_ua`). That is under 1% of the 0.6 mA that the pump and its replica buffer draw in standby, which has no row of its own.
