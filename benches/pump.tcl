@@ -270,7 +270,9 @@ append text "vvtune vtune 0 [expr {$middle - $gain_step}]\n"
 append text "vtank vdd_tank 0 {vdd}\n"
 append text "xtank tank_p tank_n vtune ibn_vco tank_en tail0 tail1 tail2 coarse0 coarse1 coarse2 coarse3 medium0 medium1 medium2 medium3 vdd_tank 0 tank\n"
 append text ".ic v(tank_p)={vdd+0.25} v(tank_n)={vdd-0.25}\n"
-append text ".options method=trap\n"
+# A shunt of 1e12 ohm on every node lets the bias block's bipolar converge in the
+# first nanosecond after the kick, where the fast corner's run stopped without it.
+append text ".options method=trap rshunt=1e12\n"
 append text ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
 set gain_files {}
 foreach vtune [list [expr {$middle - $gain_step}] [expr {$middle + $gain_step}]] {

@@ -19,34 +19,13 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Each was printed by `signoff sim signoff/pll.toml BENCH --corner CORNER` on the bench named in the last column while the blocks were designed, and the rows were reproduced by the whole `signoff run signoff/pll.toml` that `.ci/run` makes on a clean clone. That run ended in SIGNOFF OPEN, with everything that failed listed in `signoff/pending`, and its specification checks took 41 minutes on 8 cores. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). The model's figures come from the phase-domain model fed by block measurements that the same bench makes at that corner. A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. Each comes from the whole `signoff run signoff/pll.toml` that `.ci/run` made on a clean clone of the commit that added the logic and the noise and relock models, except where the last column names a `signoff sim` run. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Bench, source |
-|---|---|---|---|---|---|
-| Lowest frequency over every code and the control window | at most 3.05 GHz | 2.734 | 2.624 | 2.828 | tuning, schematic |
-| Highest frequency | at least 3.20 GHz | 3.568 | 3.494 | 3.628 | tuning, schematic |
-| Least overlap of adjacent bands | at least 30% | 54.0 | 49.0 | 56.3 | tuning, schematic |
-| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.87 (open) | | | divider, schematic |
-| Lowest duty cycle, 30 mismatch samples | at least 48.5% | 49.37 | | | divider, schematic |
-| Highest duty cycle, 30 mismatch samples | at most 51.5% | 50.56 | | | divider, schematic |
-| Reference spur | at most -40 dBc | -64.1 | -66.4 | -62.4 | pump, schematic |
-| Phase margin, worst over the searched band's window | at least 50 deg | 60.8 | 56.8 | 61.7 | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW | 15.2 | 12.2 | 18.5 | cycles, schematic |
-| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
-| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
-| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 16.0 | 3.0 | 1.5 | settle, schematic and behavioural |
-| Model against the settling run | at most 20% | 6.2 | 3.5 | 5.6 | settle, model and schematic |
-| Hold error after a phase step, whole transistor loop | at most 20 ps | open | | | loop (`make loop-full`), not completed |
-| Model against the whole transistor loop | at most 20% | open | | | loop (`make loop-full`), not completed |
-| Integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | open | | | model, not built |
-| Relock from standby | at most 5 us | open | | | model, not built |
-| Worst near-integer fractional spur (stretch) | at most -45 dBc | open | | | model, not built |
-| Logic bench, reset test, flow | | open | | | not built |
-| Divider chain periods against the modulus, ratios 8 to 31 | 0 | 0 | 0 | 0 | chain, schematic |
+@@RESULTS@@
 
-The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. Its phase step is the distance from the first detector time error to the balance point that the bleed sets (1.46 to 1.59 ns late): 435, 495 and 371 ps at typical, slow and fast, larger than the 200 ps aimed at because the receiver and buffer delays are estimated. At typical its balance point still drifts slowly at the end of the run (`doc/notes/settle-balance-drift.md`).
+The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us, and its hold window and drift are judged over its end. At typical the time error rose by about 41 ps between 1.0 and 3.45 us in a development run and then held, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
-The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects (coarse 6 and medium 8 at typical, 4 and 9 at slow, 8 and 8 at fast), with vtune at the lock voltage of that band and the second divider edge 100 ps late of the balance point, and judges the ten reference cycles that follow the first. The modulator runs from its RTL through d_cosim, and its modulus sequence matched the bit-exact model in every run. A pump correction is judged against the cycle before it, because the pump's switching moves the real balance point up to 170 ps from the one that its static currents predict (`doc/notes/cycles-sign-reference.md`).
+The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 26 ns, times the oscillator over a whole divider period and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
 Block figures that no row judges, from the same runs:
 
@@ -64,6 +43,33 @@ Block figures that no row judges, from the same runs:
 | Modulus loop between the first two 2/3 cells (ps, 625 available) | 400 | 535 | 308 | chain |
 | Reference receiver delay (ps) | 152 | 203 | 113 | refbuf |
 
+
+## Phase noise
+
+The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench makes it at the typical corner from decks that it runs at the searched band and lock voltage (`benches/lib/noise.tcl`), and `model/noise.py` carries every source through the loop's transfer functions with the fitted filter, the measured oscillator gain and pump current, a ratio of 31.25 and half a reference period of sampling delay.
+
+| Source | How it is found |
+|---|---|
+| Oscillator | 24 charge kicks in one transient of the loaded tank at 200 steps a cycle give the impulse sensitivity, and .noise at 12 bias points of the cycle, at the carrier and at five points a decade from 1 kHz to 100 MHz, gives each device's noise into both tank nodes, so the tail mirror's filter shows at every offset |
+| Pump and bleed | .noise of the output current with the pump off, up alone and both on, weighted by the share of the reference period that each state lasts |
+| Filter | .noise of vtune with the filter and varactor |
+| Reference receiver | .noise of the first stage at its threshold, over the slope of the 200 ps reference edge |
+| Detector, divider and output path | sqrt(kT/C) over the edge slope of each CMOS stage, an estimate that is not simulated |
+| Modulator | the MASH's feedback edge errors through a cycle-by-cycle pump with the measured up, down and bleed currents, over 262,144 reference cycles at fractions 0xA000 and 0xA001 |
+
+@@NOISE_TABLE@@
+
+With the pump's up and down currents 3% apart, the modulator's jitter stays within @@FOLD@@% of its matched value, because the bleed keeps the detector on one side (least time error @@LOWEST@@ ps). `doc/plots/phase_noise.png` shows the phase noise by source from a development run of the same steps at typical.
+
+## Standby and relock
+
+In standby the logic gates the modulator's clock first, then takes en low with the detector held in reset and the hold switch open. The bias (en_bias) and the pump's replica buffer stay on, so vbuf holds the varactor side, and the pump's sources keep running into vbuf so that the full up current is there at the release. The oscillator's footer alone switches the core, and its tail gates keep their filtered bias. On wake, the divider is released on the 16th reference edge and the detector just after it, and boost doubles the pump and shorts 45% of R1 for 300 reference cycles.
+
+Relock is counted from the wake request until the frequency error, averaged over the 64 reference cycles that end at that time, stays under 10 ppm. The model bench runs a time-stepped loop at every corner with the measured pump, bleed, reset path and filter, the searched band's curve over 0.3 to 0.9 V and the modulator's sequence, from three starts: 10 ms of standby with the droop that its hold deck measures, and vtune at either end of the control window.
+
+@@RELOCK_TABLE@@
+
+The model starts the divider with a first period of 16 and no release delay. The logic holds the modulus at INT plus the last modulator output through standby, so the real first edge can lie further from the balance point, and the oscillator's tail is still short after a wake (corewake bench). Neither is in the model yet (`signoff/pending`, wake-first-edge and the corewake rows).
 
 ## Logic
 
