@@ -21,28 +21,77 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. Each comes from the whole `signoff run signoff/pll.toml` that `.ci/run` made on a clean clone of the commit that added the logic and the noise and relock models, except where the last column names a `signoff sim` run. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
-@@RESULTS@@
+| Row | Limit | Typical | Slow | Fast | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency over every code and the control window | at most 3.05 GHz | 2.74 | 2.62 | 2.83 | tuning, schematic |
+| Highest frequency | at least 3.20 GHz | 3.57 | 3.49 | 3.63 | tuning, schematic |
+| Least overlap of adjacent bands | at least 30% | 49.6 | 41.3 | 55.6 | tuning, schematic |
+| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.91 (open) |  |  | divider, schematic |
+| Lowest duty cycle, 30 mismatch samples | at least 48.5% | 49.4 |  |  | divider, schematic |
+| Highest duty cycle, 30 mismatch samples | at most 51.5% | 50.6 |  |  | divider, schematic |
+| Reference spur | at most -40 dBc | -63.8 | -67.1 | -60.3 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 61.0 | 61.1 | model, model fed by the schematic |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.37 |  |  | model, model fed by the schematic |
+| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.29 | 4.43 | 4.29 | model, model fed by the schematic |
+| Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -47.6 | -44.7 (missed, stretch) | model, model fed by the schematic |
+| Power over ten reference cycles in lock | at most 90 mW |  | 12.6 |  | cycles, schematic |
+| Divider periods that differ from the modulus | 0 |  | 0 |  | cycles, schematic |
+| Pump corrections of the wrong sign, each cycle against the one before | 0 |  | 0 |  | cycles, schematic |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm |  | 242.7 (open) |  | cycles, schematic |
+| Mean net pump charge a judged cycle | within 10 fC |  | -5.95 |  | cycles, schematic |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.428 | 0.694 | 4.17 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 17.3 | 12.8 | 20.3 (open) | settle, model and schematic |
+| Drift of the time error over the settling run's last microsecond | within 5 ps | 1.58 | 3.07 | 29.8 (open) | settle, schematic and behavioural |
+| Hold error after a phase step, whole transistor loop | at most 20 ps | open |  |  | loop (`make loop-full`), not run |
+| Model against the whole transistor loop | at most 20% | open |  |  | loop (`make loop-full`), not run |
+| Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
+| First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
+| Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
+| Standby droop over 10 ms from either end of the window | at most 150 mV | 15.6 | 20.0 | 33.1 | hold, schematic |
+| Up current when the detector is released after a wake | 98 to 102% | 100.0 | 100.0 | 100.0 | wake, schematic |
+| vtune at the release against C1's standby level | within 5 mV | 1.15 | 0.891 | 1.38 | wake, schematic |
+| Bleed into out while the detector is held in reset | at most 100 nA | 2.64e-09 | 9.12e-07 | 5.1e-12 | wake, schematic |
+| Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake, schematic, `signoff sim` at each corner |
+| Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake, schematic, `signoff sim` at each corner |
+| Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake, schematic, `signoff sim` at each corner |
+| Up and down mismatch, worst of 30 mismatch samples | within 3% | 3.96 (open) |  |  | match, schematic |
+| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | 0.951 | 1.01 | 1.36 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Bleed, share of the pump current | 12.5 to 20% | 15.3 | 15.3 | 15.2 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.471 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Boost ratio | 1.8 to 2.2 | 1.92 | 1.9 | 1.92 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 4.5 | 0.29 | 18.0 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Replica buffer error at trim 7 with boost | at most 20 mV | 8.9 | 7.28 | 10.6 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
+| Change of the modulator's jitter with 3% pump mismatch | within 5% | 1.5 |  |  | model, model fed by the schematic |
+| Least detector time error with the bleed, fraction 0xA001 | at least 0 ps | 273.2 |  |  | model |
+| Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant |
+| Cases run in the logic bench | at least 6 | 22 |  |  | logic |
+| Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
+| Logic through the kit's OpenROAD flow | 0 violations, no negative slack | open |  |  | flow, not built |
 
-The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us, and its hold window and drift are judged over its end. At typical the time error rose by about 41 ps between 1.0 and 3.45 us in a development run and then held, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
+The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us, and its hold window and drift are judged over its end. In the clean-clone run the time error moves by 1.6 and 3.1 ps over the last microsecond at typical and slow but by 29.8 ps at fast, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 26 ns, times the oscillator over a whole divider period and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
-Block figures that no row judges, from the same runs:
+Block figures that no row judges, from the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Oscillator gain at the searched band's lock voltage (MHz/V) | 35.0 | 44.4 | 41.7 | settle |
-| Tank current (mA) | 4.07 | 3.60 | 4.57 | tuning |
-| Pump current at trim 4 (uA) | 109.7 | 98.1 | 124.8 | pump |
-| Bleed, share of the pump current (%) | 15.3 | 15.3 | 15.3 | pump |
-| Up and down mismatch, worst over 0.3 to 0.9 V (%) | -1.11 | -1.18 | -1.18 | pump |
-| Detector reset path (ns) | 0.63 | 0.88 | 0.47 | pump |
-| Loop bandwidth at the gain of the least margin (MHz) | 0.80 | 0.90 | 0.45 | model |
+| Searched band (coarse, medium) | 6, 9 | 4, 9 | 8, 8 | model |
+| Lock voltage of the searched band (V) | 0.684 | 0.581 | 0.541 | model |
+| Oscillator gain at the lock voltage (MHz/V) | 38.7 | 40.2 | 37.6 | model |
+| Pump current at trim 4 (uA) | 110.0 | 97.9 | 123.3 | model |
+| Loop bandwidth at the gain of the least margin (MHz) | 0.66 | 0.66 | 0.45 | model |
+| Balance point that the switching pump keeps (ps) | 1564 | 1497 | 1573 | model |
+| Net charge against time error, slope (uA) | 90.2 | 81.5 | 101.7 | model |
+| Reference receiver delay (ps) | 68 | 109 | 34 | model |
+| Tank current (mA) | 3.93 | 3.49 | 4.40 | tuning |
+| Core current with en low (uA) | 4.7 | 4.1 | 5.6 | tuning |
 | Bias unit current (uA, 50 nominal) | 50.1 | 45.8 | 55.5 | bias |
 | Pump current times R1, against typical | 1.000 | 1.026 | 0.989 | bias |
-| Modulus loop between the first two 2/3 cells (ps, 625 available) | 400 | 535 | 308 | chain |
-| Reference receiver delay (ps) | 152 | 203 | 113 | refbuf |
-
+| Modulus loop between the first two 2/3 cells at 1.90 GHz (ps, 526 available) | 274 | 354 | 217 | chain |
+| Modulus register setup time (ps) | 52 | 79 | 24 | chain |
 
 ## Phase noise
 
@@ -57,9 +106,23 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 | Detector, divider and output path | sqrt(kT/C) over the edge slope of each CMOS stage, an estimate that is not simulated |
 | Modulator | the MASH's feedback edge errors through a cycle-by-cycle pump with the measured up, down and bleed currents, over 262,144 reference cycles at fractions 0xA000 and 0xA001 |
 
-@@NOISE_TABLE@@
+The figures below come from the model bench at typical in the clean-clone run (band coarse 6 and medium 9, lock at 0.684 V, 38.7 MHz/V, 110 uA, loop bandwidth 0.66 MHz).
 
-With the pump's up and down currents 3% apart, the modulator's jitter stays within @@FOLD@@% of its matched value, because the bleed keeps the detector on one side (least time error @@LOWEST@@ ps). `doc/plots/phase_noise.png` shows the phase noise by source from a development run of the same steps at typical.
+| Source | Jitter, 10 kHz to 100 MHz (ps rms) |
+|---|---|
+| Oscillator, tail mirror and bias | 1.03 |
+| Oscillator, cross pair, coil, banks, varactor and divider load | 0.12 |
+| Modulator quantization | 0.72 |
+| Pump | 0.45 |
+| Bleed | 0.22 |
+| Pump reference | 0.15 |
+| Loop filter | 0.11 |
+| Reference receiver, detector, dividers and output path (estimates) | 0.04 |
+| Total (limit 1.5 ps) | 1.37 |
+
+The phase noise at 1 MHz is -110.7 dBc/Hz at the quadrature clock. The tail and bias term is mostly the thermal noise of the tail mirror's 200 kohm filter resistor and the bias block's flicker above the filter's corner (`doc/notes/noise-tail-bias-flicker.md`).
+
+With the pump's up and down currents 3% apart, the modulator's jitter stays within 1.5% of its matched value, because the bleed keeps the detector on one side (least time error 273 ps at fraction 0xA001). `doc/plots/phase_noise.png` shows the phase noise by source from a development run of the same steps at typical.
 
 ## Standby and relock
 
@@ -67,7 +130,17 @@ In standby the logic gates the modulator's clock first, then takes en low with t
 
 Relock is counted from the wake request until the frequency error, averaged over the 64 reference cycles that end at that time, stays under 10 ppm. The model bench runs a time-stepped loop at every corner with the measured pump, bleed, reset path and filter, the searched band's curve over 0.3 to 0.9 V and the modulator's sequence, from three starts: 10 ms of standby with the droop that its hold deck measures, and vtune at either end of the control window.
 
-@@RELOCK_TABLE@@
+The figures below come from the model bench in the clean-clone run, model fed by the schematic.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Relock from 10 ms of standby with the hold bench's droop (us) | 4.29 | 4.35 | 4.28 |
+| Relock from vtune at 0.3 V (us) | 4.28 | 4.43 | 4.28 |
+| Relock from vtune at 0.9 V (us) | 4.29 | 4.28 | 4.29 |
+| Phase margin in boost, worst over the window (deg) | 57.7 | 59.4 | 51.9 |
+| Oscillator gain at 0.3 V, lock voltage and 0.9 V (MHz/V) | 27.6, 38.7, 30.1 | 29.7, 40.2, 27.9 | 21.9, 37.6, 32.3 |
+
+The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference either side of an integer, at the quadrature output.
 
 The model starts the divider with a first period of 16 and no release delay. The logic holds the modulus at INT plus the last modulator output through standby, so the real first edge can lie further from the balance point, and the oscillator's tail is still short after a wake (corewake bench). Neither is in the model yet (`signoff/pending`, wake-first-edge and the corewake rows).
 
@@ -147,20 +220,27 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 ## Benches
 
-Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
+Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench at typical on one core of this machine, from the ngspice logs of the runs above. The machine ran up to nine benches at once, which slows each by up to two times.
+The cost of each bench from the ngspice logs of the clean-clone run, in minutes of one core for each corner (typical, slow, fast) or for all samples. That run ran up to eleven simulations on 8 cores, which slows each by up to two times. The benches took about 415 CPU minutes in all, far over the 200 aimed at, and the longest bench-corners (settle and cycles) take 40 to 48 minutes each, so CI cannot finish in 30 minutes on 8 cores (ci-cost in `signoff/pending`).
 
-| Bench | Decks | Time steps | ms a step | Minutes |
-|---|---|---|---|---|
-| tuning | .ac of every code, 18 transients, start-up | 22,258 | 11 to 14 | 5.7 |
-| divider | one transient a mismatch sample | 1,508 a sample | 7 to 26 | 2 for 30 samples |
-| chain | three ratio pairs | 14,842 | 19 to 21 | 5 |
-| pump | currents, presets, hold, gain, two lock runs | 39,808 | 3 to 11 | 4.1 |
-| model | band search, tuning curve, pump currents, filter .ac | about 18,000 | 12 to 40 | 5 |
-| settle | as model, then 3 us of the settling run | 68,048 in the settling run | 9.8 | 16 |
-| cycles | band search, tuning curve, pump currents, then the whole loop for 20 ns and for 131 ns | 3,506 and 21,940 in the whole loop | 52 to 56 | 25 |
-| loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 36 to 59 | 190 to 310, estimated from the cycles run |
+| Bench | Decks | Time steps a corner | Minutes |
+|---|---|---|---|
+| tuning | .ac of every code, 18 transients, start-up | 22,400 | 14.9, 14.6, 14.8 |
+| divider | one transient a mismatch sample | 1,500 a sample | 37.6 for 30 samples |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 8.3 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 9.8, 7.6, 8.2 |
+| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 9.6, 9.9, about 10 |
+| wake | asleep and awake runs of 204 ns | 10,700 | 2.3, 2.2, 2.7 |
+| hold | two 20 us standby runs | 2,070 | 0.5, 0.4, 0.6 |
+| bias | operating point and start-up | 25,060 | 0.5, 0.4, 0.6 |
+| corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (`signoff sim`) |
+| model | band search, window curve, pump, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 17,300 (40,800 at typical) | 27.1, 11.1, 11.5 |
+| settle | as model without the relock decks, then 4 us of the settling run | 101,000 to 106,000 | 40.8, 41.7, 42.5 |
+| cycles | as model without the relock decks, then the whole loop for 26 ns and for 136 ns | 18,000 to 39,000 | 21.4 and 23.9 before the main run, 47.7 at slow in all |
+| logic | cocotb on Icarus, 22 cases | | about 4 |
+| reset | one Icarus run | | under 0.1 |
+| loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
 
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 

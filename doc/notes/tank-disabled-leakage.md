@@ -14,4 +14,4 @@ A 200 um footer at minimum length is placed under the tail, with its gate on the
 
 ## Later
 
-The tail mirror's gate filter changed this. The tail gates now keep their filtered bias through standby, so that the core restarts at full current, and the footer alone holds the core off. The core then draws about 4.1 uA at typical and 4.7 uA at the slow corner with en low (tuning bench, `disabled_current_ua`). That is under 1% of the 0.6 mA that the pump and its replica buffer draw in standby, which has no row of its own.
+The tail mirror's gate filter changed this. The tail gates now keep their filtered bias through standby, so that the core restarts at full current, and the footer alone holds the core off. The core then draws 4.7, 4.1 and 5.6 uA at typical, slow and fast with en low (tuning bench, `disabled_current_ua`, clean-clone run). That is under 1% of the 0.6 mA that the pump and its replica buffer draw in standby, which has no row of its own.
