@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= typ
 
-.PHONY: all venv rtl test check loop loop-full cycles settle plots clean
+.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots clean
 
 all: venv rtl
 	signoff sim signoff/pll.toml cycles --corner $(CORNER)
@@ -42,6 +42,10 @@ check: test rtl
 # Run the whole transistor loop at one corner
 loop-full: venv rtl
 	signoff sim benches/loop_full.toml loop --corner $(CORNER)
+
+# Wake the oscillator core from standby at every corner
+corewake: venv
+	signoff sim benches/corewake.toml corewake --corner typ,slow,fast
 
 # Redraw the plots
 plots: venv

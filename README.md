@@ -51,9 +51,9 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Up current when the detector is released after a wake | 98 to 102% | 100.0 | 100.0 | 100.0 | wake, schematic |
 | vtune at the release against C1's standby level | within 5 mV | 1.15 | 0.891 | 1.38 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.64e-09 | 9.12e-07 | 5.1e-12 | wake, schematic |
-| Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake, schematic, `signoff sim` at each corner |
-| Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake, schematic, `signoff sim` at each corner |
-| Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake, schematic, `signoff sim` at each corner |
+| Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
+| Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
+| Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
 | Up and down mismatch, worst of 30 mismatch samples | within 3% | 3.96 (open) |  |  | match, schematic |
 | Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | 0.951 | 1.01 | 1.36 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
 | Bleed, share of the pump current | 12.5 to 20% | 15.3 | 15.3 | 15.2 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
@@ -214,6 +214,7 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 | `make` | Builds the Python environment and the modulator, then runs the closed loop at typical on transistors: the ten-cycle run started in lock (`cycles`) and the settling run (`settle`), printing their figures. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
+| `make corewake` | Wakes the oscillator core from standby at every corner (`corewake` bench, kept out of CI for its cost). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
 
 Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another corner.
