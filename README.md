@@ -21,6 +21,8 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. Each comes from the whole `signoff run signoff/pll.toml` that `.ci/run` made on a clean clone of the commit that added the logic and the noise and relock models, except where the last column names a `signoff sim` run. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
+That clean-clone run ended in SIGNOFF FAIL, and no whole run was made after the fixes below. The cycles bench ran out of its 60 minutes at typical and fast on the loaded machine, so those cells come from the `signoff sim` run named in the row, or are blank where none finished (the bench now has 150 minutes). The pump bench's gain deck stopped at fast in the bias block's bipolar (`doc/notes/frontend-gain-deck-start.md`), so the pump rows come from `signoff sim` at each corner after its fix. model_agreement at fast and wake_reset_bleed's unit check at slow were not yet listed or declared, and are now.
+
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency over every code and the control window | at most 3.05 GHz | 2.74 | 2.62 | 2.83 | tuning, schematic |
