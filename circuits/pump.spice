@@ -35,19 +35,24 @@ xt2 t2 pg vdd vdd sg13_lv_pmos w=1u l=2u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xt2sw nsum trim2b t2 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * set diode, half of it dropped out by boost to double every mirrored current
+* Every mirror on nset uses one w=6u l=6u unit. Nine times the area of the former
+* 2u by 2u unit cuts the down source's mismatch to its replica from about 1% to 0.3%,
+* and W/L stays at 1, because a longer unit loses the headroom that boost needs.
 xsetsw nsum awake nset vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsetoff nset awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsetdiode nset nset vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsetboost nboost nset vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsetdiode nset nset vss vss sg13_lv_nmos w=6u l=6u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xsetboost nboost nset vss vss sg13_lv_nmos w=6u l=6u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xsetboostsw nset boostb nboost vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * down current, 20 units against the 4-unit diode: 5x the set current
-xdnsrc nd nset vss vss sg13_lv_nmos w=2u l=2u m=20 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdnsrc nd nset vss vss sg13_lv_nmos w=6u l=6u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xdnout out dn nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdndump vbuf dnb nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * up current, gate set by the matching amplifier
-xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=2u m=40 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* l=3u with 60 units keeps the overdrive of the former 40 units of l=2u for headroom
+* at 0.9 V and doubles the area, which halves the up source's mismatch to its replica
+xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=3u m=60 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * steering switches in their own n-well on vbuf: a well at vdd leaks about 60 pA
 * for each micron of width into out at 125 C, which would drain C1 in standby.
 * The well is not on nu, because in standby the up current flows through the dump
@@ -56,7 +61,7 @@ xupout out upb nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u
 xupdump vbuf up nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * bleed, 15% of the down current, sinking from out
-xbleed nbl nset vss vss sg13_lv_nmos w=2u l=2u m=3 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbleed nbl nset vss vss sg13_lv_nmos w=6u l=6u m=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * series switch stacks the leakage onto out when the pump is off, and keeps the bleed out of a preset
 * and out of the detector's reset, which would otherwise drain C1 through the wake cycles
 xrstb rstb rst vdd vss sg13g2_inv_1
@@ -70,12 +75,14 @@ xbleedguard vbuf bleedoff nbl vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34
 * Half rather than a quarter of the pump current halves the share of the up current that
 * the amplifier's offset, the replica's own mismatch and a vbuf error take. Each switch
 * carries the current density of its pump switch.
-xrepdn rn nset vss vss sg13_lv_nmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrepdn rn nset vss vss sg13_lv_nmos w=6u l=6u m=10 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrepdnsw rx vdd rn vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=2u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xrepup rp vbp vdd vdd sg13_lv_pmos w=6u l=3u m=30 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xrepupsw rx vss rp rp sg13_lv_pmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 20 kohm to vbuf keeps rx a low-impedance node, so vbp alone sets the loop's pole
-xrepload rx vbuf vss rppd w=0.5u l=39.1u b=0
+* 40 kohm to vbuf keeps rx a low-impedance node, so vbp alone sets the loop's pole.
+* It is twice the former 20 kohm to halve the current error that the amplifier's and
+* the buffer's offsets drive through it, and the loop still settles without ringing.
+xrepload rx vbuf vss rppd w=0.5u l=78.2u b=0
 
 * NMOS bias line for both amplifiers, 10 uA
 xnbsrc nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -86,16 +93,18 @@ xnboff nb awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68
 * tails of about 2.5 uA keep its crossover near 10 MHz
 xmantail mant nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmantailsw mans awake mant vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xman1 mapd rx mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xman2 vbp out mans vss sg13_lv_nmos w=1u l=1u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* input pairs and the NMOS mirror are large for a low offset, at the W/L that keeps
+* each pair's common source clear of vbp and the mirror's output error small
+xman1 mapd rx mans vss sg13_lv_nmos w=4u l=4u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xman2 vbp out mans vss sg13_lv_nmos w=4u l=4u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmapd mapd mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmapm vbp mapd vdd vdd sg13_lv_pmos w=4u l=1u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmaptail mapt pg vdd vdd sg13_lv_pmos w=1u l=2u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmaptailsw maps awakeb mapt vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmap1 mand rx maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmap2 vbp out maps vdd sg13_lv_pmos w=0.5u l=2u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmand mand mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmanm vbp mand manf vss sg13_lv_nmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmap1 mand rx maps vdd sg13_lv_pmos w=1u l=4u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmap2 vbp out maps vdd sg13_lv_pmos w=1u l=4u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmand mand mand manf vss sg13_lv_nmos w=2u l=8u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmanm vbp mand manf vss sg13_lv_nmos w=2u l=8u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * footer blocks the path from the pulled-up vbp through the idle PMOS pair
 xmanfoot manf awake vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * dominant pole on vbp, 4 pF against vdd

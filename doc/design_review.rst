@@ -296,8 +296,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 33
      - The lock test's window is half a reference period less the reset path, 4.1 to 4.5 ns at 50% duty, not 5.0 ns. At refbuf's 35% duty floor it falls to 3.5 ns, and at slow the latest feedback edge with its reset path reaches 3.65 ns.
      - Minor
-     - Not fixed yet. State the window as half a reference period less the reset path, and require refbuf's duty of at least 40%.
-     - A row on refbuf's duty at every corner (lock-window-duty in signoff/pending).
+     - The README states the window as the reference's high time less the reset path, and refbuf's duty must be 40% or more.
+     - refbuf bench rows refbuf_duty and refbuf_small_duty at every corner (50.07, 50.09 and 50.05% full swing and 50.14, 50.21 and 50.10% small swing at typical, slow and fast, schematic, signoff sim).
    * - 34
      - The relock timer is loaded when en rises, so lock rose 6.0 us after the wake request in every wake case, although the model relocks in under 5 us.
      - Minor

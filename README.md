@@ -56,7 +56,7 @@ That clean-clone run ended in SIGNOFF FAIL, and no whole run was made after the 
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
-| Up and down mismatch, worst of 30 mismatch samples | within 3% | 3.96 (open) |  |  | match, schematic |
+| Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.33 |  |  | match, schematic, `signoff sim` with the enlarged mirrors and amplifier |
 | Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | 0.951 | 1.01 | 1.36 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
 | Bleed, share of the pump current | 12.5 to 20% | 15.3 | 15.3 | 15.2 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
 | Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.471 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
@@ -162,7 +162,7 @@ The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. 
 | STANDBY | modulator gated through the fb-domain synchroniser with the detector in reset and hold high, then en low and the divider held; en_bias stays high | standby released, or 10 ms passed (refresh relock with the outputs gated) |
 | WAKE | en high for 16 cycles, divider released on the 16th edge with the accumulated fraction added to the modulator's first stage, detector released just after | CLOSE with boost for 300 cycles, or SEARCH after a write to INT, FRAC or BAND |
 
-The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is more than 5.0 ns late (7.6 to 8.0 divider-input periods over 3.05 to 3.20 GHz). The window comes from ref_clk's duty cycle, so refbuf's duty must stay above 35% to keep it at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake, and lock stays low until the 500-cycle relock timer has run out and 64 good cycles have passed. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is late by more than the reference's high time less the detector's reset path. At 50% duty that window is 4.1 to 4.5 ns, not 5.0 ns. It shrinks with ref_clk's duty cycle, so refbuf's duty must stay at 40% or more (project rows refbuf_duty and refbuf_small_duty) to keep the window at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake, and lock stays low until the 500-cycle relock timer has run out and 64 good cycles have passed. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -247,6 +247,15 @@ The cost of each bench from the ngspice logs of the clean-clone run, in minutes 
 
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. The row named in `signoff/pll.toml` must then fail, and a bench that crashes does not count as a catch.
+
+| Fault | Slip | Row that must fail | Figure on the patched copy |
+|---|---|---|---|
+| logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I edge moves by 320 ps against the reference after each standby (logic bench). |
+| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.4 and 61.1 deg without it. The slow corner reads 51.0 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
 
 ## Open items
 

@@ -22,7 +22,7 @@ The systematic rise at 0.3 V also came from the amplifier. The output of its NMO
 
 ## Fix
 
-The candidate below meets the row on the match bench, and the pump and wake benches pass with it at every corner. It is not yet in circuits/pump.spice, because the loop benches (model, settle, cycles, hold) have not been run with it. Until they have, the row stays open with the half-scale replica's 3.96%.
+The sizes below are now in circuits/pump.spice. They met the row on the match bench, and the pump and wake benches passed with them at every corner, before the loop benches (model, settle, cycles, hold) were run with them in the clean-clone run that the README's results come from.
 
 The candidate has these sizes, with the same device count and the same half-scale replica.
 
