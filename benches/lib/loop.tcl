@@ -38,44 +38,58 @@ proc loop::bits {prefix value count} {
     return $pairs
 }
 
-# Measure the loaded oscillator at one band for a list of vtune values
-proc loop::tank_frequencies {name coarse medium vtunes} {
+# Return the loaded tank's deck at one band, up to its control section
+proc loop::tank_deck {title coarse medium vtune} {
     variable tail
-    set text [bench::preamble "* Tank at coarse $coarse medium $medium" tank]
+    set text [bench::preamble $title tank]
     append text "vdd vdd 0 {vdd}\n"
     append text [loop::levels [concat {en 1} [loop::bits c $coarse 4] [loop::bits m $medium 4] [loop::bits t $tail 3]]]
-    append text {
+    append text "
 * bias, with the pump's reference diode as the load of iref_cp
 xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
 xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * tank, vtune from a filter-like source impedance
-.param vt=0.6
+.param vt=$vtune
 vtune tune_source 0 {vt}
 rtune tune_source vtune 33k
 ctune vtune 0 0.3p
 xtank tp tn vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 m0 m1 m2 m3 vdd 0 tank
-
+"
+    append text {
 * the quadrature divider loads the tank, and moves it by 20 to 30 MHz
 xload tp tn i_p i_n q_p q_n ibn_cml en vdd 0 div2
 cwire_ip i_p 0 20f
 cwire_in i_n 0 20f
 cwire_qp q_p 0 20f
 cwire_qn q_n 0 20f
+}
+    return $text
+}
+
+# Measure the loaded oscillator at one band for a list of vtune values
+proc loop::tank_frequencies {name coarse medium vtunes} {
+    set text [loop::tank_deck "* Tank at coarse $coarse medium $medium" $coarse $medium [lindex $vtunes 0]]
+    append text {
 * kick the tank from its operating point, so that the bias has settled
 .ic v(tp)={vdd+0.2} v(tn)={vdd-0.2}
 .options method=trap
 .control
 set wr_vecnames
 set wr_singlescale
+save tp tn
 }
+    # Step vtune with alter and no reset, because a reset parses the deck again.
+    # Every transient still starts from its own operating point and the same kick.
     set index 0
     foreach vtune $vtunes {
-        append text "alterparam vt=$vtune\nreset\n"
+        if {$index > 0} {
+            append text "alter vtune dc=$vtune\n"
+        }
         append text "tran 5p 7n 0 5p\n"
         append text "let vd = v(tp) - v(tn)\n"
         append text "wrdata $name.$index.dat vd\n"
-        # every analysis reports its own cost, and the last is reported at the deck's end
+        # report the running cost after each analysis, and the whole at the deck's end
         if {$index < [llength $vtunes] - 1} {
             append text "rusage trantime\n"
         }
@@ -118,58 +132,115 @@ proc loop::band_frequencies {name coarse medium vtunes} {
     return $frequencies
 }
 
-# Search the band as the logic does: coarse, then medium, at vmid
+# Return the small-signal resonance of the loaded tank at one band at vmid
+proc loop::tank_resonance {name coarse medium} {
+    set text [loop::tank_deck "* Tank resonance at coarse $coarse medium $medium" $coarse $medium 0.6]
+    append text {
+* test current across the tank, open at DC
+iprobe tn tp dc 0 ac 1
+.control
+ac lin 1501 2.4g 3.9g
+let susceptance = imag(1 / (v(tp) - v(tn)))
+meas ac resonance when susceptance=0 rise=1
+.endc
+.end
+}
+    bench::write $name $text
+    set resonance [bench::measured [bench::ngspice $name] resonance]
+    bench::say [format "small-signal resonance at coarse %d, medium %d: %.4f GHz" $coarse $medium [expr {$resonance / 1e9}]]
+    return $resonance
+}
+
+# Measure one unit of each bank and the coil's inductance at 3.125 GHz
+proc loop::bank_units {name} {
+    set text [bench::preamble "* Bank units and coil"]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::levels {high 1 low 0}]
+    append text "\n* each bank with every unit off and every unit on, its nodes at the centre tap's level\n"
+    foreach {bank full} {coarse 15 medium 14} {
+        foreach {state code} [list off 0 on $full] {
+            set bits [lmap {net level} [loop::bits x $code 4] {expr {$level ? "high" : "low"}}]
+            append text "v${bank}_${state}_p ${bank}_${state}_p 0 dc {vdd} ac 0.5\n"
+            append text "v${bank}_${state}_n ${bank}_${state}_n 0 dc {vdd} ac -0.5\n"
+            append text "x${bank}_$state ${bank}_${state}_p ${bank}_${state}_n [join $bits] vdd 0 ${bank}_bank\n"
+        }
+    }
+    append text {
+* coil with its substrate branches
+vcoil_p coil_p 0 dc {vdd} ac 0.5
+vcoil_n coil_n 0 dc {vdd} ac -0.5
+xcoil coil_p coil_n 0 vdd coil_pi
+.control
+ac lin 1 3.125e9 3.125e9
+let omega = 2 * pi * 3.125e9
+let coarse_unit = imag(vcoarse_off_p#branch - vcoarse_on_p#branch) / omega / 15
+let medium_unit = imag(vmedium_off_p#branch - vmedium_on_p#branch) / omega / 14
+* parallel inductance, which resonates where the tank's susceptance is zero
+let inductance = 1 / (omega * imag(vcoil_p#branch))
+print coarse_unit
+print medium_unit
+print inductance
+.endc
+.end
+}
+    bench::write $name $text
+    set log [bench::ngspice $name]
+    set units [dict create]
+    foreach key {coarse_unit medium_unit inductance} {
+        set value [bench::measured $log $key]
+        if {$value <= 0} {
+            bench::fail "$key from $name is $value, not a positive value"
+        }
+        dict set units $key $value
+    }
+    bench::say [format "bank units %.2f and %.2f fF, coil %.4f nH" [expr {[dict get $units coarse_unit] * 1e15}] \
+        [expr {[dict get $units medium_unit] * 1e15}] [expr {[dict get $units inductance] * 1e9}]]
+    return $units
+}
+
+# Search the band as the logic does, coarse at medium 7 and then medium, at vmid.
+# A band is simulated only when a decision rests on it. The others are predicted
+# from the nearest simulated bands and the bank units, and a prediction decides
+# only when its error bound clears the target. The chosen band's window is then
+# simulated, and the search is replayed until it ends on a simulated band.
 proc loop::band_search {target} {
-    set search_medium 7
-
-    # find the highest coarse code still at or above the target
-    set low 0
-    set high 15
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        set frequency [loop::band_frequencies search_c$middle $middle $search_medium 0.6]
-        bench::say "coarse $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
-        if {$frequency >= $target} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
+    variable probes
+    variable window
+    set units [loop::bank_units bank_units]
+    set resonance [loop::tank_resonance resonance 8 7]
+    set order [concat 0.6 [lsearch -all -inline -exact -not $window 0.6]]
+    for {set round 0} {$round < 16} {incr round} {
+        set arguments {}
+        dict for {key frequency} $probes {
+            lassign $key coarse medium vtune
+            if {$vtune == 0.6} {
+                lappend arguments --probe $coarse,$medium,$frequency
+            }
         }
-    }
-    set coarse $low
+        set output [bench::python -m model.band --target $target \
+            --coarse-unit [dict get $units coarse_unit] --medium-unit [dict get $units medium_unit] \
+            --inductance [dict get $units inductance] --resonance 8,7,$resonance {*}$arguments]
 
-    # the search never probes code 0, so check it only when the search ends there
-    if {$coarse == 0} {
-        set first [loop::band_frequencies search_c0 0 $search_medium 0.6]
-        if {$first < $target} {
-            bench::fail "the oscillator reaches only [expr {$first / 1e9}] GHz at the lowest code, below the target"
+        # simulate the band that the next decision needs
+        if {[regexp {measure_coarse = (\d+)\s+measure_medium = (\d+)} $output -> coarse medium]} {
+            set frequency [loop::band_frequencies search_c${coarse}_m$medium $coarse $medium 0.6]
+            bench::say "coarse $coarse, medium $medium: [format %.4f [expr {$frequency / 1e9}]] GHz"
+            continue
         }
-    }
+        if {![regexp {code_coarse = (\d+)\s+code_medium = (\d+)} $output -> coarse medium]} {
+            bench::fail "unparsed band search: $output"
+        }
+        if {[dict exists $probes "$coarse $medium 0.6"]} {
+            bench::say "band $coarse/$medium from [llength [dict keys $probes]] tank runs"
+            return [list $coarse $medium]
+        }
 
-    # then the highest medium code still at or above the target
-    set low 0
-    set high 14
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        set frequency [loop::band_frequencies search_m$middle $coarse $middle 0.6]
-        bench::say "medium $middle: [format %.4f [expr {$frequency / 1e9}]] GHz"
-        if {$frequency >= $target} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
-        }
+        # run the chosen band's window with vmid first, then replay the search
+        loop::band_frequencies window_c${coarse}_m$medium $coarse $medium $order
+        set frequency [dict get $probes "$coarse $medium 0.6"]
+        bench::say "coarse $coarse, medium $medium: [format %.4f [expr {$frequency / 1e9}]] GHz"
     }
-    set medium $low
-
-    # take the next code up when it lands nearer the target
-    if {$medium < 14} {
-        set next [expr {$medium + 1}]
-        set above [loop::band_frequencies search_m$medium $coarse $medium 0.6]
-        set below [loop::band_frequencies search_m$next $coarse $next 0.6]
-        if {abs($below - $target) < abs($above - $target)} {
-            set medium $next
-        }
-    }
-    return [list $coarse $medium]
+    bench::fail "the band search did not end on a simulated band within 16 rounds"
 }
 
 # Measure the pump's up, down and bleed currents into out at a vtune
