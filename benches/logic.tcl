@@ -39,14 +39,15 @@ if {[catch {exec $python [file join $root tests logic run.py] $dir 2>@stderr} ou
     fail "the testbench did not complete: $output"
 }
 
-# Pass on the figures only when all three are there
+# Pass on the figures only when all five are there
+set names {failures cases cold_start_us wake_lock_us first_edge_ns}
 set found 0
-foreach name {failures cases cold_start_us} {
+foreach name $names {
     if {[regexp -line "^$name = (\[0-9.\]+)\$" $output -> value]} {
         puts "$name = $value"
         incr found
     }
 }
-if {$found != 3} {
-    fail "the testbench printed $found of its 3 figures: $output"
+if {$found != [llength $names]} {
+    fail "the testbench printed $found of its [llength $names] figures: $output"
 }

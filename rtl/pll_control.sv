@@ -7,6 +7,8 @@ module pll_control #(
     parameter int GAIN_WINDOW    = 16384,
     parameter int BOOST_CYCLES   = 300,
     parameter int RELOCK_CYCLES  = 500,
+    // 4.5 us from the wake request, the worst corner's modelled relock (4.43 us) rounded up
+    parameter int WAKE_RELOCK_CYCLES = 450,
     // 10 ms, the standby time from which relock is judged with the worst hot droop
     parameter int REFRESH_CYCLES = 1_000_000,
     parameter int GAIN_KHZ_PER_V = 40_000
@@ -43,7 +45,7 @@ module pll_control #(
     logic        rst_meta, rst_sync_n;
     logic [1:0]  standby_meta;
     logic        enable, standby_bit, band_override, trim_override, restart;
-    logic [2:0]  trim_setting;
+    logic [2:0]  trim_setting, tail_setting;
     logic [15:0] fraction, wake_phase, edge_count, step_phase;
     logic [4:0]  integer_part;
     logic [3:0]  forced_coarse, forced_medium, state;
@@ -72,6 +74,17 @@ module pll_control #(
             standby_meta <= {standby_meta[0], standby};
     end
 
+    // Take a new tail code only while en is low, where the bypass sets the tail
+    // gates, because a code taken with the core running starves the tail through
+    // its gate filter for microseconds. A restarted search would run the core
+    // too. The falling edge keeps the change off the edge that raises en.
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            tail <= 3'd4;
+        else if (!en)
+            tail <= tail_setting;
+    end
+
     registers register_block (
         .ref_clk       (ref_clk),
         .rst_n         (rst_sync_n),
@@ -84,7 +97,7 @@ module pll_control #(
         .band_override (band_override),
         .trim_override (trim_override),
         .trim_setting  (trim_setting),
-        .tail_setting  (tail),
+        .tail_setting  (tail_setting),
         .fraction      (fraction),
         .integer_part  (integer_part),
         .forced_coarse (forced_coarse),
@@ -105,6 +118,7 @@ module pll_control #(
         .GAIN_WINDOW    (GAIN_WINDOW),
         .BOOST_CYCLES   (BOOST_CYCLES),
         .RELOCK_CYCLES  (RELOCK_CYCLES),
+        .WAKE_RELOCK_CYCLES (WAKE_RELOCK_CYCLES),
         .REFRESH_CYCLES (REFRESH_CYCLES),
         .GAIN_KHZ_PER_V (GAIN_KHZ_PER_V)
     ) control (

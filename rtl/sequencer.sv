@@ -10,6 +10,7 @@ module sequencer #(
     parameter int WAKE_CYCLES    = 16,
     parameter int BOOST_CYCLES   = 300,
     parameter int RELOCK_CYCLES  = 500,
+    parameter int WAKE_RELOCK_CYCLES = 450,
     parameter int REFRESH_CYCLES = 1_000_000,
     parameter int GAIN_KHZ_PER_V = 40_000,
     parameter int TAP_STEP_MV    = 150,
@@ -595,7 +596,8 @@ module sequencer #(
                                 step            <= STEP_IDLE;
                             end
 
-                            // Wake on request, or relock briefly when the hold has drooped
+                            // Wake on request, or relock briefly when the hold has drooped.
+                            // The relock timer runs from here, the edge that sees the request.
                             STEP_IDLE:
                                 if (!standby_request || timer == '0) begin
                                     state        <= WAKE;
@@ -603,7 +605,7 @@ module sequencer #(
                                     en           <= 1'b1;
                                     gate_request <= 1'b0;
                                     timer        <= '0;
-                                    relock_timer <= 10'(RELOCK_CYCLES);
+                                    relock_timer <= 10'(WAKE_RELOCK_CYCLES);
                                 end
                             default:
                                 step <= STEP_IDLE;

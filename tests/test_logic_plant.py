@@ -91,8 +91,16 @@ def test_phase_difference_both_orders():
 def test_result_reader(tmp_path):
     say("bench results: complete, missing, garbled and incomplete")
     good = tmp_path / "good.json"
-    good.write_text(json.dumps({"failures": 2, "cases": 19, "cold_start_us": 454.0, "misses": ["a", "b"]}))
+    complete = {"failures": 2, "cases": 19, "cold_start_us": 454.0, "wake_lock_us": 4.59,
+                "first_edge_ns": 3.05, "misses": ["a", "b"]}
+    good.write_text(json.dumps(complete))
     assert run.read_figures(good)["failures"] == 2
+    assert run.read_figures(good)["first_edge_ns"] == pytest.approx(3.05)
+    for name in ("wake_lock_us", "first_edge_ns"):
+        short = tmp_path / f"no_{name}.json"
+        short.write_text(json.dumps({key: value for key, value in complete.items() if key != name}))
+        with pytest.raises(ValueError, match=name):
+            run.read_figures(short)
     with pytest.raises(ValueError):
         run.read_figures(tmp_path / "missing.json")
     garbled = tmp_path / "garbled.json"
@@ -100,6 +108,30 @@ def test_result_reader(tmp_path):
     with pytest.raises(ValueError):
         run.read_figures(garbled)
     incomplete = tmp_path / "incomplete.json"
-    incomplete.write_text(json.dumps({"failures": 0, "cases": 19, "cold_start_us": None, "misses": []}))
+    incomplete.write_text(json.dumps({**complete, "cold_start_us": None}))
     with pytest.raises(ValueError):
         run.read_figures(incomplete)
+
+
+def test_worst_offset_both_orders():
+    say("worst first edge against the balance, in both orders")
+    assert plant.worst_offset([1.2, 1.9], 1.53) == pytest.approx(0.37)
+    assert plant.worst_offset([1.9, 1.2], 1.53) == pytest.approx(0.37)
+    assert plant.worst_offset([1.0, 1.7], 1.53) == pytest.approx(-0.53)
+    assert plant.worst_offset([1.7, 1.0], 1.53) == pytest.approx(-0.53)
+    assert plant.worst_offset([-1.522, -0.939], 1.53) == pytest.approx(-3.052)
+    assert plant.worst_offset([-0.939, -1.522], 1.53) == pytest.approx(-3.052)
+    for values in ([], [1.0, float("nan")], [1.0, "1.5"], [True]):
+        with pytest.raises(ValueError):
+            plant.worst_offset(values, 1.53)
+
+
+def test_relock_time():
+    say("plant relock from the last unsettled reference edge")
+    assert plant.relock_time(2_000_000.0, 2_004_290) == pytest.approx(4.3)
+    assert plant.relock_time(2_000_000.0, 2_000_000) == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        plant.relock_time(2_000_000.0, 1_999_990)
+    for wake, unsettled in ((float("nan"), 2_000_000), (2_000_000.0, None), (2_000_000.0, "2000100")):
+        with pytest.raises(ValueError):
+            plant.relock_time(wake, unsettled)

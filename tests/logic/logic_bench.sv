@@ -37,6 +37,8 @@ module logic_bench;
     int offset_khz      = 0;
     int droop_uv_per_ms = 0;
     int start_phase_ppm = 0;
+    int tail_step_khz   = 0;
+    int reference_ppb   = 0;
     int measure         = 0;
 
     // Plant figures, read by the Python bench
@@ -48,6 +50,15 @@ module logic_bench;
     int osc_khz         = 0;
     int vtune_uv        = 0;
     int ref_edges       = 0;
+    int te_mean_ps      = 0;
+    int balance_ps      = 0;
+    int pairs           = 0;
+    int first_te_ps     = 0;
+    int second_te_ps    = 0;
+    int unsettled_ns    = 0;
+    int average_min_ppb = 0;
+    int average_max_ppb = 0;
+    int tail_moves_running = 0;
 
     localparam real PI          = 3.14159265358979;
     localparam real UNIT_AMPS   = 110e-6 / 15.0;
@@ -59,11 +70,20 @@ module logic_bench;
     localparam real PRESET_TAU  = 100e-9;
     localparam real START_NS    = 20.0;
     localparam real RESET_NS    = 0.63;
+    localparam real REF_NS      = 10.0;
+    // a tail code taken with the core running recovers through the gate filter
+    localparam real TAIL_TAU    = 2e-6;
+    // relock is judged on the frequency over the last 64 reference cycles
+    localparam int  AVERAGE_CYCLES = 64;
+    localparam real RELOCK_ERROR   = 10e-6;
 
-    real    t_last = 0.0, phase = 0.0, v1 = 0.6, fb_target = 0.0;
+    real    t_last = 0.0, phase = 0.0, v1 = 0.6, fb_target = 0.0, c1_phase = 0.0;
     real    t_up = 0.0, t_dn = 0.0, sum_cos = 0.0, sum_sin = 0.0;
     real    phase_first = 0.0, phase_last = 0.0;
-    real    te_min = 0.0, te_max = 0.0;
+    real    te_min = 0.0, te_max = 0.0, te_sum = 0.0, average_min = 0.0, average_max = 0.0;
+    real    tail_kick_hz = 0.0, tail_kick_at = 0.0;
+    real    phase_history [AVERAGE_CYCLES];
+    int     history_index = 0, history_fill = 0, te_count = 0;
     longint edge_first = 0, edge_last = 0, samples = 0;
     logic   osc_on = 1'b0, up_pending = 1'b0, dn_pending = 1'b0;
     int     refs_since = 0, fbs_since = 0;
@@ -104,7 +124,8 @@ module logic_bench;
         capacitance = (c_fixed_af + coarse_code * c_coarse_af + medium_code * c_medium_af) * 1e-18
                     - c_varactor_af * 1e-18 * gain_permille / 1000.0 * varactor_mv / 1000.0
                       * $tanh((vtune - 0.6) / (varactor_mv / 1000.0));
-        return 1.0 / (2.0 * PI * $sqrt(l_fh * 1e-15 * capacitance)) + offset_khz * 1e3;
+        return 1.0 / (2.0 * PI * $sqrt(l_fh * 1e-15 * capacitance)) + offset_khz * 1e3
+               + tail_kick_hz * $exp(-($realtime - tail_kick_at) * 1e-9 / TAIL_TAU);
     endfunction
 
     function automatic real pump_amps();
@@ -143,8 +164,10 @@ module logic_bench;
         real seconds;
         seconds = ($realtime - t_last) * 1e-9;
         if (seconds > 0.0) begin
-            if (osc_on)
-                phase = phase + oscillator_hz() / 2.0 * seconds;
+            if (osc_on) begin
+                phase    = phase + oscillator_hz() / 2.0 * seconds;
+                c1_phase = c1_phase + tank_hz(v1) / 2.0 * seconds;
+            end
             if (preset != 2'b00)
                 v1 = tap_volts() + (v1 - tap_volts()) * $exp(-seconds / PRESET_TAU);
             else if (hold)
@@ -163,6 +186,44 @@ module logic_bench;
         if (measure != 0) begin
             if (seconds * 1e9 < te_min) te_min = seconds * 1e9;
             if (seconds * 1e9 > te_max) te_max = seconds * 1e9;
+            te_sum = te_sum + seconds * 1e9;
+            te_count = te_count + 1;
+        end
+
+        // Keep the first two time errors after a detector release
+        if (pairs == 0)
+            first_te_ps = $rtoi(seconds * 1e12);
+        else if (pairs == 1)
+            second_te_ps = $rtoi(seconds * 1e12);
+        pairs = pairs + 1;
+    endtask
+
+    // Track the frequency over the last 64 reference cycles, as its offset from
+    // the setting less reference_ppb, the offset that the loop holds in lock. It
+    // is taken from C1's voltage alone, because the pulses through R1 carry the
+    // modulator's pattern, up to about 80 ppm over 64 cycles at FRAC 0x4CCD.
+    task automatic track_frequency();
+        real ratio, error;
+        if (!osc_on) begin
+            history_fill = 0;
+            unsettled_ns = $rtoi($realtime);
+        end else begin
+            ratio = dut.integer_part + dut.fraction / 65536.0;
+            if (history_fill == AVERAGE_CYCLES) begin
+                error = (c1_phase - phase_history[history_index]) / (AVERAGE_CYCLES * ratio) - 1.0;
+                if (measure != 0) begin
+                    if (error < average_min) average_min = error;
+                    if (error > average_max) average_max = error;
+                end
+                error = error - reference_ppb * 1e-9;
+                if (error >= RELOCK_ERROR || error <= -RELOCK_ERROR)
+                    unsettled_ns = $rtoi($realtime);
+            end else begin
+                history_fill = history_fill + 1;
+                unsettled_ns = $rtoi($realtime);
+            end
+            phase_history[history_index] = c1_phase;
+            history_index = (history_index + 1) % AVERAGE_CYCLES;
         end
     endtask
 
@@ -196,6 +257,7 @@ module logic_bench;
             refs_since = refs_since + 1;
             slip = refs_since - fbs_since;
         end
+        track_frequency();
         if (measure != 0 && osc_on) begin
             ratio  = dut.integer_part + dut.fraction / 65536.0;
             offset = phase - ref_edges * ratio;
@@ -224,6 +286,10 @@ module logic_bench;
             samples = 0;
             te_min  = 1e9;
             te_max  = -1e9;
+            te_sum  = 0.0;
+            te_count = 0;
+            average_min = 1.0;
+            average_max = -1.0;
         end else if (samples > 1) begin
             ratio = dut.integer_part + dut.fraction / 65536.0;
             psi = $atan2(sum_sin, sum_cos) / (2.0 * PI);
@@ -233,6 +299,9 @@ module logic_bench;
             ratio_error_ppb = $rtoi(((phase_last - phase_first) / (edge_last - edge_first) / ratio - 1.0) * 1e9);
             te_min_ps = $rtoi(te_min * 1e3);
             te_max_ps = $rtoi(te_max * 1e3);
+            te_mean_ps = te_count > 0 ? $rtoi(te_sum / te_count * 1e3) : 0;
+            average_min_ppb = $rtoi(average_min * 1e9);
+            average_max_ppb = $rtoi(average_max * 1e9);
         end else begin
             psi_ppm = -1;
         end
@@ -290,6 +359,21 @@ module logic_bench;
         dn_pending = 1'b0;
         up = 1'b0;
         dn = 1'b0;
+        pairs = 0;
+    end
+
+    // Balance point, where the up pulse carries the bleed's charge of one reference period
+    initial balance_ps = $rtoi(BLEED_SHARE * REF_NS * 1e3);
+
+    // A tail code that moves with the core running kicks the frequency
+    always @(tail) begin
+        advance();
+        if (osc_on) begin
+            tail_moves_running = tail_moves_running + 1;
+            tail_kick_hz = tail_kick_hz * $exp(-($realtime - tail_kick_at) * 1e-9 / TAIL_TAU) + tail_step_khz * 1e3;
+            tail_kick_at = $realtime;
+        end
+        -> replan;
     end
 
     // Oscillator start and stop

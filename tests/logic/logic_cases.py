@@ -4,7 +4,7 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import plant
@@ -15,7 +15,9 @@ ENABLE, STANDBY_BIT, RESTART, BAND_OVERRIDE, TRIM_OVERRIDE = 1, 2, 4, 8, 16
 
 LOCK_LIMIT_US = 2000
 RELOCK_LIMIT_US = 60
-RELOCK_TIMER_US = 5.0
+RELOCK_TIMER_US = 4.5
+RELOCK_SPEC_US = 5.0
+TAIL_STEP_KHZ = 45_000
 PHASE_LIMIT = 0.03
 WINDOW_NS = (0.0, 5.0)
 SEARCH_WINDOW = 1024
@@ -34,6 +36,11 @@ class Bench:
         self.cases = 0
         self.misses = []
         self.cold_start_us = []
+        self.wake_cases = 0
+        self.wake_lock_us = []
+        self.wake_settled_us = []
+        self.first_edge_ns = []
+        self.balance_ns = None
         self.seed = 12345
 
     # Count a check and print it when it fails
@@ -90,6 +97,9 @@ class Bench:
                 "ratio_ppb": int(self.dut.ratio_error_ppb.value),
                 "te_min": int(self.dut.te_min_ps.value) / 1e3,
                 "te_max": int(self.dut.te_max_ps.value) / 1e3,
+                "te_mean": int(self.dut.te_mean_ps.value) / 1e3,
+                "average_min_ppb": int(self.dut.average_min_ppb.value),
+                "average_max_ppb": int(self.dut.average_max_ppb.value),
                 "slip": int(self.dut.slip.value)}
 
     def next_start_phase(self):
@@ -173,9 +183,14 @@ class Bench:
 
     # Standby for some reference cycles, wake, and compare the I phase
     async def standby_case(self, case, cycles):
+        self.wake_cases += 1
         await Timer(30, "us")
         before = await self.measure()
         self.check_locked(case, before)
+        spread = before["average_max_ppb"] - before["average_min_ppb"]
+        self.check(case, "plant's averaged frequency steady in lock", 0 <= spread < 10_000,
+                   f"({before['average_min_ppb']} to {before['average_max_ppb']} ppb)")
+        self.dut.reference_ppb.value = (before["average_min_ppb"] + before["average_max_ppb"]) // 2
         self.next_start_phase()
         powered_down = []
 
@@ -207,7 +222,8 @@ class Bench:
         wake = self.now_us()
         dropped = await self.wait_for(lambda: int(self.dut.lock.value) == 0, 1, 0.01)
         self.check(case, "lock dropped for standby", dropped is not None)
-        relock = await self.wait_lock(RELOCK_LIMIT_US)
+        await First(RisingEdge(self.dut.lock), Timer(RELOCK_LIMIT_US, "us"))
+        relock = self.now_us() - wake if int(self.dut.lock.value) == 1 else None
         watcher.cancel()
         self.check(case, "modulator gated before power-down, with hold, detector reset and bias on",
                    powered_down == [(1, 1, 1, 1)], f"({powered_down})")
@@ -217,10 +233,28 @@ class Bench:
                    f"({boost_cycles} cycles)")
         if not self.check(case, "relock", relock is not None, f"(no lock within {RELOCK_LIMIT_US} us)"):
             return
-        relock_us = self.now_us() - wake
-        say(f"  {case}: lock {relock_us:.2f} us after the wake request")
-        self.check(case, "lock held for the relock timer", relock_us >= RELOCK_TIMER_US, f"({relock_us:.2f} us)")
+        say(f"  {case}: lock {relock:.2f} us after the wake request")
+        self.wake_lock_us.append(relock)
+        self.check(case, "lock held for the relock timer", relock >= RELOCK_TIMER_US, f"({relock:.2f} us)")
+
+        # Print the first paired time error after the release, not judged
+        first_ns = int(self.dut.first_te_ps.value) / 1e3
+        second_ns = int(self.dut.second_te_ps.value) / 1e3
+        say(f"  {case}: first paired time error {first_ns:.3f} ns, second {second_ns:.3f} ns, "
+            f"balance {self.balance_ns:.3f} ns, mean in lock {before['te_mean']:.3f} ns (printed, not checked)")
+        if self.check(case, "detector paired edges after the release", int(self.dut.pairs.value) >= 2,
+                      f"({int(self.dut.pairs.value)} pairs)"):
+            self.first_edge_ns.append(first_ns)
+
+        # The plant's own relock, judged once the run has gone on
         await Timer(40, "us")
+        settled_us = plant.relock_time(wake * 1000.0, int(self.dut.unsettled_ns.value))
+        say(f"  {case}: plant within 10 ppm {settled_us:.2f} us after the wake request")
+        self.wake_settled_us.append(settled_us)
+        self.check(case, "lock not before the plant has relocked", relock >= settled_us,
+                   f"(lock {relock:.2f} us, plant {settled_us:.2f} us)")
+        if settled_us <= RELOCK_SPEC_US:
+            self.check(case, "lock within the relock limit", relock <= RELOCK_SPEC_US, f"({relock:.2f} us)")
         after = await self.measure()
         self.check_locked(case, after)
         shift = plant.phase_difference(before["psi"], after["psi"])
@@ -236,11 +270,13 @@ async def logic_cases(dut):
     dut.gain_permille.value = 1000
     dut.offset_khz.value = 0
     dut.droop_uv_per_ms.value = 0
+    dut.tail_step_khz.value = TAIL_STEP_KHZ
     dut.measure.value = 0
     dut.rst_n.value = 0
     await Timer(100, "ns")
     dut.rst_n.value = 1
     await ClockCycles(dut.ref_clk, 4)
+    bench.balance_ns = int(dut.balance_ps.value) / 1e3
 
     # Cold starts
     async def cold(case, integer, fraction):
@@ -300,6 +336,41 @@ async def logic_cases(dut):
         bench.check(case, "outputs gated and lock low in the refresh", all(gated))
 
     await bench.run_case("standby past one refresh", long_standby)
+
+    # Tail trim written while locked, taken at the next standby
+    async def tail_write(case):
+        await Timer(10, "us")
+        loss = (await bench.status())["loss"]
+        moves = int(dut.tail_moves_running.value)
+        applied = int(dut.tail.value)
+        written = 6 if applied != 6 else 2
+        await bench.write(CTRL, ENABLE | (written << 8))
+        control = await bench.read(CTRL)
+        bench.check(case, "tail trim reads back", (control >> 8) & 7 == written, f"(CTRL {control:#06x})")
+        await Timer(50, "us")
+        bench.check(case, "tail code held while en is high", int(dut.tail.value) == applied,
+                    f"(tail {int(dut.tail.value)}, written {written})")
+        status = await bench.status()
+        bench.check(case, "lock held through the write", status["lock"] == 1 and status["loss"] == loss,
+                    f"({status})")
+        bench.check_locked(case, await bench.measure())
+
+        # The code reaches the core while en is low
+        dut.standby.value = 1
+        asleep = await bench.wait_for(lambda: int(dut.en.value) == 0, 5, 0.05)
+        await ClockCycles(dut.ref_clk, 4)
+        bench.check(case, "tail code taken in standby", asleep is not None and int(dut.tail.value) == written,
+                    f"(tail {int(dut.tail.value)})")
+        dut.standby.value = 0
+        took = await bench.wait_lock(RELOCK_LIMIT_US)
+        bench.check(case, "relock after the wake", took is not None)
+        bench.check(case, "tail code never moved with the core running", int(dut.tail_moves_running.value) == moves,
+                    f"({int(dut.tail_moves_running.value) - moves} moves)")
+        await Timer(30, "us")
+        bench.check_locked(case, await bench.measure())
+        say(f"  {case}: tail {applied} held while locked, {int(dut.tail.value)} after the standby")
+
+    await bench.run_case("tail write while locked", tail_write)
 
     # Writes while locked
     async def write_locked(case, address, value, integer, fraction):
@@ -457,9 +528,21 @@ async def logic_cases(dut):
     await bench.run_case("loss of lock", loss)
 
     say(f"misses: {', '.join(bench.misses) if bench.misses else 'none'}")
+    # Give the wake figures only when every wake case made them
+    complete = bench.wake_cases > 0
+    first_edge = None
+    if complete and len(bench.first_edge_ns) == bench.wake_cases:
+        first_edge = abs(plant.worst_offset(bench.first_edge_ns, bench.balance_ns))
+    wake_lock = max(bench.wake_lock_us) if complete and len(bench.wake_lock_us) == bench.wake_cases else None
     results = {"failures": bench.failures, "cases": bench.cases,
                "cold_start_us": max(bench.cold_start_us) if bench.cold_start_us else None,
+               "wake_lock_us": wake_lock,
+               "first_edge_ns": first_edge,
                "misses": bench.misses}
+    say(f"wake to lock {', '.join(f'{value:.2f}' for value in bench.wake_lock_us)} us, "
+        f"plant relocked {', '.join(f'{value:.2f}' for value in bench.wake_settled_us)} us")
+    say(f"first paired errors {', '.join(f'{value:.3f}' for value in bench.first_edge_ns)} ns "
+        f"against a balance of {bench.balance_ns:.3f} ns, printed only and not counted in the failures")
     path = os.environ.get("LOGIC_RESULTS")
     if path:
         with open(path, "w") as handle:

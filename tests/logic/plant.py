@@ -111,3 +111,27 @@ def phase_difference(first, second):
             raise ValueError(f"phase {value!r} is not a fraction of a cycle")
     difference = (second - first) % 1.0
     return difference - 1.0 if difference >= 0.5 else difference
+
+
+def worst_offset(values, reference):
+    """The value furthest from the reference, as its signed distance from it"""
+    if not values:
+        raise ValueError("no values to judge")
+    for value in (*values, reference):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"value {value!r} is not a finite number")
+    return max((value - reference for value in values), key=abs)
+
+
+def relock_time(wake_ns, unsettled_ns):
+    """Time in us from the wake request until the frequency stays within 10 ppm.
+
+    unsettled_ns is the last reference edge at which the 64-cycle average was
+    still outside, so the frequency is within from the next edge on. A last
+    miss before the wake means that the run never tracked the wake."""
+    for value in (wake_ns, unsettled_ns):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"time {value!r} is not a finite number")
+    if unsettled_ns < wake_ns:
+        raise ValueError(f"the last unsettled edge at {unsettled_ns} ns lies before the wake at {wake_ns} ns")
+    return (unsettled_ns + 1e9 / REF_HZ - wake_ns) / 1000.0

@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "rtl" / name for name in
            ("pll_control.sv", "sequencer.sv", "registers.sv", "lock_detect.sv", "divider_domain.sv", "mash.sv", "modulus.sv")]
 BENCH = ROOT / "tests" / "logic" / "logic_bench.sv"
+FIGURES = ("failures", "cases", "cold_start_us", "wake_lock_us", "first_edge_ns")
 
 
 def say(message):
@@ -31,7 +32,7 @@ def read_figures(path):
         raise ValueError(f"unreadable results in {path}: {error}") from None
     if not isinstance(figures, dict):
         raise ValueError(f"unreadable results in {path}")
-    for name in ("failures", "cases", "cold_start_us"):
+    for name in FIGURES:
         value = figures.get(name)
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ValueError(f"the bench gave no {name}")
@@ -87,6 +88,9 @@ def main():
     print(f"failures = {figures['failures']}")
     print(f"cases = {figures['cases']}")
     print(f"cold_start_us = {figures['cold_start_us']:.1f}")
+    print(f"wake_lock_us = {figures['wake_lock_us']:.2f}")
+    print(f"first_edge_ns = {figures['first_edge_ns']:.3f}")
+    say("first_edge_ns, the first paired time error's worst distance from the balance, is printed and not judged")
     if figures["misses"]:
         say("missed cases: " + ", ".join(figures["misses"]))
 

@@ -67,8 +67,9 @@ That clean-clone run ended in SIGNOFF FAIL, and no whole run was made after the 
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
 | Change of the modulator's jitter with 3% pump mismatch | within 5% | 1.5 |  |  | model, model fed by the schematic |
 | Least detector time error with the bleed, fraction 0xA001 | at least 0 ps | 273.2 |  |  | model |
-| Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant |
-| Cases run in the logic bench | at least 6 | 22 |  |  | logic |
+| Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant, `signoff sim` after the wake timer and tail changes |
+| Cases run in the logic bench | at least 6 | 23 |  |  | logic, `signoff sim` after the wake timer and tail changes |
+| Lock after the wake request, latest wake of the logic bench | at most 5 us | 4.59 |  |  | logic, `signoff sim` after the wake timer and tail changes |
 | Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
 | Logic through the kit's OpenROAD flow | 0 violations, no negative slack | open |  |  | flow, not built |
 
@@ -157,12 +158,14 @@ The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. 
 | SEARCH | en high, detector in reset, preset vmid, modulator in reset so the divider runs at INT; coarse 0 at medium 7 first, then a binary search on the coarse code at medium 7 and on the medium code, then the next medium code up if it is nearer; each step waits 256 cycles and counts fb over 1024 | codes chosen, or coarse 0 at medium 7 below the target (CAL_FAIL) |
 | GAIN | counts of 16,384 cycles at vmid and at vlo (vmid at or above the target) or vhi, trim nearest the nominal gain-current product | trim set, or coarse 15 and medium 14 still above the target at vlo (CAL_FAIL) |
 | CAL_FAIL | codes held at the extreme, cal_fail set | enable cleared |
-| CLOSE | 256 cycles at the nearer tap with the divider and detector held, bookkeeping cleared, divider released on a reference edge and the detector just after it; re-armed if the count difference reaches 2 | 64 good cycles and the 500-cycle relock timer: LOCKED, or STANDBY if requested; 32 windows of 1024 cycles: SEARCH |
+| CLOSE | 256 cycles at the nearer tap with the divider and detector held, bookkeeping cleared, divider released on a reference edge and the detector just after it; re-armed if the count difference reaches 2 | 64 good cycles and the relock timer: LOCKED, or STANDBY if requested; 32 windows of 1024 cycles: SEARCH |
 | LOCKED | lock high | count difference 2 or phase test failing 4 cycles running: SEARCH (counted); a write: SEARCH; standby request: STANDBY |
 | STANDBY | modulator gated through the fb-domain synchroniser with the detector in reset and hold high, then en low and the divider held; en_bias stays high | standby released, or 10 ms passed (refresh relock with the outputs gated) |
 | WAKE | en high for 16 cycles, divider released on the 16th edge with the accumulated fraction added to the modulator's first stage, detector released just after | CLOSE with boost for 300 cycles, or SEARCH after a write to INT, FRAC or BAND |
 
-The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is more than 5.0 ns late (7.6 to 8.0 divider-input periods over 3.05 to 3.20 GHz). The window comes from ref_clk's duty cycle, so refbuf's duty must stay above 35% to keep it at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake, and lock stays low until the 500-cycle relock timer has run out and 64 good cycles have passed. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is more than 5.0 ns late (7.6 to 8.0 divider-input periods over 3.05 to 3.20 GHz). The window comes from ref_clk's duty cycle, so refbuf's duty must stay above 35% to keep it at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake. Lock stays low until 64 good cycles have passed and the relock timer has run out. After a wake the timer runs for 450 reference cycles from the edge that sees the request, the model's worst relock of 4.43 us rounded up, so lock rises about 4.55 us after the standby pin falls. After a search it runs for 500 cycles from the divider's release, because that close starts from a preset tap without boost. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+
+The divider restarts from the modulus register, which holds INT plus the modulator's last output through standby, so the chain's first two periods after a wake run at that value. The first paired feedback edge therefore lands off the detector's balance point by an amount that depends on where the modulator stopped (2.6 to 3.1 ns early in the testbench's wakes at INT 15 and FRAC 0x4CCD), and the testbench prints that error for each wake without judging it. Presenting INT + 3 for the first periods centred the first edge but slowed the relock, and was not kept (`doc/notes/logic-wake-first-edge.md`).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -181,7 +184,7 @@ The lock test reads the detector's outputs. dn high at the rising reference edge
 | rst_div | out | 1 | divider chain held |
 | preset | out | 2 | 00 released, 01 vlo, 10 vmid, 11 vhi |
 | hold, boost | out | 1 each | filter hold switch, pump and R1 boost |
-| trim, tail | out | 3 each | pump trim, tail trim |
+| trim, tail | out | 3 each | pump trim, tail trim (follows CTRL only while en is low) |
 | coarse_code, medium_code | out | 4 each | band codes |
 | modulus | out | 5 | divider modulus, fb domain |
 | out_en | out | 1 | clock buffers enabled, low while standby is requested |
@@ -189,11 +192,13 @@ The lock test reads the detector's outputs. dn high at the rising reference edge
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | CTRL | [0] enable, [1] standby, [2] restart search (reads 0), [3] band override, [4] trim override, [7:5] pump trim, [10:8] tail trim | 0x0480 |
+| 0 | CTRL | [0] enable, [1] standby, [2] restart search (reads 0), [3] band override, [4] trim override, [7:5] pump trim, [10:8] tail trim (reaches the core while en is low) | 0x0480 |
 | 1 | FRAC | [15:0] fraction | 0xA000 |
 | 2 | INT | [4:0] integer part | 15 |
 | 3 | BAND | [3:0] coarse, [7:4] medium; reads the selected codes, a write sets the forced codes and restarts the search | 0 |
 | 4 | STATUS | [0] lock, [1] searching, [2] cal_fail, [3] refused, [7:4] state, [15:8] loss-of-lock count | 0 |
+
+The tail trim reaches the oscillator only while en is low. A value written while the core runs reads back at once but is held until the next standby, refresh or disable, because a tail code that changes with the core running starves the tail through its gate filter for microseconds and moves the oscillator by tens of MHz.
 
 A write to INT or FRAC is taken, and restarts the search, only if every modulus stays within 8 to 31. That means INT 8 to 31 with FRAC 0, and INT 11 to 27 otherwise. A refused write keeps the old value, sets refused and leaves the loop running. The next accepted write clears refused.
 

@@ -1,0 +1,17 @@
+# First feedback edge after a wake far from the balance point
+
+## What failed
+
+The logic testbench records the first paired time error after each wake. With the divider restarted from the held modulus register, it lies at -1.52, -0.94, -1.07 and -1.10 ns in the wakes after 1, 2, 17 and 1,050,000 cycles of standby (INT 15, FRAC 0x4CCD). The plant's balance point is 1.53 ns, so the first edges come 2.6 to 3.1 ns early.
+
+## Cause
+
+The modulus register keeps INT plus the modulator's last output through standby, and the chain loads the value present at rst_div, so the first two periods after the release run at INT - 3 to INT + 4 depending on where the modulator stopped.
+
+## What was tried
+
+From the rise of rst_div until the first edge of fb after the release, the divider domain presented INT + 3 (31 at most) instead of the register. The first paired errors became 1.38, 1.31, 1.84 and 1.78 ns, within 0.31 ns of the balance. The second paired edge then lay about 1.8 ns later (3.1 to 3.6 ns), because the chain runs two periods at the presented value, and the loop had to pull that phase in through boost and past its end. The plant's relock to 10 ppm, counted from the wake request, moved from 3.67 to 4.47 us with the held modulus to 4.24, 4.78, 4.86 and 4.79 us, and one wake of a run with the planted wake-fraction fault took 5.06 us. Lock, which rises 4.54 to 4.59 us after the request, then came before the plant had relocked in three of the four wakes. Shortening the third period by two or four input periods brought the edges back towards the balance, but relock took 5.6 to 6.0 us in the same wakes.
+
+## Decision
+
+The offset was not kept, and the divider again restarts from the held modulus register. A first edge near the balance does not by itself give a faster relock, because what matters is the phase that the loop has left to pull in when boost ends. The testbench prints the first and second paired errors of every wake, and the worst distance from the balance as first_edge_ns, but does not count them as failures. The offset, if any, must be chosen from the relock model once it takes the RTL's first moduli and the divider's release delay (about 1 ns, not in the plant), and judged on the relock time rather than on the first edge.
