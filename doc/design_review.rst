@@ -276,8 +276,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 29
      - The relock model starts from a first edge that the logic never gives. The modulus register holds INT plus the last modulator output through standby, and the chain loads that value, so the first two periods after a wake run at it. At FRAC 0xA000 the first errors lie about -4.0 to +1.5 ns from the 1.5 ns balance, against the model's -1.26 ns, and the release delay of about 1 ns is not in the model.
      - Serious
-     - Not fixed yet. Present INT plus a fixed k while gated and during rst_div, chosen so that the first edge lands at the balance point, and feed the relock model the RTL's moduli and the measured release delay.
-     - Logic bench first paired error within 0.5 ns after wakes of 1, 2, 17 and 10^6 cycles, and the model bench relock_us with the RTL's moduli. Not built yet (wake-first-edge in signoff/pending).
+     - Not fixed. Presenting INT + 3 from rst_div to the first fb edge put the first paired error at 1.31 to 1.84 ns against a 1.53 ns balance, but the logic bench's plant then relocked in 4.24 to 4.86 us instead of 3.67 to 4.47 us, so the divider still restarts from the held register. The relock model must take the RTL's first moduli and the release delay, and any offset is chosen from it on the relock time.
+     - The logic bench prints the first and second paired errors of each wake and first_edge_ns (3.05 ns, not judged), and fails any wake where lock rises before the plant is within 10 ppm. The model bench relock_us with the RTL's moduli is not built yet (wake-first-edge in signoff/pending).
    * - 30
      - Phase margin at the bottom of the window. Judged over 0.3 to 0.9 V, the margin at the fast corner is 38.9 degrees at 5.3 MHz/V, and in boost the relock model prints 37.6, 52.4 and 28.6 degrees at typical, slow and fast.
      - Serious
@@ -291,8 +291,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 32
      - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.
      - Minor
-     - Not fixed yet. Apply the tail code only while en is low, or treat a tail write like a BAND write.
-     - Logic bench case with a tail write while locked (tail-write in signoff/pending).
+     - The tail output takes the CTRL code only while en is low, on the falling reference edge, so a code written with the core running waits for the next standby, refresh or disable.
+     - Logic bench case "tail write while locked": lock held through the write and the code taken in standby (logic_bench, 0 failures of 23 cases, signoff sim).
    * - 33
      - The lock test's window is half a reference period less the reset path, 4.1 to 4.5 ns at 50% duty, not 5.0 ns. At refbuf's 35% duty floor it falls to 3.5 ns, and at slow the latest feedback edge with its reset path reaches 3.65 ns.
      - Minor
@@ -301,8 +301,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 34
      - The relock timer is loaded when en rises, so lock rose 6.0 us after the wake request in every wake case, although the model relocks in under 5 us.
      - Minor
-     - Not fixed yet. Count the timer from the wake request.
-     - Logic bench lock time after a wake (lock-after-wake in signoff/pending).
+     - The 6.0 us came from the bench polling lock once a microsecond, and lock really rose 5.04 to 5.09 us after the request. The timer is loaded on the edge that sees the wake request and now runs for 450 cycles (WAKE_RELOCK_CYCLES), the model's worst relock of 4.43 us rounded up, so lock rises 4.54 to 4.59 us after the request.
+     - The logic bench times the rising edge of lock in each wake (row logic_wake_lock, at most 5 us) and fails any wake where lock comes before the plant is within 10 ppm (plant 3.67 to 4.47 us). The timer still needs the relock model with the RTL's moduli (lock-after-wake in signoff/pending).
    * - 35
      - The logic bench's plant cut R1 by 30% in boost, after the filter moved to 45%.
      - Minor
