@@ -118,26 +118,30 @@ proc write_list {name lines} {
 }
 
 # Measure bank capacitance at every code
+# Step one bank of each kind through its codes, because an operating point of 32 banks
+# at once needs gmin stepping over every decoder and takes over four times as long.
 bench::say "bank capacitance by .ac at every code"
 set text [bench::preamble "* tuning bank capacitance" tank]
 append text "vhigh high 0 {vdd}\n"
 foreach bank {coarse medium} {
-    for {set code 0} {$code < 16} {incr code} {
-        set bits {}
-        for {set bit 0} {$bit < 4} {incr bit} {
-            lappend bits [expr {(($code >> $bit) & 1) ? "high" : "0"}]
-        }
-        append text "v${bank}p$code ${bank}p$code 0 dc {vdd} ac 0.5\n"
-        append text "v${bank}n$code ${bank}n$code 0 dc {vdd} ac -0.5\n"
-        append text "x$bank$code ${bank}p$code ${bank}n$code [join $bits] high 0 ${bank}_bank\n"
+    append text "v${bank}p ${bank}p 0 dc {vdd} ac 0.5\n"
+    append text "v${bank}n ${bank}n 0 dc {vdd} ac -0.5\n"
+    set bits {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append text "v${bank}$bit ${bank}$bit 0 0\n"
+        lappend bits ${bank}$bit
     }
+    append text "x$bank ${bank}p ${bank}n [join $bits] high 0 ${bank}_bank\n"
 }
-append text ".control\nset num_threads=1\nac lin 1 3.125e9 3.125e9\n"
-append text "let omega = 2*pi*3.125e9\n"
-foreach bank {coarse medium} {
-    for {set code 0} {$code < 16} {incr code} {
-        append text "let cap_${bank}_$code = imag(-v${bank}p$code#branch)/omega\n"
-        append text "let q_${bank}_$code = imag(-v${bank}p$code#branch)/real(-v${bank}p$code#branch)\n"
+append text ".control\nset num_threads=1\n"
+for {set code 0} {$code < 16} {incr code} {
+    foreach bank {coarse medium} {
+        append text [set_code $bank 4 $code $vdd]
+    }
+    append text "ac lin 1 3.125e9 3.125e9\nlet omega = 2*pi*3.125e9\n"
+    foreach bank {coarse medium} {
+        append text "let cap_${bank}_$code = imag(-v${bank}p#branch)/omega\n"
+        append text "let q_${bank}_$code = imag(-v${bank}p#branch)/real(-v${bank}p#branch)\n"
         append text "print cap_${bank}_$code q_${bank}_$code\n"
     }
 }

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model.waves import MeasureError, column, edges, load
+from model.waves import MeasureError, column, duty_pct, edges, load, quadrature_error_deg
 
 
 def periods_in_cycles(clock_rises, fb_rises):
@@ -117,6 +117,27 @@ def setup_time(samples, push=1.1):
     raise MeasureError(f"every margin down to {1e12 * taken:.0f} ps is taken, the sweep does not reach the setup edge")
 
 
+def window_figures(table, level, start, stop, in_phase, quadrature):
+    """Worst quadrature error and the duty cycles of the outputs between two times.
+
+    in_phase and quadrature name the positive and negative outputs in the same order, and
+    each in-phase output is paired with the quadrature output of the same sign.
+    """
+    if stop <= start:
+        raise MeasureError(f"the window ends at {stop:g} s, before its start at {start:g} s")
+    time = table[next(iter(table))]
+    # Allow for the rounding of times in the written file
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before the window's end at {stop:g} s")
+    keep = time <= stop * (1 + 1e-6)
+    kept = {name: values[keep] for name, values in table.items()}
+    time = kept[next(iter(kept))]
+    worst = max(quadrature_error_deg(time, column(kept, first), column(kept, second), level, start)
+                for first, second in zip(in_phase, quadrature))
+    duties = {name: duty_pct(time, column(kept, name), level, start) for name in (*in_phase, *quadrature)}
+    return worst, duties
+
+
 # Command line
 
 def _differential(table, positive, negative):
@@ -125,7 +146,7 @@ def _differential(table, positive, negative):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: divider.py ratio|first|take|setup|delay FILE ...")
+        raise MeasureError("usage: divider.py ratio|first|take|setup|delay|outputs FILE ...")
     command, path = argv[0], argv[1]
     table = load(path)
     time = table[next(iter(table))]
@@ -187,6 +208,16 @@ def _main(argv):
         found = delays_after(reference, events)
         label = "".join(letter if letter.isalnum() else "_" for letter in name).strip("_")
         print(f"delay_{label}_{edge}_ps = {1e12 * float(np.max(found)):.6g}")
+    elif command == "outputs":
+        level, start, stop = float(argv[2]), float(argv[3]), float(argv[4])
+        names = argv[5:]
+        if len(names) != 4:
+            raise MeasureError("outputs needs four outputs: I and Q positive, then I and Q negative")
+        worst, duties = window_figures(table, level, start, stop, names[0::2], names[1::2])
+        print(f"quad_error_deg = {worst:.6g}")
+        for name, value in duties.items():
+            label = "".join(letter if letter.isalnum() else "_" for letter in name).strip("_")
+            print(f"duty_{label} = {value:.6g}")
     else:
         raise MeasureError(f"unknown measurement {command}")
 

@@ -321,3 +321,89 @@ def test_command_prints_the_setup_time(tmp_path):
     assert value == pytest.approx(150, abs=5)
     result = run("setup", path, 0.6, *groups[:-1])
     assert result.returncode != 0
+
+
+# Quadrature outputs over a window
+
+OUTPUT_FREQUENCY = 1.6e9
+OUTPUT_TIME = np.arange(0, 12e-9, 1e-12)
+
+
+def clock(delay=0.0, duty=0.5):
+    """A 1.6 GHz clock between 0 and 1.2 V with 5 ps edges."""
+    phase = ((OUTPUT_TIME - delay) * OUTPUT_FREQUENCY) % 1.0
+    edge = 5e-12 * OUTPUT_FREQUENCY
+    value = np.where(phase < edge, phase / edge, 1.0)
+    value = np.where(phase >= duty, np.clip(1.0 - (phase - duty) / edge, 0.0, 1.0), value)
+    return 1.2 * value
+
+
+def outputs(skew_p_deg, skew_n_deg, late_skew_deg=None, duty=0.5):
+    """I and Q outputs, Q late by a quarter period plus a skew, which may change at 6 ns."""
+    period = 1.0 / OUTPUT_FREQUENCY
+    table = {"time": OUTPUT_TIME, "v(i_p)": clock(duty=duty), "v(i_n)": clock(delay=0.5 * period)}
+    for name, skew, offset in (("v(q_p)", skew_p_deg, 0.25), ("v(q_n)", skew_n_deg, 0.75)):
+        wave = clock(delay=(offset + skew / 360) * period)
+        if late_skew_deg is not None:
+            late = clock(delay=(offset + late_skew_deg / 360) * period)
+            wave = np.where(OUTPUT_TIME >= 6e-9, late, wave)
+        table[name] = wave
+    return table
+
+
+def test_window_gives_the_known_skew_in_either_pair():
+    print("Q late by 1 and 3 degrees, in both orders")
+    for skews in ((1.0, 3.0), (3.0, 1.0)):
+        worst, _ = divider.window_figures(outputs(*skews), 0.6, 1e-9, 5e-9, ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+        assert worst == pytest.approx(3.0, abs=0.05)
+
+
+def test_window_keeps_out_what_follows_it():
+    print("4 degrees of skew up to 6 ns, 1 degree after it")
+    table = outputs(4.0, 4.0, late_skew_deg=1.0)
+    early, _ = divider.window_figures(table, 0.6, 1e-9, 5.5e-9, ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+    late, _ = divider.window_figures(table, 0.6, 6.5e-9, 11e-9, ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+    assert early == pytest.approx(4.0, abs=0.05)
+    assert late == pytest.approx(1.0, abs=0.05)
+
+
+def test_window_gives_each_duty_cycle():
+    print("I positive high for 47% of each period")
+    _, duties = divider.window_figures(outputs(0.0, 0.0, duty=0.47), 0.6, 1e-9, 5e-9,
+                                       ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+    assert duties["v(i_p)"] == pytest.approx(47.0, abs=0.05)
+    assert duties["v(q_n)"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_window_must_lie_inside_the_run():
+    table = outputs(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        divider.window_figures(table, 0.6, 1e-9, 20e-9, ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+    with pytest.raises(MeasureError):
+        divider.window_figures(table, 0.6, 5e-9, 1e-9, ["v(i_p)", "v(i_n)"], ["v(q_p)", "v(q_n)"])
+
+
+def write_outputs(path, table):
+    with open(path, "w") as handle:
+        handle.write(" ".join(table) + "\n")
+        for row in zip(*table.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_command_prints_the_window_figures(tmp_path):
+    print("outputs command on Q late by 2 degrees")
+    path = tmp_path / "outputs.dat"
+    write_outputs(path, outputs(2.0, 0.0))
+    result = run("outputs", path, 0.6, 1e-9, 5e-9, "v(i_p)", "v(q_p)", "v(i_n)", "v(q_n)")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("quad_error_deg =")[1].split()[0]) == pytest.approx(2.0, abs=0.05)
+    assert "duty_v_q_n = " in result.stdout
+
+
+def test_command_fails_without_four_outputs_or_a_vector(tmp_path):
+    path = tmp_path / "outputs.dat"
+    write_outputs(path, outputs(2.0, 0.0))
+    assert run("outputs", path, 0.6, 1e-9, 5e-9, "v(i_p)", "v(q_p)", "v(i_n)").returncode != 0
+    assert run("outputs", path, 0.6, 1e-9, 5e-9, "v(i_p)", "v(q_p)", "v(i_n)", "v(q_x)").returncode != 0
+    path.write_text("time v(i_p) v(q_p) v(i_n) v(q_n)\n0 0 0 0 0\n1e-9 0 x 0 0\n2e-9 0 0 0 0\n")
+    assert run("outputs", path, 0.6, 0, 1e-9, "v(i_p)", "v(q_p)", "v(i_n)", "v(q_n)").returncode != 0
