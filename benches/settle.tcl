@@ -9,9 +9,11 @@ set period [expr {1.0 / $loop::reference}]
 set step 200e-12
 # the hold window and the drift are judged over the run's last microsecond
 set duration 4e-6
-# Keep the largest step at 50 ps. The behavioural feedback edge is not seen by the
-# truncation error, so at 100 ps its timing follows the step grid and single time
-# errors move by up to 35 ps.
+# Keep the largest step at 50 ps. The truncation error cannot see an edge that falls
+# between two time points, and the kit cells' small nodes carry less charge than
+# chgtol, so every edge of the run, the behavioural one included, is placed by this
+# limit. Longer steps move single time errors by tens of picoseconds, and even 50 ps
+# moves the feedback buffer's delay by 5 to 13 ps (feedback_delay_spread_ps).
 set largest_step 50e-12
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
@@ -68,7 +70,7 @@ cwire_fb fb 0 20f
 tran 10p $duration 0 $largest_step
 set wr_vecnames
 set wr_singlescale
-wrdata settle.dat v(ref_clk) v(fb) v(vtune)
+wrdata settle.dat v(ref_clk) v(fb) v(vtune) v(phase)
 .endc
 .end
 "
@@ -78,7 +80,8 @@ bench::ngspice settle
 # Compare the time errors with the model
 set level [expr {[bench::corner VDD] / 2.0}]
 set output [bench::python -m model.settle [file join $bench::dir settle.dat] $filter \
-    --kvco $kvco --icp $icp --ratio $ratio --level $level]
+    --kvco $kvco --icp $icp --ratio $ratio --level $level \
+    --phase-offset [expr {$phase / (2.0 * acos(-1))}]]
 bench::figures $output
 bench::figure kvco_mhz_per_v [expr {$kvco / 1e6}]
 bench::figure icp_ua [expr {$icp * 1e6}]

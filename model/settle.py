@@ -32,6 +32,39 @@ def time_errors(reference_edges, feedback_edges, period):
     return np.array(times), np.array(errors)
 
 
+def feedback_delays(time, phase, feedback_edges, reference, ratio, offset):
+    """Each behavioural divider edge and the delay of the feedback edge after it.
+
+    The divider's rising edge is where reference * time + phase / ratio + offset
+    passes a whole cycle, with the oscillator's excess phase in cycles. The kit
+    buffer's delay is the same every cycle, so a spread in these delays is timing
+    that the simulator's time steps have moved.
+    """
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if time.size != phase.size or time.size < 2:
+        raise ModelError("time and phase do not pair up")
+    period = 1.0 / reference
+    cycles = reference * time + phase / ratio + offset
+    whole = np.floor(cycles)
+    hits = np.nonzero(np.diff(whole) > 0)[0]
+    share = (whole[hits + 1] - cycles[hits]) / (cycles[hits + 1] - cycles[hits])
+    divider_edges = time[hits] + share * (time[hits + 1] - time[hits])
+
+    # drop divider edges whose buffer edge would fall after the run
+    divider_edges = divider_edges[divider_edges < time[-1] - period / 2]
+    if divider_edges.size < 2:
+        raise ModelError("the behavioural divider made fewer than two edges")
+    delays = []
+    for edge in divider_edges:
+        following = feedback_edges[(feedback_edges >= edge) & (feedback_edges < edge + period / 2)]
+        if following.size != 1:
+            raise ModelError(f"{following.size} feedback edges within half a period after the divider edge at {edge:.4g} s")
+        delays.append(following[0] - edge)
+    return divider_edges, np.array(delays)
+
+
 def read_filter(path):
     table = waves.load(path)
     frequency = waves.column(table, "frequency")
@@ -92,6 +125,9 @@ def _main(argv):
     parser.add_argument("--level", type=float, required=True)
     parser.add_argument("--ref", default="v(ref_clk)")
     parser.add_argument("--fb", default="v(fb)")
+    parser.add_argument("--phase", default="v(phase)")
+    parser.add_argument("--phase-offset", type=float,
+                        help="divider phase at time zero in cycles, to time the feedback buffer")
     arguments = parser.parse_args(argv)
 
     table = waves.load(arguments.waves)
@@ -107,6 +143,11 @@ def _main(argv):
     loop = Loop(kvco=arguments.kvco, icp=arguments.icp, ratio=arguments.ratio,
                 reference=arguments.reference, filter=fitted)
     figures = compare(times, errors, loop)
+    if arguments.phase_offset is not None:
+        _, delays = feedback_delays(time, waves.column(table, arguments.phase), rises_fb,
+                                    arguments.reference, arguments.ratio, arguments.phase_offset)
+        figures["feedback_delay_ps"] = float(np.mean(delays)) * 1e12
+        figures["feedback_delay_spread_ps"] = float(np.ptp(delays)) * 1e12
     figures["pm_deg"] = loop.phase_margin()
     figures["bandwidth_mhz"] = loop.crossover() / 1e6
     for name in ("c1", "r1", "c2", "r3", "c3"):

@@ -109,3 +109,47 @@ def test_drift_needs_a_long_enough_run():
         drift_ps(times, np.zeros(50))
     with pytest.raises(ModelError):
         drift_ps(np.arange(400) * PERIOD, np.zeros(399))
+
+
+def _divider_run(phase_cycles, count=40, step=50e-12):
+    times = np.arange(0.0, count * PERIOD, step)
+    return times, np.full_like(times, phase_cycles)
+
+
+def test_feedback_delay_reads_the_buffer():
+    from model.settle import feedback_delays
+    times, phase = _divider_run(0.0)
+    offset = -0.4
+    divider = (np.arange(0, 40) - offset) * PERIOD
+    jitter = 2e-12 * np.where(np.arange(divider.size) % 2, 1.0, -1.0)
+    edges, delays = feedback_delays(times, phase, divider + 120e-12 + jitter, 1 / PERIOD, 31.25, offset)
+    assert np.allclose(edges, divider[:edges.size], atol=1e-15)
+    assert np.mean(delays) == pytest.approx(120e-12, abs=0.2e-12)
+    assert np.ptp(delays) == pytest.approx(4e-12, abs=0.1e-12)
+
+
+def test_feedback_delay_divides_the_oscillator_phase():
+    from model.settle import feedback_delays
+    # 0.3125 oscillator cycles ahead is a hundredth of a feedback cycle, 100 ps earlier
+    times, phase = _divider_run(0.3125)
+    divider = np.arange(1, 40) * PERIOD
+    _, delays = feedback_delays(times, phase, divider + 120e-12, 1 / PERIOD, 31.25, 0.0)
+    assert np.mean(delays) == pytest.approx(220e-12, abs=0.2e-12)
+
+
+def test_feedback_edge_before_its_divider_edge_fails():
+    from model.settle import feedback_delays
+    times, phase = _divider_run(0.0)
+    divider = np.arange(1, 40) * PERIOD
+    with pytest.raises(ModelError):
+        feedback_delays(times, phase, divider - 30e-12, 1 / PERIOD, 31.25, 0.0)
+
+
+def test_feedback_delay_needs_every_edge_and_a_paired_phase():
+    from model.settle import feedback_delays
+    times, phase = _divider_run(0.0)
+    divider = np.arange(1, 40) * PERIOD + 120e-12
+    with pytest.raises(ModelError):
+        feedback_delays(times, phase, np.delete(divider, 12), 1 / PERIOD, 31.25, 0.0)
+    with pytest.raises(ModelError):
+        feedback_delays(times, phase[:-1], divider, 1 / PERIOD, 31.25, 0.0)
