@@ -9,12 +9,12 @@ set period [expr {1.0 / $loop::reference}]
 set step 200e-12
 # the hold window and the drift are judged over the run's last microsecond
 set duration 4e-6
-# Keep the largest step at 50 ps. The truncation error cannot see an edge that falls
+# Keep the largest step at 20 ps. The truncation error cannot see an edge that falls
 # between two time points, and the kit cells' small nodes carry less charge than
 # chgtol, so every edge of the run, the behavioural one included, is placed by this
-# limit. Longer steps move single time errors by tens of picoseconds, and even 50 ps
-# moves the feedback buffer's delay by 5 to 13 ps (feedback_delay_spread_ps).
-set largest_step 50e-12
+# limit. At 50 ps the feedback buffer's delay moved by 5 to 13 ps from cycle to cycle
+# (feedback_delay_spread_ps) and single time errors by up to 17 ps.
+set largest_step 20e-12
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
 # Measure the tank and pump at this corner
