@@ -191,8 +191,8 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
    * - 15
      - The settling run's balance point drifted, and the run stopped at 3 us, so the hold window hid it.
      - Serious
-     - The settling run lasts 4 us with the hold window at its end and prints drift_ps. The pump, filter, varactor and bias alone, for 6 us at a fixed detector input, move only with C1, forty times too little for the drift, so the moving part is not in them (frontend-balance-drift-search and settle-drift-4us notes). The cause is not found.
-     - settle bench row settle_drift (within 5 ps over the last microsecond) at every corner.
+     - The settling run lasts 4 us with the hold window at its end and prints drift_ps. The pump, filter, varactor and bias alone, for 6 us at a fixed detector input, move only with C1, forty times too little for the drift, so the moving part is not in them (frontend-balance-drift-search and settle-drift-4us notes). The run's 50 ps step limit moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made the fast corner's 29.8 ps of drift, so the limit is now 20 ps (settle-run-cost note). At 20 ps a slow tail of a few picoseconds remains at typical and slow, and its cause is not found.
+     - settle bench rows settle_drift (within 5 ps over the last microsecond) and settle_edge_grid (the buffer delay's spread within 1 ps) at every corner.
    * - 16
      - No up current for about 1.3 us after a wake at the slow corner (0.13% of final at release), because xmaoff held vbp at vdd in standby.
      - Serious

@@ -19,28 +19,27 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. Each comes from the whole `signoff run signoff/pll.toml` that `.ci/run` made on a clean clone of the commit that added the logic and the noise and relock models, except where the last column names a `signoff sim` run. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
-
-That clean-clone run ended in SIGNOFF FAIL, and no whole run was made after the fixes below. The cycles bench ran out of its 60 minutes at typical and fast on the loaded machine, so those cells come from the `signoff sim` run named in the row, or are blank where none finished (the bench now has 150 minutes). The pump bench's gain deck stopped at fast in the bias block's bipolar (`doc/notes/frontend-gain-deck-start.md`), so the pump rows come from `signoff sim` at each corner after its fix. model_agreement at fast and wake_reset_bleed's unit check at slow were not yet listed or declared, and are now.
+Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from `signoff sim` runs of each bench at every corner on the circuits and benches as they now stand, after the pump's mirrors were matched, the operating point was cut to the bands that the search needs and the settling run moved to a 20 ps step limit. The chain and bias rows come from the clean-clone run of the first loop's repairs, because neither circuit nor bench has changed since, and the corewake rows from `make corewake`, which is outside CI. `.ci/run` judges every row again on a clean clone. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency over every code and the control window | at most 3.05 GHz | 2.74 | 2.62 | 2.83 | tuning, schematic |
 | Highest frequency | at least 3.20 GHz | 3.57 | 3.49 | 3.63 | tuning, schematic |
 | Least overlap of adjacent bands | at least 30% | 49.6 | 41.3 | 55.6 | tuning, schematic |
-| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.91 (open) |  |  | divider, schematic |
+| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.90 (open) |  |  | divider, schematic |
 | Lowest duty cycle, 30 mismatch samples | at least 48.5% | 49.4 |  |  | divider, schematic |
 | Highest duty cycle, 30 mismatch samples | at most 51.5% | 50.6 |  |  | divider, schematic |
-| Reference spur | at most -40 dBc | -63.8 | -67.1 | -60.3 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 61.0 | 61.1 | model, model fed by the schematic |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.37 |  |  | model, model fed by the schematic |
+| Reference spur | at most -40 dBc | -64.3 | -67.6 | -60.9 | pump, schematic |
+| ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
+| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 60.9 | 61.1 | model, model fed by the schematic |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
 | Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.29 | 4.43 | 4.29 | model, model fed by the schematic |
-| Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -47.6 | -44.7 (missed, stretch) | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW |  | 12.6 |  | cycles, schematic |
-| Divider periods that differ from the modulus | 0 |  | 0 |  | cycles, schematic |
-| Pump corrections of the wrong sign, each cycle against the one before | 0 |  | 0 |  | cycles, schematic |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm |  | 242.7 (open) |  | cycles, schematic |
-| Mean net pump charge a judged cycle | within 10 fC |  | -5.95 |  | cycles, schematic |
+| Worst near-integer fractional spur (stretch) | at most -45 dBc | -45.9 | -47.5 | -44.7 (missed, stretch) | model, model fed by the schematic |
+| Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic |
+| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
+| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 122.7 (open) | 231.1 (open) | 22.1 | cycles, schematic |
+| Mean net pump charge a judged cycle | within 10 fC | -9.70 | -5.89 | -9.44 | cycles, schematic |
 | Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.428 | 0.694 | 4.17 | settle, schematic and behavioural |
 | Model against the settling run | at most 20% | 17.3 | 12.8 | 20.3 (open) | settle, model and schematic |
 | Drift of the time error over the settling run's last microsecond | within 5 ps | 1.58 | 3.07 | 29.8 (open) | settle, schematic and behavioural |
@@ -49,27 +48,27 @@ That clean-clone run ended in SIGNOFF FAIL, and no whole run was made after the 
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
 | First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
 | Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
-| Standby droop over 10 ms from either end of the window | at most 150 mV | 15.6 | 20.0 | 33.1 | hold, schematic |
-| Up current when the detector is released after a wake | 98 to 102% | 100.0 | 100.0 | 100.0 | wake, schematic |
-| vtune at the release against C1's standby level | within 5 mV | 1.15 | 0.891 | 1.38 | wake, schematic |
-| Bleed into out while the detector is held in reset | at most 100 nA | 2.64e-09 | 9.12e-07 | 5.1e-12 | wake, schematic |
+| Standby droop over 10 ms from either end of the window | at most 150 mV | 18.4 | 20.5 | 38.1 | hold, schematic |
+| Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
+| vtune at the release against C1's standby level | within 5 mV | 0.978 | 0.704 | 1.45 | wake, schematic |
+| Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
-| Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.33 |  |  | match, schematic, `signoff sim` with the enlarged mirrors and amplifier |
-| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | 0.951 | 1.01 | 1.36 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Bleed, share of the pump current | 12.5 to 20% | 15.3 | 15.3 | 15.2 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.471 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Boost ratio | 1.8 to 2.2 | 1.92 | 1.9 | 1.92 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 4.5 | 0.29 | 18.0 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
-| Replica buffer error at trim 7 with boost | at most 20 mV | 8.9 | 7.28 | 10.6 | pump, schematic, `signoff sim` at each corner after the gain deck's fix |
+| Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.33 |  |  | match, schematic |
+| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.394 | -0.392 | -0.486 | pump, schematic |
+| Bleed, share of the pump current | 12.5 to 20% | 15.2 | 15.3 | 15.2 | pump, schematic |
+| Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.472 | pump, schematic |
+| Boost ratio | 1.8 to 2.2 | 1.94 | 1.93 | 1.93 | pump, schematic |
+| Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic |
+| Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 5.11 | 0.386 | 20.8 | pump, schematic |
+| Replica buffer error at trim 7 with boost | at most 20 mV | 9.05 | 8.54 | 10.7 | pump, schematic |
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
 | Change of the modulator's jitter with 3% pump mismatch | within 5% | 1.5 |  |  | model, model fed by the schematic |
 | Least detector time error with the bleed, fraction 0xA001 | at least 0 ps | 273.2 |  |  | model |
-| Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant, `signoff sim` after the wake timer and tail changes |
-| Cases run in the logic bench | at least 6 | 23 |  |  | logic, `signoff sim` after the wake timer and tail changes |
-| Lock after the wake request, latest wake of the logic bench | at most 5 us | 4.59 |  |  | logic, `signoff sim` after the wake timer and tail changes |
+| Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant |
+| Cases run in the logic bench | at least 6 | 23 |  |  | logic |
+| Lock after the wake request, latest wake of the logic bench | at most 5 us | 4.59 |  |  | logic |
 | Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
 | Logic through the kit's OpenROAD flow | 0 violations, no negative slack | open |  |  | flow, not built |
 
@@ -77,17 +76,17 @@ The settling run fits a behavioural oscillator to the loaded tank's frequency at
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 26 ns, times the oscillator over a whole divider period and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
-Block figures that no row judges, from the same run:
+Block figures that no row judges, from the same runs:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
 | Searched band (coarse, medium) | 6, 9 | 4, 9 | 8, 8 | model |
 | Lock voltage of the searched band (V) | 0.684 | 0.581 | 0.541 | model |
 | Oscillator gain at the lock voltage (MHz/V) | 38.7 | 40.2 | 37.6 | model |
-| Pump current at trim 4 (uA) | 110.0 | 97.9 | 123.3 | model |
+| Pump current at trim 4 (uA) | 110.4 | 98.7 | 123.4 | model |
 | Loop bandwidth at the gain of the least margin (MHz) | 0.66 | 0.66 | 0.45 | model |
-| Balance point that the switching pump keeps (ps) | 1564 | 1497 | 1573 | model |
-| Net charge against time error, slope (uA) | 90.2 | 81.5 | 101.7 | model |
+| Balance point that the switching pump keeps (ps) | 1555 | 1487 | 1553 | model |
+| Net charge against time error, slope (uA) | 82.1 | 74.9 | 96.7 | model |
 | Reference receiver delay (ps) | 68 | 109 | 34 | model |
 | Tank current (mA) | 3.93 | 3.49 | 4.40 | tuning |
 | Core current with en low (uA) | 4.7 | 4.1 | 5.6 | tuning |
@@ -109,21 +108,21 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 | Detector, divider and output path | sqrt(kT/C) over the edge slope of each CMOS stage, an estimate that is not simulated |
 | Modulator | the MASH's feedback edge errors through a cycle-by-cycle pump with the measured up, down and bleed currents, over 262,144 reference cycles at fractions 0xA000 and 0xA001 |
 
-The figures below come from the model bench at typical in the clean-clone run (band coarse 6 and medium 9, lock at 0.684 V, 38.7 MHz/V, 110 uA, loop bandwidth 0.66 MHz).
+The figures below come from the model bench's `signoff sim` run at typical with the matched pump (band coarse 6 and medium 9, lock at 0.684 V, 38.7 MHz/V, 110 uA, loop bandwidth 0.66 MHz).
 
 | Source | Jitter, 10 kHz to 100 MHz (ps rms) |
 |---|---|
 | Oscillator, tail mirror and bias | 1.03 |
 | Oscillator, cross pair, coil, banks, varactor and divider load | 0.12 |
 | Modulator quantization | 0.72 |
-| Pump | 0.45 |
-| Bleed | 0.22 |
-| Pump reference | 0.15 |
+| Pump | 0.41 |
+| Bleed | 0.17 |
+| Pump reference | 0.04 |
 | Loop filter | 0.11 |
 | Reference receiver, detector, dividers and output path (estimates) | 0.04 |
-| Total (limit 1.5 ps) | 1.37 |
+| Total (limit 1.5 ps) | 1.34 |
 
-The phase noise at 1 MHz is -110.7 dBc/Hz at the quadrature clock. The tail and bias term is mostly the thermal noise of the tail mirror's 200 kohm filter resistor and the bias block's flicker above the filter's corner (`doc/notes/noise-tail-bias-flicker.md`).
+The phase noise at 1 MHz is -111.0 dBc/Hz at the quadrature clock. The tail and bias term is mostly the thermal noise of the tail mirror's 200 kohm filter resistor and the bias block's flicker above the filter's corner (`doc/notes/noise-tail-bias-flicker.md`).
 
 With the pump's up and down currents 3% apart, the modulator's jitter stays within 1.5% of its matched value, because the bleed keeps the detector on one side (least time error 273 ps at fraction 0xA001). `doc/plots/phase_noise.png` shows the phase noise by source from a development run of the same steps at typical.
 
@@ -230,23 +229,26 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench from the ngspice logs of the clean-clone run, in minutes of one core for each corner (typical, slow, fast) or for all samples. That run ran up to eleven simulations on 8 cores, which slows each by up to two times. The benches took about 415 CPU minutes in all, far over the 200 aimed at, and the longest bench-corners (settle and cycles) take 40 to 48 minutes each, so CI cannot finish in 30 minutes on 8 cores (ci-cost in `signoff/pending`).
+The cost of each bench from the ngspice logs of the `signoff sim` runs that give the results above, in minutes of one core for each corner (typical, slow, fast) or for all samples. Those runs shared the 8 cores with up to ten other simulations, which slows each by up to two times. The benches take about SETTLE_TOTAL CPU minutes in all, with the two planted faults about 25 more, far over the 200 aimed at. The longest bench-corners (cycles at fast, then settle) take 40 to 50 minutes each, so CI cannot finish in 30 minutes on 8 cores (ci-cost in `signoff/pending`).
+
+The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11, 151 to 208 CPU seconds. The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code, 18 transients, start-up | 22,400 | 14.9, 14.6, 14.8 |
-| divider | one transient a mismatch sample | 1,500 a sample | 37.6 for 30 samples |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 8.3 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 9.8, 7.6, 8.2 |
-| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 9.6, 9.9, about 10 |
-| wake | asleep and awake runs of 204 ns | 10,700 | 2.3, 2.2, 2.7 |
-| hold | two 20 us standby runs | 2,070 | 0.5, 0.4, 0.6 |
-| bias | operating point and start-up | 25,060 | 0.5, 0.4, 0.6 |
-| corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (`signoff sim`) |
-| model | band search, window curve, pump, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 17,300 (40,800 at typical) | 27.1, 11.1, 11.5 |
-| settle | as model without the relock decks, then 4 us of the settling run | 101,000 to 106,000 | 40.8, 41.7, 42.5 |
-| cycles | as model without the relock decks, then the whole loop for 26 ns and for 136 ns | 18,000 to 39,000 | 21.4 and 23.9 before the main run, 47.7 at slow in all |
-| logic | cocotb on Icarus, 22 cases | | about 4 |
+| tuning | .ac of every code on one coarse and one medium bank, 17 transients, start-up | 22,400 | 7.7, 8.7, 9.4 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz | 2,150 a sample | 11.7 for 30 samples |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 6.0 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 9.8, 7.6, 8.2 (clean-clone run of the first loop's repairs) |
+| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 7.3, 8.6, 5.6 |
+| wake | asleep and awake runs of 204 ns | 10,700 | 1.5, 1.7, 1.7 |
+| hold | two 20 us standby runs | 2,070 | 0.3, 0.3, 0.4 |
+| bias | operating point and start-up | 25,060 | 0.5, 0.4, 0.6 (clean-clone run of the first loop's repairs) |
+| refbuf | full and small reference swings | 31,000 | 0.5, 0.5, 0.5 |
+| corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 13,000 to 14,500 (37,900 at typical) | 12.8, 3.8, 4.5 |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | SETTLE_STEPS | SETTLE_MINUTES |
+| cycles | operating point, pump balance, then the whole loop for 26 ns and for 136 ns | 34,500 to 52,400 | 40.5, 31.1, 50.4 |
+| logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
 | loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
 
