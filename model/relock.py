@@ -3,7 +3,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
@@ -11,7 +11,8 @@ from scipy import optimize
 from model import waves
 from model.loop import Filter, ModelError, fit_filter
 from model.margin import worst_margin
-from model.mash import RESET_MODULUS, Mash, Modulus, check_fraction, check_integer
+from model.mash import (FRACTION_STEPS, HIGHEST_MODULUS, LOWEST_MODULUS, RESET_MODULUS, Mash, Modulus,
+                        check_fraction, check_integer)
 from model.settle import read_filter
 
 REFERENCE = 100e6
@@ -20,6 +21,9 @@ AVERAGE_CYCLES = 64
 TOLERANCE_PPM = 10.0
 STANDBY = 10e-3
 FILTER_GUESS = Filter(c1=40e-12, r1=32e3, c2=1.0e-12, r3=33e3, c3=0.6e-12)
+RELEASE_DELAYS = (0.0, 0.75e-9, 1.5e-9)
+STATES_PER_OUTPUT = 6
+WAKE_PHASES = 8
 
 
 class Curve:
@@ -187,6 +191,65 @@ class Plant:
         return network, pump
 
 
+@dataclass(frozen=True)
+class Held:
+    """Modulator state kept through standby: the three residues, the delayed carries and the output."""
+    residues: tuple
+    carry2_delayed: int
+    carry3_delayed: int
+    carry3_delayed2: int
+    y: int
+
+    def __post_init__(self):
+        if len(self.residues) != 3 or not all(isinstance(value, int) and 0 <= value < FRACTION_STEPS
+                                               for value in self.residues):
+            raise ModelError(f"the held residues must be three 16-bit values, not {self.residues}")
+        for carry in (self.carry2_delayed, self.carry3_delayed, self.carry3_delayed2):
+            if carry not in (0, 1):
+                raise ModelError(f"a held carry must be 0 or 1, not {carry}")
+        if not -3 <= self.y <= 4:
+            raise ModelError(f"the held output {self.y} is outside the modulator's -3 to +4")
+
+    @classmethod
+    def of(cls, modulator):
+        return cls(tuple(modulator.residue), modulator.carry2_delayed, modulator.carry3_delayed,
+                   modulator.carry3_delayed2, modulator.y)
+
+    def restore(self, modulator):
+        modulator.residue = list(self.residues)
+        modulator.carry2_delayed = self.carry2_delayed
+        modulator.carry3_delayed = self.carry3_delayed
+        modulator.carry3_delayed2 = self.carry3_delayed2
+        modulator.y = self.y
+
+
+def held_states(fraction, per_output=STATES_PER_OUTPUT, steps=FRACTION_STEPS):
+    """Modulator states that standby can keep, in order of first appearance from reset, a few for each output."""
+    if per_output < 1 or steps < 1:
+        raise ModelError("at least one state and one step are needed")
+    modulator = Mash(fraction)
+    found = {}
+    for _ in range(steps):
+        modulator.step()
+        state = Held.of(modulator)
+        kept = found.setdefault(state.y, [])
+        if len(kept) < per_output and state not in kept:
+            kept.append(state)
+    return [state for output in sorted(found) for state in found[output]]
+
+
+def wake_phases(fraction, count=WAKE_PHASES):
+    """Wake phases spread over the period, each a multiple of what the fraction can accumulate.
+
+    The logic adds the fraction of every reference cycle that the modulator missed, so a
+    standby of any length leaves a multiple of the fraction's greatest common divisor with 2^16.
+    """
+    if count < 1:
+        raise ModelError("at least one wake phase is needed")
+    step = math.gcd(check_fraction(fraction), FRACTION_STEPS)
+    return sorted({round(index * FRACTION_STEPS / count / step) * step % FRACTION_STEPS for index in range(count)})
+
+
 @dataclass
 class Settings:
     integer: int
@@ -196,8 +259,10 @@ class Settings:
     ramp_cycles: int = 0               # reference cycles over which boost ends
     wake_cycles: int = WAKE_CYCLES     # reference cycles from wake to the divider's release
     release_steps: int = 2             # time steps from the divider's release to the detector's
-    first_modulus: int = RESET_MODULUS
-    divider_delay: float = 0.0         # added to the first feedback edge, s
+    first_modulus: int = RESET_MODULUS  # register value that the chain loads at the release
+    divider_delay: float = 0.0         # added to every feedback edge from the release, s
+    held: Held = None                  # modulator state kept through standby, or None for one from reset
+    wake_phase: int = 0                # added to the fraction on the modulator's first step, 16 bits
     steps: int = 20                    # time steps a reference cycle
 
     def __post_init__(self):
@@ -209,20 +274,46 @@ class Settings:
             raise ModelError("steps, boost and wake cycles are out of range")
         if not 0 <= self.release_steps < self.steps:
             raise ModelError("the detector must be released within the release cycle")
+        if not LOWEST_MODULUS <= self.first_modulus <= HIGHEST_MODULUS:
+            raise ModelError(f"first modulus {self.first_modulus} is outside the divider's "
+                             f"{LOWEST_MODULUS} to {HIGHEST_MODULUS}")
+        if not (self.divider_delay >= 0 and math.isfinite(self.divider_delay)):
+            raise ModelError(f"the divider delay must be zero or positive, not {self.divider_delay}")
+        if self.held is not None and not LOWEST_MODULUS <= self.integer + self.held.y <= HIGHEST_MODULUS:
+            raise ModelError(f"held modulus {self.integer} + {self.held.y} is outside the divider's range")
+        if not 0 <= self.wake_phase < FRACTION_STEPS:
+            raise ModelError(f"the wake phase {self.wake_phase} is outside 16 bits")
 
     @property
     def ratio(self):
         """Oscillator over reference; the divider counts the quadrature clock."""
         return 2.0 * (self.integer + self.fraction / 65536.0)
 
+    def woken(self, held, delay, wake_phase):
+        """The loop released from standby, with INT plus the held output in the register and every edge late."""
+        return replace(self, first_modulus=self.integer + held.y, held=held, divider_delay=delay,
+                       wake_phase=wake_phase)
+
 
 def _moduli(settings):
+    # run the release value for two periods, because the chain takes each register value one period late
+    yield settings.first_modulus
     yield settings.first_modulus
     modulator = Mash(settings.fraction)
+    if settings.held is not None:
+        settings.held.restore(modulator)
     register = Modulus(settings.integer)
+
+    # add the wake phase to the first step only, in 16 bits as the logic does
+    first = (settings.fraction + settings.wake_phase) % FRACTION_STEPS
     while True:
         previous = modulator.y
-        modulator.step()
+        if first is not None:
+            modulator.fraction, first = first, None
+            modulator.step()
+            modulator.fraction = settings.fraction
+        else:
+            modulator.step()
         yield register.step(previous)
 
 
@@ -414,6 +505,27 @@ def worst_start(times):
     return name, times[name]
 
 
+def worst_wake(times, start):
+    """The case with the longest relock from one start, as its key less the start's name, and its time."""
+    cases = {(state, delay): time for (name, state, delay), time in times.items() if name == start}
+    if not cases:
+        raise ModelError(f"no wake judged from the start {start}")
+    return worst_start(cases)
+
+
+def first_edge(settings, curve, vtune):
+    """Time of the first feedback edge after the release from the next reference edge, negative when early.
+
+    vtune is taken at the release, and its change over the first period is left out.
+    """
+    return settings.divider_delay + 2.0 * settings.first_modulus / curve(vtune) - 1.0 / REFERENCE
+
+
+def starts_order(times):
+    """Start names in the order first judged."""
+    return list(dict.fromkeys(key[0] for key in times))
+
+
 def lock_voltage(curve, ratio):
     return curve.voltage(ratio * REFERENCE)
 
@@ -486,21 +598,40 @@ def _main(argv):
     options.add_argument("--boost-cycles", type=int, required=True)
     options.add_argument("--droop-c1", type=float, required=True, help="C1 over standby, mV")
     options.add_argument("--droop-vtune", type=float, required=True, help="vtune over standby, mV")
+    options.add_argument("--release-delays", type=float, nargs="+", default=list(RELEASE_DELAYS),
+                         help="delays of the divider's first edge after its release, s")
     arguments = options.parse_args(argv)
     plant, settings = _plant_and_settings(arguments)
     period = 1.0 / REFERENCE
 
-    # judge each start
+    # judge each start over every held state, wake phase and release delay
+    states = held_states(settings.fraction)
+    phases = wake_phases(settings.fraction)
     times = {}
-    first_error = math.nan
+    first_errors = {}
+    first_edges = {}
     for name, start in starts(plant.curve, settings.ratio, arguments.droop_c1 * 1e-3,
                               arguments.droop_vtune * 1e-3).items():
-        print(f"relock: start {name}, vtune {start[2]:.4f} V", file=sys.stderr)
-        time, _, _, errors = relock(plant, settings, start)
-        times[name] = time
-        if name == "standby" and errors:
-            first_error = errors[0][1]
-    _, worst = worst_start(times)
+        print(f"relock: start {name}, vtune {start[2]:.4f} V, {len(states)} held states, {len(phases)} wake phases, "
+              f"delays {', '.join(f'{delay * 1e9:g}' for delay in arguments.release_delays)} ns", file=sys.stderr)
+        for index, held in enumerate(states):
+            for phase in phases:
+                for delay in arguments.release_delays:
+                    woken = settings.woken(held, delay, phase)
+                    time, _, vtunes, errors = relock(plant, woken, start)
+                    times[name, (index, phase), delay] = time
+                    if name == "standby" and errors:
+                        first_errors[(index, phase), delay] = errors[0][1]
+                        first_edges[(index, phase), delay] = first_edge(woken, plant.curve, vtunes[woken.wake_cycles])
+            longest = max(time for (start_name, (state, _), _), time in times.items()
+                          if start_name == name and state == index)
+            print(f"relock: held output {held.y:+d}, state {index}, slowest {longest * 1e6:.3f} us", file=sys.stderr)
+    slowest = {name: worst_wake(times, name) for name in starts_order(times)}
+    worst_name, worst = worst_start({name: found[1] for name, found in slowest.items()})
+    ((worst_index, worst_phase), worst_delay), _ = slowest[worst_name]
+    (standby_index, standby_delay), _ = slowest["standby"]
+    if (standby_index, standby_delay) not in first_errors:
+        raise ModelError("the worst wake from standby has no paired time error")
 
     # judge the margin with boost on, over the window and at the lock voltage
     vlock = lock_voltage(plant.curve, settings.ratio)
@@ -511,9 +642,19 @@ def _main(argv):
                                      REFERENCE, plant.boosted_network.elements, delay=period / 2)
 
     print(f"relock_us = {worst * 1e6:.6g}")
-    for name, time in times.items():
+    print(f"relock_worst_held = {states[worst_index].y}")
+    print(f"relock_worst_wake_phase = {worst_phase}")
+    print(f"relock_worst_delay_ns = {worst_delay * 1e9:.6g}")
+    for name, (((index, phase), delay), time) in slowest.items():
         print(f"relock_{name}_us = {time * 1e6:.6g}")
-    print(f"relock_first_error_ps = {first_error * 1e12:.6g}")
+        print(f"relock_{name}_held = {states[index].y}")
+        print(f"relock_{name}_wake_phase = {phase}")
+        print(f"relock_{name}_delay_ns = {delay * 1e9:.6g}")
+    print(f"relock_cases = {len(times)}")
+    print(f"relock_first_error_ps = {first_errors[standby_index, standby_delay] * 1e12:.6g}")
+    print(f"relock_first_edge_ns = {first_edges[standby_index, standby_delay] * 1e9:.6g}")
+    print(f"relock_first_edge_min_ns = {min(first_edges.values()) * 1e9:.6g}")
+    print(f"relock_first_edge_max_ns = {max(first_edges.values()) * 1e9:.6g}")
     print(f"boost_cycles = {settings.boost_cycles}")
     print(f"pm_boost_deg = {margin:.6g}")
     print(f"pm_boost_lock_deg = {margin_lock:.6g}")

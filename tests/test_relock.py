@@ -9,6 +9,7 @@ import pytest
 
 from model import relock
 from model.loop import Filter, ModelError
+from model.mash import outputs
 
 PERIOD = 1.0 / relock.REFERENCE
 GAIN = 40e6
@@ -174,3 +175,147 @@ def test_bad_settings_fail(changes):
     values.update(changes)
     with pytest.raises((ModelError, ValueError)):
         relock.Settings(**values)
+
+
+def locked_loop():
+    """The linear loop at its lock voltage, whose feedback edges then land on reference edges."""
+    plant, settings, _, _ = linear_loop(1.0)
+    return plant, settings, [0.6] * 3
+
+
+def still(y):
+    """A held modulator state with clear residues and carries."""
+    return relock.Held((0, 0, 0), 0, 0, 0, y)
+
+
+def test_held_zero_without_delay_matches_the_reset_start():
+    print("wake with a held output of 0 against the start from reset")
+    plant, settings, start = locked_loop()
+    reset_time, _, _, reset_errors = relock.relock(plant, settings, start, length=10e-6)
+    woken = settings.woken(still(0), 0.0, 0)
+    assert woken.first_modulus == 16
+    time, _, _, errors = relock.relock(plant, woken, start, length=10e-6)
+    assert time == reset_time
+    assert errors[:20] == reset_errors[:20]
+
+
+@pytest.mark.parametrize("held", [1, 3])
+def test_held_output_moves_the_first_edges_by_whole_input_periods(held):
+    print(f"first edges with a held output of {held:+d}")
+    plant, settings, start = locked_loop()
+    # starve the pump so that the oscillator holds its frequency over the first edges
+    plant.pump = relock.Pump(1e-12, 1e-12, 0.0)
+    base = settings.woken(still(0), 1e-9, 0)
+    moved = settings.woken(still(held), 1e-9, 0)
+    assert moved.first_modulus == 16 + held
+    _, _, vtunes, base_errors = relock.relock(plant, base, start, length=10e-6)
+    _, _, _, errors = relock.relock(plant, moved, start, length=10e-6)
+
+    # three periods run at the held modulus, each input period two oscillator cycles
+    quadrature = 2.0 / CENTRE
+    assert base_errors[0][1] == pytest.approx(1e-9, abs=1e-12)
+    for index, shift in enumerate([1, 2, 3, 3, 3]):
+        assert errors[index][1] - base_errors[index][1] == pytest.approx(shift * held * quadrature, abs=1e-12)
+    assert relock.first_edge(moved, plant.curve, vtunes[0]) == pytest.approx(errors[0][1], abs=1e-12)
+
+
+def test_early_first_edge_is_negative():
+    plant, settings, _ = locked_loop()
+    woken = settings.woken(still(-3), 0.5e-9, 0)
+    assert relock.first_edge(woken, plant.curve, 0.6) == pytest.approx(0.5e-9 - 3 * 2.0 / CENTRE, abs=1e-15)
+
+
+def test_release_delay_moves_the_first_edge_by_itself():
+    plant, settings, start = locked_loop()
+    plant.pump = relock.Pump(1e-12, 1e-12, 0.0)
+    _, _, _, early = relock.relock(plant, settings.woken(still(0), 0.5e-9, 0), start, length=10e-6)
+    _, _, _, late = relock.relock(plant, settings.woken(still(0), 1.5e-9, 0), start, length=10e-6)
+    assert late[0][1] - early[0][1] == pytest.approx(1e-9, abs=1e-12)
+    assert late[5][1] - early[5][1] == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_moduli_after_a_wake_hold_then_follow_the_modulator():
+    print("moduli after a wake at fraction 0xA000")
+    modulator = relock.Mash(0xA000)
+    for _ in range(5):
+        modulator.step()
+    held = relock.Held.of(modulator)
+    settings = relock.Settings(integer=15, fraction=0xA000, reset=0.0).woken(held, 0.0, 0)
+    moduli = relock._moduli(settings)
+    seen = [next(moduli) for _ in range(12)]
+
+    # without a wake phase the modulator carries on where it stopped, one period behind the register
+    expected = [15 + held.y] * 3 + [15 + modulator.step() for _ in range(9)]
+    assert seen == expected
+
+
+def test_wake_phase_is_added_to_the_first_step():
+    print("moduli after a wake at fraction 0x8000")
+    settings = relock.Settings(integer=15, fraction=0x8000, reset=0.0)
+
+    def sequence(wake_phase):
+        moduli = relock._moduli(settings.woken(still(0), 0.0, wake_phase))
+        return [next(moduli) for _ in range(30)]
+
+    # half a period of wake phase wraps the first addend to zero, so the modulator runs one step behind
+    from_reset = [15 + y for y in outputs(0x8000, 28)]
+    assert sequence(0) == [15, 15, 15] + from_reset[:-1]
+    assert sequence(0x8000) == [15, 15, 15, 15] + from_reset[:-2]
+
+
+def test_wake_phases_are_reachable_and_spread():
+    assert relock.wake_phases(0xA000) == [index * 0x2000 for index in range(8)]
+    assert relock.wake_phases(0x8000) == [0, 0x8000]
+    assert relock.wake_phases(0x4CCD) == [index * 0x2000 for index in range(8)]
+    assert relock.wake_phases(0x4CCD, count=3) == [0, 21845, 43691]
+    with pytest.raises(ModelError):
+        relock.wake_phases(0xA000, count=0)
+
+
+def test_held_states_at_the_bench_fraction():
+    states = relock.held_states(0xA000)
+    assert sorted({state.y for state in states}) == [-2, -1, 0, 1, 2, 3]
+    assert len(states) == len(set(states)) == 16
+    assert len(relock.held_states(0xA000, per_output=1)) == 6
+
+
+def test_worst_wake_in_both_orders():
+    times = {("standby", 0, 0.0): 4.1e-6, ("standby", 1, 1e-9): 4.4e-6, ("low", 0, 0.0): 4.9e-6}
+    assert relock.worst_wake(times, "standby") == ((1, 1e-9), 4.4e-6)
+    reordered = dict(reversed(list(times.items())))
+    assert relock.worst_wake(reordered, "standby") == ((1, 1e-9), 4.4e-6)
+    assert relock.worst_wake({("low", 2, 0.0): 3.0e-6, ("low", 1, 1.5e-9): 3.5e-6}, "low") == ((1, 1.5e-9), 3.5e-6)
+    assert relock.worst_wake({("low", 1, 1.5e-9): 3.5e-6, ("low", 2, 0.0): 3.0e-6}, "low") == ((1, 1.5e-9), 3.5e-6)
+    with pytest.raises(ModelError):
+        relock.worst_wake(times, "high")
+
+
+@pytest.mark.parametrize("changes", [{"first_modulus": 7}, {"first_modulus": 32}, {"divider_delay": -1e-10},
+                                     {"divider_delay": float("nan")}, {"wake_phase": -1}, {"wake_phase": 65536},
+                                     {"integer": 28, "held": relock.Held((0, 0, 0), 0, 0, 0, 4)},
+                                     {"integer": 10, "held": relock.Held((0, 0, 0), 0, 0, 0, -3)}])
+def test_bad_wake_settings_fail(changes):
+    values = dict(integer=15, fraction=0xA000, reset=6e-10)
+    values.update(changes)
+    with pytest.raises(ModelError):
+        relock.Settings(**values)
+
+
+@pytest.mark.parametrize("residues, carries, y", [((0, 0), (0, 0, 0), 0), ((0, 70000, 0), (0, 0, 0), 0),
+                                                  ((0, 0, 0), (2, 0, 0), 0), ((0, 0, 0), (0, 0, 0), 5),
+                                                  ((0, 0, 0), (0, 0, 0), -4)])
+def test_garbled_held_state_fails(residues, carries, y):
+    with pytest.raises(ModelError):
+        relock.Held(residues, *carries, y)
+
+
+def test_negative_release_delay_on_the_command_fails(tmp_path):
+    command = [sys.executable, "-m", "model.relock", str(tmp_path / "none.dat"), str(tmp_path / "none.dat"),
+               "--integer", "15", "--fraction", "0xA000", "--vtunes", "0.3", "0.6", "0.9",
+               "--frequencies", "3.1e9", "3.12e9", "3.14e9", "--up", "1e-4", "--down", "1e-4",
+               "--bleed", "-1.5e-5", "--up-boost", "2e-4", "--down-boost", "2e-4", "--bleed-boost", "-3e-5",
+               "--reset", "6e-10", "--boost-cycles", "300", "--droop-c1", "1", "--droop-vtune", "1",
+               "--release-delays", "abc"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "relock_us" not in result.stdout

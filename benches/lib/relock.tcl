@@ -4,6 +4,10 @@ namespace eval relock {
     variable window {0.3 0.45 0.6 0.75 0.9}
     # boost timer after the detector's release, in reference cycles
     variable boost_cycles 300
+    # Judge relock over 0 to 1.5 ns of delay from the divider's release to its first edge. The chain
+    # bench's first fb edge lies -0.22 to +0.62 ns from the release plus the loaded periods, as the
+    # input edges fall, and the sequencer's flop and the rst_div buffer add a few hundred ps.
+    variable release_delays {0 0.75e-9 1.5e-9}
     # hold run: length, and the time after which its drift is fitted
     variable hold_length 20e-6
     variable hold_settle 8e-6
@@ -209,6 +213,7 @@ proc relock::worse {first second} {
 # Relock from wake and the fractional spur, from the operating point and the filter's impedances
 proc relock::run {point filter_data} {
     variable boost_cycles
+    variable release_delays
     foreach key {coarse medium vlock pump} {
         if {![dict exists $point $key]} {
             bench::fail "the operating point has no $key"
@@ -236,7 +241,8 @@ proc relock::run {point filter_data} {
     close $handle
     set text [bench::python -m model.relock {*}$arguments --boost-cycles=$boost_cycles \
         --droop-vtune=[relock::worse [dict get $droop vtune_low] [dict get $droop vtune_high]] \
-        --droop-c1=[relock::worse [dict get $droop c1_low] [dict get $droop c1_high]]]
+        --droop-c1=[relock::worse [dict get $droop c1_low] [dict get $droop c1_high]] \
+        --release-delays {*}$release_delays]
     append text "\n" [bench::python -m model.spur {*}$arguments]
     append text "\nhold_droop_mv_10ms = [format %.4g [dict get $droop worst]]"
     append text "\nreset_path_ns = [format %.4g [expr {[dict get $detector reset] * 1e9}]]"
