@@ -226,7 +226,7 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
    * - 22
      - CI took 41 minutes on 8 cores, with cycles 68, settle 40 and model 14 CPU minutes over three corners, and each loop bench repeats the band search at every corner.
      - Serious
-     - The band search keeps every probe for the rest of the bench run (7 probes instead of 9, code 0 only when the search ends there), and the window curve runs in one deck. A shorter probe moves its frequency by 700 ppm or more (loop-probe-length note), and a settling step above 50 ps moves single time errors by up to 35 ps (settle-step-size note), so neither was taken. The longer settling run, the start run and the new benches raised the cost instead (ci-cost in signoff/pending).
+     - The band search keeps every probe for the rest of the bench run (7 probes instead of 9, code 0 only when the search ends there), and the window curve runs in one deck. A shorter probe moves its frequency by 700 ppm or more (loop-probe-length note), and a settling step above 50 ps moves single time errors by up to 35 ps (settle-step-size note), so neither was taken. The operating point now simulates only the bands that a search decision rests on, predicting the others within a measured error bound from the bank units and the nearest simulated bands, with each tank deck parsed once (loop-search-cost note), so it runs 5 or 6 tank transients a corner instead of 11 with the same codes and window frequencies. The longer settling run, now at a 20 ps step for accuracy (settle-run-cost note), the start run, the relock model's case sweep and the new benches raised the cost again (ci-cost in signoff/pending).
      - README cost table, from the ngspice logs of the clean-clone run.
    * - 23
      - Phase margin was judged at 0.45, 0.6 and 0.75 V and the lock voltage, not over the 0.3 to 0.9 V window.
@@ -276,8 +276,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 29
      - The relock model starts from a first edge that the logic never gives. The modulus register holds INT plus the last modulator output through standby, and the chain loads that value, so the first two periods after a wake run at it. At FRAC 0xA000 the first errors lie about -4.0 to +1.5 ns from the 1.5 ns balance, against the model's -1.26 ns, and the release delay of about 1 ns is not in the model.
      - Serious
-     - Not fixed. Presenting INT + 3 from rst_div to the first fb edge put the first paired error at 1.31 to 1.84 ns against a 1.53 ns balance, but the logic bench's plant then relocked in 4.24 to 4.86 us instead of 3.67 to 4.47 us, so the divider still restarts from the held register. The relock model must take the RTL's first moduli and the release delay, and any offset is chosen from it on the relock time.
-     - The logic bench prints the first and second paired errors of each wake and first_edge_ns (3.05 ns, not judged), and fails any wake where lock rises before the plant is within 10 ppm. The model bench relock_us with the RTL's moduli is not built yet (wake-first-edge in signoff/pending).
+     - The relock model now takes the first periods as the logic gives them: three periods at INT plus the held output, because the chain takes each register value one period late, then the modulator resuming from its held state with the wake phase, and a release delay of 0 to 1.5 ns. The worst relock is 5.28 us at slow (held output -2, from 0.3 V), over the 5 us row. The logic is not fixed yet. Presenting INT + 3 from rst_div to the first fb edge centred the first edge but slowed the logic bench's plant (4.24 to 4.86 us against 3.67 to 4.47 us), so it was not kept. A fixed modulus chosen from the model on the relock time is the planned fix (INT + 1 gave 4.28 to 4.49 us at slow in a partial sweep).
+     - model bench relock_us, worst over every held state (16 at FRAC 0xA000), 8 wake phases and 3 release delays from each start (4.36, 5.28 and 4.39 us at typical, slow and fast, signoff sim at slow and the same model on the typical and fast runs' inputs), with relock_worst_held, relock_worst_wake_phase and relock_worst_delay_ns. tests/test_relock.py checks the first edges against known shifts. The logic bench prints each wake's first paired errors (first_edge_ns, not judged). Open in signoff/pending (relock, wake-first-edge, lock-after-wake).
    * - 30
      - Phase margin at the bottom of the window. Judged over 0.3 to 0.9 V, the margin at the fast corner is 38.9 degrees at 5.3 MHz/V, and in boost the relock model prints 37.6, 52.4 and 28.6 degrees at typical, slow and fast.
      - Serious
@@ -286,8 +286,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 31
      - CI time. One corner of the cycles bench takes about 40 CPU minutes and the settle bench about 26, so CI cannot finish in 30 minutes on any number of cores, and the benches sum to far over 200 CPU minutes.
      - Serious
-     - Not fixed yet. Cut the repeated operating point and the start deck, and bring the longest bench-corner under 30 minutes.
-     - README cost table from the clean-clone run (ci-cost in signoff/pending).
+     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The ten-cycle run with its start run (31 to 50 minutes a corner), the settling run, which could not be cut and now runs at a 20 ps step for accuracy (35 minutes a corner), and the relock model's 1,152 cases (about 10 minutes a corner) keep the sum near 380 CPU minutes.
+     - README cost table from the `signoff sim` runs (ci-cost in signoff/pending).
    * - 32
      - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.
      - Minor

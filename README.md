@@ -33,16 +33,17 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
 | Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 60.9 | 61.1 | model, model fed by the schematic |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
-| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.29 | 4.43 | 4.29 | model, model fed by the schematic |
+| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 5.28 (open) | 4.39 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -45.9 | -47.5 | -44.7 (missed, stretch) | model, model fed by the schematic |
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
 | Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 122.7 (open) | 231.1 (open) | 22.1 | cycles, schematic |
 | Mean net pump charge a judged cycle | within 10 fC | -9.70 | -5.89 | -9.44 | cycles, schematic |
-| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.428 | 0.694 | 4.17 | settle, schematic and behavioural |
-| Model against the settling run | at most 20% | 17.3 | 12.8 | 20.3 (open) | settle, model and schematic |
-| Drift of the time error over the settling run's last microsecond | within 5 ps | 1.58 | 3.07 | 29.8 (open) | settle, schematic and behavioural |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.539 | 1.24 | 1.05 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 13.6 | 10.5 | 19.4 | settle, model and schematic |
+| Drift of the time error over the settling run's last microsecond | within 5 ps | 2.33 | 5.67 (open) | 4.04 | settle, schematic and behavioural |
+| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.646 | 0.251 | 0.684 | settle, schematic and behavioural |
 | Hold error after a phase step, whole transistor loop | at most 20 ps | open |  |  | loop (`make loop-full`), not run |
 | Model against the whole transistor loop | at most 20% | open |  |  | loop (`make loop-full`), not run |
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
@@ -72,7 +73,7 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
 | Logic through the kit's OpenROAD flow | 0 violations, no negative slack | open |  |  | flow, not built |
 
-The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us, and its hold window and drift are judged over its end. In the clean-clone run the time error moves by 1.6 and 3.1 ps over the last microsecond at typical and slow but by 29.8 ps at fast, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
+The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 2.3, 5.7 and 4.0 ps over the last microsecond at typical, slow and fast while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 26 ns, times the oscillator over a whole divider period and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
@@ -132,19 +133,23 @@ In standby the logic gates the modulator's clock first, then takes en low with t
 
 Relock is counted from the wake request until the frequency error, averaged over the 64 reference cycles that end at that time, stays under 10 ppm. The model bench runs a time-stepped loop at every corner with the measured pump, bleed, reset path and filter, the searched band's curve over 0.3 to 0.9 V and the modulator's sequence, from three starts: 10 ms of standby with the droop that its hold deck measures, and vtune at either end of the control window.
 
-The figures below come from the model bench in the clean-clone run, model fed by the schematic.
+The divider restarts as the logic releases it. The modulus register keeps INT plus the modulator's last output through standby, and the chain takes each register value one period late, so the first three periods after a wake run at INT plus the held output. The modulator then resumes from its held state with the wake phase added to its first step. Each start is judged over every state that the modulator can hold at the bench's fraction (16 at 0xA000, held outputs -2 to +3), 8 wake phases and a delay of 0, 0.75 or 1.5 ns from the release to the first feedback edge, and the figure is the worst of these 1,152 cases. The delay covers the chain bench's first edge, -0.22 to +0.62 ns after the release plus the loaded periods, and an estimate for the sequencer's flop and the rst_div buffer.
+
+The figures below come from the model bench through `signoff sim` at the slow corner, and from the same relock model run on the typical and fast model bench runs' inputs, model fed by the schematic.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Relock from 10 ms of standby with the hold bench's droop (us) | 4.29 | 4.35 | 4.28 |
-| Relock from vtune at 0.3 V (us) | 4.28 | 4.43 | 4.28 |
-| Relock from vtune at 0.9 V (us) | 4.29 | 4.28 | 4.29 |
-| Phase margin in boost, worst over the window (deg) | 57.7 | 59.4 | 51.9 |
+| Relock, worst case (us) | 4.36 | 5.28 (open) | 4.39 |
+| Relock from 10 ms of standby with the hold bench's droop (us) | 4.36 | 4.97 | 4.39 |
+| Relock from vtune at 0.3 V (us) | 4.36 | 5.28 | 4.39 |
+| Relock from vtune at 0.9 V (us) | 4.36 | 5.07 | 4.39 |
+| Worst held output, wake phase and release delay | +1, 40960, 0 ns | -2, 24576, 0 ns | +1, 8192, 0.75 ns |
+| Phase margin in boost, worst over the window (deg) | 57.8 | 59.6 | 52.0 |
 | Oscillator gain at 0.3 V, lock voltage and 0.9 V (MHz/V) | 27.6, 38.7, 30.1 | 29.7, 40.2, 27.9 | 21.9, 37.6, 32.3 |
 
 The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference either side of an integer, at the quadrature output.
 
-The model starts the divider with a first period of 16 and no release delay. The logic holds the modulus at INT plus the last modulator output through standby, so the real first edge can lie further from the balance point, and the oscillator's tail is still short after a wake (corewake bench). Neither is in the model yet (`signoff/pending`, wake-first-edge and the corewake rows).
+At the slow corner a held output of -2 puts the first edge 1.68 ns early, and the relock from 0.3 V takes 5.28 us, so the row is open. The wake relock timer (450 cycles) is also shorter than that figure. The oscillator's tail is still short after a wake (corewake bench), and that recovery is not in the model (`signoff/pending`, relock, wake-first-edge, lock-after-wake and the corewake rows, and `doc/notes/relock-first-periods.md`).
 
 ## Logic
 
@@ -162,7 +167,7 @@ The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. 
 | STANDBY | modulator gated through the fb-domain synchroniser with the detector in reset and hold high, then en low and the divider held; en_bias stays high | standby released, or 10 ms passed (refresh relock with the outputs gated) |
 | WAKE | en high for 16 cycles, divider released on the 16th edge with the accumulated fraction added to the modulator's first stage, detector released just after | CLOSE with boost for 300 cycles, or SEARCH after a write to INT, FRAC or BAND |
 
-The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is late by more than the reference's high time less the detector's reset path. At 50% duty that window is 4.1 to 4.5 ns, not 5.0 ns. It shrinks with ref_clk's duty cycle, so refbuf's duty must stay at 40% or more (project rows refbuf_duty and refbuf_small_duty) to keep the window at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake. Lock stays low until 64 good cycles have passed and the relock timer has run out. After a wake the timer runs for 450 reference cycles from the edge that sees the request, the model's worst relock of 4.43 us rounded up, so lock rises about 4.55 us after the standby pin falls. After a search it runs for 500 cycles from the divider's release, because that close starts from a preset tap without boost. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is late by more than the reference's high time less the detector's reset path. At 50% duty that window is 4.1 to 4.5 ns, not 5.0 ns. It shrinks with ref_clk's duty cycle, so refbuf's duty must stay at 40% or more (project rows refbuf_duty and refbuf_small_duty) to keep the window at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake. Lock stays low until 64 good cycles have passed and the relock timer has run out. After a wake the timer runs for 450 reference cycles from the edge that sees the request, the worst relock of 4.43 us that the model gave before it took the divider's first periods, rounded up, so lock rises about 4.55 us after the standby pin falls. After a search it runs for 500 cycles from the divider's release, because that close starts from a preset tap without boost. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
 
 The divider restarts from the modulus register, which holds INT plus the modulator's last output through standby, so the chain's first two periods after a wake run at that value. The first paired feedback edge therefore lands off the detector's balance point by an amount that depends on where the modulator stopped (2.6 to 3.1 ns early in the testbench's wakes at INT 15 and FRAC 0x4CCD), and the testbench prints that error for each wake without judging it. Presenting INT + 3 for the first periods centred the first edge but slowed the relock, and was not kept (logic-wake-first-edge note).
 
@@ -229,7 +234,7 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench from the ngspice logs of the `signoff sim` runs that give the results above, in minutes of one core for each corner (typical, slow, fast) or for all samples. Those runs shared the 8 cores with up to ten other simulations, which slows each by up to two times. The benches take about SETTLE_TOTAL CPU minutes in all, with the two planted faults about 25 more, far over the 200 aimed at. The longest bench-corners (cycles at fast, then settle) take 40 to 50 minutes each, so CI cannot finish in 30 minutes on 8 cores (ci-cost in `signoff/pending`).
+The cost of each bench from the ngspice logs of the `signoff sim` runs that give the results above, in minutes of one core for each corner (typical, slow, fast) or for all samples. Those runs shared the 8 cores with up to ten other simulations, which slows each by up to two times. The benches take about 380 CPU minutes in all, and the two planted faults about 55 more, far over the 200 aimed at. The longest bench-corners (cycles at fast, then settle) take 35 to 50 minutes each, so CI cannot finish in 30 minutes on 8 cores (ci-cost in `signoff/pending`).
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11, 151 to 208 CPU seconds. The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
@@ -245,8 +250,8 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,060 | 0.5, 0.4, 0.6 (clean-clone run of the first loop's repairs) |
 | refbuf | full and small reference swings | 31,000 | 0.5, 0.5, 0.5 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 13,000 to 14,500 (37,900 at typical) | 12.8, 3.8, 4.5 |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | SETTLE_STEPS | SETTLE_MINUTES |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 13,000 to 14,500 (37,900 at typical) | 12.8, 3.8, 4.5, and about 10 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 212,000 to 215,000 | 34.8, 35.4, 34.6 |
 | cycles | operating point, pump balance, then the whole loop for 26 ns and for 136 ns | 34,500 to 52,400 | 40.5, 31.1, 50.4 |
 | logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
