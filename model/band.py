@@ -151,32 +151,30 @@ def first_band(guess, target):
         return 0, SEARCH_MEDIUM
 
 
+def _highest(top, passes):
+    """Binary search for the highest code in 0..top that passes, 0 when none above it does."""
+    low, high = 0, top
+    while low < high:
+        middle = (low + high + 1) // 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle - 1
+    return low
+
+
 def search(tank, target):
     """Search the band as the logic does, and return its codes.
 
     Raises Measure when a decision rests on a band that must be simulated.
     """
     # highest coarse code still at or above the target at medium 7
-    low, high = 0, CODES_COARSE
-    while low < high:
-        middle = (low + high + 1) // 2
-        if tank.at_or_above(middle, SEARCH_MEDIUM, target):
-            low = middle
-        else:
-            high = middle - 1
-    coarse = low
+    coarse = _highest(CODES_COARSE, lambda code: tank.at_or_above(code, SEARCH_MEDIUM, target))
     if coarse == 0 and not tank.at_or_above(0, SEARCH_MEDIUM, target):
         raise BandError(f"the lowest code stays below {target / 1e9:.4f} GHz")
 
     # highest medium code still at or above the target
-    low, high = 0, CODES_MEDIUM
-    while low < high:
-        middle = (low + high + 1) // 2
-        if tank.at_or_above(coarse, middle, target):
-            low = middle
-        else:
-            high = middle - 1
-    medium = low
+    medium = _highest(CODES_MEDIUM, lambda code: tank.at_or_above(coarse, code, target))
 
     # next code up when it lands nearer
     if medium < CODES_MEDIUM and tank.next_is_nearer(coarse, medium, target):
