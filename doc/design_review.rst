@@ -286,8 +286,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 31
      - CI time. One corner of the cycles bench takes about 40 CPU minutes and the settle bench about 26, so CI cannot finish in 30 minutes on any number of cores, and the benches sum to far over 200 CPU minutes.
      - Serious
-     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The ten-cycle run with its start run (31 to 50 minutes a corner), the settling run, which could not be cut and now runs at a 20 ps step for accuracy (35 minutes a corner), and the relock model's 1,152 cases (about 10 minutes a corner) keep the sum near 380 CPU minutes.
-     - README cost table from the `signoff sim` runs (ci-cost in signoff/pending).
+     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The ten-cycle run with its start run (29 to 56 minutes a corner), the settling run, which could not be cut and now runs at a 20 ps step for accuracy (38 minutes a corner), and the relock model's 1,152 cases (about 10 minutes a corner) keep the sum near 380 CPU minutes, and the clean-clone run took 103 minutes on 8 cores.
+     - README cost table from the clean-clone run (ci-cost in signoff/pending).
    * - 32
      - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.
      - Minor
