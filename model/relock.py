@@ -11,8 +11,8 @@ from scipy import optimize
 from model import waves
 from model.loop import Filter, ModelError, fit_filter
 from model.margin import worst_margin
-from model.mash import (FRACTION_STEPS, HIGHEST_MODULUS, LOWEST_MODULUS, RESET_MODULUS, Mash, Modulus,
-                        check_fraction, check_integer)
+from model.mash import (FRACTION_BITS, FRACTION_STEPS, HIGHEST_MODULUS, LOWEST_MODULUS, RESET_MODULUS, Mash,
+                        Modulus, check_fraction, check_integer)
 from model.settle import read_filter
 
 REFERENCE = 100e6
@@ -78,6 +78,21 @@ class Curve:
             return self.high_frequency + self.high_gain * (vtune - self.high)
         return self._inside(vtune)
 
+    def frequencies(self, vtunes):
+        """The same curve over an array of vtunes, with the same operations in the same order."""
+        vtunes = np.asarray(vtunes, dtype=float)
+        x = vtunes - self.centre
+        first, second, *others = self.coefficients
+        total = x * first + second
+        for coefficient in others:
+            total = total * x + coefficient
+        below = vtunes < self.low
+        above = vtunes > self.high
+        if below.any() or above.any():
+            total = np.where(below, self.low_frequency + self.low_gain * (vtunes - self.low), total)
+            total = np.where(above, self.high_frequency + self.high_gain * (vtunes - self.high), total)
+        return total
+
     def gain(self, vtune):
         if vtune < self.low:
             return self.low_gain
@@ -142,6 +157,7 @@ class Network:
         self.to_modes = np.linalg.inv(self.to_nodes)
         self.drive = [float(value) for value in self.to_modes @ np.array([0.0, 1.0 / c2, 0.0])]
         self.tune = [float(value) for value in self.to_nodes[2, :]]
+        self.columns = [np.array(values)[:, None] for values in (self.rates, self.drive, self.tune)]
 
     def modes(self, nodes):
         return [float(value) for value in self.to_modes @ np.asarray(nodes, dtype=float)]
@@ -167,6 +183,26 @@ class Network:
             weights.append(gain * tune)
             drift += area * drive * tune
         return decays, responses, weights, drift
+
+    def steps(self, durations):
+        """step() over an array of durations, one row a mode."""
+        durations = np.asarray(durations, dtype=float)
+        rates, drive, tune = self.columns
+        product = rates * durations
+        growth = np.expm1(product)
+
+        # a mode of zero rate divides by zero here and takes the series below
+        with np.errstate(divide="ignore", invalid="ignore"):
+            gain = growth / rates
+            area = (growth - product) / (rates * rates)
+
+        # take the series where the exponentials lose their digits
+        small = ~(np.abs(product) > 1e-5)
+        if small.any():
+            gain = np.where(small, durations * (1.0 + product / 2.0), gain)
+            area = np.where(small, durations * durations / 2.0 * (1.0 + product / 3.0), area)
+        shares = area * drive * tune
+        return np.exp(product), gain * drive, gain * tune, shares[0] + shares[1] + shares[2]
 
 
 @dataclass
@@ -428,6 +464,291 @@ def simulate(plant, settings, start, cycles):
     return phases, vtunes, errors
 
 
+def _moduli_table(cases, count):
+    """The first count values of _moduli() for every case, one row a case, with -1 where the register would refuse."""
+    first = [case.first_modulus for case in cases]
+    held = [case.held if case.held is not None else Held((0, 0, 0), 0, 0, 0, 0) for case in cases]
+    residues = [np.array([state.residues[stage] for state in held], dtype=np.int64) for stage in range(3)]
+    carry2_delayed = np.array([state.carry2_delayed for state in held], dtype=np.int64)
+    carry3_delayed = np.array([state.carry3_delayed for state in held], dtype=np.int64)
+    carry3_delayed2 = np.array([state.carry3_delayed2 for state in held], dtype=np.int64)
+    y = np.array([state.y for state in held], dtype=np.int64)
+    fraction = np.array([case.fraction for case in cases], dtype=np.int64)
+    integer = np.array([case.integer for case in cases], dtype=np.int64)
+    table = np.empty((len(cases), count), dtype=np.int16)
+    table[:, :2] = np.array(first)[:, None]
+
+    # step every modulator together, the wake phase added on the first step alone
+    addend_first = (fraction + np.array([case.wake_phase for case in cases], dtype=np.int64)) % FRACTION_STEPS
+    for column in range(2, count):
+        table[:, column] = integer + y
+        addend = addend_first if column == 2 else fraction
+        carries = []
+        for stage in range(3):
+            total = residues[stage] + addend
+            carries.append(total >> FRACTION_BITS)
+            residues[stage] = total & (FRACTION_STEPS - 1)
+            addend = residues[stage]
+        y = (carries[0] + carries[1] - carry2_delayed + carries[2] - 2 * carry3_delayed + carry3_delayed2)
+        carry3_delayed2 = carry3_delayed
+        carry3_delayed = carries[2]
+        carry2_delayed = carries[1]
+    refused = (table[:, 2:] < LOWEST_MODULUS) | (table[:, 2:] > HIGHEST_MODULUS)
+    table[:, 2:][refused] = -1
+    return table
+
+
+def _tuned(weights, modes):
+    # sum the modes in the order that simulate() does
+    return weights[0] * modes[0] + weights[1] * modes[1] + weights[2] * modes[2]
+
+
+def _columns(coefficients):
+    decays, responses, weights, drift = coefficients
+    return np.array(decays)[:, None], np.array(responses)[:, None], weights, drift
+
+
+def _shared(cases):
+    """The settings that every case of a sweep must share, checked."""
+    if not cases:
+        raise ModelError("a sweep needs at least one case")
+    common = [replace(case, first_modulus=RESET_MODULUS, divider_delay=0.0, held=None, wake_phase=0)
+              for case in cases]
+    if any(other != common[0] for other in common[1:]):
+        raise ModelError("the cases of a sweep may differ only in the held state, wake phase and release delay")
+    return common[0]
+
+
+class _Sweep:
+    """Loop state of many cases stepped together, one element a case.
+
+    A detector reset that is not running has its end at infinity, where
+    simulate() holds None.
+    """
+
+    def __init__(self, plant, cases, starts, cycles):
+        self.cases = list(cases)
+        self.shared = _shared(self.cases)
+        starts = [list(start) for start in starts]
+        if len(starts) != len(self.cases) or any(len(start) != 3 for start in starts):
+            raise ModelError("a sweep needs one start of three node voltages for every case")
+        count = len(self.cases)
+        self.plant = plant
+        self.network, self.pump = plant.network, plant.pump
+        self.modes = np.array([self.network.modes(start) for start in starts]).T
+        self.phase = np.zeros(count)
+        self.target = np.full(count, math.inf)
+        self.up = np.zeros(count, dtype=bool)
+        self.down = np.zeros(count, dtype=bool)
+        self.reset_end = np.full(count, math.inf)
+        self.referenced = np.zeros(count, dtype=bool)
+        self.last_reference = np.zeros(count)
+        self.detector = False
+        self.moduli = _moduli_table(self.cases, cycles + cycles // 4 + 8)
+        self.consumed = np.zeros(count, dtype=np.int64)
+        self.found = np.zeros(count, dtype=np.int64)
+        self.errors = np.empty((count, self.moduli.shape[1], 2))
+
+    def next_moduli(self, rows):
+        if np.any(self.consumed[rows] >= self.moduli.shape[1]):
+            raise ModelError("the feedback edges outran the moduli prepared for the run")
+        values = self.moduli[rows, self.consumed[rows]]
+        if np.any(values < 0):
+            raise ValueError(f"a modulus from the modulator is outside the divider's "
+                             f"{LOWEST_MODULUS} to {HIGHEST_MODULUS}")
+        self.consumed[rows] += 1
+        return values
+
+    def current(self, up, down):
+        bleed = self.pump.bleed if self.detector else 0.0
+        return np.where(up, self.pump.up, 0.0) - np.where(down, self.pump.down, 0.0) + bleed
+
+    def events(self, rows, modes, phase, time, stop_step, width, standard):
+        """simulate()'s inner loop over one step, for the cases whose step holds a feedback edge or a reset's end."""
+        network, curve, reset = self.network, self.plant.curve, self.shared.reset
+        target, up, down = self.target[rows], self.up[rows], self.down[rows]
+        reset_end = self.reset_end[rows]
+        time = np.full(rows.size, time)
+        standard_decays, standard_responses, standard_weights, standard_drift = standard
+        standard_weights = np.array(standard_weights)[:, None]
+        for _ in range(1000):
+            event = reset_end < stop_step
+            stop = np.where(event, reset_end, stop_step)
+            duration = stop - time
+            current = self.current(up, down)
+            plain = np.abs(duration - width) < 1e-9 * width
+            if plain.all():
+                decays, responses, weights, drift = standard_decays, standard_responses, standard_weights, \
+                    standard_drift
+            else:
+                decays, responses, weights, drift = network.steps(duration)
+                if plain.any():
+                    decays = np.where(plain, standard_decays, decays)
+                    responses = np.where(plain, standard_responses, responses)
+                    weights = np.where(plain, standard_weights, weights)
+                    drift = np.where(plain, standard_drift, drift)
+
+            # advance the phase on the mean vtune over the step, which is exact for the filter
+            area = _tuned(weights, modes) + drift * current
+            positive = duration > 0
+            mean = curve.frequencies(area / np.where(positive, duration, 1.0))
+            phase_ahead = np.where(positive, phase + mean * duration, phase)
+            ahead = decays * modes + responses * current
+
+            # stop at a feedback edge inside this step
+            hit = phase_ahead >= target
+            if hit.any():
+                share = (target[hit] - phase[hit]) / (phase_ahead[hit] - phase[hit])
+                part = share * duration[hit]
+                part_decays, part_responses, _, _ = network.steps(part)
+                modes[:, hit] = part_decays * modes[:, hit] + part_responses * current[hit]
+                phase[hit] = target[hit]
+                time[hit] = time[hit] + part
+                target[hit] = target[hit] + 2.0 * self.next_moduli(rows[hit])
+                if self.detector:
+                    counted = hit & np.isinf(reset_end)
+                    down |= counted
+                    paired = counted & self.referenced[rows]
+                    if paired.any():
+                        owners = rows[paired]
+                        references = self.last_reference[owners]
+                        self.errors[owners, self.found[owners]] = np.column_stack([references,
+                                                                                   time[paired] - references])
+                        self.found[owners] += 1
+                    starting = counted & up
+                    reset_end[starting] = time[starting] + reset
+
+            # take the rest of the step, ending the detector's reset where it falls inside
+            rest = ~hit
+            modes[:, rest] = ahead[:, rest]
+            phase[rest] = phase_ahead[rest]
+            time[rest] = stop[rest]
+            ended = rest & event
+            up &= ~ended
+            down &= ~ended
+            reset_end[ended] = math.inf
+
+            # put back the cases that reached the end of the step
+            done = rest & ~event
+            if done.any():
+                finished = rows[done]
+                self.modes[:, finished] = modes[:, done]
+                self.phase[finished] = phase[done]
+                self.target[finished] = target[done]
+                self.up[finished] = up[done]
+                self.down[finished] = down[done]
+                self.reset_end[finished] = reset_end[done]
+                if done.all():
+                    return
+                kept = ~done
+                rows, modes, phase, time = rows[kept], modes[:, kept], phase[kept], time[kept]
+                target, up, down, reset_end = target[kept], up[kept], down[kept], reset_end[kept]
+        raise ModelError("the events inside one time step did not end")
+
+    def run(self, cycles, progress=None):
+        shared, plant = self.shared, self.plant
+        curve = plant.curve
+        count = len(self.cases)
+        everyone = np.arange(count)
+        period = 1.0 / REFERENCE
+        width = period / shared.steps
+        delays = np.array([case.divider_delay for case in self.cases])
+        tune = self.network.tune
+        standard = self.network.step(width)
+        columns = _columns(standard)
+        time = 0.0
+        boost = 0.0
+        boost_end = shared.wake_cycles + shared.boost_cycles
+        phases = np.empty((cycles + 1, count))
+        vtunes = np.empty((cycles + 1, count))
+
+        for cycle in range(cycles):
+            if progress is not None and cycle % 500 == 0:
+                progress(cycle, cycles)
+            edge = cycle * period
+            vtune = _tuned(tune, self.modes)
+            phases[cycle] = self.phase
+            vtunes[cycle] = vtune
+
+            # set boost on the reference edge, moving each case's filter state alone as simulate() does
+            want = 0.0
+            if shared.boost_cycles > 0 and cycle >= shared.wake_cycles:
+                if cycle < boost_end:
+                    want = 1.0
+                elif cycle < boost_end + shared.ramp_cycles:
+                    want = 1.0 - (cycle - boost_end + 1) / (shared.ramp_cycles + 1)
+            if want != boost and plant.boosted_network is not None:
+                changed, self.pump = plant.boosted(want)
+                self.modes = np.array([changed.modes(self.network.nodes(self.modes[:, index]))
+                                       for index in everyone]).T
+                self.network = changed
+                tune = changed.tune
+                standard = changed.step(width)
+                columns = _columns(standard)
+                boost = want
+
+            # release the divider on this edge
+            if cycle == shared.wake_cycles:
+                self.target = self.phase + 2.0 * self.next_moduli(everyone) + delays * curve.frequencies(vtune)
+
+            # clock the detector on the reference edge
+            if self.detector:
+                clocked = np.isinf(self.reset_end)
+                self.last_reference[clocked] = edge
+                self.referenced |= clocked
+                self.up |= clocked
+                starting = clocked & self.down
+                self.reset_end[starting] = edge + shared.reset
+            current = self.current(self.up, self.down)
+
+            for step in range(shared.steps):
+                if cycle == shared.wake_cycles and step == shared.release_steps:
+                    self.detector = True
+                    current = self.current(self.up, self.down)
+                stop_step = edge + (step + 1) * width
+
+                # take the whole step for every case, as all of them start it at the same time
+                duration = stop_step - time
+                if abs(duration - width) < 1e-9 * width:
+                    decays, responses, weights, drift = columns
+                else:
+                    decays, responses, weights, drift = _columns(self.network.step(duration))
+                area = _tuned(weights, self.modes) + drift * current
+                if duration > 0:
+                    phase_ahead = self.phase + curve.frequencies(area / duration) * duration
+                else:
+                    phase_ahead = self.phase
+                ahead = decays * self.modes + responses * current
+                busy = (phase_ahead >= self.target) | (self.reset_end < stop_step)
+                if not busy.any():
+                    self.modes, self.phase = ahead, phase_ahead
+                    time = stop_step
+                    continue
+
+                # redo the step for the cases with a feedback edge or the detector's reset ending inside it
+                rows = np.nonzero(busy)[0]
+                modes, phase = self.modes[:, rows], self.phase[rows]
+                self.modes, self.phase = ahead, phase_ahead
+                self.events(rows, modes, phase, time, stop_step, width, columns)
+                current = self.current(self.up, self.down)
+                time = stop_step
+        phases[cycles] = self.phase
+        vtunes[cycles] = _tuned(tune, self.modes)
+        return phases.T, vtunes.T
+
+
+def sweep(plant, cases, starts, cycles, progress=None):
+    """simulate() for many cases at once, one row of each result a case.
+
+    The cases share every setting but the held state, the wake phase, the
+    release delay and the first modulus, and each has its own start. The time
+    errors of each case come as rows of reference edge and error.
+    """
+    state = _Sweep(plant, cases, starts, cycles)
+    phases, vtunes = state.run(cycles, progress)
+    return phases, vtunes, [errors[:found] for errors, found in zip(state.errors, state.found)]
+
+
 def averaged_error_ppm(phases, ratio, count=AVERAGE_CYCLES):
     """Frequency error averaged over the count reference cycles ending at each edge, in ppm.
 
@@ -548,6 +869,14 @@ def relock(plant, settings, start, length=30e-6):
     return relock_time(error, 1.0 / REFERENCE), error, vtunes, errors
 
 
+def relocks(plant, cases, starts, length=30e-6, progress=None):
+    """relock() for many cases stepped together: each case's relock time, and the vtunes and time errors of the runs."""
+    cycles = int(round(length * REFERENCE))
+    phases, vtunes, errors = sweep(plant, cases, starts, cycles, progress)
+    times = [relock_time(averaged_error_ppm(row, case.ratio), 1.0 / REFERENCE) for row, case in zip(phases, cases)]
+    return times, vtunes, errors
+
+
 def fitted(path):
     frequency, input_impedance, impedance = read_filter(path)
     return fit_filter(frequency, input_impedance, impedance, FILTER_GUESS)
@@ -604,12 +933,10 @@ def _main(argv):
     plant, settings = _plant_and_settings(arguments)
     period = 1.0 / REFERENCE
 
-    # judge each start over every held state, wake phase and release delay
+    # judge each start over every held state, wake phase and release delay, all cases stepped together
     states = held_states(settings.fraction)
     phases = wake_phases(settings.fraction)
-    times = {}
-    first_errors = {}
-    first_edges = {}
+    keys, cases, case_starts = [], [], []
     for name, start in starts(plant.curve, settings.ratio, arguments.droop_c1 * 1e-3,
                               arguments.droop_vtune * 1e-3).items():
         print(f"relock: start {name}, vtune {start[2]:.4f} V, {len(states)} held states, {len(phases)} wake phases, "
@@ -617,15 +944,28 @@ def _main(argv):
         for index, held in enumerate(states):
             for phase in phases:
                 for delay in arguments.release_delays:
-                    woken = settings.woken(held, delay, phase)
-                    time, _, vtunes, errors = relock(plant, woken, start)
-                    times[name, (index, phase), delay] = time
-                    if name == "standby" and errors:
-                        first_errors[(index, phase), delay] = errors[0][1]
-                        first_edges[(index, phase), delay] = first_edge(woken, plant.curve, vtunes[woken.wake_cycles])
+                    keys.append((name, (index, phase), delay))
+                    cases.append(settings.woken(held, delay, phase))
+                    case_starts.append(start)
+
+    def progress(cycle, cycles):
+        print(f"relock: {len(cases)} cases at reference cycle {cycle} of {cycles}", file=sys.stderr)
+
+    relock_times, vtunes, errors = relocks(plant, cases, case_starts, progress=progress)
+    times = {}
+    first_errors = {}
+    first_edges = {}
+    for key, woken, time, row, error in zip(keys, cases, relock_times, vtunes, errors):
+        times[key] = time
+        if key[0] == "standby" and len(error):
+            first_errors[key[1:]] = error[0][1]
+            first_edges[key[1:]] = first_edge(woken, plant.curve, row[woken.wake_cycles])
+    for name in starts_order(times):
+        for index, held in enumerate(states):
             longest = max(time for (start_name, (state, _), _), time in times.items()
                           if start_name == name and state == index)
-            print(f"relock: held output {held.y:+d}, state {index}, slowest {longest * 1e6:.3f} us", file=sys.stderr)
+            print(f"relock: start {name}, held output {held.y:+d}, state {index}, slowest {longest * 1e6:.3f} us",
+                  file=sys.stderr)
     slowest = {name: worst_wake(times, name) for name in starts_order(times)}
     worst_name, worst = worst_start({name: found[1] for name, found in slowest.items()})
     ((worst_index, worst_phase), worst_delay), _ = slowest[worst_name]

@@ -3,6 +3,7 @@
 import math
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -319,3 +320,135 @@ def test_negative_release_delay_on_the_command_fails(tmp_path):
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert "relock_us" not in result.stdout
+
+
+def wake_plant():
+    """A plant like the slow corner's, with boost and a curve that bends over the window."""
+    curve = relock.Curve([0.3, 0.45, 0.6, 0.75, 0.9], [3.1147e9, 3.1198e9, 3.1257e9, 3.1316e9, 3.1366e9])
+    normal = Filter(c1=44e-12, r1=35.9e3, c2=1.1e-12, r3=33e3, c3=0.6e-12)
+    boosted = Filter(c1=44e-12, r1=19.9e3, c2=1.1e-12, r3=33e3, c3=0.6e-12)
+    return relock.Plant(curve=curve, network=relock.Network(normal), pump=relock.Pump(98.6e-6, 98.9e-6, -15.0e-6),
+                        boosted_network=relock.Network(boosted), boosted_pump=relock.Pump(190e-6, 191e-6, -29e-6))
+
+
+def wake_cases():
+    """Unequal wakes, the last with its first feedback edge so late that the reset covers a reference edge."""
+    plant = wake_plant()
+    settings = relock.Settings(integer=15, fraction=0xA000, reset=0.875e-9, boost_cycles=300)
+    states = relock.held_states(0xA000)
+    vlock = relock.lock_voltage(plant.curve, settings.ratio)
+    still_zero = [state for state in states if state.y == 0][0]
+    cases = [settings.woken(states[0], 0.0, 0), settings.woken(states[11], 1.5e-9, 0x6000),
+             settings.woken(states[5], 0.75e-9, 0xE000), settings.woken(still_zero, 9.7e-9, 0x2000)]
+    starts = [[0.3] * 3, [0.9] * 3, [0.58, 0.58, 0.56], [vlock] * 3]
+    return plant, cases, starts
+
+
+def references_skipped(errors):
+    return np.any(np.diff(np.asarray(errors)[:, 0]) < 0.5 * PERIOD)
+
+
+def test_sweep_matches_simulate():
+    print("sweep against simulate, unequal cases in both orders")
+    plant, cases, starts = wake_cases()
+    picks = [0, 1, 2, 3, 3, 2, 1, 0]
+    cycles = 330
+    phases, vtunes, errors = relock.sweep(plant, [cases[index] for index in picks],
+                                          [starts[index] for index in picks], cycles)
+    assert phases.shape == vtunes.shape == (len(picks), cycles + 1)
+    for index in range(len(cases)):
+        expected_phases, expected_vtunes, expected_errors = relock.simulate(plant, cases[index], starts[index], cycles)
+        expected_errors = np.array(expected_errors)
+        for row in (picks.index(index), len(picks) - 1 - picks.index(index)):
+            assert np.max(np.abs(phases[row] - expected_phases)) < 1e-9
+            assert np.max(np.abs(vtunes[row] - expected_vtunes)) < 1e-12
+            assert errors[row].shape == expected_errors.shape
+            assert np.max(np.abs(errors[row] - expected_errors)) < 1e-18
+        print(f"case {index}: {len(expected_errors)} time errors, {expected_vtunes[-1]:.6f} V at the end")
+
+    # the last case must really meet a reference edge inside the detector's reset at its first edges
+    assert references_skipped(errors[3][:3])
+    assert not references_skipped(errors[1][:3])
+
+
+def test_sweep_relock_times_match_relock():
+    print("relock times of a sweep against relock()")
+    plant, settings, _, _ = linear_loop(1.0)
+    starts = [[0.6 + 40e-6 * CENTRE / GAIN] * 3, [0.6 - 25e-6 * CENTRE / GAIN] * 3]
+    times, vtunes, errors = relock.relocks(plant, [settings, settings], starts, length=4e-6)
+    assert times[0] != times[1]
+    for index, start in enumerate(starts):
+        time, _, expected_vtunes, expected_errors = relock.relock(plant, settings, start, length=4e-6)
+        assert times[index] == time
+        assert np.max(np.abs(vtunes[index] - expected_vtunes)) < 1e-12
+        assert len(errors[index]) == len(expected_errors)
+
+
+def test_moduli_table_matches_the_register():
+    print("moduli table against the modulator and register")
+    settings = relock.Settings(integer=15, fraction=0xA000, reset=0.0)
+    states = relock.held_states(0xA000)
+    cases = [settings, settings.woken(states[3], 0.0, 0x4000), settings.woken(states[15], 1e-9, 0),
+             relock.Settings(integer=20, fraction=0x4CCD, reset=0.0).woken(still(-1), 0.0, 0xE000)]
+    table = relock._moduli_table(cases, 40)
+    for row, case in zip(table, cases):
+        moduli = relock._moduli(case)
+        assert list(row) == [next(moduli) for _ in range(40)]
+
+
+def test_refused_modulus_fails_in_the_sweep_as_in_simulate():
+    plant, settings, start = locked_loop()
+    low = replace(settings, integer=8, fraction=0xA000)
+    with pytest.raises(ValueError):
+        relock.simulate(plant, low, start, 50)
+    with pytest.raises(ValueError):
+        relock.sweep(plant, [low], [start], 50)
+
+
+@pytest.mark.parametrize("problem", ["differing reset", "missing start", "short start", "no case"])
+def test_garbled_sweep_fails(problem):
+    plant, cases, starts = wake_cases()
+    if problem == "differing reset":
+        cases[1] = replace(cases[1], reset=0.5e-9)
+    elif problem == "missing start":
+        starts = starts[:-1]
+    elif problem == "short start":
+        starts[2] = [0.6, 0.6]
+    else:
+        cases, starts = [], []
+    with pytest.raises(ModelError):
+        relock.sweep(plant, cases, starts, 20)
+
+
+def test_array_curve_and_steps_match_their_scalar_forms():
+    curve = wake_plant().curve
+    vtunes = np.array([0.9, 0.1, 0.3, 0.52, 1.2, 0.75])
+    assert curve.frequencies(vtunes) == pytest.approx([curve(value) for value in vtunes], rel=1e-15)
+    assert curve.frequencies(vtunes[::-1]) == pytest.approx([curve(value) for value in vtunes[::-1]], rel=1e-15)
+    network = wake_plant().network
+    durations = np.array([0.5e-9, 0.0, 1e-13, 2e-10])
+    decays, responses, weights, drift = network.steps(durations)
+    for index, duration in enumerate(durations):
+        expected = network.step(float(duration))
+        assert decays[:, index] == pytest.approx(expected[0], rel=1e-14, abs=0.0)
+        assert responses[:, index] == pytest.approx(expected[1], rel=1e-14, abs=1e-40)
+        assert weights[:, index] == pytest.approx(expected[2], rel=1e-14, abs=1e-40)
+        assert drift[index] == pytest.approx(expected[3], rel=1e-14, abs=1e-40)
+
+
+def test_sweep_matches_simulate_with_feedback_edges_inside_the_reset():
+    print("sweep against simulate with a reset path longer than a feedback period")
+    plant, cases, starts = wake_cases()
+    cases = [replace(case, reset=12e-9) for case in cases[:2]]
+    cycles = 120
+    phases, vtunes, errors = relock.sweep(plant, cases, starts[:2], cycles)
+    for row, (case, start) in enumerate(zip(cases, starts)):
+        expected_phases, expected_vtunes, expected_errors = relock.simulate(plant, case, start, cycles)
+        assert np.max(np.abs(phases[row] - expected_phases)) < 1e-9
+        assert np.max(np.abs(vtunes[row] - expected_vtunes)) < 1e-12
+        assert np.max(np.abs(errors[row] - np.array(expected_errors))) < 1e-18
+
+        # about every other feedback edge falls inside the reset and is not paired
+        edges = int((expected_phases[-1] - expected_phases[case.wake_cycles]) // case.ratio)
+        print(f"case {row}: {len(expected_errors)} time errors from about {edges} feedback edges")
+        assert len(expected_errors) < 0.7 * edges
