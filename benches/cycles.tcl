@@ -23,7 +23,8 @@ set vlock [dict get $start vlock]
 # Place the judged cycles at the balance point and judge ten cycles from the next reference edge
 lassign [loop::placement $start [dict get $measured balance] $offset $target $cycles] source_edge release reference_edge
 set judged [expr {$reference_edge + $period}]
-set stop [expr {$judged + ($cycles + 0.6) * $period}]
+# Stop 6 ns after the last judged reference edge, past its feedback edge and pump pulse
+set stop [expr {$judged + ($cycles - 0.4) * $period}]
 bench::say "reference edge at [format %.3f [expr {$reference_edge * 1e9}]] ns, judged from [format %.3f [expr {$judged * 1e9}]] ns"
 loop::whole_loop cycles $coarse $medium $vlock $source_edge $release $stop
 

@@ -17,3 +17,13 @@ The net charge followed from it. The judged time errors less quantization were p
 ## Fix
 
 Not fixed yet. A start run held in reset for about 130 ns, saving the tail mirror's gate, will show whether the oscillator settles by itself. If it does, the detector must be released only after the oscillator has settled, and the start's frequency measured there. If it does not, the start must measure the frequency with the pump switching, and the oscillator's mirror gate needs an RC filter of its own.
+
+## Cause found
+
+A start run held in reset for 130 ns at typical, at the tank's lock voltage of 0.684 V, shows the first divider period after the kick running slow of the rest. Timed over 16 divider input periods, the oscillator ran at -189 ppm around 15 ns, and then at -85 to -172 ppm in every later window up to 117 ns, -117 ppm on average. The windows alternate by about 40 ppm with the modulus that the chain runs, because the divider's switching pulls the tank. The tail gate, the tail's source and the bias line had settled by 15 ns, and the mean of vtune fell by 4 mV over the run, which alone would slow the oscillator by 50 ppm.
+
+The start run times one divider period that begins about 11 ns after the kick. It therefore reads the oscillator 70 to 100 ppm slower than it runs over the judged cycles, the lock voltage is corrected by that much too far, and the judged cycles run fast by about the same amount (+123 ppm at typical).
+
+## Fix planned
+
+The start must be timed over several whole divider periods after the first, which needs about 20 ns more of the reset run at each corner (about 10% more CPU for the cycles bench). That is not done yet, because the CI already runs past its time limit.
