@@ -202,10 +202,10 @@ print inductance
 # A band is simulated only when a decision rests on it. The others are predicted
 # from the nearest simulated bands and the bank units, and a prediction decides
 # only when its error bound clears the target. The chosen band's window is then
-# simulated, and the search is replayed until it ends on a simulated band.
-proc loop::band_search {target} {
+# simulated at the given vtune values, and the search is replayed until it ends
+# on a simulated band.
+proc loop::band_search {target window} {
     variable probes
-    variable window
     set units [loop::bank_units bank_units]
     set resonance [loop::tank_resonance resonance 8 7]
     set order [concat 0.6 [lsearch -all -inline -exact -not $window 0.6]]
@@ -574,12 +574,21 @@ set numdgt=12
     return $result
 }
 
-# Search the band, fit its tuning curve and measure the pump at the lock voltage
-proc loop::operating_point {target} {
-    variable window
-    lassign [loop::band_search $target] coarse medium
-    set window_frequencies [loop::band_frequencies curve $coarse $medium $window]
+# Search the band, fit its tuning curve and measure the pump at the lock voltage.
+# The band is run over the whole control window unless a bench names the vtune
+# values that it needs, which must hold the curve's three.
+proc loop::operating_point {target {window ""}} {
+    if {![llength $window]} {
+        set window $loop::window
+    }
     set vtunes {0.45 0.6 0.75}
+    foreach vtune $vtunes {
+        if {[lsearch -exact $window $vtune] < 0} {
+            bench::fail "the operating point's window [join $window {, }] V leaves out the curve's $vtune V"
+        }
+    }
+    lassign [loop::band_search $target $window] coarse medium
+    set window_frequencies [loop::band_frequencies curve $coarse $medium $window]
     set frequencies {}
     foreach vtune $vtunes {
         lappend frequencies [lindex $window_frequencies [lsearch -exact $window $vtune]]
