@@ -11,8 +11,7 @@ set offset 0.0
 set cycles 10
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
-# Measure the band, lock voltage and balance point at this corner
-# the curve's three vtune values are all that this bench uses
+# Measure the band, lock voltage and balance point at the curve's three vtune values
 set point [loop::operating_point $target {0.45 0.6 0.75}]
 dict with point {}
 set measured [loop::pump_balance balance $vlock $balance]

@@ -17,8 +17,7 @@ set duration 4e-6
 set largest_step 20e-12
 bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 1e9}]] GHz"
 
-# Measure the tank and pump at this corner
-# the curve's three vtune values are all that this bench uses
+# Measure the tank and pump at the curve's three vtune values
 set point [loop::operating_point $target {0.45 0.6 0.75}]
 dict with point {}
 set bleed [dict get $pump bleed]
