@@ -24,6 +24,8 @@ FILTER_GUESS = Filter(c1=40e-12, r1=32e3, c2=1.0e-12, r3=33e3, c3=0.6e-12)
 RELEASE_DELAYS = (0.0, 0.75e-9, 1.5e-9)
 STATES_PER_OUTPUT = 6
 WAKE_PHASES = 8
+# The divider domain presents INT + 1 from the rise of rst_div after a wake until the first fb edge
+WAKE_OFFSET = 1
 
 
 class Curve:
@@ -298,6 +300,7 @@ class Settings:
     first_modulus: int = RESET_MODULUS  # register value that the chain loads at the release
     divider_delay: float = 0.0         # added to every feedback edge from the release, s
     held: Held = None                  # modulator state kept through standby, or None for one from reset
+    wake_offset: int = None            # added to INT for the chain's first two periods after a wake, or None for the held output
     wake_phase: int = 0                # added to the fraction on the modulator's first step, 16 bits
     steps: int = 20                    # time steps a reference cycle
 
@@ -317,6 +320,8 @@ class Settings:
             raise ModelError(f"the divider delay must be zero or positive, not {self.divider_delay}")
         if self.held is not None and not LOWEST_MODULUS <= self.integer + self.held.y <= HIGHEST_MODULUS:
             raise ModelError(f"held modulus {self.integer} + {self.held.y} is outside the divider's range")
+        if self.wake_offset is not None and not LOWEST_MODULUS <= self.integer + self.wake_offset <= HIGHEST_MODULUS:
+            raise ModelError(f"wake modulus {self.integer} + {self.wake_offset} is outside the divider's range")
         if not 0 <= self.wake_phase < FRACTION_STEPS:
             raise ModelError(f"the wake phase {self.wake_phase} is outside 16 bits")
 
@@ -326,8 +331,13 @@ class Settings:
         return 2.0 * (self.integer + self.fraction / 65536.0)
 
     def woken(self, held, delay, wake_phase):
-        """The loop released from standby, with INT plus the held output in the register and every edge late."""
-        return replace(self, first_modulus=self.integer + held.y, held=held, divider_delay=delay,
+        """The loop released from standby, with INT plus the wake offset at the chain and every edge late.
+
+        The held output then sets only the third period. With no wake offset the chain loads the
+        register, INT plus the held output, as the logic did before the offset.
+        """
+        offset = held.y if self.wake_offset is None else self.wake_offset
+        return replace(self, first_modulus=self.integer + offset, held=held, divider_delay=delay,
                        wake_phase=wake_phase)
 
 
@@ -882,7 +892,7 @@ def fitted(path):
     return fit_filter(frequency, input_impedance, impedance, FILTER_GUESS)
 
 
-def _plant_and_settings(arguments):
+def _plant_and_settings(arguments, wake_offset):
     curve = Curve(arguments.vtunes, arguments.frequencies)
     network = fitted(arguments.filter)
     boosted = fitted(arguments.boosted_filter)
@@ -891,7 +901,7 @@ def _plant_and_settings(arguments):
                   boosted_network=Network(boosted),
                   boosted_pump=Pump(arguments.up_boost, arguments.down_boost, arguments.bleed_boost))
     settings = Settings(integer=arguments.integer, fraction=arguments.fraction, reset=arguments.reset,
-                        boost_cycles=arguments.boost_cycles)
+                        boost_cycles=arguments.boost_cycles, wake_offset=wake_offset)
     return plant, settings
 
 
@@ -929,8 +939,11 @@ def _main(argv):
     options.add_argument("--droop-vtune", type=float, required=True, help="vtune over standby, mV")
     options.add_argument("--release-delays", type=float, nargs="+", default=list(RELEASE_DELAYS),
                          help="delays of the divider's first edge after its release, s")
+    options.add_argument("--wake-offset", default=str(WAKE_OFFSET),
+                         help="added to INT for the first two periods after a wake, or 'held' for the held output")
     arguments = options.parse_args(argv)
-    plant, settings = _plant_and_settings(arguments)
+    offset = None if arguments.wake_offset == "held" else int(arguments.wake_offset)
+    plant, settings = _plant_and_settings(arguments, offset)
     period = 1.0 / REFERENCE
 
     # judge each start over every held state, wake phase and release delay, all cases stepped together
@@ -996,6 +1009,8 @@ def _main(argv):
     print(f"relock_first_edge_min_ns = {min(first_edges.values()) * 1e9:.6g}")
     print(f"relock_first_edge_max_ns = {max(first_edges.values()) * 1e9:.6g}")
     print(f"boost_cycles = {settings.boost_cycles}")
+    if settings.wake_offset is not None:
+        print(f"relock_wake_offset = {settings.wake_offset}")
     print(f"pm_boost_deg = {margin:.6g}")
     print(f"pm_boost_lock_deg = {margin_lock:.6g}")
     print(f"bandwidth_boost_mhz = {crossover / 1e6:.6g}")

@@ -1,14 +1,22 @@
 // Divider-domain logic
 `timescale 1ns / 1ps
 
-// Every flop here runs on fb. The ref-domain controls mash_clear and
-// book_clear act asynchronously, and the sequencer changes them only while
-// the divider is held in reset, so fb has no edge near their release.
-module divider_domain (
+// Every flop here runs on fb. The ref-domain controls mash_clear, book_clear
+// and wake_load act asynchronously. The sequencer changes the first two only
+// while the divider is held in reset, and raises and drops wake_load on the
+// edges that raise and release rst_div, so fb has no edge near any release.
+// wake_armed changes only on edges that leave rst_div high.
+module divider_domain #(
+    // INT + 1 for the chain's first two periods after a wake, chosen on the
+    // relock model's worst case over the three corners
+    parameter int WAKE_OFFSET = 1
+) (
     input  logic              fb,
     input  logic              rst_n,
     input  logic              mash_clear,
     input  logic              book_clear,
+    input  logic              wake_load,
+    input  logic              wake_armed,
     input  logic              gate_request,
     input  logic              count_request,
     input  logic [4:0]        integer_part,
@@ -29,6 +37,9 @@ module divider_domain (
     logic [15:0]       step_fraction;
     logic signed [3:0] y;
     logic              mash_rst_n, book_rst_n, step;
+    logic              wake_first;
+    logic [5:0]        wake_sum;
+    logic [4:0]        wake_modulus, register_modulus;
 
     assign mash_rst_n = rst_n & ~mash_clear;
     assign book_rst_n = rst_n & ~book_clear;
@@ -63,8 +74,27 @@ module divider_domain (
         .rst_n        (rst_n),
         .integer_part (integer_part),
         .y            (y),
-        .modulus      (modulus)
+        .modulus      (register_modulus)
     );
+
+    // Present the wake modulus from standby entry until the first fb edge after
+    // the release. The chain runs its first two periods at the value that it
+    // loads at the release, so the modulator's held output sets only the third.
+    // The register takes over one clock-to-output delay after that edge, inside
+    // the chain's change window.
+    always_ff @(posedge fb or posedge wake_load) begin
+        if (wake_load)
+            wake_first <= 1'b1;
+        else
+            wake_first <= 1'b0;
+    end
+
+    // Keep the wake modulus inside the chain's 8 to 31. wake_armed stays low
+    // from reset to the first standby, while wake_first may still be unknown,
+    // so a cold start loads the register's 16.
+    assign wake_sum     = {1'b0, integer_part} + 6'(WAKE_OFFSET);
+    assign wake_modulus = wake_sum > 6'd31 ? 5'd31 : wake_sum[4:0];
+    assign modulus      = wake_first && wake_armed ? wake_modulus : register_modulus;
 
     // Count modulator steps and their phase since the last release
     always_ff @(posedge fb or negedge book_rst_n) begin

@@ -7,7 +7,7 @@ module pll_control #(
     parameter int GAIN_WINDOW    = 16384,
     parameter int BOOST_CYCLES   = 300,
     parameter int RELOCK_CYCLES  = 500,
-    // 4.5 us from the wake request, the worst corner's modelled relock (4.43 us) rounded up
+    // 4.5 us from the wake request, the worst corner's modelled relock (4.49 us) rounded up
     parameter int WAKE_RELOCK_CYCLES = 450,
     // 10 ms, the standby time from which relock is judged with the worst hot droop
     parameter int REFRESH_CYCLES = 1_000_000,
@@ -51,7 +51,7 @@ module pll_control #(
     logic [3:0]  forced_coarse, forced_medium, state;
     logic        searching, cal_fail;
     logic [7:0]  loss_count, step_gray;
-    logic        mash_clear, book_clear, gate_request, count_request, release_now;
+    logic        mash_clear, book_clear, gate_request, count_request, release_now, wake_load, wake_armed;
     logic        gate_active, count_active;
     logic        good, count_lost, phase_lost;
 
@@ -159,6 +159,8 @@ module pll_control #(
         .count_request   (count_request),
         .wake_phase      (wake_phase),
         .release_now     (release_now),
+        .wake_load       (wake_load),
+        .wake_armed      (wake_armed),
         .state           (state),
         .searching       (searching),
         .cal_fail        (cal_fail),
@@ -183,6 +185,8 @@ module pll_control #(
         .rst_n         (rst_n),
         .mash_clear    (mash_clear),
         .book_clear    (book_clear),
+        .wake_load     (wake_load),
+        .wake_armed    (wake_armed),
         .gate_request  (gate_request),
         .count_request (count_request),
         .integer_part  (integer_part),

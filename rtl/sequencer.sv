@@ -57,6 +57,8 @@ module sequencer #(
     output logic        count_request,
     output logic [15:0] wake_phase,
     output logic        release_now,
+    output logic        wake_load,
+    output logic        wake_armed,
 
     output logic [3:0]  state,
     output logic        searching,
@@ -180,6 +182,7 @@ module sequencer #(
         book_clear    <= 1'b0;
         gate_request  <= 1'b1;
         count_request <= 1'b0;
+        wake_load     <= 1'b0;
         measure_phase <= MEASURE_IDLE;
     endtask
 
@@ -258,6 +261,8 @@ module sequencer #(
             book_clear      <= 1'b0;
             gate_request    <= 1'b1;
             count_request   <= 1'b0;
+            wake_load       <= 1'b0;
+            wake_armed      <= 1'b0;
             measure_phase   <= MEASURE_IDLE;
             measure_long    <= 1'b0;
             measure_timer   <= '0;
@@ -330,6 +335,8 @@ module sequencer #(
                 book_clear    <= 1'b0;
                 gate_request  <= 1'b1;
                 count_request <= 1'b0;
+                wake_load     <= 1'b0;
+                wake_armed    <= 1'b0;
                 measure_phase <= MEASURE_IDLE;
                 cal_fail      <= 1'b0;
                 restart_pending <= 1'b0;
@@ -587,11 +594,14 @@ module sequencer #(
                                     step <= STEP_OFF;
                                 end
 
-                            // The step phase is still once the gate is acknowledged
+                            // The step phase is still once the gate is acknowledged.
+                            // wake_load sets the divider's wake modulus until the release.
                             STEP_OFF: begin
                                 step_phase_held <= step_phase;
                                 en              <= 1'b0;
                                 rst_div         <= 1'b1;
+                                wake_load       <= 1'b1;
+                                wake_armed      <= 1'b1;
                                 timer           <= 20'(REFRESH_CYCLES);
                                 step            <= STEP_IDLE;
                             end
@@ -629,6 +639,7 @@ module sequencer #(
                                 state       <= CLOSE;
                                 step        <= STEP_RUN;
                                 rst_div     <= 1'b0;
+                                wake_load   <= 1'b0;
                                 rst_pfd     <= 1'b0;
                                 hold        <= 1'b0;
                                 boost_timer <= 9'(BOOST_CYCLES);

@@ -452,3 +452,58 @@ def test_sweep_matches_simulate_with_feedback_edges_inside_the_reset():
         edges = int((expected_phases[-1] - expected_phases[case.wake_cycles]) // case.ratio)
         print(f"case {row}: {len(expected_errors)} time errors from about {edges} feedback edges")
         assert len(expected_errors) < 0.7 * edges
+
+
+def test_wake_offset_sets_the_first_two_periods_only():
+    print("moduli after a wake with the wake offset at fraction 0xA000")
+    modulator = relock.Mash(0xA000)
+    for _ in range(7):
+        modulator.step()
+    held = relock.Held.of(modulator)
+    assert held.y == -2
+    settings = relock.Settings(integer=15, fraction=0xA000, reset=0.0, wake_offset=1).woken(held, 0.0, 0)
+    assert settings.first_modulus == 16
+    moduli = relock._moduli(settings)
+    seen = [next(moduli) for _ in range(12)]
+
+    # the held output still sets the third period
+    expected = [16, 16, 15 + held.y] + [15 + modulator.step() for _ in range(9)]
+    assert seen == expected
+
+
+@pytest.mark.parametrize("offsets", [(0, 2), (2, 0)])
+def test_wake_offset_moves_the_first_edge_whatever_the_held_output(offsets):
+    print(f"first edges with wake offsets {offsets}")
+    plant, settings, start = locked_loop()
+    plant.pump = relock.Pump(1e-12, 1e-12, 0.0)
+    edges = {}
+    for offset in offsets:
+        for held in (-3, 0, 3):
+            woken = replace(settings, wake_offset=offset).woken(still(held), 1e-9, 0)
+            assert woken.first_modulus == 16 + offset
+            _, _, _, errors = relock.relock(plant, woken, start, length=10e-6)
+            edges[offset, held] = errors[0][1]
+    quadrature = 2.0 / CENTRE
+    for held in (-3, 0, 3):
+        assert edges[0, held] == pytest.approx(1e-9, abs=1e-12)
+        assert edges[2, held] - edges[0, held] == pytest.approx(2 * quadrature, abs=1e-12)
+
+
+@pytest.mark.parametrize("changes", [{"integer": 27, "wake_offset": 5}, {"integer": 11, "wake_offset": -4}])
+def test_wake_offset_outside_the_divider_fails(changes):
+    values = dict(integer=15, fraction=0xA000, reset=6e-10)
+    values.update(changes)
+    with pytest.raises(ModelError):
+        relock.Settings(**values)
+
+
+def test_garbled_wake_offset_fails():
+    result = subprocess.run([sys.executable, "-m", "model.relock", "f.dat", "g.dat", "--integer=15",
+                             "--fraction=0xA000", "--vtunes", "0.3", "0.6", "0.9", "--frequencies", "3e9", "3.1e9",
+                             "3.2e9", "--up=1e-4", "--down=1e-4", "--bleed=-1.5e-5", "--up-boost=2e-4",
+                             "--down-boost=2e-4", "--bleed-boost=-3e-5", "--reset=8e-10", "--boost-cycles=300",
+                             "--droop-c1=1", "--droop-vtune=1", "--wake-offset=one"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "'one'" in result.stderr
+    assert "relock_us" not in result.stdout

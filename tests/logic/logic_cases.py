@@ -23,6 +23,7 @@ WINDOW_NS = (0.0, 5.0)
 SEARCH_WINDOW = 1024
 BOOST_CYCLES = 300
 WAKE_CYCLES = 16
+WAKE_OFFSET = 1
 
 
 def say(message):
@@ -196,6 +197,7 @@ class Bench:
 
         boost_cycles = []
         wake_cycles = []
+        first_moduli = []
 
         async def watch_power():
             await FallingEdge(self.dut.en)
@@ -208,6 +210,14 @@ class Bench:
             await ReadOnly()
             released = int(self.dut.ref_edges.value)
             wake_cycles.append(released - powered_up)
+
+            # Read the modulus that the chain loads, and the one that it takes after the first edge
+            integer = int(self.dut.dut.integer_part.value)
+            held = self.dut.dut.feedback.y.value.to_signed()
+            loaded = int(self.dut.modulus.value)
+            await FallingEdge(self.dut.fb)
+            await ReadOnly()
+            first_moduli.append((integer, held, loaded, int(self.dut.modulus.value)))
             if int(self.dut.boost.value) == 1:
                 await FallingEdge(self.dut.boost)
                 boost_cycles.append(int(self.dut.ref_edges.value) - released)
@@ -231,6 +241,12 @@ class Bench:
                    f"({wake_cycles} cycles)")
         self.check(case, "boost from its own timer after the wake", boost_cycles == [BOOST_CYCLES],
                    f"({boost_cycles} cycles)")
+        if self.check(case, "first moduli read after the release", len(first_moduli) == 1, f"({first_moduli})"):
+            integer, held, loaded, third = first_moduli[0]
+            say(f"  {case}: modulus {loaded} at the release, then {third}, held output {held:+d}")
+            self.check(case, "INT + wake offset for the first two periods, then INT + held output",
+                       (loaded, third) == (min(integer + WAKE_OFFSET, 31), integer + held),
+                       f"(INT {integer}, {loaded} then {third}, held output {held:+d})")
         if not self.check(case, "relock", relock is not None, f"(no lock within {RELOCK_LIMIT_US} us)"):
             return
         say(f"  {case}: lock {relock:.2f} us after the wake request")

@@ -15,3 +15,11 @@ From the rise of rst_div until the first edge of fb after the release, the divid
 ## Decision
 
 The offset was not kept, and the divider again restarts from the held modulus register. A first edge near the balance does not by itself give a faster relock, because what matters is the phase that the loop has left to pull in when boost ends. The testbench prints the first and second paired errors of every wake, and the worst distance from the balance as first_edge_ns, but does not count them as failures. The offset, if any, must be chosen from the relock model once it takes the RTL's first moduli and the divider's release delay (about 1 ns, not in the plant), and judged on the relock time rather than on the first edge.
+
+## Fixed modulus from the relock model
+
+Once the relock model took the RTL's first moduli and release delays of 0 to 1.5 ns, it gave a worst relock of 5.28 us at slow with the held register and 4.49 us with INT + 1 for the first two periods, against 4.67 us with INT and 4.69 us with INT + 2 (relock note "Relock with the divider's first periods after a wake"). The divider domain therefore presents INT + 1 (31 at most) from standby entry until the first fb edge after the release, and the register from then on, so the third period runs at INT plus the held output.
+
+The sequencer drives two new signals for it. wake_load rises with rst_div at standby entry and falls at the release, and sets a flop in the divider domain asynchronously. The first fb edge clears that flop, one clock-to-output delay after the edge, inside the chain's change window. wake_armed rises at the first standby entry and falls only in reset or when enable is cleared, and gates the flop, because the flop has no reset and is unknown until the first standby or fb edge. The fixed value applies to wakes only. The search and the close after it start with the modulator cleared and the register at INT (16, its reset value, before the first fb edge), so their first periods never depended on a held output. The search that follows a wake interrupted by an INT, FRAC or BAND write starts with two periods at INT + 1, which the search's settling time absorbs.
+
+The testbench now checks that the modulus at the release is INT + 1 and the one taken after the first fb edge is INT plus the modulator's held output. In the full run its first paired errors are 0.45, 0.37, 0.23 and 0.20 ns (balance 1.53 ns) and the second 0.96, 0.88, 0.75 and 0.72 ns. The plant relocks 4.20, 4.21, 4.99 and 4.76 us after the request in the four wakes, against 4.47, 3.77, 4.99 and 4.53 us with the held register and the same relock timer (note "Plant of the logic testbench slower than the relock model").

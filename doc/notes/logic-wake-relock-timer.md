@@ -13,3 +13,9 @@ After a wake the timer now runs for 450 cycles (WAKE_RELOCK_CYCLES) from that ed
 The bench also checks that lock never rises before the plant has relocked, judged as in the relock model (the frequency averaged over the 64 reference cycles that end at each edge, within 10 ppm from then on). It takes the frequency from C1's voltage alone, against the value that C1 holds in lock, because the pulses through R1 carry the modulator's pattern, up to about 80 ppm over 64 cycles at FRAC 0x4CCD, while C1 stays within about 1 ppm.
 
 With the held modulus the plant relocks 4.47, 3.72, 3.69 and 3.67 us after the request in the four wakes, so lock comes 0.12 to 0.87 us after it, and no check fails. The first wake leaves the least margin. Note that the margin depends on where the modulator and the oscillator stood at the wake. In a run with the planted wake-fraction fault, whose wakes start from other phases, the first wake took 4.80 us and lock came before it. The relock model does not carry the RTL's first divider periods yet, so its 4.43 us does not cover every start, and the timer must be chosen again from that model once it does.
+
+## Timer after the fixed first modulus
+
+With INT + 1 for the first two periods after a wake, the relock model's worst case over the three corners is 4.49 us (slow, from 0.3 V), and the timer is now 470 cycles (4.7 us), which leaves 0.2 us over the model and keeps lock under the 5 us row. Lock rises 4.79, 4.78, 4.74 and 4.74 us after the request in the testbench's four wakes. The plant relocks 4.20, 4.21, 4.99 and 4.76 us after it, so lock comes before the plant in the third and fourth wakes, and the testbench fails with two failures.
+
+The failures do not come from the fixed modulus. The third wake holds an output of +1, so its first periods are INT + 1 with the held register too, and a run of the former logic with the same 470-cycle timer relocks that wake in 4.99 us as well (one failure). With the 450-cycle timer the four wakes hold other states, and the same logic gives lock at 4.54 to 4.59 us and plant relocks of 4.20, 4.50, 4.40 and 4.36 us, with no failure. The plant is slower than the relock model in general (note "Plant of the logic testbench slower than the relock model"), so the testbench's check passes or fails with the states that its wakes happen to hold, and no timer inside the 5 us row covers every state of the plant.

@@ -25,3 +25,16 @@ The model now takes the held state, the wake phase and a release delay. Each of 
 ## Decision
 
 The design and the limit were not changed, and the relock row is missed at the slow corner. It can be brought back in the logic by presenting a fixed modulus from the rise of rst_div to the first feedback edge, as was tried in the logic testbench with INT + 3, so that the held output sets only the third period. The value must be chosen from this model on the relock time. The model was run with INT + 1 in place of the held value for the first two periods on the slow run's own inputs, over every held state and wake phase but not every delay: the worst relock was 4.49 us from 0.3 V and 4.39 us from standby with no delay, and 4.28 us from 0.9 V with 1.5 ns, with the third period still at INT plus the held output. A longer boost after a wake is the other lever. The wake relock timer (450 cycles, 4.5 us) is also shorter than the model's worst case at slow, so lock can rise before the loop is within 10 ppm, and the timer must be chosen again once the relock is back under 5 us. The recovery of the oscillator's tail after a wake (corewake bench) is still not in the model.
+
+## Fixed modulus for the first two periods
+
+From the rise of rst_div at standby entry until the first feedback edge after the release, the divider domain now presents INT + 1 in place of the register, so the chain's first two periods after a wake run at INT + 1 and the held output sets only the third. The relock model takes the same periods, and the offset was chosen on its worst relock over the three corners, which the slow corner sets for every offset. Every figure below is the worst of 1,152 cases a corner (16 held states, 8 wake phases, release delays of 0, 0.75 and 1.5 ns, and the three starts), from the relock model on the inputs that the model bench measured at that corner, with 300 cycles of boost and the hold bench's larger droop. The row with INT plus the held output is the register as before, taken from the model bench's runs, and the relock model run again on the slow corner's inputs reproduced every slow figure exactly.
+
+| First two periods | Typical (us) | Slow (us) | Fast (us) | Worst case at slow (start, held output, wake phase, delay) |
+|---|---|---|---|---|
+| INT + held output | 4.36 | 5.28 | 4.39 | 0.3 V, -2, 24576, 0 ns |
+| INT | 4.36 | 4.67 | 4.38 | 0.3 V, -2, 24576, 0 ns |
+| INT + 1 | 4.36 | 4.49 | 4.39 | 0.3 V, -1, 32768, 0 ns |
+| INT + 2 | 4.35 | 4.69 | 4.41 | 0.9 V, +3, 16384, 1.5 ns |
+
+With INT + 1 the slow corner relocks in 4.39 us from standby, 4.49 us from 0.3 V and 4.32 us from 0.9 V, and the first edge lies 0.24 to 1.74 ns after the reference edge at every corner. At typical and fast the worst case is unchanged (held output +1, whose first periods were already INT + 1). With INT the worst case stays at a held output of -2 from 0.3 V, with the first edge 0.40 ns early, and with INT + 2 it moves to a held output of +3 from 0.9 V with 1.5 ns of delay, where the first edge is 2.38 ns late and the third period runs at INT + 3.
