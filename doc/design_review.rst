@@ -276,8 +276,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 29
      - The relock model starts from a first edge that the logic never gives. The modulus register holds INT plus the last modulator output through standby, and the chain loads that value, so the first two periods after a wake run at it. At FRAC 0xA000 the first errors lie about -4.0 to +1.5 ns from the 1.5 ns balance, against the model's -1.26 ns, and the release delay of about 1 ns is not in the model.
      - Serious
-     - The relock model now takes the first periods as the logic gives them: three periods at INT plus the held output, because the chain takes each register value one period late, then the modulator resuming from its held state with the wake phase, and a release delay of 0 to 1.5 ns. The worst relock is 5.28 us at slow (held output -2, from 0.3 V), over the 5 us row. The logic is not fixed yet. Presenting INT + 3 from rst_div to the first fb edge centred the first edge but slowed the logic bench's plant (4.24 to 4.86 us against 3.67 to 4.47 us), so it was not kept. A fixed modulus chosen from the model on the relock time is the planned fix (INT + 1 gave 4.28 to 4.49 us at slow in a partial sweep).
-     - model bench relock_us, worst over every held state (16 at FRAC 0xA000), 8 wake phases and 3 release delays from each start (4.36, 5.28 and 4.39 us at typical, slow and fast, signoff sim at slow and the same model on the typical and fast runs' inputs), with relock_worst_held, relock_worst_wake_phase and relock_worst_delay_ns. tests/test_relock.py checks the first edges against known shifts. The logic bench prints each wake's first paired errors (first_edge_ns, not judged). Open in signoff/pending (relock, wake-first-edge, lock-after-wake).
+     - The relock model now takes the first periods as the logic gives them: three periods at INT plus the held output, because the chain takes each register value one period late, then the modulator resuming from its held state with the wake phase, and a release delay of 0 to 1.5 ns. With the held register in the first two periods the worst relock was 5.28 us at slow (held output -2, from 0.3 V). INT + 3 from rst_div to the first fb edge centred the first edge but slowed the logic bench's plant, so it was not kept. The divider domain now presents INT + 1 from standby entry to the first fb edge after the release, chosen on the model's worst relock over INT, INT + 1, INT + 2 and the held register (relock-first-periods note), and the first edge lies 0.24 to 1.74 ns after the reference edge.
+     - model bench relock_us, worst over every held state (16 at FRAC 0xA000), 8 wake phases and 3 release delays from each start: 4.36, 4.49 and 4.39 us at typical, slow and fast (signoff sim at every corner), with relock_worst_held, relock_worst_wake_phase and relock_worst_delay_ns. tests/test_relock.py checks the first moduli after a wake and the first edges against known shifts. The logic bench checks that the modulus at the release is INT + 1 and the next is INT plus the held output. The plant of the logic bench relocks more slowly than the model in some wakes (lock-after-wake in signoff/pending).
    * - 30
      - Phase margin at the bottom of the window. Judged over 0.3 to 0.9 V, the margin at the fast corner is 38.9 degrees at 5.3 MHz/V, and in boost the relock model prints 37.6, 52.4 and 28.6 degrees at typical, slow and fast.
      - Serious
@@ -286,7 +286,7 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 31
      - CI time. One corner of the cycles bench takes about 40 CPU minutes and the settle bench about 26, so CI cannot finish in 30 minutes on any number of cores, and the benches sum to far over 200 CPU minutes.
      - Serious
-     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The ten-cycle run with its start run (29 to 56 minutes a corner), the settling run, which could not be cut and now runs at a 20 ps step for accuracy (38 minutes a corner), and the relock model's 1,152 cases (about 10 minutes a corner) keep the sum near 380 CPU minutes, and the clean-clone run took 103 minutes on 8 cores.
+     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The relock model steps its 1,152 cases together as arrays, about 30 CPU seconds a corner instead of about 10 minutes, with the same figures (relock-sweep-cost note). The ten-cycle run stops just past its last judged cycle, and the cycles and settle benches run only the curve's three vtune values. The ten-cycle run with its start run and the settling run, which could not be cut and runs at a 20 ps step for accuracy (38 minutes a corner), keep the sum far over 200 CPU minutes.
      - README cost table from the clean-clone run (ci-cost in signoff/pending).
    * - 32
      - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.

@@ -363,6 +363,18 @@ def _moduli(settings):
         yield register.step(previous)
 
 
+def boost_level(settings, cycle):
+    """Share of boost from one reference edge, full from the wake cycles and then ramped out."""
+    if settings.boost_cycles <= 0 or cycle < settings.wake_cycles:
+        return 0.0
+    boost_end = settings.wake_cycles + settings.boost_cycles
+    if cycle < boost_end:
+        return 1.0
+    if cycle < boost_end + settings.ramp_cycles:
+        return 1.0 - (cycle - boost_end + 1) / (settings.ramp_cycles + 1)
+    return 0.0
+
+
 def simulate(plant, settings, start, cycles):
     """Oscillator phase in cycles and vtune at every reference edge from wake, and the detector's time errors.
 
@@ -391,7 +403,6 @@ def simulate(plant, settings, start, cycles):
     vtunes = np.empty(cycles + 1)
     errors = []
     last_reference = None
-    boost_end = settings.wake_cycles + settings.boost_cycles
 
     for cycle in range(cycles):
         edge = cycle * period
@@ -399,12 +410,7 @@ def simulate(plant, settings, start, cycles):
         vtunes[cycle] = vtune
 
         # set boost on the reference edge, ending it over the ramp
-        want = 0.0
-        if settings.boost_cycles > 0 and cycle >= settings.wake_cycles:
-            if cycle < boost_end:
-                want = 1.0
-            elif cycle < boost_end + settings.ramp_cycles:
-                want = 1.0 - (cycle - boost_end + 1) / (settings.ramp_cycles + 1)
+        want = boost_level(settings, cycle)
         if want != boost and plant.boosted_network is not None:
             nodes = network.nodes(modes)
             network, pump = plant.boosted(want)
@@ -668,7 +674,6 @@ class _Sweep:
         columns = _columns(standard)
         time = 0.0
         boost = 0.0
-        boost_end = shared.wake_cycles + shared.boost_cycles
         phases = np.empty((cycles + 1, count))
         vtunes = np.empty((cycles + 1, count))
 
@@ -681,12 +686,7 @@ class _Sweep:
             vtunes[cycle] = vtune
 
             # set boost on the reference edge, moving each case's filter state alone as simulate() does
-            want = 0.0
-            if shared.boost_cycles > 0 and cycle >= shared.wake_cycles:
-                if cycle < boost_end:
-                    want = 1.0
-                elif cycle < boost_end + shared.ramp_cycles:
-                    want = 1.0 - (cycle - boost_end + 1) / (shared.ramp_cycles + 1)
+            want = boost_level(shared, cycle)
             if want != boost and plant.boosted_network is not None:
                 changed, self.pump = plant.boosted(want)
                 self.modes = np.array([changed.modes(self.network.nodes(self.modes[:, index]))

@@ -33,7 +33,7 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
 | Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 60.9 | 61.1 | model, model fed by the schematic |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
-| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 5.28 (open) | 4.39 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
+| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.49 | 4.39 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -45.9 | -47.5 | -44.7 (missed, stretch) | model, model fed by the schematic |
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
@@ -133,23 +133,24 @@ In standby the logic gates the modulator's clock first, then takes en low with t
 
 Relock is counted from the wake request until the frequency error, averaged over the 64 reference cycles that end at that time, stays under 10 ppm. The model bench runs a time-stepped loop at every corner with the measured pump, bleed, reset path and filter, the searched band's curve over 0.3 to 0.9 V and the modulator's sequence, from three starts: 10 ms of standby with the droop that its hold deck measures, and vtune at either end of the control window.
 
-The divider restarts as the logic releases it. The modulus register keeps INT plus the modulator's last output through standby, and the chain takes each register value one period late, so the first three periods after a wake run at INT plus the held output. The modulator then resumes from its held state with the wake phase added to its first step. Each start is judged over every state that the modulator can hold at the bench's fraction (16 at 0xA000, held outputs -2 to +3), 8 wake phases and a delay of 0, 0.75 or 1.5 ns from the release to the first feedback edge, and the figure is the worst of these 1,152 cases. The delay covers the chain bench's first edge, -0.22 to +0.62 ns after the release plus the loaded periods, and an estimate for the sequencer's flop and the rst_div buffer.
+The divider restarts as the logic releases it. The modulus register keeps INT plus the modulator's last output through standby. From standby entry until the first feedback edge after the release, the divider domain presents INT + 1 in its place, and the chain takes each value one period late, so the first two periods after a wake run at INT + 1 and the third at INT plus the held output. INT + 1 gave the shortest worst relock of INT, INT + 1, INT + 2 and the held register (`doc/notes/relock-first-periods.md`). The modulator then resumes from its held state with the wake phase added to its first step. Each start is judged over every state that the modulator can hold at the bench's fraction (16 at 0xA000, held outputs -2 to +3), 8 wake phases and a delay of 0, 0.75 or 1.5 ns from the release to the first feedback edge, and the figure is the worst of these 1,152 cases. The delay covers the chain bench's first edge, -0.22 to +0.62 ns after the release plus the loaded periods, and an estimate for the sequencer's flop and the rst_div buffer.
 
-The figures below come from the model bench through `signoff sim` at the slow corner, and from the same relock model run on the typical and fast model bench runs' inputs, model fed by the schematic.
+The figures below come from the model bench through `signoff sim` at every corner, with INT + 1 for the first two periods, model fed by the schematic.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Relock, worst case (us) | 4.36 | 5.28 (open) | 4.39 |
-| Relock from 10 ms of standby with the hold bench's droop (us) | 4.36 | 4.97 | 4.39 |
-| Relock from vtune at 0.3 V (us) | 4.36 | 5.28 | 4.39 |
-| Relock from vtune at 0.9 V (us) | 4.36 | 5.07 | 4.39 |
-| Worst held output, wake phase and release delay | +1, 40960, 0 ns | -2, 24576, 0 ns | +1, 8192, 0.75 ns |
+| Relock, worst case (us) | 4.36 | 4.49 | 4.39 |
+| Relock from 10 ms of standby with the hold bench's droop (us) | 4.36 | 4.39 | 4.39 |
+| Relock from vtune at 0.3 V (us) | 4.36 | 4.49 | 4.39 |
+| Relock from vtune at 0.9 V (us) | 4.36 | 4.32 | 4.39 |
+| Worst held output, wake phase and release delay | +1, 40960, 0 ns | -1, 32768, 0 ns | +1, 8192, 0.75 ns |
+| First feedback edge after the reference edge, over every case (ns) | 0.24 to 1.74 | 0.24 to 1.74 | 0.24 to 1.74 |
 | Phase margin in boost, worst over the window (deg) | 57.8 | 59.6 | 52.0 |
 | Oscillator gain at 0.3 V, lock voltage and 0.9 V (MHz/V) | 27.6, 38.7, 30.1 | 29.7, 40.2, 27.9 | 21.9, 37.6, 32.3 |
 
 The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference either side of an integer, at the quadrature output.
 
-At the slow corner a held output of -2 puts the first edge 1.68 ns early, and the relock from 0.3 V takes 5.28 us, so the row is open. The wake relock timer (450 cycles) is also shorter than that figure. The oscillator's tail is still short after a wake (corewake bench), and that recovery is not in the model (`signoff/pending`, relock, wake-first-edge, lock-after-wake and the corewake rows, and `doc/notes/relock-first-periods.md`).
+With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) is the worst case of 4.49 us rounded up. The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`), and the oscillator's tail is still short after a wake (corewake bench), a recovery that the model does not carry (`signoff/pending`, lock-after-wake and the corewake rows).
 
 ## Logic
 
@@ -266,7 +267,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
-| logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I edge moves by 320 ps against the reference after each standby (logic bench). |
+| logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
 | filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.4 and 61.1 deg without it. The slow corner reads 51.0 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
 
 ## Open items
