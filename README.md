@@ -168,9 +168,9 @@ The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. 
 | STANDBY | modulator gated through the fb-domain synchroniser with the detector in reset and hold high, then en low and the divider held; en_bias stays high | standby released, or 10 ms passed (refresh relock with the outputs gated) |
 | WAKE | en high for 16 cycles, divider released on the 16th edge with the accumulated fraction added to the modulator's first stage, detector released just after | CLOSE with boost for 300 cycles, or SEARCH after a write to INT, FRAC or BAND |
 
-The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is late by more than the reference's high time less the detector's reset path. At 50% duty that window is 4.1 to 4.5 ns, not 5.0 ns. It shrinks with ref_clk's duty cycle, so refbuf's duty must stay at 40% or more (project rows refbuf_duty and refbuf_small_duty) to keep the window at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake. Lock stays low until 64 good cycles have passed and the relock timer has run out. After a wake the timer runs for 450 reference cycles from the edge that sees the request, the worst relock of 4.43 us that the model gave before it took the divider's first periods, rounded up, so lock rises about 4.55 us after the standby pin falls. After a search it runs for 500 cycles from the divider's release, because that close starts from a preset tap without boost. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
+The lock test reads the detector's outputs. dn high at the rising reference edge means that the feedback edge came first, and up still high at the falling reference edge means that it is late by more than the reference's high time less the detector's reset path. At 50% duty that window is 4.1 to 4.5 ns, not 5.0 ns. It shrinks with ref_clk's duty cycle, so refbuf's duty must stay at 40% or more (project rows refbuf_duty and refbuf_small_duty) to keep the window at 3.5 ns or more. Boost runs for 300 reference cycles from the detector's release after a wake. Lock stays low until 64 good cycles have passed and the relock timer has run out. After a wake the timer runs for 450 reference cycles from the edge that sees the request, the relock model's worst case of 4.49 us rounded up, so lock rises about 4.55 us after the standby pin falls. After a search it runs for 500 cycles from the divider's release, because that close starts from a preset tap without boost. A refresh every 10 ms (REFRESH_CYCLES) keeps every wake inside the 10 ms standby case that the relock row judges.
 
-The divider restarts from the modulus register, which holds INT plus the modulator's last output through standby, so the chain's first two periods after a wake run at that value. The first paired feedback edge therefore lands off the detector's balance point by an amount that depends on where the modulator stopped (2.6 to 3.1 ns early in the testbench's wakes at INT 15 and FRAC 0x4CCD), and the testbench prints that error for each wake without judging it. Presenting INT + 3 for the first periods centred the first edge but slowed the relock, and was not kept (logic-wake-first-edge note).
+The modulus register holds INT plus the modulator's last output through standby. From standby entry until the first fb edge after the release, the divider domain presents INT + 1 in its place, so the chain's first two periods after a wake run at INT + 1 and the third at INT plus the held output. The offset was chosen on the relock model's worst case over the three corners (relock-first-periods note), and it applies after a standby only, because a search and its close start with the modulator cleared. The testbench checks both moduli in every wake and prints the first paired time error without judging it (0.22 to 0.45 ns against a balance of 1.53 ns at INT 15 and FRAC 0x4CCD).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|

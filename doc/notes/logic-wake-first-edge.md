@@ -22,4 +22,4 @@ Once the relock model took the RTL's first moduli and release delays of 0 to 1.5
 
 The sequencer drives two new signals for it. wake_load rises with rst_div at standby entry and falls at the release, and sets a flop in the divider domain asynchronously. The first fb edge clears that flop, one clock-to-output delay after the edge, inside the chain's change window. wake_armed rises at the first standby entry and falls only in reset or when enable is cleared, and gates the flop, because the flop has no reset and is unknown until the first standby or fb edge. The fixed value applies to wakes only. The search and the close after it start with the modulator cleared and the register at INT (16, its reset value, before the first fb edge), so their first periods never depended on a held output. The search that follows a wake interrupted by an INT, FRAC or BAND write starts with two periods at INT + 1, which the search's settling time absorbs.
 
-The testbench now checks that the modulus at the release is INT + 1 and the one taken after the first fb edge is INT plus the modulator's held output. In the full run its first paired errors are 0.45, 0.37, 0.23 and 0.20 ns (balance 1.53 ns) and the second 0.96, 0.88, 0.75 and 0.72 ns. The plant relocks 4.20, 4.21, 4.99 and 4.76 us after the request in the four wakes, against 4.47, 3.77, 4.99 and 4.53 us with the held register and the same relock timer (note "Plant of the logic testbench slower than the relock model").
+The testbench now checks that the modulus at the release is INT + 1 and the one taken after the first fb edge is INT plus the modulator's held output. In the full run with the 450-cycle relock timer its first paired errors are 0.45, 0.38, 0.24 and 0.22 ns (balance 1.53 ns) and the second 0.96, 0.89, 0.76 and 0.74 ns, and the plant relocks 4.20, 4.50, 4.40 and 4.36 us after the request in the four wakes (note "Plant of the logic testbench slower than the relock model").

@@ -16,6 +16,6 @@ With the held modulus the plant relocks 4.47, 3.72, 3.69 and 3.67 us after the r
 
 ## Timer after the fixed first modulus
 
-With INT + 1 for the first two periods after a wake, the relock model's worst case over the three corners is 4.49 us (slow, from 0.3 V), and the timer is now 470 cycles (4.7 us), which leaves 0.2 us over the model and keeps lock under the 5 us row. Lock rises 4.79, 4.78, 4.74 and 4.74 us after the request in the testbench's four wakes. The plant relocks 4.20, 4.21, 4.99 and 4.76 us after it, so lock comes before the plant in the third and fourth wakes, and the testbench fails with two failures.
+With INT + 1 for the first two periods after a wake, the relock model's worst case over the three corners is 4.49 us (slow, from 0.3 V). The timer stays at 450 cycles (4.5 us), that worst case rounded up, which leaves no further margin over the model. Lock rises 4.59, 4.58, 4.54 and 4.54 us after the request in the testbench's four wakes, and the plant relocks 4.20, 4.50, 4.40 and 4.36 us after it, so no check fails.
 
-The failures do not come from the fixed modulus. The third wake holds an output of +1, so its first periods are INT + 1 with the held register too, and a run of the former logic with the same 470-cycle timer relocks that wake in 4.99 us as well (one failure). With the 450-cycle timer the four wakes hold other states, and the same logic gives lock at 4.54 to 4.59 us and plant relocks of 4.20, 4.50, 4.40 and 4.36 us, with no failure. The plant is slower than the relock model in general (note "Plant of the logic testbench slower than the relock model"), so the testbench's check passes or fails with the states that its wakes happen to hold, and no timer inside the 5 us row covers every state of the plant.
+A timer of 470 cycles (0.2 us over the model) was also run. Lock then rose 4.74 to 4.79 us after the request, and the later wakes held other modulator states (held outputs -2, -1, +1 and -1 against -2, -1, -1 and +1). The plant relocked 4.99 and 4.76 us after the request in the third and fourth wakes, so lock came before it and the testbench failed twice. The former logic, with the held register, fails the same third wake at that timer. The plant is slower than the relock model in general (note "Plant of the logic testbench slower than the relock model"), so the testbench's check passes or fails with the states that its wakes happen to hold, and no timer inside the 5 us row covers every state of the plant.
