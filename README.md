@@ -235,25 +235,25 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that moved the relock model to the divider's real first periods. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 103 minutes in all. The spec stage took 69 minutes, and the planted faults 30 more. The benches took 340 CPU minutes of ngspice, plus about 10 minutes a corner of the relock model's Python, and the filter fault's rerun of the model bench took 29 more. This is far over the 200 aimed at. The longest bench-corners (cycles at fast 56 minutes, settle 38 at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would pass the 120-minute limit (ci-cost in `signoff/pending`).
+The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that presents INT + 1 after a wake. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 94 minutes in all: 4 for the unit tests, 71 for the spec stage and 19 for the planted faults. The benches took 423 CPU minutes of ngspice, plus about half a minute a corner of the relock model's Python, and the filter fault's rerun of the model bench took 29 more. The machine ran every deck about 30% slower a step than in the clean-clone run before it (the tuning bench's 22,400 steps took 9.8 minutes a corner against 7.1), so the step counts compare better between runs than the minutes. This is far over the 200 aimed at. The longest bench-corners (cycles at fast 58 minutes, settle 47 to 49 at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would pass the 120-minute limit (ci-cost in `signoff/pending`).
 
-The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11, 151 to 208 CPU seconds. The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
+The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge, so the cycles bench takes 30,000 to 46,900 steps a corner instead of 34,500 to 52,400. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse and one medium bank, 17 transients, start-up | 22,400 | 7.1, 6.9, 7.1 |
-| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz | 2,150 a sample | 10.9 for 30 samples |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 5.7 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 6.2, 6.6, 7.2 |
-| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 6.0, 5.8, 6.2 |
-| wake | asleep and awake runs of 204 ns | 10,700 | 2.0, 2.1, 2.2 |
-| hold | two 20 us standby runs | 2,070 | 0.4, 0.5, 0.5 |
-| bias | operating point and start-up | 25,060 | 0.2, 0.3, 0.3 |
-| refbuf | full and small reference swings | 31,000 | 0.4, 0.4, 0.4 |
+| tuning | .ac of every code on one coarse and one medium bank, 17 transients, start-up | 22,400 | 9.8, 9.8, 9.9 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz | 2,150 a sample | 15.2 for 30 samples |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 7.3 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 7.4, 7.4, 6.8 |
+| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 8.5, 8.4, 9.3 |
+| wake | asleep and awake runs of 204 ns | 10,700 | 1.9, 2.1, 2.6 |
+| hold | two 20 us standby runs | 2,070 | 0.5, 0.5, 0.6 |
+| bias | operating point and start-up | 25,060 | 0.4, 0.4, 0.4 |
+| refbuf | full and small reference swings | 31,000 | 0.7, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 13,000 to 14,500 (37,900 at typical) | 10.7, 3.8, 4.1, and about 10 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 212,000 to 215,000 | 37.4, 37.9, 37.6 |
-| cycles | operating point, pump balance, then the whole loop for 26 ns and for 136 ns | 34,500 to 52,400 | 38.2, 29.1, 55.5 |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 14,500 (37,900 at typical) | 17.2, 5.6, 6.2, and about 0.5 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 212,000 | 48.4, 49.2, 46.8 |
+| cycles | operating point, pump balance, then the whole loop for 26 ns and for 126 ns | 30,000 to 46,900 | 45.3, 34.5, 58.2 |
 | logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
 | loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
