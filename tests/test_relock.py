@@ -235,12 +235,17 @@ def test_release_delay_moves_the_first_edge_by_itself():
     assert late[5][1] - early[5][1] == pytest.approx(1e-9, abs=1e-12)
 
 
+def stopped_modulator(steps):
+    """The modulator at fraction 0xA000 after some steps, and the state that standby holds."""
+    modulator = relock.Mash(0xA000)
+    for _ in range(steps):
+        modulator.step()
+    return modulator, relock.Held.of(modulator)
+
+
 def test_moduli_after_a_wake_hold_then_follow_the_modulator():
     print("moduli after a wake at fraction 0xA000")
-    modulator = relock.Mash(0xA000)
-    for _ in range(5):
-        modulator.step()
-    held = relock.Held.of(modulator)
+    modulator, held = stopped_modulator(5)
     settings = relock.Settings(integer=15, fraction=0xA000, reset=0.0).woken(held, 0.0, 0)
     moduli = relock._moduli(settings)
     seen = [next(moduli) for _ in range(12)]
@@ -456,10 +461,7 @@ def test_sweep_matches_simulate_with_feedback_edges_inside_the_reset():
 
 def test_wake_offset_sets_the_first_two_periods_only():
     print("moduli after a wake with the wake offset at fraction 0xA000")
-    modulator = relock.Mash(0xA000)
-    for _ in range(7):
-        modulator.step()
-    held = relock.Held.of(modulator)
+    modulator, held = stopped_modulator(7)
     assert held.y == -2
     settings = relock.Settings(integer=15, fraction=0xA000, reset=0.0, wake_offset=1).woken(held, 0.0, 0)
     assert settings.first_modulus == 16

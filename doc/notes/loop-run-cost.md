@@ -11,3 +11,7 @@ The whole loop costs 36 to 50 ms a time step on one core (PSP devices, the bias 
 ## Fix
 
 The start run is 20 ns, the detector is released 3 ns before the second reference edge, the band search runs 7 ns transients, and the cycles bench has 50 minutes. The 2 us run after a phase step needs about 312,000 steps, or 3 to 4.5 hours at typical, so it is `make loop-full` and not part of CI.
+
+## KLU on the whole loop
+
+The KLU solver in place of Sparse ran 10 ns of the typical whole loop in 11% less time, with the same time points and waveforms within a few microvolts. In the cycles bench at the slow corner, though, the start run stopped on a singular matrix (at hold, the clock buffer's dummy tail gate and the oscillator's source), which fails the bench. The whole loop therefore keeps the Sparse solver, as the tank and divider decks do.
