@@ -108,10 +108,17 @@ if {[bench::measured $log off_supply] > 1.0} {
 }
 
 # Settling from en rising, every output to 1%
-set settle [bench::python [bench::path model bias.py] settle [file join $dir bias_start.txt] 15.05e-6 0.01 \
-    unit=$op(unit_ua) ubuf=$op(unit_buf_ua) vco=$op(vco_ua) icp=$op(icp_ref_ua) \
-    v(vlo)=$op(vlo_v) v(vmid)=$op(vmid_v) v(vhi)=$op(vhi_v)]
-regexp {settle_ns = (\S+)} $settle -> settle_ns
+# A bias that never started has no settling time, so only start_ok is printed for it.
+if {$start_ok} {
+    set settle [bench::python [bench::path model bias.py] settle [file join $dir bias_start.txt] 15.05e-6 0.01 \
+        unit=$op(unit_ua) ubuf=$op(unit_buf_ua) vco=$op(vco_ua) icp=$op(icp_ref_ua) \
+        v(vlo)=$op(vlo_v) v(vmid)=$op(vmid_v) v(vhi)=$op(vhi_v)]
+    if {![regexp {settle_ns = (\S+)} $settle -> settle_ns]} {
+        bench::fail "no settling time in: $settle"
+    }
+} else {
+    bench::say "start-up failed, so the settling time is not measured"
+}
 
 # Outputs must be off with en low
 if {$op(off_cml_v) > 0.05 || $op(off_buf_v) > 0.05 || $op(off_vco_ua) > 0.1 || $op(off_cp_ua) > 0.1} {
@@ -132,5 +139,7 @@ bench::figure vmid $op(vmid_v)
 bench::figure vhi $op(vhi_v)
 bench::figure on_ua $op(on_ua)
 bench::figure off_ua $op(off_ua)
-bench::figure settle_ns $settle_ns
+if {$start_ok} {
+    bench::figure settle_ns $settle_ns
+}
 bench::figure start_ok $start_ok

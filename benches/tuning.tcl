@@ -120,10 +120,21 @@ proc write_list {name lines} {
 # Measure bank capacitance at every code
 # Step one bank of each kind through its codes, because an operating point of 32 banks
 # at once needs gmin stepping over every decoder and takes over four times as long.
+# The schematic's medium bank runs beside the simulated one under another name, so that
+# the drawn bank's frequency shift is read from the same deck.
 bench::say "bank capacitance by .ac at every code"
+set handle [open [bench::path circuits medium_bank.spice] r]
+set schematic [read $handle]
+close $handle
+regsub -all -nocase {\ymedium_(bank|unit)\y} $schematic {reference_\1} schematic
+set reference_path [file join $dir reference_bank.spice]
+set handle [open $reference_path w]
+puts $handle $schematic
+close $handle
 set text [bench::preamble "* tuning bank capacitance" tank]
+append text ".include \"$reference_path\"\n"
 append text "vhigh high 0 {vdd}\n"
-foreach bank {coarse medium} {
+foreach bank {coarse medium reference} {
     append text "v${bank}p ${bank}p 0 dc {vdd} ac 0.5\n"
     append text "v${bank}n ${bank}n 0 dc {vdd} ac -0.5\n"
     set bits {}
@@ -135,11 +146,11 @@ foreach bank {coarse medium} {
 }
 append text ".control\nset num_threads=1\n"
 for {set code 0} {$code < 16} {incr code} {
-    foreach bank {coarse medium} {
+    foreach bank {coarse medium reference} {
         append text [set_code $bank 4 $code $vdd]
     }
     append text "ac lin 1 3.125e9 3.125e9\nlet omega = 2*pi*3.125e9\n"
-    foreach bank {coarse medium} {
+    foreach bank {coarse medium reference} {
         append text "let cap_${bank}_$code = imag(-v${bank}p#branch)/omega\n"
         append text "let q_${bank}_$code = imag(-v${bank}p#branch)/real(-v${bank}p#branch)\n"
         append text "print cap_${bank}_$code q_${bank}_$code\n"
@@ -158,6 +169,11 @@ foreach bank {coarse medium} {
     }
 }
 set caps_file [write_list tuning_caps.txt $caps]
+set reference {}
+for {set code 0} {$code < 15} {incr code} {
+    lappend reference "$code [bench::measured $log cap_reference_$code]"
+}
+set reference_file [write_list tuning_reference.txt $reference]
 
 # Fit frequency on bank capacitance, keeping one run at another middle code out as a check
 # The fit is f^-2 = a(vtune) + b(vtune) Cbank + e Cbank^2, from the end codes and the middle code.
@@ -203,6 +219,9 @@ set runs_file [write_list tuning_runs.txt $lines]
 # coarse step is another pair. overlap_min_pct is the least of both kinds.
 bench::figures [bench::python -m model.tuning bands $caps_file $runs_file $band_coarse $band_medium]
 bench::figures [bench::python -m model.tuning gain $runs_file $band_coarse $band_medium $middle_coarse $middle_medium]
+
+# Report the simulated medium bank against the schematic at the centre coarse code and vmid
+bench::figures [bench::python -m model.tuning shift $caps_file $runs_file $reference_file $band_coarse]
 
 # Report swing and current at the centre band and vmid
 set centre [lsearch -inline -all $lines "fit $band_coarse $band_medium 0.6 *"]

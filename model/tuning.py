@@ -7,6 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from model import waves
+from measure.bank import read_caps as read_bank_caps
 from model.waves import MeasureError
 
 WINDOW = (0.3, 0.9)
@@ -190,10 +191,12 @@ class Fit:
         return self.caps["coarse"][coarse] + self.caps["medium"][medium]
 
     def frequency(self, coarse, medium, vtune):
+        return self.frequency_of(self.bank(coarse, medium), vtune)
+
+    def frequency_of(self, bank, vtune):
         offset = self.offset(vtune)
         if np.any(np.isnan(offset)):
             raise MeasureError(f"vtune {vtune} is outside the fitted {self.voltages[0]} to {self.voltages[-1]} V")
-        bank = self.bank(coarse, medium)
         return (offset + self._slope(vtune) * bank + self.bend * bank ** 2) ** -0.5
 
     def inductance(self, coarse=8, medium=7, vtune=VMID):
@@ -306,6 +309,26 @@ def middle_gain(runs, coarse, medium):
     return (found[0.75] - found[0.45]) / 0.3
 
 
+# Drawn against schematic
+
+SHIFT_CODES = (0, 7, 14)
+
+
+def medium_shift(fit, reference, coarse, vtune=VMID, codes=SHIFT_CODES):
+    """Frequency of the simulated medium bank less that of a reference bank, in Hz, by medium code.
+
+    Both are read from one fit, so the figure is the move that the bank's own capacitance makes.
+    """
+    shifts = {}
+    for medium in codes:
+        if medium >= len(reference):
+            raise MeasureError(f"the reference bank has no code {medium}")
+        simulated = float(fit.frequency(coarse, medium, vtune))
+        drawn_out = float(fit.frequency_of(fit.caps["coarse"][coarse] + reference[medium], vtune))
+        shifts[medium] = simulated - drawn_out
+    return shifts
+
+
 # Command line
 
 def measure_runs(runs):
@@ -347,7 +370,7 @@ def bands_report(caps, runs, codes=None):
 
 def _main(argv):
     if not argv:
-        raise MeasureError("usage: tuning.py bands|gain|swing|startup ...")
+        raise MeasureError("usage: tuning.py bands|gain|shift|swing|startup ...")
     command = argv[0]
     if command == "bands":
         caps, runs = read_caps(argv[1]), measure_runs(read_runs(argv[2]))
@@ -364,6 +387,10 @@ def _main(argv):
             f"kvco_vhi_mhz_per_v = {slopes['vhi'] / 1e6:.4g}",
             f"kvco_middle_code_mhz_per_v = {middle_gain(runs, middle_coarse, middle_medium) / 1e6:.4g}",
         ]
+    elif command == "shift":
+        caps, runs = read_caps(argv[1]), measure_runs(read_runs(argv[2]))
+        shifts = medium_shift(Fit(caps, runs), read_bank_caps(argv[3]), int(argv[4]))
+        lines = [f"medium_shift_{medium}_mhz = {shift / 1e6:.4g}" for medium, shift in shifts.items()]
     elif command == "swing":
         lines = [f"{name} = {value:.4g}" for name, value in swing(argv[1]).items()]
     elif command == "startup":

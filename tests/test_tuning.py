@@ -266,3 +266,30 @@ def test_command_line_fails_on_a_garbled_wave(tmp_path):
                             capture_output=True, text=True, cwd=pathlib.Path(__file__).parents[1])
     assert result.returncode != 0
     assert "tuning:" in result.stderr
+
+
+# Drawn against schematic
+
+def test_medium_shift_of_a_known_load():
+    print("reference bank 2 fF lighter at code 0 and 6 fF lighter at code 14")
+    fit = tuning.Fit(caps(), corner_runs())
+    reference = [medium_cap(code) - (2e-15 if code < 7 else 6e-15 if code == 14 else 4e-15) for code in range(15)]
+    shifts = tuning.medium_shift(fit, reference, 8)
+    for code, extra in ((0, 2e-15), (7, 4e-15), (14, 6e-15)):
+        total = FIXED - VARACTOR * 0.6 + coarse_cap(8) + medium_cap(code)
+        expected = -0.5 * frequency(8, code, 0.6) * extra / total
+        assert shifts[code] == pytest.approx(expected, rel=0.01)
+    assert shifts[14] < shifts[7] < shifts[0] < 0
+
+
+def test_medium_shift_of_a_lighter_drawn_bank_is_positive():
+    fit = tuning.Fit(caps(), corner_runs())
+    reference = [medium_cap(code) + 3e-15 for code in range(15)]
+    shifts = tuning.medium_shift(fit, reference, 8)
+    assert all(shift > 0 for shift in shifts.values())
+
+
+def test_medium_shift_refuses_a_short_reference():
+    fit = tuning.Fit(caps(), corner_runs())
+    with pytest.raises(MeasureError):
+        tuning.medium_shift(fit, [medium_cap(code) for code in range(10)], 8)
