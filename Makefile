@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= typ
 
-.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots clean
+.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
 
 all: venv rtl
 	signoff sim signoff/pll.toml cycles --corner $(CORNER)
@@ -50,6 +50,18 @@ corewake: venv
 # Redraw the plots
 plots: venv
 	PYTHONPATH=. $(PY) doc/plots/make_plots.py
+
+# Draw the medium bank, with KLayout's Python and the kit's PCells
+layout: build/gds/medium_bank.gds
+
+build/gds/medium_bank.gds: layout/medium_bank.py
+	$(PYTHON_EXE) layout/medium_bank.py $@
+
+# Picture of the drawn medium bank
+layout-plot: doc/plots/medium_bank_layout.png
+
+doc/plots/medium_bank_layout.png: doc/plots/layout_plot.py build/gds/medium_bank.gds
+	$(PYTHON_EXE) doc/plots/layout_plot.py build/gds/medium_bank.gds $@
 
 clean:
 	rm -rf build

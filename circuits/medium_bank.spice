@@ -8,7 +8,8 @@ xcn tank_n plate_n cap_cmim w=4.1u l=4.1u
 
 * series switch between the bottom plates
 * 6u: switch Q of about 38 with the unit on, 25 at the slow corner
-xseries plate_p on plate_n vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+* junctions as drawn: plate_p on the shared middle diffusion, plate_n on both outer ones
+xseries plate_p on plate_n vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 
 * shunt devices, gate at vdd and source on the off line
 * when the unit is on they ground both plates, when it is off they pull the plates
