@@ -32,7 +32,7 @@ test: venv
 	PYTHONPATH=. $(PY) -m pytest -q tests
 
 # Run the tests, then sign-off on every configuration
-check: test rtl
+check: test rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -55,6 +55,7 @@ plots: venv
 layout: build/gds/medium_bank.gds
 
 build/gds/medium_bank.gds: layout/medium_bank.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/medium_bank.py $@
 
 # Picture of the drawn medium bank

@@ -240,6 +240,14 @@ def main(path):
         library[name] = layout.create_cell(name)
         library[name].copy_tree(kit.cell(name))
 
+    # Drop the filler's dummy poly, which floats, and keep its rails, taps and well.
+    # A floating net takes only a 1e15 ohm tie in the extracted netlist, and the loop's
+    # operating point at the slow corner then stopped on a singular matrix.
+    filler = library.pop("sg13g2_fill_2")
+    filler.name = "medium_bank_filler"
+    filler.shapes(draw.index["gatpoly"]).clear()
+    library["filler"] = filler
+
     # bus lines: vss, vdd, then on and off of each unit in the column
     bus = {}
     for column in (0, 1):
@@ -257,7 +265,7 @@ def main(path):
     for name, nets in decoder_cells():
         width = WIDTHS[name]
         while any(cursor - 0.5 < x < cursor + width + 0.5 for x in keep_clear):
-            draw.place(top, library["sg13g2_fill_2"], cursor, 0.0)
+            draw.place(top, library["filler"], cursor, 0.0)
             cursor += 0.96
         draw.place(top, library[name], cursor, 0.0)
         for pin, net in nets.items():

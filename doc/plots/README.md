@@ -7,3 +7,4 @@
 | tuning.png | frequency against vtune for every coarse code, shaded over the medium codes, with the 3.05 and 3.20 GHz limits (schematic) |
 | lock.png | the settling run after a phase step (behavioural oscillator and dividers, transistor detector, pump and filter), and vtune and pump current of the whole transistor loop started in lock (schematic) |
 | phase_noise.png | phase noise by source at the quadrature clock from the model bench at typical (model estimate from the impulse sensitivity and .noise) |
+| medium_bank_layout.png | the drawn medium bank from build/gds/medium_bank.gds in the kit's layer colours, drawn by layout_plot.py (`make layout-plot`) |
