@@ -2,12 +2,12 @@
 
 ## What failed
 
-With the extracted medium bank in place of its schematic (a copy of signoff/pll.toml with a [[cell]] layout key for medium_bank), the tuning bench ran at typical and fast but stopped at slow. ngspice reported "singular matrix: check node n.xbias.xr1b.nr1#i1" in the operating point of each of the twelve tank transients, after warnings that the rppd resistors xr1a and xr1b of the bias cell were driven past their vmax. Dynamic gmin stepping then found the operating point, but the bench treats any singular-matrix warning as a failed run. The same bench on the schematic bank at slow shows neither warning.
+With the extracted medium bank in place of its schematic, the tuning bench ran at typical and fast but stopped at slow. ngspice reported "singular matrix: check node n.xbias.xr1b.nr1#i1" in the operating point of each of the twelve tank transients. Dynamic gmin stepping then found the operating point, but the bench treats any singular-matrix warning as a failed run. The same bench on the schematic bank at slow shows neither warning.
 
 ## Cause
 
-Not found. The bank's extracted netlist changes no DC path (it adds only wiring capacitors), so the likely cause is a different Newton path through the operating point, which passes the bias resistors outside their model's range at the slow corner.
+The extracted netlist held four nets that no device touched, each tied to ground by a 1e15 ohm resistor that the extraction adds to a floating net. They were the dummy poly strips of the two sg13g2_fill_2 cells that sit under the decoder's vdd taps. A node held only by 1 fF of coupling and 1e15 ohm gives a pivot far below ngspice's pivot tolerance, so the operating point's first matrix is singular, and the node that ngspice names is only where its elimination stopped.
 
 ## Fix
 
-Not fixed. The drawn bank is not yet returned to the loop's configuration. When it is, the bias cell's operating point at slow must be made robust (for example with a node set on the bias loop), rather than the check on singular-matrix warnings being relaxed.
+The layout script copies the filler under its own name (medium_bank_filler) and drops its dummy poly, keeping the rails, taps and well. The extracted netlist now has no floating net, and the tuning bench at slow runs without a warning (`signoff sim signoff/pll.toml tuning --corner slow`, extracted bank: 2.617 to 3.452 GHz, band overlap 47.2%).
