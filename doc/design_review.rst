@@ -54,7 +54,7 @@ First review of the plan
      - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
      - Serious
      - A copy of the first 2/3 cell's input stage loads Q.
-     - divider bench, quadrature row, 30 mismatch samples. The row is still unmet under mismatch (6.87 degrees, from the output buffers).
+     - divider bench, quadrature row, 30 mismatch samples. The row is still unmet under mismatch (3.06 degrees, and the divide-by-two's own differential crossings reach 2.18 degrees).
    * - 9
      - Power-up deadlock: RESET turned refbuf off, and the register bus runs on ref_clk.
      - Serious
@@ -221,8 +221,8 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
    * - 21
      - Quadrature error of 6.87 degrees over 30 samples against 2 degrees, from the output buffers.
      - Serious
-     - Not fixed yet. The output buffers are to be redesigned with the medium bank's layout work.
-     - divider bench, quadrature row (signoff/pending).
+     - Fixed in part. The output buffer is a resistor-loaded NMOS pre-amplifier that decides on the differential crossing, one self-biased receiver and a self-biased output stage, with the matching devices at 0.2 um because the kit's length mismatch does not shrink with width. The worst error fell from 6.90 to 3.06 degrees (30 samples, typical), and 16 buffer variants were recorded. The rest comes from the divide-by-two's slow outputs, through its own mismatch and the pre-amplifier's offset, so closing the row needs faster divide-by-two outputs.
+     - divider bench, quadrature row and the per-stage delay and error figures of each path (signoff/pending, divider-quadrature-mismatch note).
    * - 22
      - CI took 41 minutes on 8 cores, with cycles 68, settle 40 and model 14 CPU minutes over three corners, and each loop bench repeats the band search at every corner.
      - Serious

@@ -96,6 +96,34 @@ Block figures that no row judges, from the same runs:
 | Modulus loop between the first two 2/3 cells at 1.90 GHz (ps, 526 available) | 274 | 354 | 217 | chain |
 | Modulus register setup time (ps) | 52 | 79 | 24 | chain |
 
+## Medium bank layout
+
+The medium bank is the one drawn block. `make layout` runs `layout/medium_bank.py` with KLayout's Python, which places the kit's cap_cmim, sg13_lv_nmos and ptap1 PCells and 35 kit standard cells and wires them by computed coordinates into `build/gds/medium_bank.gds`. Seven units sit on each side of a tank_p spine on TopMetal1, the right column a mirror of the left, and every unit has the same TopMetal1 straps to tank_p and to an outer tank_n spine. The decoder is one row of kit cells below the array, and its 28 thermometer lines run the whole height of each column on Metal4, so every unit crosses every line. A grounded Metal5 shield lies between the rows and outside the end rows, so every bottom plate sees the same surroundings. The filler under the decoder's vdd taps is the kit's fill cell without its dummy poly, because a floating net stopped the loop's operating point at slow (`doc/notes/layout-tuning-slow-op.md`).
+
+![Medium bank layout](doc/plots/medium_bank_layout.png)
+
+`signoff/medium_bank.toml` judges the drawn block alone (kind analog), and `signoff/pll.toml` gives it its layout key, so every loop bench simulates the netlist that signoff extracts from the GDS. The bank bench (`benches/bank.tcl`) drives the tank nodes differentially at 3.125 GHz at the coil's centre-tap level and steps the code from 0 to 14. The table comes from `signoff sim signoff/medium_bank.toml bank` at each corner, on the extracted layout and, with `--schematic`, on the schematic.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Differential nonlinearity, extracted (LSB, at most 0.5) | 0.0036 | 0.0033 | 0.0039 |
+| Mean step, extracted (fF) | 9.83 | 10.96 | 8.69 |
+| Mean step, schematic (fF) | 11.02 | 12.20 | 9.82 |
+| Capacitance at code 0, extracted and schematic (fF) | 54.8, 26.7 | 56.4, 27.6 | 53.1, 25.9 |
+| Quality factor at code 14, extracted and schematic | 38.7, 38.1 | 25.6, 25.2 | 51.0, 50.1 |
+
+The drawn block is 71.5 by 81.8 um, DRC has no error and LVS matches 200 devices and 8 ports. The extracted wiring adds 17.6 fF on tank_p and 27.1 fF on tank_n, because tank_n runs in two outer spines and a bar. The bottom plates' wiring to ground raises each unit's off capacitance, so the drawn step is 11% smaller than the schematic's (`doc/notes/layout-plate-wiring.md`). The tank's 30 fF estimate on each node is kept for the wiring between the blocks, which is not drawn.
+
+The tuning bench runs the schematic bank beside the extracted one in its .ac deck and reads both through its fit of frequency on bank capacitance. It prints the frequency of the drawn bank less that of the schematic at the searched coarse code and 0.6 V, at medium codes 0, 7 and 14. The figures below are from the tuning bench in `signoff run signoff/pll.toml` of the commit that returned the drawn bank to the loop (typical and fast) and from `signoff sim signoff/pll.toml tuning --corner slow` of the same commit.
+
+| Medium code | Typical | Slow | Fast |
+|---|---|---|---|
+| 0 | -27.2 MHz | -28.7 MHz | -26.0 MHz |
+| 7 | -17.1 MHz | -17.8 MHz | -16.5 MHz |
+| 14 | -7.8 MHz | -8.0 MHz | -7.8 MHz |
+
+The shift moves the searched bands (typical 6, 9 to 5, 12, slow 4, 9 to 4, 7 and fast 8, 8 to 7, 11), and the loop is designed from the extracted bank's measured figures at each corner. The tuning rows stay met: 2.73 to 3.53 GHz at typical, 2.62 to 3.45 GHz at slow and 2.82 to 3.59 GHz at fast, with 54.7, 47.2 and 60.4% of band overlap.
+
 ## Phase noise
 
 The integrated jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench makes it at the typical corner from decks that it runs at the searched band and lock voltage (`benches/lib/noise.tcl`), and `model/noise.py` carries every source through the loop's transfer functions with the fitted filter, the measured oscillator gain and pump current, a ratio of 31.25 and half a reference period of sampling delay.
@@ -216,6 +244,7 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 | Icarus Verilog (`iverilog`, `vvp`) | the modulator's tests and its co-simulation |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models and standard cells |
 | Tcl 8.6, Python 3 with venv, make | bench scripts, the model, the build |
+| KLayout's Python module, in the interpreter named by `$PYTHON_EXE` | the medium bank's layout script and its plot |
 
 `make venv` builds the Python environment in `build/venv` from `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb).
 
@@ -228,6 +257,8 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
 | `make corewake` | Wakes the oscillator core from standby at every corner (`corewake` bench, kept out of CI for its cost). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
+| `make layout` | Draws the medium bank into `build/gds/medium_bank.gds` with KLayout's Python (`$PYTHON_EXE`). `make check` runs it first. |
+| `make layout-plot` | Redraws `doc/plots/medium_bank_layout.png` from that GDS. |
 
 Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another corner.
 
@@ -263,12 +294,14 @@ The whole transistor loop holds about 1,000 PSP devices, the bias block's bipola
 
 ## Planted faults
 
-Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. The row named in `signoff/pll.toml` must then fail, and a bench that crashes does not count as a catch.
+Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. The row or check named in `signoff/pll.toml` or `signoff/medium_bank.toml` must then fail, and a bench that crashes does not count as a catch. The layout fault rebuilds the GDS with `make layout` in the copy.
 
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
 | logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
 | filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.4 and 61.1 deg without it. The slow corner reads 51.0 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
+| bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast, where every output stays near zero after the ramp (bias bench, `signoff sim` on a patched copy). |
+| off_tap_on_line (signoff/medium_bank.toml) | A copy-and-paste slip in the layout script taps every unit's off line onto its own on bus line. | lvs | LVS reports unmatched nets off1 to off14, and DRC stays clean (`signoff run signoff/medium_bank.toml`, its faults check, 3 s). |
 
 ## Open items
 
