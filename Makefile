@@ -7,7 +7,7 @@ CORNER ?= typ
 
 .PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
 
-all: venv rtl
+all: venv rtl layout
 	signoff sim signoff/pll.toml cycles --corner $(CORNER)
 	signoff sim signoff/pll.toml settle --corner $(CORNER)
 
@@ -40,11 +40,11 @@ check: test rtl layout
 	done
 
 # Run the whole transistor loop at one corner
-loop-full: venv rtl
+loop-full: venv rtl layout
 	signoff sim benches/loop_full.toml loop --corner $(CORNER)
 
 # Wake the oscillator core from standby at every corner
-corewake: venv
+corewake: venv layout
 	signoff sim benches/corewake.toml corewake --corner typ,slow,fast
 
 # Redraw the plots

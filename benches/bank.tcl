@@ -39,6 +39,20 @@ for {set code 0} {$code < $codes} {incr code} {
     append text "print cap_$code q_$code\n"
     append text "destroy all\n"
 }
+
+# Drive both sides alike at the end codes to split the load that each side puts to ground
+append text "alter vtankn acmag=0.5\n"
+foreach code {0 14} {
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        append text "alter vcode$bit dc=$level\n"
+    }
+    append text "ac lin 1 $frequency $frequency\n"
+    append text "let ground_p_$code = imag(-vtankp#branch) / 0.5 / omega\n"
+    append text "let ground_n_$code = imag(-vtankn#branch) / 0.5 / omega\n"
+    append text "print ground_p_$code ground_n_$code\n"
+    append text "destroy all\n"
+}
 append text ".endc\n.end\n"
 bench::write bank $text
 set log [bench::ngspice bank]
@@ -58,3 +72,14 @@ close $handle
 bench::figures [bench::python -m measure.bank $path]
 bench::figure q_lowest [format %.4g $quality(0)]
 bench::figure q_highest [format %.4g $quality([expr {$codes - 1}])]
+
+# Report each side's capacitance to ground and the larger difference of the two
+set imbalance 0.0
+foreach code {0 14} {
+    set ground_p [expr {[bench::measured $log ground_p_$code] * 1e15}]
+    set ground_n [expr {[bench::measured $log ground_n_$code] * 1e15}]
+    bench::figure ground_p_${code}_ff [format %.4g $ground_p]
+    bench::figure ground_n_${code}_ff [format %.4g $ground_n]
+    set imbalance [expr {max($imbalance, abs($ground_n - $ground_p))}]
+}
+bench::figure side_imbalance_ff [format %.4g $imbalance]

@@ -121,7 +121,8 @@ proc write_list {name lines} {
 # Step one bank of each kind through its codes, because an operating point of 32 banks
 # at once needs gmin stepping over every decoder and takes over four times as long.
 # The schematic's medium bank runs beside the simulated one under another name, so that
-# the drawn bank's frequency shift is read from the same deck.
+# the drawn bank's frequency shift is read from the same deck. Each bank's current is taken
+# from both sides, because the drawn bank loads tank_n more than tank_p.
 bench::say "bank capacitance by .ac at every code"
 set handle [open [bench::path circuits medium_bank.spice] r]
 set schematic [read $handle]
@@ -151,8 +152,9 @@ for {set code 0} {$code < 16} {incr code} {
     }
     append text "ac lin 1 3.125e9 3.125e9\nlet omega = 2*pi*3.125e9\n"
     foreach bank {coarse medium reference} {
-        append text "let cap_${bank}_$code = imag(-v${bank}p#branch)/omega\n"
-        append text "let q_${bank}_$code = imag(-v${bank}p#branch)/real(-v${bank}p#branch)\n"
+        append text "let current = (v${bank}n#branch - v${bank}p#branch)/2\n"
+        append text "let cap_${bank}_$code = imag(current)/omega\n"
+        append text "let q_${bank}_$code = imag(current)/real(current)\n"
         append text "print cap_${bank}_$code q_${bank}_$code\n"
     }
 }

@@ -222,7 +222,7 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
      - Quadrature error of 6.87 degrees over 30 samples against 2 degrees, from the output buffers.
      - Serious
      - Fixed in part. The output buffer is a resistor-loaded NMOS pre-amplifier that decides on the differential crossing, one self-biased receiver and a self-biased output stage, with the matching devices at 0.2 um because the kit's length mismatch does not shrink with width. The worst error fell from 6.90 to 3.06 degrees (30 samples, typical), and 16 buffer variants were recorded. The rest comes from the divide-by-two's slow outputs, through its own mismatch and the pre-amplifier's offset, so closing the row needs faster divide-by-two outputs.
-     - divider bench, quadrature row and the per-stage delay and error figures of each path (signoff/pending, divider-quadrature-mismatch note).
+     - divider bench, quadrature row (signoff/pending). Each sample also prints every stage's delay and I-to-Q error, which no row judges and which were read over the samples to find the dominant stage (divider-quadrature-mismatch note).
    * - 22
      - CI took 41 minutes on 8 cores, with cycles 68, settle 40 and model 14 CPU minutes over three corners, and each loop bench repeats the band search at every corner.
      - Serious
@@ -313,3 +313,63 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
      - Minor
      - Updated from the clean-clone run.
      - README results table against the clean-clone run.
+
+Review of the drawn bank and the redesigned output buffers
+-----------------------------------------------------------
+
+The medium bank was drawn and returned to the loop, and the output buffers were redesigned. A review that had no part in these changes read them against the specification, the plan and the built netlists, layout script and benches, and ran the bank bench, a per-side .ac of the bank, single-buffer operating points and en steps, and the bias bench on the patched copy. It ran no loop bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Quadrature and duty cycle were judged only under mismatch at typical, while the buffers without mismatch give 2.02 degrees at slow and 2.72 degrees at fast.
+     - Serious
+     - Project rows quadrature_corners, duty_low_corners and duty_high_corners judge the divider bench without mismatch at every corner. The quadrature miss at slow and fast stays open with the row under mismatch.
+     - divider bench at every corner (1.16, 2.02 and 2.72 degrees, duty 49.45 to 50.69%, signoff sim --samples 0); quadrature_corners in signoff/pending.
+   * - 38
+     - The tuning bench took each bank's capacitance from the tank_p side alone, so a load to ground on tank_n was missed, and the shift of the drawn bank at code 14 read about 2 MHz small.
+     - Serious
+     - Every bank's current is now taken from both sides, as in the bank bench.
+     - tuning bench medium_shift figures at every corner (README medium bank table).
+   * - 39
+     - The README's results still described the schematic bank and the first buffers.
+     - Serious
+     - The results, block figures and cost table are taken from the clean-clone run with the drawn bank.
+     - README against the clean-clone run.
+   * - 40
+     - A bank whose shunt gates are tied to vss passes medium_dnl, because its steps stay even, while its quality factor at code 14 falls from 38 to 9.8.
+     - Serious
+     - Project row medium_q on the bank bench's quality factor with every unit on, at least 20 (25.6 at slow).
+     - signoff/medium_bank.toml, row medium_q at every corner (38.7, 25.6 and 51.0).
+   * - 41
+     - The bias_kick_gate fault fails bias_start through both of its parts, the outputs after the ramp and 36.5 uA of supply with en low, so it does not isolate the start-up check.
+     - Minor
+     - None in the bench. The row's definition in the specification holds both parts, and the README gives both figures of the patched copy.
+     - bias bench on the patched copy (faults check).
+   * - 42
+     - make, make loop-full and make corewake could simulate a missing or stale medium bank layout.
+     - Minor
+     - The three targets now depend on make layout.
+     - make -n -W layout/medium_bank.py all loop-full corewake.
+   * - 43
+     - No bench runs the buffers with en low or through a wake. After en rises, the AC-coupled stages take about 8 ns (13 output cycles) before the duty cycle is within its rows.
+     - Minor
+     - Not built yet. The wake holds the outputs for 16 reference cycles, far longer.
+     - outbuf-enable in signoff/pending.
+   * - 44
+     - Row 21 named the per-stage delay and error figures as coverage, but no row judges them and their spreads are computed outside the bench.
+     - Minor
+     - Row 21 now names them as figures that each sample prints, read to find the dominant stage.
+     - divider bench figures, divider-quadrature-mismatch note.
+   * - 45
+     - No figure gave the bank's balance between tank_p and tank_n. The drawn bank loads tank_n with 9 fF more to ground than tank_p, and the README said that every unit crosses all 28 lines.
+     - Minor
+     - The bank bench prints each side's capacitance to ground at codes 0 and 14 and the larger difference. About 0.15% of a side, so the layout is kept. The README sentence is corrected.
+     - bank bench side_imbalance_ff (9.2 fF extracted, 8.1 fF on the schematic at typical).

@@ -98,7 +98,7 @@ Block figures that no row judges, from the same runs:
 
 ## Medium bank layout
 
-The medium bank is the one drawn block. `make layout` runs `layout/medium_bank.py` with KLayout's Python, which places the kit's cap_cmim, sg13_lv_nmos and ptap1 PCells and 35 kit standard cells and wires them by computed coordinates into `build/gds/medium_bank.gds`. Seven units sit on each side of a tank_p spine on TopMetal1, the right column a mirror of the left, and every unit has the same TopMetal1 straps to tank_p and to an outer tank_n spine. The decoder is one row of kit cells below the array, and its 28 thermometer lines run the whole height of each column on Metal4, so every unit crosses every line. A grounded Metal5 shield lies between the rows and outside the end rows, so every bottom plate sees the same surroundings. The filler under the decoder's vdd taps is the kit's fill cell without its dummy poly, because a floating net stopped the loop's operating point at slow (`doc/notes/layout-tuning-slow-op.md`).
+The medium bank is the one drawn block. `make layout` runs `layout/medium_bank.py` with KLayout's Python, which places the kit's cap_cmim, sg13_lv_nmos and ptap1 PCells and 35 kit standard cells and wires them by computed coordinates into `build/gds/medium_bank.gds`. Seven units sit on each side of a tank_p spine on TopMetal1, the right column a mirror of the left, and every unit has the same TopMetal1 straps to tank_p and to an outer tank_n spine. The decoder is one row of kit cells below the array. Each column's 14 thermometer lines and its vdd and vss run the whole height of the column on Metal4, so every unit crosses the same 16 lines. A grounded Metal5 shield lies between the rows and outside the end rows, so every bottom plate sees the same surroundings. The filler under the decoder's vdd taps is the kit's fill cell without its dummy poly, because a floating net stopped the loop's operating point at slow (`doc/notes/layout-tuning-slow-op.md`).
 
 ![Medium bank layout](doc/plots/medium_bank_layout.png)
 
