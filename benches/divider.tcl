@@ -22,23 +22,6 @@ set change [expr {$first_stop / $first}]
 set stop [expr {$change + $second_stop / $second}]
 set phase "2*pi*($first*min(time,$change)+$second*max(time-$change,0))"
 
-# Name the buffer stages to time, with their nodes and their polarity against the buffer's input
-set stages {{amp {amp_p amp_n} +} {receiver sense_p -}}
-set paths {
-    ip div_p div_n xbufip clk_i_p
-    in div_n div_p xbufin clk_i_n
-    qp xclock.q_p xclock.q_n xbufqp clk_q_p
-    qn xclock.q_n xclock.q_p xbufqn clk_q_n
-}
-set probes {}
-foreach {name positive negative buffer output} $paths {
-    foreach stage $stages {
-        foreach node [lindex $stage 1] {
-            lappend probes "v(xclock.$buffer.$node)"
-        }
-    }
-}
-
 # Step for 50 points a cycle at the higher frequency
 set step [expr {1.0 / $first / 50.0}]
 
@@ -85,7 +68,7 @@ tran $step $stop
 meas tran supply avg i(vsupply) from=[expr {$first_settle / $first}] to=$change
 set wr_vecnames
 set wr_singlescale
-wrdata divider.dat v(clk_i_p) v(clk_i_n) v(clk_q_p) v(clk_q_n) v(div_p) v(div_n) v(xclock.q_p) v(xclock.q_n) [lsort -unique $probes]
+wrdata divider.dat v(clk_i_p) v(clk_i_n) v(clk_q_p) v(clk_q_n)
 rusage time
 .endc
 .end
@@ -124,24 +107,6 @@ foreach {frequency start end} [list \
         bench::fail "the output measurement at $frequency Hz gave $errors quadrature and $duties duty figures, not 1 and 4"
     }
 }
-
-# Time each stage in the first window
-set arguments {}
-foreach {name positive negative buffer output} $paths {
-    set path [list --path $name "v($positive)-v($negative)"]
-    foreach stage $stages {
-        lassign $stage label nodes polarity
-        set voltages {}
-        foreach node $nodes {
-            lappend voltages "v(xclock.$buffer.$node)"
-        }
-        lappend path "$label,[join $voltages -],$polarity"
-    }
-    lappend path "out,v($output),+"
-    lappend arguments {*}$path
-}
-bench::figures [bench::python -m measure.quadrature $data \
-    [expr {$first_settle / $first}] $change {*}$arguments --pair ip qp --pair in qn]
 
 bench::figure quad_error_deg $worst_quad
 bench::figure duty_min_pct $duty_min

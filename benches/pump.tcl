@@ -279,8 +279,9 @@ foreach vtune [list [expr {$middle - $gain_step}] [expr {$middle + $gain_step}]]
     set file [file join $dir pump_gain_$vtune.txt]
     lappend gain_files $file
     append text "alter vvtune dc=$vtune\n"
-    # Step for 50 points a cycle at 3.6 GHz
-    append text "tran 5.56p 8n 0 5.56p\n"
+    # Step at most 2 ps, because with the drawn medium bank the fast corner's run stopped at
+    # 0.18 ns on the bias block's start-up bipolar with a 5.56 ps step
+    append text "tran 2p 8n 0 2p\n"
     append text "wrdata $file v(tank_p) v(tank_n)\n"
     append text "destroy all\n"
 }

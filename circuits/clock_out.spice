@@ -5,7 +5,7 @@
 * quadrature divider, I also feeds the divider chain
 xdivide tank_p tank_n div_p div_n q_p q_n ibias_cml en vdd vss div2
 
-* output buffers, each with its own tail bias unit, so ibias_buf is not used
+* output buffers, self-biased, so ibias_buf is not used
 xbufip div_p div_n clk_i_p en vdd vss outbuf
 xbufin div_n div_p clk_i_n en vdd vss outbuf
 xbufqp q_p q_n clk_q_p en vdd vss outbuf

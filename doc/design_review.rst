@@ -54,7 +54,7 @@ First review of the plan
      - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
      - Serious
      - A copy of the first 2/3 cell's input stage loads Q.
-     - divider bench, quadrature row, 30 mismatch samples. The row is still unmet under mismatch (3.06 degrees, and the divide-by-two's own differential crossings reach 2.18 degrees).
+     - divider bench, quadrature row, 30 mismatch samples. The row is still unmet under mismatch (6.90 degrees, from the output buffers; the divide-by-two's own differential crossings reach 2.18 degrees).
    * - 9
      - Power-up deadlock: RESET turned refbuf off, and the register bus runs on ref_clk.
      - Serious
@@ -221,8 +221,8 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
    * - 21
      - Quadrature error of 6.87 degrees over 30 samples against 2 degrees, from the output buffers.
      - Serious
-     - Fixed in part. The output buffer is a resistor-loaded NMOS pre-amplifier that decides on the differential crossing, one self-biased receiver and a self-biased output stage, with the matching devices at 0.2 um because the kit's length mismatch does not shrink with width. The worst error fell from 6.90 to 3.06 degrees (30 samples, typical), and 16 buffer variants were recorded. The rest comes from the divide-by-two's slow outputs, through its own mismatch and the pre-amplifier's offset, so closing the row needs faster divide-by-two outputs.
-     - divider bench, quadrature row (signoff/pending). Each sample also prints every stage's delay and I-to-Q error, which no row judges and which were read over the samples to find the dominant stage (divider-quadrature-mismatch note).
+     - Not fixed. A second round of 16 buffer variants reached 3.06 degrees over the 30 samples with a resistor-loaded NMOS pre-amplifier deciding on the differential crossing, a self-biased receiver and a self-biased output stage at 0.2 um. That buffer stalled the divider chain in the whole loop at slow when the modulus fell from 16 to 15, so the first buffer is kept. The divide-by-two's own crossings reach 2.18 degrees, so closing the row needs faster divide-by-two outputs and a chain bench that carries the buffers' load.
+     - divider bench, quadrature row (signoff/pending, divider-quadrature-mismatch note).
    * - 22
      - CI took 41 minutes on 8 cores, with cycles 68, settle 40 and model 14 CPU minutes over three corners, and each loop bench repeats the band search at every corner.
      - Serious
@@ -317,7 +317,7 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
 Review of the drawn bank and the redesigned output buffers
 -----------------------------------------------------------
 
-The medium bank was drawn and returned to the loop, and the output buffers were redesigned. A review that had no part in these changes read them against the specification, the plan and the built netlists, layout script and benches, and ran the bank bench, a per-side .ac of the bank, single-buffer operating points and en steps, and the bias bench on the patched copy. It ran no loop bench.
+The medium bank was drawn and returned to the loop, and the output buffers were redesigned, a redesign later withdrawn (row 46). A review that had no part in these changes read them against the specification, the plan and the built netlists, layout script and benches, and ran the bank bench, a per-side .ac of the bank, single-buffer operating points and en steps, and the bias bench on the patched copy. It ran no loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +329,10 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
      - Fix
      - Covered by
    * - 37
-     - Quadrature and duty cycle were judged only under mismatch at typical, while the buffers without mismatch give 2.02 degrees at slow and 2.72 degrees at fast.
+     - Quadrature and duty cycle were judged only under mismatch at typical, while the second buffer without mismatch gave 2.02 degrees at slow and 2.72 degrees at fast.
      - Serious
-     - Project rows quadrature_corners, duty_low_corners and duty_high_corners judge the divider bench without mismatch at every corner. The quadrature miss at slow and fast stays open with the row under mismatch.
-     - divider bench at every corner (1.16, 2.02 and 2.72 degrees, duty 49.45 to 50.69%, signoff sim --samples 0); quadrature_corners in signoff/pending.
+     - Project rows quadrature_corners, duty_low_corners and duty_high_corners judge the divider bench without mismatch at every corner. With the first buffer, which is kept, slow misses the row.
+     - divider bench at every corner (0.50, 2.79 and 1.03 degrees, duty 49.21 to 50.07%, signoff sim --samples 0); quadrature_corners in signoff/pending.
    * - 38
      - The tuning bench took each bank's capacitance from the tank_p side alone, so a load to ground on tank_n was missed, and the shift of the drawn bank at code 14 read about 2 MHz small.
      - Serious
@@ -366,10 +366,15 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
    * - 44
      - Row 21 named the per-stage delay and error figures as coverage, but no row judges them and their spreads are computed outside the bench.
      - Minor
-     - Row 21 now names them as figures that each sample prints, read to find the dominant stage.
-     - divider bench figures, divider-quadrature-mismatch note.
+     - The stage timing left the bench with the second buffer, and row 21 no longer names it.
+     - divider-quadrature-mismatch note.
    * - 45
      - No figure gave the bank's balance between tank_p and tank_n. The drawn bank loads tank_n with 9 fF more to ground than tank_p, and the README said that every unit crosses all 28 lines.
      - Minor
      - The bank bench prints each side's capacitance to ground at codes 0 and 14 and the larger difference. About 0.15% of a side, so the layout is kept. The README sentence is corrected.
      - bank bench side_imbalance_ff (9.2 fF extracted, 8.1 fF on the schematic at typical).
+   * - 46
+     - The second output buffer, which brought quadrature to 3.06 degrees on the divider bench, stalled the divider chain in the whole loop at slow when the modulus fell from 16 to 15. The chain bench drives the chain from a divide-by-two that carries no output buffers, so it passed.
+     - Serious
+     - The first buffer is kept. The chain bench must carry the buffers' load on div_p and div_n before a new buffer is taken.
+     - cycles bench at slow (lock_count and lock_sign) with the first buffer; chain-buffer-load in signoff/pending.

@@ -25,11 +25,11 @@ def buffer_delay(inputs, outputs, longest):
 
 
 def cycle_frequency(feedback_edges, input_edges):
-    """Oscillator frequency over the last whole divider period.
+    """Oscillator frequency over the whole divider periods between the first and last feedback edges.
 
-    The period is timed on the divider input's first edges after the two feedback
+    The periods are timed on the divider input's first edges after the feedback
     edges, so the chain's delay, which can differ after a reset, drops out, and
-    the pulling by the divider's own switching is averaged over a whole period.
+    the pulling by the divider's own switching is averaged over whole periods.
     The divider input is the quadrature clock, at half the oscillator's frequency.
     """
     feedback_edges = np.asarray(feedback_edges, dtype=float)
@@ -37,14 +37,15 @@ def cycle_frequency(feedback_edges, input_edges):
     if feedback_edges.size < 2:
         raise waves.MeasureError(f"{feedback_edges.size} feedback edges, need two for a whole period")
     marks = []
-    for edge in feedback_edges[-2:]:
+    for edge in (feedback_edges[0], feedback_edges[-1]):
         following = input_edges[input_edges >= edge]
         if following.size == 0:
             raise waves.MeasureError(f"no divider input edge after the feedback edge at {edge:g} s")
         marks.append(following[0])
+    periods = feedback_edges.size - 1
     count = int(np.count_nonzero((input_edges >= marks[0]) & (input_edges < marks[1])))
-    if not 8 <= count <= 31:
-        raise waves.MeasureError(f"a divider period of {count} input periods is outside 8 to 31")
+    if not 8 * periods <= count <= 31 * periods:
+        raise waves.MeasureError(f"{periods} divider periods of {count} input periods are outside 8 to 31 each")
     return 2.0 * count / (marks[1] - marks[0])
 
 
@@ -132,7 +133,8 @@ def _start(arguments):
     print(f"feedback_edge = {edge:.12g}")
     print(f"feedback_index = {int(np.count_nonzero(feedback < edge))}")
     print(f"refbuf_delay = {buffer_delay(inputs, outputs, 2e-9):.6g}")
-    print(f"oscillator_hz = {cycle_frequency(feedback[feedback <= edge], inputs_rising):.9g}")
+    # Time the periods from the paired edge on, because the first period after the kick runs slow
+    print(f"oscillator_hz = {cycle_frequency(feedback[feedback >= edge], inputs_rising):.9g}")
     print(f"oscillator_window_hz = {2 * rate:.9g}")
 
 

@@ -206,3 +206,16 @@ def test_balance_line_refuses_a_swapped_pump_and_bad_points():
         balance_line([1.5e-9], [0.0])
     with pytest.raises(ModelError):
         balance_line([1.2e-9, float("nan")], [-1e-15, 1e-15])
+
+
+def test_cycle_frequency_over_several_periods():
+    from model.loop_start import cycle_frequency
+    from model.waves import MeasureError
+    print("three divider periods of 15, 16 and 17 input periods, 120 ppm fast")
+    period = 640e-12 / (1 + 120e-6)
+    inputs = np.arange(80) * period
+    feedback = np.array([3, 18, 34, 51]) * period + 200e-12
+    assert cycle_frequency(feedback, inputs) == pytest.approx(2.0 / period, rel=1e-9)
+    assert cycle_frequency(feedback[1:], inputs) == pytest.approx(2.0 / period, rel=1e-9)
+    with pytest.raises(MeasureError):
+        cycle_frequency(np.array([3, 6, 9]) * period, inputs)

@@ -443,7 +443,8 @@ wrdata $name.dat v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(
 # frequency with its real load
 proc loop::start_run {coarse medium vlock} {
     set level [expr {[bench::corner VDD] / 2.0}]
-    set first_run 26e-9
+    # The run reaches the fourth feedback edge, so that two whole periods after the paired one are timed
+    set first_run 46e-9
     loop::whole_loop start $coarse $medium $vlock 0.5e-9 $first_run $first_run
     set output [bench::python -m model.loop_start start [file join $bench::dir start.dat] --level $level --after 12e-9]
     set result [dict create]

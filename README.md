@@ -23,18 +23,21 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency over every code and the control window | at most 3.05 GHz | 2.74 | 2.62 | 2.83 | tuning, schematic |
-| Highest frequency | at least 3.20 GHz | 3.57 | 3.49 | 3.63 | tuning, schematic |
-| Least overlap of adjacent bands | at least 30% | 49.6 | 41.3 | 55.6 | tuning, schematic |
+| Lowest frequency over every code and the control window | at most 3.05 GHz | 2.73 | 2.62 | 2.82 | tuning, schematic and extracted bank |
+| Highest frequency | at least 3.20 GHz | 3.53 | 3.45 | 3.59 | tuning, schematic and extracted bank |
+| Least overlap of adjacent bands | at least 30% | 54.7 | 47.2 | 60.4 | tuning, schematic and extracted bank |
+| Medium bank DNL, 3.125 GHz over codes 0 to 14 | at most 0.5 LSB | 0.0036 | 0.0033 | 0.0039 | bank, extracted layout |
+| Medium bank quality factor, every unit on (project row) | at least 20 | 38.7 | 25.6 | 51.0 | bank, extracted layout |
 | Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.90 (open) |  |  | divider, schematic |
-| Lowest duty cycle, 30 mismatch samples | at least 48.5% | 49.4 |  |  | divider, schematic |
-| Highest duty cycle, 30 mismatch samples | at most 51.5% | 50.6 |  |  | divider, schematic |
-| Reference spur | at most -40 dBc | -64.3 | -67.6 | -60.9 | pump, schematic |
+| Quadrature error without mismatch (project row) | at most 2 deg | 0.50 | 2.79 (open) | 1.03 | divider, schematic |
+| Lowest duty cycle, 30 mismatch samples, and without mismatch | at least 48.5% | 49.4, 49.94 | 49.21 | 49.75 | divider, schematic |
+| Highest duty cycle, 30 mismatch samples, and without mismatch | at most 51.5% | 50.6, 50.07 | 49.72 | 49.85 | divider, schematic |
+| Reference spur | at most -40 dBc | -64.4 | -67.7 | -60.9 | pump, schematic |
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
-| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.4 | 60.9 | 61.1 | model, model fed by the schematic |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
-| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.49 | 4.39 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
-| Worst near-integer fractional spur (stretch) | at most -45 dBc | -45.9 | -47.5 | -44.7 (missed, stretch) | model, model fed by the schematic |
+| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.3 | 60.6 | 61.2 | model, model fed by the schematic |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.33 |  |  | model, model fed by the schematic |
+| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.47 | 4.40 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
+| Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -48.0 | -44.7 (missed, stretch) | model, model fed by the schematic |
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
@@ -66,7 +69,7 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Replica buffer error at trim 7 with boost | at most 20 mV | 9.05 | 8.54 | 10.7 | pump, schematic |
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
 | Change of the modulator's jitter with 3% pump mismatch | within 5% | 1.5 |  |  | model, model fed by the schematic |
-| Least detector time error with the bleed, fraction 0xA001 | at least 0 ps | 273.2 |  |  | model |
+| Least detector time error with the bleed, fraction 0xA001 | at least 0 ps | 263.1 |  |  | model |
 | Failed checks of the logic bench | 0 | 0 |  |  | logic, cocotb on Icarus around a behavioural plant |
 | Cases run in the logic bench | at least 6 | 23 |  |  | logic |
 | Lock after the wake request, latest wake of the logic bench | at most 5 us | 4.59 |  |  | logic |
@@ -75,21 +78,21 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 
 The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 2.3, 5.7 and 4.0 ps over the last microsecond at typical, slow and fast while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
-The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 26 ns, times the oscillator over a whole divider period and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
+The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 46 ns, times the oscillator over the two whole divider periods after the paired feedback edge and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
 Block figures that no row judges, from the same runs:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Searched band (coarse, medium) | 6, 9 | 4, 9 | 8, 8 | model |
-| Lock voltage of the searched band (V) | 0.684 | 0.581 | 0.541 | model |
-| Oscillator gain at the lock voltage (MHz/V) | 38.7 | 40.2 | 37.6 | model |
-| Pump current at trim 4 (uA) | 110.4 | 98.7 | 123.4 | model |
+| Searched band (coarse, medium) | 5, 12 | 4, 7 | 7, 11 | model |
+| Lock voltage of the searched band (V) | 0.640 | 0.509 | 0.553 | model |
+| Oscillator gain at the lock voltage (MHz/V) | 39.0 | 39.1 | 37.4 | model |
+| Pump current at trim 4 (uA) | 110.2 | 98.3 | 123.6 | model |
 | Loop bandwidth at the gain of the least margin (MHz) | 0.66 | 0.66 | 0.45 | model |
-| Balance point that the switching pump keeps (ps) | 1555 | 1487 | 1553 | model |
-| Net charge against time error, slope (uA) | 82.1 | 74.9 | 96.7 | model |
+| Balance point that the switching pump keeps (ps) | 1542 | 1472 | 1554 | model |
+| Net charge against time error, slope (uA) | 84.7 | 76.6 | 96.7 | model |
 | Reference receiver delay (ps) | 68 | 109 | 34 | model |
-| Tank current (mA) | 3.93 | 3.49 | 4.40 | tuning |
+| Tank current (mA) | 3.92 | 3.50 | 4.38 | tuning |
 | Core current with en low (uA) | 4.7 | 4.1 | 5.6 | tuning |
 | Bias unit current (uA, 50 nominal) | 50.1 | 45.8 | 55.5 | bias |
 | Pump current times R1, against typical | 1.000 | 1.026 | 0.989 | bias |
@@ -114,15 +117,15 @@ The medium bank is the one drawn block. `make layout` runs `layout/medium_bank.p
 
 The drawn block is 71.5 by 81.8 um, DRC has no error and LVS matches 200 devices and 8 ports. The extracted wiring adds 17.6 fF on tank_p and 27.1 fF on tank_n, because tank_n runs in two outer spines and a bar. The bottom plates' wiring to ground raises each unit's off capacitance, so the drawn step is 11% smaller than the schematic's (`doc/notes/layout-plate-wiring.md`). The tank's 30 fF estimate on each node is kept for the wiring between the blocks, which is not drawn.
 
-The tuning bench runs the schematic bank beside the extracted one in its .ac deck and reads both through its fit of frequency on bank capacitance. It prints the frequency of the drawn bank less that of the schematic at the searched coarse code and 0.6 V, at medium codes 0, 7 and 14. The figures below are from the tuning bench in `signoff run signoff/pll.toml` of the commit that returned the drawn bank to the loop (typical and fast) and from `signoff sim signoff/pll.toml tuning --corner slow` of the same commit.
+The tuning bench runs the schematic bank beside the extracted one in its .ac deck, takes each bank's current from both tank sides, and reads both banks through its fit of frequency on bank capacitance. It prints the frequency of the drawn bank less that of the schematic at the searched coarse code and 0.6 V, at medium codes 0, 7 and 14. The figures below are from `signoff sim signoff/pll.toml tuning --corner typ,slow,fast` of the commit that takes both sides (extracted medium bank, other blocks schematic).
 
 | Medium code | Typical | Slow | Fast |
 |---|---|---|---|
-| 0 | -27.2 MHz | -28.7 MHz | -26.0 MHz |
-| 7 | -17.1 MHz | -17.8 MHz | -16.5 MHz |
-| 14 | -7.8 MHz | -8.0 MHz | -7.8 MHz |
+| 0 | -27.4 MHz | -28.9 MHz | -26.3 MHz |
+| 7 | -18.2 MHz | -19.0 MHz | -17.7 MHz |
+| 14 | -9.9 MHz | -10.1 MHz | -9.8 MHz |
 
-The shift moves the searched bands (typical 6, 9 to 5, 12, slow 4, 9 to 4, 7 and fast 8, 8 to 7, 11), and the loop is designed from the extracted bank's measured figures at each corner. The tuning rows stay met: 2.73 to 3.53 GHz at typical, 2.62 to 3.45 GHz at slow and 2.82 to 3.59 GHz at fast, with 54.7, 47.2 and 60.4% of band overlap.
+The shift moves the bands that the loop benches search (typical 6, 9 to 5, 12, slow 4, 9 to 4, 7 and fast 8, 8 to 7, 11), and the loop is designed from the extracted bank's measured figures at each corner. The tuning rows stay met: 2.73 to 3.53 GHz at typical, 2.62 to 3.45 GHz at slow and 2.82 to 3.59 GHz at fast, with 54.6, 47.1 and 60.3% of band overlap.
 
 ## Phase noise
 

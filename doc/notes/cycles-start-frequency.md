@@ -24,6 +24,6 @@ A start run held in reset for 130 ns at typical, at the tank's lock voltage of 0
 
 The start run times one divider period that begins about 11 ns after the kick. It therefore reads the oscillator 70 to 100 ppm slower than it runs over the judged cycles, the lock voltage is corrected by that much too far, and the judged cycles run fast by about the same amount (+123 ppm at typical).
 
-## Fix planned
+## Fix
 
-The start must be timed over several whole divider periods after the first, which needs about 20 ns more of the reset run at each corner (about 10% more CPU for the cycles bench). That is not done yet, because the CI already runs past its time limit.
+The start run is now held in reset for 46 ns instead of 26 ns and reaches the fourth feedback edge, and the oscillator is timed over the two whole divider periods from the paired (second) feedback edge on, so the first period after the kick is left out. It costs about 3,000 more time steps a corner in the cycles bench. The figures that it gives are in the README's results, from the clean-clone run of the commit that makes it.

@@ -10,4 +10,4 @@ The receiver output is AC-coupled into a second self-biased inverter, so that no
 
 ## Note
 
-The nominal duty cycle moved by about 0.4% for each micrometre of output NMOS width in that buffer. The present buffer (pre-amplifier, receiver and a self-biased output stage coupled from the receiver) sets its duty cycle with a 4.4 um output NMOS, at about 0.85% a micrometre, and meets the duty rows over the 30 samples (49.82% to 50.45%, divider-quadrature-mismatch note). Retune it if the load on the buffer changes.
+The nominal duty cycle moves by about 0.4% for each micrometre of output NMOS width. Retune it if the load on the buffer changes.

@@ -2,19 +2,19 @@
 
 ## What failed
 
-The divider bench misses the quadrature row of the specification (at most 2 degrees). With the first output buffer the worst I-to-Q error over the 30 mismatch samples at typical was 6.90 degrees, and 25 samples were above the limit. With the present buffer it is 3.06 degrees, and 6 samples are above it. The duty cycle rows are met (49.82% to 50.45%).
+The divider bench misses the quadrature row of the specification (at most 2 degrees). With the output buffer in the product the worst I-to-Q error over the 30 mismatch samples at typical is 6.90 degrees, and 25 samples are above the limit. A second buffer brought it to 3.06 degrees on the divider bench, but it stalled the divider chain in the whole loop at the slow corner, so it is not in the product. The duty cycle rows are met with either buffer.
 
-## Present buffer
+## Second buffer, not kept
 
-Each buffer has three stages. A resistor-loaded NMOS pair (16 um at 0.2 um, 32 bias units from a local bias unit, 340 ohm loads) takes the divide-by-two's outputs directly and makes the decision on the sign of in_p - in_n. Its outputs are AC-coupled into two self-biased receivers at 0.2 um, which are not cross-coupled, and the receiver on amp_p drives a self-biased output stage through 290 fF. The output stage's NMOS width sets the duty cycle. The buffer's delay is 166 ps, against 217 ps for the first buffer, and the supply current of the divider bench is 13.1 mA against 8.4 mA. With en low the outputs are held low, and the whole divider bench draws 1.4 uA.
+The second buffer had three stages. A resistor-loaded NMOS pair (16 um at 0.2 um, 32 bias units from a local bias unit, 340 ohm loads, about 1.2 mA) took the divide-by-two's outputs directly and decided on the sign of in_p - in_n. Its outputs were AC-coupled into two self-biased receivers at 0.2 um, not cross-coupled, and the receiver on amp_p drove a self-biased output stage through 290 fF. Its delay was 166 ps against 217 ps, and the divider bench's supply current rose from 8.4 to 13.1 mA. Over the 30 samples it gave 3.06 degrees and a duty cycle of 49.82% to 50.45%, and without mismatch 1.16, 2.02 and 2.72 degrees at typical, slow and fast.
 
-Without mismatch the quadrature error is 1.16, 2.02 and 2.72 degrees at typical, slow and fast. The figure includes the half periods of I, and the self-biased output stage's duty cycle moves with the corner (49.98 to 50.18% at typical, 49.45 to 49.85% at slow, 50.56 to 50.69% at fast). The row is judged on mismatch samples at typical alone.
+In the ten-cycle run of the whole loop at slow (clean-clone `.ci/run`, cycles bench), the feedback stopped after its second edge, at 22 ns, when the modulus fell from 16 to 15 and the chain dropped its fourth cell. The third cell's modulus output kept running, but the second cell's did not follow. The same 44 ns deck with the schematic medium bank in place of the drawn one stalled in the same way, and with the first buffer it ran on (feedback edges at 31.6 and 41.2 ns, a period of 15). The cause was not isolated further in the time that the run left. The buffers are the only difference, so the likely path is the load that the four DC-coupled input pairs put on div_p and div_n, which differs from the first buffer's coupling capacitors and can move the first 2/3 cell's modulus timing at the change of chain length. The chain bench does not load the divide-by-two with the buffers, so it did not see this. The first buffer is therefore kept until the chain bench carries the buffers' load and a buffer passes both benches.
 
 ## How the stages are measured
 
-The divider bench times every stage of the four paths in the first window at 3.2 GHz: the divide-by-two's differential crossing, the pre-amplifier's differential crossing, the receiver output at the middle of its swing and the buffer output. For each stage it prints the delay from the buffer's input crossing, rising and falling, and the I-to-Q error of the two pairs (I and Q positive, I and Q negative) at that stage. The spreads in the table below are standard deviations over the samples run, the largest of the four paths or two pairs.
+During the second round the divider bench timed every stage of the four paths in the first window at 3.2 GHz: the divide-by-two's differential crossing, the pre-amplifier's differential crossing, the receiver output at the middle of its swing and the buffer output. For each stage it printed the delay from the buffer's input crossing, rising and falling, and the I-to-Q error of the two pairs (I and Q positive, I and Q negative) at that stage. That timing left the bench with the second buffer. The spreads in the table below are standard deviations over the samples run, the largest of the four paths or two pairs.
 
-| Stage, present buffer, 30 samples | Mean delay | Delay spread | I-to-Q error spread | I-to-Q error range |
+| Stage, second buffer, 30 samples | Mean delay | Delay spread | I-to-Q error spread | I-to-Q error range |
 |---|---|---|---|---|
 | Divide-by-two, differential crossing | | | 0.64 deg | -1.05 to 2.18 deg |
 | Pre-amplifier, differential crossing | 17 ps | 0.91 ps | 1.07 deg | -2.23 to 3.65 deg |
@@ -25,7 +25,7 @@ With the first buffer the receiver dominated: its delay spread was 4.5 ps, and t
 
 ## What was tried
 
-Every entry below was run through the divider bench at typical. Eight samples means seeds 1 to 8, and 30 samples means seeds 1 to 30, in which seed 14 is the worst for both the first and the present buffer. Each change keeps the ones above it unless the entry says otherwise.
+Every entry below was run through the divider bench at typical. Eight samples means seeds 1 to 8, and 30 samples means seeds 1 to 30, in which seed 14 is the worst for both the first and the second buffer. Each change keeps the ones above it unless the entry says otherwise.
 
 | Change | Worst quadrature error | Duty cycle | Stage spreads (standard deviation) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ Every entry below was run through the divider bench at typical. Eight samples me
 | Second stage coupled through 216 fF | 2.84 deg (8) | 49.54 to 50.47% | the second stage dominated, error 1.39 deg after it against 0.92 before |
 | Second stage removed, self-biased output stage coupled from the receiver, output NMOS 4.4 um | 2.49 deg (8) | 49.67 to 50.32% | delay 1.3 ps at the receiver, 2.0 ps at the output; error 0.95, 0.75 and 1.07 deg at the pre-amplifier, receiver and output |
 | Pre-amplifier pair 32 um | 2.57 deg (8) | 49.43 to 50.29% | error 1.18 deg at the divider, more load on it |
-| Receivers 12 um and 6 um with 150 fF coupling (kept) | 2.20 deg (8), 3.06 deg (30) | 49.82 to 50.45% (30) | as in the stage table above |
+| Receivers 12 um and 6 um with 150 fF coupling (best, not kept, see above) | 2.20 deg (8), 3.06 deg (30) | 49.82 to 50.45% (30) | as in the stage table above |
 
 ## Why the row is still missed
 
