@@ -19,7 +19,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from `signoff sim` runs of each bench at every corner on the circuits and benches as they now stand, after the pump's mirrors were matched, the operating point was cut to the bands that the search needs and the settling run moved to a 20 ps step limit. The chain and bias rows come from the clean-clone run of the first loop's repairs, because neither circuit nor bench has changed since, and the corewake rows from `make corewake`, which is outside CI. `.ci/run` judges every row again on a clean clone. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows from `make corewake`, which is outside CI and was run on the schematic bank. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -32,21 +32,21 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Quadrature error without mismatch (project row) | at most 2 deg | 0.50 | 2.79 (open) | 1.03 | divider, schematic |
 | Lowest duty cycle, 30 mismatch samples, and without mismatch | at least 48.5% | 49.4, 49.94 | 49.21 | 49.75 | divider, schematic |
 | Highest duty cycle, 30 mismatch samples, and without mismatch | at most 51.5% | 50.6, 50.07 | 49.72 | 49.85 | divider, schematic |
-| Reference spur | at most -40 dBc | -64.4 | -67.7 | -60.9 | pump, schematic |
+| Reference spur | at most -40 dBc | -64.4 | -67.7 | -61.1 | pump, schematic and extracted bank |
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
 | Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.3 | 60.6 | 61.2 | model, model fed by the schematic |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.33 |  |  | model, model fed by the schematic |
 | Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.47 | 4.40 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -48.0 | -44.7 (missed, stretch) | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic |
-| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic |
-| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 122.7 (open) | 231.1 (open) | 22.1 | cycles, schematic |
-| Mean net pump charge a judged cycle | within 10 fC | -9.70 | -5.89 | -9.44 | cycles, schematic |
-| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.539 | 1.24 | 1.05 | settle, schematic and behavioural |
-| Model against the settling run | at most 20% | 13.6 | 10.5 | 19.4 | settle, model and schematic |
-| Drift of the time error over the settling run's last microsecond | within 5 ps | 2.33 | 5.67 (open) | 4.04 | settle, schematic and behavioural |
-| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.646 | 0.251 | 0.684 | settle, schematic and behavioural |
+| Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic and extracted bank |
+| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
+| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 52.4 | 155.9 (open) | 58.1 | cycles, schematic and extracted bank |
+| Mean net pump charge a judged cycle | within 10 fC | -8.99 | -5.07 | -8.71 | cycles, schematic and extracted bank |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.512 | 1.54 | 2.43 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 14.6 | 11.8 | 19.8 | settle, model and schematic |
+| Drift of the time error over the settling run's last microsecond | within 5 ps | 3.80 | 5.52 (open) | 6.62 (open) | settle, schematic and behavioural |
+| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.646 | 0.248 | 0.674 | settle, schematic and behavioural |
 | Hold error after a phase step, whole transistor loop | at most 20 ps | open |  |  | loop (`make loop-full`), not run |
 | Model against the whole transistor loop | at most 20% | open |  |  | loop (`make loop-full`), not run |
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
@@ -60,7 +60,7 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
 | Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.33 |  |  | match, schematic |
-| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.394 | -0.392 | -0.486 | pump, schematic |
+| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.394 | -0.392 | -0.486 | pump, schematic and extracted bank |
 | Bleed, share of the pump current | 12.5 to 20% | 15.2 | 15.3 | 15.2 | pump, schematic |
 | Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.472 | pump, schematic |
 | Boost ratio | 1.8 to 2.2 | 1.94 | 1.93 | 1.93 | pump, schematic |
@@ -76,9 +76,9 @@ Every figure below is from the schematic (no block is drawn yet), or from the ph
 | Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
 | Logic through the kit's OpenROAD flow | 0 violations, no negative slack | open |  |  | flow, not built |
 
-The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 2.3, 5.7 and 4.0 ps over the last microsecond at typical, slow and fast while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
+The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 3.8, 5.5 and 6.6 ps over the last microsecond at typical, slow and fast with the drawn bank while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
-The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 46 ns, times the oscillator over the two whole divider periods after the paired feedback edge and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. Over the judged cycles the oscillator still runs fast of the start run at the same mean vtune (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
+The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 46 ns, times the oscillator over the two whole divider periods after the paired feedback edge and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. The first divider period after the kick runs slow of the rest, so it is left out (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
 
 Block figures that no row judges, from the same runs:
 
@@ -269,25 +269,25 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that presents INT + 1 after a wake. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 94 minutes in all: 4 for the unit tests, 71 for the spec stage and 19 for the planted faults. The benches took 423 CPU minutes of ngspice, plus about half a minute a corner of the relock model's Python, and the filter fault's rerun of the model bench took 29 more. The machine ran every deck about 30% slower a step than in the clean-clone run before it (the tuning bench's 22,400 steps took 9.8 minutes a corner against 7.1), so the step counts compare better between runs than the minutes. This is far over the 200 aimed at. The longest bench-corners (cycles at fast 58 minutes, settle 47 to 49 at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would pass the 120-minute limit (ci-cost in `signoff/pending`).
+The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that keeps the first output buffer and lengthens the start run. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took COSTWALL. The benches took 421 CPU minutes of ngspice, plus about half a minute a corner of the relock model's Python, far over the 200 aimed at, and the medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would pass the 120-minute limit (ci-cost in `signoff/pending`).
 
-The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge, so the cycles bench takes 30,000 to 46,900 steps a corner instead of 34,500 to 52,400. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
+The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, puts the cycles bench at 33,200 to 55,300 steps a corner. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse and one medium bank, 17 transients, start-up | 22,400 | 9.8, 9.8, 9.9 |
-| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz | 2,150 a sample | 15.2 for 30 samples |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 7.3 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 7.4, 7.4, 6.8 |
-| pump | currents, presets, hold, gain, buffer at trim 7, two lock runs | 40,200 | 8.5, 8.4, 9.3 |
-| wake | asleep and awake runs of 204 ns | 10,700 | 1.9, 2.1, 2.6 |
-| hold | two 20 us standby runs | 2,070 | 0.5, 0.5, 0.6 |
-| bias | operating point and start-up | 25,060 | 0.4, 0.4, 0.4 |
-| refbuf | full and small reference swings | 31,000 | 0.7, 0.6, 0.7 |
+| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 10.3, 10.4, 10.6 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 16.6 for 33 runs |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 4.8 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 6.7, 6.8, 6.9 |
+| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 45,900 | 9.6, 9.6, 10.0 |
+| wake | asleep and awake runs of 204 ns | 10,700 | 2.0, 1.9, 2.1 |
+| hold | two 20 us standby runs | 2,070 | 0.5, 0.4, 0.5 |
+| bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
+| refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 14,500 (37,900 at typical) | 17.2, 5.6, 6.2, and about 0.5 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 212,000 | 48.4, 49.2, 46.8 |
-| cycles | operating point, pump balance, then the whole loop for 26 ns and for 126 ns | 30,000 to 46,900 | 45.3, 34.5, 58.2 |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
+| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |
 | logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
 | loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
@@ -303,7 +303,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 |---|---|---|---|
 | logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
 | filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.4 and 61.1 deg without it. The slow corner reads 51.0 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
-| bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast, where every output stays near zero after the ramp (bias bench, `signoff sim` on a patched copy). |
+| bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast. Every output stays near zero after the ramp, and with en low the supply draws 36.5 uA at typical, because the pull-down then fights the bias line's off switch (bias bench, `signoff sim` on a patched copy). |
 | off_tap_on_line (signoff/medium_bank.toml) | A copy-and-paste slip in the layout script taps every unit's off line onto its own on bus line. | lvs | LVS reports unmatched nets off1 to off14, and DRC stays clean (`signoff run signoff/medium_bank.toml`, its faults check, 3 s). |
 
 ## Open items
