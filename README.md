@@ -302,7 +302,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
 | logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
-| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.4 and 61.1 deg without it. The slow corner reads 51.0 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
+| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.3 and 61.2 deg without it. The slow corner reads 51.1 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
 | bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast. Every output stays near zero after the ramp, and with en low the supply draws 36.5 uA at typical, because the pull-down then fights the bias line's off switch (bias bench, `signoff sim` on a patched copy). |
 | off_tap_on_line (signoff/medium_bank.toml) | A copy-and-paste slip in the layout script taps every unit's off line onto its own on bus line. | lvs | LVS reports unmatched nets off1 to off14, and DRC stays clean (`signoff run signoff/medium_bank.toml`, its faults check, 3 s). |
 
