@@ -7,6 +7,16 @@ set vdd [bench::corner VDD]
 set frequency 3.125e9
 set codes 15
 
+# Return control lines that set the bank's code
+proc code_lines {code vdd} {
+    set text ""
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        append text "alter vcode$bit dc=$level\n"
+    }
+    return $text
+}
+
 # Check that the bank is in the netlist
 set handle [open $::env(SIGNOFF_NETLIST) r]
 set netlist [read $handle]
@@ -28,10 +38,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 append text "xbank tank_p tank_n code0 code1 code2 code3 vdd 0 medium_bank\n"
 append text ".control\nset num_threads=1\nlet omega = 2*pi*$frequency\n"
 for {set code 0} {$code < $codes} {incr code} {
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-        append text "alter vcode$bit dc=$level\n"
-    }
+    append text [code_lines $code $vdd]
     append text "ac lin 1 $frequency $frequency\n"
     append text "let current = (vtankn#branch - vtankp#branch) / 2\n"
     append text "let cap_$code = imag(current) / omega\n"
@@ -43,10 +50,7 @@ for {set code 0} {$code < $codes} {incr code} {
 # Drive both sides alike at the end codes to split the load that each side puts to ground
 append text "alter vtankn acmag=0.5\n"
 foreach code {0 14} {
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
-        append text "alter vcode$bit dc=$level\n"
-    }
+    append text [code_lines $code $vdd]
     append text "ac lin 1 $frequency $frequency\n"
     append text "let ground_p_$code = imag(-vtankp#branch) / 0.5 / omega\n"
     append text "let ground_n_$code = imag(-vtankn#branch) / 0.5 / omega\n"
