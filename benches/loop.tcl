@@ -46,9 +46,19 @@ if {$mode eq "model"} {
     exit 0
 }
 
-# Whole loop from preset codes and vtune, a phase step late of balance
-set step 200e-12
-set duration 2e-6
+# Whole loop from preset codes and vtune, a phase step late of balance. The loop's
+# zero leaves a slow tail after the undershoot, so the run is sized by the model:
+# its hold window starts once the model's residual stays inside the lock_typical
+# bar of 20 ps. A 150 ps step settles so at about 1.1 us, and the run of about
+# 1.4 us fits about 3.5 hours on one core; a 200 ps step would need 2 us.
+set step 150e-12
+set plan [bench::python -m model.loop_plan $filter --kvco $kvco --icp $icp --ratio $ratio \
+    --step $step --bar 20e-12]
+if {![regexp {settled_s = (\S+)} $plan -> settled] || ![regexp {duration_s = (\S+)} $plan -> duration]} {
+    bench::fail "no run length from the model: $plan"
+}
+bench::figure model_settled_us [expr {$settled * 1e6}]
+bench::figure duration_us [expr {$duration * 1e6}]
 set cycles 10
 set start [loop::start $point $target]
 set vlock [dict get $start vlock]
