@@ -4,12 +4,23 @@ PYTHON ?= /usr/bin/python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= typ
+PROGRESS := $(abspath build/progress.log)
+comma := ,
+
+# Run a command with the benches' progress lines shown as they come, because
+# signoff sim prints a bench's output only when the bench ends
+define follow
+	@mkdir -p build && : > $(PROGRESS)
+	@tail -n +1 -F $(PROGRESS) 2>/dev/null & follower=$$!; \
+	export MAE_PROGRESS=$(PROGRESS); $(1); status=$$?; \
+	sleep 1; kill $$follower; exit $$status
+endef
 
 .PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
-	signoff sim signoff/pll.toml cycles --corner $(CORNER)
-	signoff sim signoff/pll.toml settle --corner $(CORNER)
+	$(call follow,signoff sim signoff/pll.toml cycles --corner $(CORNER))
+	$(call follow,signoff sim signoff/pll.toml settle --corner $(CORNER))
 
 # Build the Python environment
 venv: $(VENV)/.done
@@ -32,20 +43,18 @@ test: venv
 	PYTHONPATH=. $(PY) -m pytest -q tests
 
 # Run the tests, then sign-off on every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: test rtl layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	$(call follow,status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || { status=1; break; }; done; test $$status = 0)
 
 # Run the whole transistor loop at one corner
 loop-full: venv rtl layout
-	signoff sim benches/loop_full.toml loop --corner $(CORNER)
+	$(call follow,signoff sim benches/loop_full.toml loop --corner $(CORNER))
 
 # Wake the oscillator core from standby at every corner
 corewake: venv layout
-	signoff sim benches/corewake.toml corewake --corner typ,slow,fast
+	$(call follow,signoff sim benches/corewake.toml corewake --corner typ$(comma)slow$(comma)fast)
 
 # Redraw the plots
 plots: venv

@@ -16,6 +16,14 @@ proc bench::fail {message} {
 proc bench::say {message} {
     puts stderr "bench: $message"
     flush stderr
+
+    # Copy to the progress file that make follows, because signoff prints a bench's output only when it ends
+    if {[info exists ::env(MAE_PROGRESS)] && $::env(MAE_PROGRESS) ne ""} {
+        set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "-"}]
+        set handle [open $::env(MAE_PROGRESS) a]
+        puts $handle "[clock format [clock seconds] -format %H:%M:%S] $corner [file rootname [file tail $::argv0]]: $message"
+        close $handle
+    }
 }
 
 # Read the environment that signoff sets

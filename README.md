@@ -265,6 +265,8 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 
 Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another corner.
 
+`signoff` prints a bench's figures only when the bench ends, and the loop benches run for tens of minutes. `make`, `make check`, `make loop-full` and `make corewake` therefore show each bench's progress lines as they come (time, corner, bench, and each ngspice deck with its time steps and cost when it ends). The benches write them to `build/progress.log` when `MAE_PROGRESS` names that file.
+
 ## Benches
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
