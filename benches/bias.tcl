@@ -69,7 +69,7 @@ append text $loads
 append text "vdd vdd 0 pwl 0 0 2u {vdd}\n"
 append text "ven en 0 pwl 0 0 2u {vdd} 10u {vdd} 10.1u 0 15u 0 15.1u {vdd}\n"
 append text {
-.options method=trap
+.options method=gear
 .control
 tran 2n 25u
 let unit = -i(vunit)*1e6

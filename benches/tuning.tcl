@@ -145,6 +145,9 @@ foreach bank {coarse medium reference} {
     }
     append text "x$bank ${bank}p ${bank}n [join $bits] high 0 ${bank}_bank\n"
 }
+# Shunt every node by 1 Tohm. At ff, 125 C and 1.14 V the first matrix of the operating
+# point at code 15 is singular without it, and the shunt moves no capacitance at 3.125 GHz.
+append text ".options rshunt=1e12\n"
 append text ".control\nset num_threads=1\n"
 for {set code 0} {$code < 16} {incr code} {
     foreach bank {coarse medium reference} {

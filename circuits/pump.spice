@@ -112,9 +112,11 @@ xmacomp vdd vbp cap_cmim w=51.5u l=51.5u
 xmaoff vbp awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * buffer input select, out or a preset tap
-* sel reaches only gates, so NMOS switches alone pass every level and add no PMOS
-* well leakage to sel, which the out switch would carry onto C1 in standby
+* The out switch needs a PMOS beside its NMOS, because at ss, -40 C and 1.14 V the NMOS alone
+* passes 0.9 V only in subthreshold. The PMOS sits in its own n-well on vbuf, which the buffer
+* holds at sel, so no well leakage reaches C1 in standby. The tap switches stay NMOS alone.
 xselout_n out selout sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xselout_p out seloutb sel vbuf sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsello_n vlo sello sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xselmid_n vmid selmid sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xselhi_n vhi selhi sel vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

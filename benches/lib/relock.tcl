@@ -35,7 +35,9 @@ xfilter cp vtune vbuf hold boost vdd 0 filter
 xvaractor vdd vdd vtune 0 varactor
 
 .ic v(cp)=$vstart v(vtune)=$vstart v(xfilter.r3top)=$vstart v(vbuf)=$vstart
-.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8
+* 1 Tohm on every node lets the bias block's operating point converge at ss and -40 C;
+* its 1 pA a volt moves the 40 pF of C1 by 0.2 mV in 10 ms
+.options rshunt=1e12 method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8
 .control
 set wr_vecnames
 set wr_singlescale
