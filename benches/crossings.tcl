@@ -1,8 +1,4 @@
 # Crossing corners run
-#
-# Usage: tclsh benches/crossings.tcl ?-jobs N? ?-corners A,B? ?BENCH ...?
-# Runs each block's shortest bench through signoff sim at every crossing corner,
-# one corner a run, then writes doc/crossings.txt from every log under build/crossings.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -13,7 +9,8 @@ set jobs 3
 # Longest first, so the short benches fill in around them
 set benches {tuning pump chain divider wake refbuf hold bias bank}
 
-# Read the options
+# Read the options: ?-jobs N? ?-corners A,B? ?BENCH ...?
+# The table is written from every log under build/crossings, so a partial rerun keeps the others.
 set chosen {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
     set word [lindex $argv $index]

@@ -14,7 +14,6 @@ ROW = re.compile(
 )
 UNMEASURED = re.compile(r"^row (?P<name>\w+), not measured: (?P<message>.*)$")
 STOPPED = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<message>the command of bench .*)$")
-FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>\w+=\S+(?:, \w+=\S+)*)$")
 ABSOLUTE = re.compile(r"/\S*?/(build/)")
 NUMBER = re.compile(r"^(?P<key>exit|cpu_user_seconds|cpu_system_seconds) = (?P<value>\S+)$")
 

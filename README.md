@@ -19,13 +19,13 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows from `make corewake`, which is outside CI and was run on the schematic bank. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS was added, so their rows are still from the clean-clone run without it. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency over every code and the control window | at most 3.05 GHz | 2.73 | 2.62 | 2.82 | tuning, schematic and extracted bank |
 | Highest frequency | at least 3.20 GHz | 3.53 | 3.45 | 3.59 | tuning, schematic and extracted bank |
-| Least overlap of adjacent bands | at least 30% | 54.7 | 47.2 | 60.4 | tuning, schematic and extracted bank |
+| Least overlap of adjacent bands | at least 30% | 54.6 | 47.1 | 60.3 | tuning, schematic and extracted bank |
 | Medium bank DNL, 3.125 GHz over codes 0 to 14 | at most 0.5 LSB | 0.0036 | 0.0033 | 0.0039 | bank, extracted layout |
 | Medium bank quality factor, every unit on (project row) | at least 20 | 38.7 | 25.6 | 51.0 | bank, extracted layout |
 | Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.90 (open) |  |  | divider, schematic |
@@ -52,20 +52,20 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
 | First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
 | Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
-| Standby droop over 10 ms from either end of the window | at most 150 mV | 18.4 | 20.5 | 38.1 | hold, schematic |
+| Standby droop over 10 ms from either end of the window | at most 150 mV | 17.6 | 23.3 | 37.3 | hold, schematic |
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
-| vtune at the release against C1's standby level | within 5 mV | 0.978 | 0.704 | 1.45 | wake, schematic |
+| vtune at the release against C1's standby level | within 5 mV | 0.971 | 0.696 | 1.45 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
-| Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.33 |  |  | match, schematic |
-| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.394 | -0.392 | -0.486 | pump, schematic and extracted bank |
+| Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.28 |  |  | match, schematic |
+| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.431 | -0.630 | -0.336 | pump, schematic and extracted bank |
 | Bleed, share of the pump current | 12.5 to 20% | 15.2 | 15.3 | 15.2 | pump, schematic |
 | Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.472 | pump, schematic |
 | Boost ratio | 1.8 to 2.2 | 1.94 | 1.93 | 1.93 | pump, schematic |
 | Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic |
-| Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 5.11 | 0.386 | 20.8 | pump, schematic |
+| Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 4.96 | 0.382 | 19.3 | pump, schematic |
 | Replica buffer error at trim 7 with boost | at most 20 mV | 9.05 | 8.54 | 10.7 | pump, schematic |
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
 | Change of the modulator's jitter with 3% pump mismatch | within 5% | 1.5 |  |  | model, model fed by the schematic |
@@ -98,6 +98,33 @@ Block figures that no row judges, from the same runs:
 | Pump current times R1, against typical | 1.000 | 1.026 | 0.989 | bias |
 | Modulus loop between the first two 2/3 cells at 1.90 GHz (ps, 526 available) | 274 | 354 | 217 | chain |
 | Modulus register setup time (ps) | 52 | 79 | 24 | chain |
+
+## Crossing corners
+
+CI runs every bench at the three corners above. The specification's ranges (1.2 V plus or minus 5%, -40 to 125 C) also allow crossings that those corners leave out, so each block's shortest bench is run once at four more corners, outside CI. `make crossings` runs them through `signoff sim` with `benches/crossings.toml`, which includes `signoff/pll.toml` and adds the corners, and with `benches/crossings_bank.toml` for the drawn medium bank. It runs three benches at a time, one corner each (`benches/crossings.tcl`), and `measure/crossings.py` writes every row's figure against its limit, and every bench that stops, into `doc/crossings.txt`.
+
+| Corner | Process | Supply | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot | ff | 1.14 V | 125 C | bcs |
+| ss_bcs | ss | 1.14 V | 125 C | bcs |
+| ff_wcs | ff | 1.26 V | -40 C | wcs |
+
+The two corners that set the passives against the transistors keep the supply and temperature of the slow and fast corners, so the passives are the only change from a corner that CI runs. The benches are tuning, pump, chain, divider without its mismatch samples, wake, refbuf, hold, bias and the bank bench on the extracted medium bank. The model, settle and cycles benches are not run at the crossings, because of their cost.
+
+The `make crossings` run of the commit that adds the corners (schematic, with the extracted medium bank in the tuning, pump and bank benches) took CROSSING_CPU CPU minutes. Every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings. These rows are not, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
+
+| Crossing | Bench | Row | Figure | Limit |
+|---|---|---|---|---|
+| slow_cold | divider | quadrature_corners | 17.5 deg | at most 2 deg |
+| slow_cold | divider | duty_low_corners | 45.8% | at least 48.5% |
+| fast_hot | divider | quadrature_corners | 3.15 deg | at most 2 deg |
+| ss_bcs | divider | quadrature_corners | 3.19 deg | at most 2 deg |
+| ss_bcs | chain | every chain row | stops at ratios 31 and 8 with 1.90 GHz in, a period of 40 input cycles | 0 periods in error |
+
+The divider's misses come from the output buffers' duty cycle, which moves with process and temperature (`doc/notes/crossing-divider-duty.md`). At ss_bcs the chain also miscounts ratio 31 at 1.60 to 1.815 GHz of divider input, inside the oscillator's range, so the loop cannot be trusted at that crossing. There the register's new modulus reaches the first cell at its clock edge at the end of a ratio-31 period (`doc/notes/crossing-chain-register.md`).
+
+Three cases were mended before that run. At slow_cold the replica buffer's NMOS-only select passed the top of the window only in subthreshold, so the hold bench read 8236 mV of droop, and the select now has a PMOS beside it (8.0 mV, `doc/notes/crossing-buffer-select-cold.md`). The bias bench's start-up deck rang under trapezoidal integration at slow_cold and now uses gear (`doc/notes/crossing-bias-start-ringing.md`). The tuning bench's capacitance deck met a singular first matrix at fast_hot and now carries a 1 Tohm shunt on every node (`doc/notes/crossing-tuning-ac-singular.md`). The project row bias_settle in `benches/crossings.toml` keeps the bias outputs settled within the 640 ns of the BIAS state at every crossing.
 
 ## Medium bank layout
 
@@ -259,6 +286,7 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
 | `make corewake` | Wakes the oscillator core from standby at every corner (`corewake` bench, kept out of CI for its cost). |
+| `make crossings` | Runs each block's shortest bench at the four crossing corners and writes `doc/crossings.txt` (outside CI). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
 | `make layout` | Draws the medium bank into `build/gds/medium_bank.gds` with KLayout's Python (`$PYTHON_EXE`). `make check` runs it first. |
 | `make layout-plot` | Redraws `doc/plots/medium_bank_layout.png` from that GDS. |
@@ -285,6 +313,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
 | refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
+| crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | CROSSING_CPU for all 36 runs (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |

@@ -24,5 +24,6 @@ The figures below are from `signoff sim` on the schematic (hold and wake benches
 | Replica buffer error at trim 7 with boost (mV, at most 20) | 9.05 | 8.54 | 10.7 |
 | Reference spur (dBc, at most -40) | -64.4 | -67.7 | -61.1 |
 | vtune at the release against C1 (mV, within 5) | 0.97 | 0.70 | 1.45 |
+| Up and down mismatch, worst of 30 mismatch samples (%, within 3) | -1.28 |  |  |
 
 The loop benches (model, settle and cycles) were not run again after this change.

@@ -10,4 +10,4 @@ Every plate of the banks has a DC path through its shunt switch, and the deck sh
 
 ## Fix
 
-The capacitance deck sets rshunt=1e12, a 1 Tohm shunt on every node, as the pump bench's gain deck does. The deck at the crossing then runs without a warning, and every capacitance and quality factor of the 16 codes of the three banks stays within 0.003% of the run without the shunt. The tuning rows at the CI corners were run again with the shunt (figures in the README's results, from `signoff sim signoff/pll.toml tuning --corner typ,slow,fast`).
+The capacitance deck sets rshunt=1e12, a 1 Tohm shunt on every node, as the pump bench's gain deck does. The deck at the crossing then runs without a warning, and every capacitance and quality factor of the 16 codes of the three banks stays within 0.003% of the run without the shunt. With the shunt the tuning bench still reads 2.73 to 3.53 GHz at typical, 2.62 to 3.45 GHz at slow and 2.82 to 3.59 GHz at fast, with 54.6, 47.1 and 60.3% of band overlap (`signoff sim signoff/pll.toml tuning --corner typ,slow,fast`, extracted medium bank).
