@@ -33,7 +33,10 @@ xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
 set text [bench::preamble "* bias operating point"]
 append text $loads
 append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+# Shunt every node by 1 Tohm. At ss, 125 C and bcs passives the first matrix of the operating
+# point is singular without it, and the shunt adds about 1 pA a node to the currents read here.
 append text {
+.options rshunt=1e12
 .control
 op
 let unit_ua = -i(vunit)*1e6

@@ -112,7 +112,7 @@ CI runs every bench at the three corners above. The specification's ranges (1.2 
 
 The two corners that set the passives against the transistors keep the supply and temperature of the slow and fast corners, so the passives are the only change from a corner that CI runs. The benches are tuning, pump, chain, divider without its mismatch samples, wake, refbuf, hold, bias and the bank bench on the extracted medium bank. The model, settle and cycles benches are not run at the crossings, because of their cost.
 
-The `make crossings` run of the commit that adds the corners (schematic, with the extracted medium bank in the tuning, pump and bank benches) took CROSSING_CPU CPU minutes. Every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings. These rows are not, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
+The figures come from the crossing run of the commit that adds the corners (`benches/crossings.tcl`, two runs at a time, schematic, with the extracted medium bank in the tuning, pump and bank benches). It took 29 minutes and 55 CPU minutes for its 36 runs, and the bias bench was run again at the four crossings after its operating-point deck got its shunt. Every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings. These rows are not, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
 
 | Crossing | Bench | Row | Figure | Limit |
 |---|---|---|---|---|
@@ -120,11 +120,11 @@ The `make crossings` run of the commit that adds the corners (schematic, with th
 | slow_cold | divider | duty_low_corners | 45.8% | at least 48.5% |
 | fast_hot | divider | quadrature_corners | 3.15 deg | at most 2 deg |
 | ss_bcs | divider | quadrature_corners | 3.19 deg | at most 2 deg |
-| ss_bcs | chain | every chain row | stops at ratios 31 and 8 with 1.90 GHz in, a period of 40 input cycles | 0 periods in error |
+| ss_bcs | chain | every chain row | bench stops at ratios 31 and 8 with 1.90 GHz of divider input (a period of 40 input cycles) | 0 periods in error |
 
 The divider's misses come from the output buffers' duty cycle, which moves with process and temperature (`doc/notes/crossing-divider-duty.md`). At ss_bcs the chain also miscounts ratio 31 at 1.60 to 1.815 GHz of divider input, inside the oscillator's range, so the loop cannot be trusted at that crossing. There the register's new modulus reaches the first cell at its clock edge at the end of a ratio-31 period (`doc/notes/crossing-chain-register.md`).
 
-Three cases were mended before that run. At slow_cold the replica buffer's NMOS-only select passed the top of the window only in subthreshold, so the hold bench read 8236 mV of droop, and the select now has a PMOS beside it (8.0 mV, `doc/notes/crossing-buffer-select-cold.md`). The bias bench's start-up deck rang under trapezoidal integration at slow_cold and now uses gear (`doc/notes/crossing-bias-start-ringing.md`). The tuning bench's capacitance deck met a singular first matrix at fast_hot and now carries a 1 Tohm shunt on every node (`doc/notes/crossing-tuning-ac-singular.md`). The project row bias_settle in `benches/crossings.toml` keeps the bias outputs settled within the 640 ns of the BIAS state at every crossing.
+Four cases were mended at the crossings. At slow_cold the replica buffer's NMOS-only select passed the top of the window only in subthreshold, so the hold bench read 8236 mV of droop, and the select now has a PMOS beside it (8.0 mV, `doc/notes/crossing-buffer-select-cold.md`). The bias bench's start-up deck rang under trapezoidal integration at slow_cold and now uses gear (`doc/notes/crossing-bias-start-ringing.md`). The tuning bench's capacitance deck met a singular first matrix at fast_hot, and the bias bench's operating point did so at ss_bcs, so both decks now carry a 1 Tohm shunt on every node (`doc/notes/crossing-tuning-ac-singular.md` and `doc/notes/crossing-bias-op-singular.md`). The project row bias_settle in `benches/crossings.toml` keeps the bias outputs settled within the 640 ns of the BIAS state at every crossing.
 
 ## Medium bank layout
 
@@ -313,7 +313,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
 | refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
-| crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | CROSSING_CPU for all 36 runs (outside CI) |
+| crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |
