@@ -19,7 +19,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS was added, so their rows are still from the clean-clone run without it. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|

@@ -26,4 +26,4 @@ The figures below are from `signoff sim` on the schematic (hold and wake benches
 | vtune at the release against C1 (mV, within 5) | 0.97 | 0.70 | 1.45 |
 | Up and down mismatch, worst of 30 mismatch samples (%, within 3) | -1.28 |  |  |
 
-The loop benches (model, settle and cycles) were not run again after this change.
+The loop benches (model, settle and cycles) were not run again after this change. The model bench's standby droop comes from the same hold deck, shunt included.
