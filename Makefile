@@ -16,7 +16,7 @@ define follow
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
+.PHONY: all venv rtl test check loop loop-full corewake crossings cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
 	$(call follow,signoff sim signoff/pll.toml cycles --corner $(CORNER))
@@ -55,6 +55,10 @@ loop-full: venv rtl layout
 # Wake the oscillator core from standby at every corner
 corewake: venv layout
 	$(call follow,signoff sim benches/corewake.toml corewake --corner typ$(comma)slow$(comma)fast)
+
+# Run each block's shortest bench at the crossing corners, three runs at a time
+crossings: venv layout
+	tclsh benches/crossings.tcl -jobs 3
 
 # Redraw the plots
 plots: venv
