@@ -34,12 +34,14 @@ module registers (
 
     logic refused;
 
-    // Every instantaneous modulus INT + y must stay inside the chain's 8 to 31.
+    // Every instantaneous modulus INT + y must stay inside 12 to 31. The chain
+    // divides by 8 to 31, but the modulator's accumulators are timed for fb's
+    // period at modulus 12 and 1.60 GHz (7.5 ns), and the product needs 12 to 20.
     // A zero fraction keeps y at 0, otherwise y swings from -3 to +4.
     function automatic logic supported(input logic [4:0] integer_value, input logic [15:0] fraction_value);
         if (fraction_value == 16'd0)
-            return integer_value >= 5'd8;
-        return integer_value >= 5'd11 && integer_value <= 5'd27;
+            return integer_value >= 5'd12;
+        return integer_value >= 5'd15 && integer_value <= 5'd27;
     endfunction
 
     // Write the registers

@@ -509,7 +509,7 @@ async def logic_cases(dut):
         if not bench.check(case, "lock", locked):
             return
         loss = (await bench.status())["loss"]
-        for value in (28, 10):
+        for value in (28, 14, 10):
             await bench.write(INT, value)
             status = await bench.status()
             bench.check(case, f"INT {value} flagged", status["refused"] == 1, f"({status})")

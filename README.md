@@ -263,7 +263,7 @@ The modulus register holds INT plus the modulator's last output through standby.
 
 The tail trim reaches the oscillator only while en is low. A value written while the core runs reads back at once but is held until the next standby, refresh or disable, because a tail code that changes with the core running starves the tail through its gate filter for microseconds and moves the oscillator by tens of MHz.
 
-A write to INT or FRAC is taken, and restarts the search, only if every modulus stays within 8 to 31. That means INT 8 to 31 with FRAC 0, and INT 11 to 27 otherwise. A refused write keeps the old value, sets refused and leaves the loop running. The next accepted write clears refused.
+A write to INT or FRAC is taken, and restarts the search, only if every modulus stays within 12 to 31. That means INT 12 to 31 with FRAC 0, and INT 15 to 27 otherwise. The chain divides by 8 to 31, but the modulator's three accumulators are timed for fb's period at modulus 12 and 1.60 GHz (7.5 ns), which covers the specified ratios of 12 to 20 (`doc/notes/flow-modulator-setup.md`). A refused write keeps the old value, sets refused and leaves the loop running. The next accepted write clears refused.
 
 ## What you need
 
