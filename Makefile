@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= typ
 
-.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
+.PHONY: all venv rtl test check loop loop-full corewake flow cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
 	signoff sim signoff/pll.toml cycles --corner $(CORNER)
@@ -46,6 +46,10 @@ loop-full: venv rtl layout
 # Wake the oscillator core from standby at every corner
 corewake: venv layout
 	signoff sim benches/corewake.toml corewake --corner typ,slow,fast
+
+# Run the logic through the kit's OpenROAD flow and time it at slow and fast
+flow: venv
+	tclsh benches/flow.tcl
 
 # Redraw the plots
 plots: venv
