@@ -324,6 +324,8 @@ The operating point that the model, settle and cycles benches share simulates on
 | flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 28.8 for the flow, 16.1 of wall time on 2 cores (`signoff sim`) |
 | loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
 
+The flow bench was added after the clean-clone run, and its cost comes from its own `signoff sim` run. It misses the 10 minutes of one core aimed at, because detailed routing alone takes 11 of its 16 minutes (`doc/notes/flow-run-time.md`).
+
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 
 
