@@ -2,24 +2,24 @@
 
 ## What failed
 
-The routed logic misses setup by 2.44 ns at the kit's slow Liberty (sg13g2_stdcell_slow_1p08V_125C, 1.08 V and 125 C) with the 5% derate. Every failing path ends at the modulator's y and residue registers. It meets setup at the fast Liberty (+1.36 ns) and, timed the same way for comparison, at the typical one (+0.30 ns). Hold is met at both corners, and routing leaves no violation.
+The routed logic misses setup by 2.45 ns at the kit's slow Liberty (sg13g2_stdcell_slow_1p08V_125C, 1.08 V and 125 C) with the 5% derate. Every failing path ends at the modulator's y and residue registers. It meets setup at the fast Liberty (+1.36 ns) and, timed the same way for comparison, at the typical one (+0.30 ns). Hold is met at both corners, and routing leaves no violation.
 
 | Worst paths at slow | Slack (ns) |
 |---|---|
-| fraction or wake_phase (ref_clk) to y, bounded by one fb period | -2.44 |
+| fraction or wake_phase (ref_clk) to y, bounded by one fb period | -2.45 |
 | first_done to y, within fb | -2.23 |
 | residue1 to y, within fb | -2.09 |
-| residue to residue3, within fb | -1.71 |
-| ref_clk to ref_clk, worst (trim_chosen, best_error) | +0.05 |
+| residue to residue3, within fb | -1.63 |
+| ref_clk to ref_clk, worst (trim_chosen, best_error) | +0.06 |
 | modulus outputs against the chain's 2.91 ns window | +0.75 |
 
 ## Cause
 
-The modulator runs its three cascaded 16-bit accumulators and the sum of their carries into y in one fb period, and on the first step after a release it adds wake_phase to the fraction ahead of them. From the clock pin that path takes 6.6 to 6.8 ns at the slow Liberty. fb's shortest period is 5.0 ns, modulus 8 at 1.60 GHz, which the register allows at INT 8 with FRAC 0 and at INT 11 with a modulator output of -3.
+The modulator runs its three cascaded 16-bit accumulators and the sum of their carries into y in one fb period, and on the first step after a release it adds wake_phase to the fraction ahead of them. From the clock pin these paths take 6.2 to 6.8 ns at the slow Liberty. fb's shortest period is 5.0 ns, modulus 8 at 1.60 GHz, which the register allows at INT 8 with FRAC 0 and at INT 11 with a modulator output of -3.
 
 ## Attempts
 
-Each run is the flow bench's configuration from synthesis to the routed layout, timed with OpenSTA as the bench does.
+Each run is the flow bench's configuration from synthesis to the routed layout, timed with OpenSTA as the bench does. The figures above come from the bench's `signoff sim` run on the commit that takes the top metals' tracks from the LEF, and run 1 gave the same within 0.01 ns.
 
 | Run | Change | Result |
 |---|---|---|

@@ -2,16 +2,16 @@
 
 ## What failed
 
-The flow bench was meant to take under 10 minutes of one core, because CI runs it once. Its `signoff sim` run took 28.8 CPU minutes and 16.1 minutes of wall time on 2 cores, plus about 5 s for each corner's timing. Detailed routing took 11 of the 16 minutes.
+The flow bench was meant to take under 10 minutes of one core, because CI runs it once. Its `signoff sim` run took 28.4 CPU minutes and 15.5 minutes of wall time on 2 cores, plus about 5 s for each corner's timing. Detailed routing took 11 of the 15.5 minutes.
 
 | Step | Wall time on 2 cores (s) |
 |---|---|
-| Synthesis | 19 |
-| Floorplan, placement and resizing | 70 |
+| Synthesis | 15 |
+| Floorplan, placement and resizing | 52 |
 | Clock trees | 32 |
-| Global routing with its timing repair | 114 |
-| Detailed routing | 669 |
-| Fill and final report with extraction | 29 |
+| Global routing with its timing repair | 125 |
+| Detailed routing | 656 |
+| Fill and final report with extraction | 24 |
 
 ## Cause
 
@@ -21,7 +21,7 @@ The logic maps to 8,296 cells in synthesis and 8,595 after repair, and detailed 
 
 | Change | Result |
 |---|---|
-| PLACE_DENSITY 0.45 in place of 0.60, so the cells spread over more of the 40% core | 2,726 violations in the first pass and 534 s of detailed routing, but two antenna diodes and a second routing brought the flow to 962 s of wall time against 933 s |
+| PLACE_DENSITY 0.45 in place of 0.60, so the cells spread over more of the 40% core | 2,726 violations in the first pass and 534 s of detailed routing, but two antenna diodes and a second routing brought the flow to 962 s of wall time against 933 s for the same configuration at 0.60 |
 | 50% utilisation with swapped adders (flow-modulator-setup note, run 2) | global routing stopped on congestion |
 
 ## Fix
