@@ -16,7 +16,7 @@ define follow
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: all venv rtl test check loop loop-full corewake crossings cycles settle plots layout layout-plot clean
+.PHONY: all venv rtl test check loop loop-full corewake crossings flow cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
 	$(call follow,signoff sim signoff/pll.toml cycles --corner $(CORNER))
@@ -59,6 +59,10 @@ corewake: venv layout
 # Run each block's shortest bench at the crossing corners, three runs at a time
 crossings: venv layout
 	tclsh benches/crossings.tcl -jobs 3
+
+# Run the logic through the kit's OpenROAD flow and time it at slow and fast
+flow: venv
+	$(call follow,tclsh benches/flow.tcl)
 
 # Redraw the plots
 plots: venv
