@@ -75,10 +75,10 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Lock after the wake request, latest wake of the logic bench | at most 5 us | 4.59 |  |  | logic |
 | Outputs unknown after reset, divider clock stopped | 0 | 0 |  |  | reset, Icarus |
 | Violations left after detailed routing, logic through the kit's OpenROAD flow | 0 | 0 |  |  | flow, routed layout |
-| Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | -2.45 (open) |  |  | flow, routed layout and its extracted parasitics |
-| Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | 0.115 |  |  | flow, routed layout and its extracted parasitics |
+| Worst setup slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | 0.137 |  |  | flow, routed layout and its extracted parasitics |
+| Worst hold slack of the routed logic, slow and fast Liberty, 5% derate | at least 0 ns | 0.087 |  |  | flow, routed layout and its extracted parasitics |
 
-The flow rows come from `signoff sim signoff/pll.toml flow` on the commit that takes the top metals' tracks from the LEF, and the flow times its own slow and fast corners, so they stand in the typical column.
+The flow rows come from `signoff sim signoff/pll.toml flow` on the commit that times fb at modulus 12, and the flow times its own slow and fast corners, so they stand in the typical column.
 
 The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 3.8, 5.5 and 6.6 ps over the last microsecond at typical, slow and fast with the drawn bank while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
@@ -273,7 +273,7 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 
 `make flow`, or the flow bench, runs `pll_control` and its submodules through the kit's OpenROAD flow scripts (`$FLOW_HOME`, platform ihp-sg13g2) from synthesis with read_slang to the routed and filled layout. The design configuration, the constraints and the timing script are under `flow/`, and the flow works in `build/flow/`, which it empties first. The bench then times the routed design with OpenSTA once for each corner, with that corner's Liberty alone, the flow's extracted parasitics and a derate of 0.95 early and 1.05 late. It prints the worst of the two corners, each corner's slack, and the cell count and area (fill cells left out). A flow that stops, or a report that cannot be read, fails the bench.
 
-The logic takes 8,595 cells and 110,176 um2 after routing, on a 503 by 503 um core at 40% utilisation. Two clocks are constrained. ref_clk runs at 100 MHz. fb is given 5.0 ns, the shortest modulus of 8 times the 0.625 ns period of the chain's 1.60 GHz input. The modulus outputs carry an output delay against fb of 5.0 ns less the chain's modulus-change window, so clock to output and the wire must fit in the window. The window is 2.91 ns, the chain bench's figure at slow in the clean-clone run (schematic). The flow follows the tool traps that `signoff help closing` lists for IHP: both corners repaired with a hold margin of 0.1 ns, clock clusters of 8 for Liberty's fanout limit, tracks on the cells' 0.48 by 0.42 um grid with a routing adjustment of 0.3, and fill without decap cells.
+The logic takes 8,033 cells and 105,567 um2 after routing, on a 503 by 503 um core at 40% utilisation. Two clocks are constrained. ref_clk runs at 100 MHz. fb is given 7.5 ns, the shortest modulus that the registers take (12) times the 0.625 ns period of the chain's 1.60 GHz input. The modulus outputs carry an output delay against fb of 7.5 ns less the chain's modulus-change window, so clock to output and the wire must fit in the window. The window is 2.91 ns, the chain bench's figure at slow in the clean-clone run (schematic). The flow follows the tool traps that `signoff help closing` lists for IHP: both corners repaired with a hold margin of 0.1 ns, clock clusters of 8 for Liberty's fanout limit, tracks on the cells' 0.48 by 0.42 um grid with a routing adjustment of 0.3, and fill without decap cells.
 
 Every crossing keeps a bound instead of a false path or a clock group, and its hold check is dropped.
 
@@ -289,10 +289,10 @@ The register bus and lock have 4 ns of the reference period outside the block, a
 
 | Figure (flow bench, `signoff sim`) | Slow | Fast |
 |---|---|---|
-| Worst setup slack (ns) | -2.45 | 1.36 |
-| Worst hold slack (ns) | 0.115 | 0.127 |
+| Worst setup slack (ns) | 0.137 | 1.31 |
+| Worst hold slack (ns) | 0.100 | 0.087 |
 
-Setup is missed at slow only. The modulator adds the fraction through its three 16-bit accumulators into y in one fb period, 6.2 to 6.8 ns from the clock pin at the slow Liberty (1.08 V, 125 C) against 5.0 ns. Three flow runs did not close it, and the logic needs a pipelined modulator or a shortest modulus of 12 (`doc/notes/flow-modulator-setup.md`). The modulus outputs meet the chain's window with 0.75 ns to spare.
+The modulator adds the fraction through its three 16-bit accumulators into y in one fb period, about 6.6 ns from the clock pin at the slow Liberty (1.08 V, 125 C). That missed the 5.0 ns of modulus 8 by 2.45 ns in three flow runs, so the registers now take only moduli of 12 to 31, which covers the specified ratios of 12 to 20 (`doc/notes/flow-modulator-setup.md`). The modulus outputs meet the chain's window with 0.52 ns to spare at slow.
 
 ## What you need
 
@@ -352,10 +352,10 @@ The operating point that the model, settle and cycles benches share simulates on
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |
 | logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
-| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 28.4 for the flow, 15.5 of wall time on 2 cores (`signoff sim`) |
+| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 24.1 for the flow, 13.2 of wall time on 2 cores (`signoff sim`) |
 | loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
 
-The flow bench was added after the clean-clone run, and its cost comes from its own `signoff sim` run. It misses the 10 minutes of one core aimed at, because detailed routing alone takes 11 of its 15.5 minutes (`doc/notes/flow-run-time.md`).
+The flow bench was added after the clean-clone run, and its cost comes from its own `signoff sim` run. It misses the 10 minutes of one core aimed at, because detailed routing takes most of its 13.2 minutes (`doc/notes/flow-run-time.md`).
 
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 

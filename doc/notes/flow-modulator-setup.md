@@ -29,9 +29,6 @@ Each run is the flow bench's configuration from synthesis to the routed layout, 
 
 ## Fix
 
-None in the flow. The logic needs one of these changes, each of which reaches the modulator's model and its tests:
+The registers now take a write to INT or FRAC only if every modulus stays within 12 to 31 (INT 12 to 31 with FRAC 0, 15 to 27 otherwise), and the constraints give fb 7.5 ns, modulus 12 at 1.60 GHz. The chain still divides by 8 to 31. The specified output range needs ratios of 15.25 to 16, and the modulator's swing of -3 to +4 keeps them inside 12 to 20, so no setting that the product uses is lost. The logic testbench's refused-write case now also writes INT 14 with a fraction and checks that it is refused.
 
-- A register between the accumulators (a pipelined MASH-1-1-1), with the wake phase added one cycle ahead of the first step.
-- A narrower INT range in fractional mode. The product's 1.525 to 1.60 GHz from a 100 MHz reference needs ratios of 15.25 to 16 only, and a shortest modulus of 12 gives fb 7.5 ns, 2.5 ns more than it has now.
-
-flow_setup stays open in `signoff/pending` until one of them is made.
+The flow bench on that commit (`signoff sim signoff/pll.toml flow`) gave a worst setup slack of +0.137 ns at slow and +1.31 ns at fast, hold +0.100 and +0.087 ns, and no routing violation, with 8,033 cells. The modulus outputs meet the chain's window with 0.52 ns to spare at slow. A pipelined modulator would give back the ratios of 8 to 11, and is not needed for the specified range.
