@@ -49,7 +49,7 @@ First review of the plan
      - Counters that sample the divider output with the reference alias and go metastable in lock.
      - Serious
      - Counters run in the divider domain with asynchronous reset and hand their counts to ref_clk. The flow declares both clocks.
-     - Logic bench search, counted in the fb domain and handed over by request and acknowledge. Reset test with the divider clock stopped (unknown_outputs 0). The flow with both clocks is not built yet (flow rows in signoff/pending).
+     - Logic bench search, counted in the fb domain and handed over by request and acknowledge. Reset test with the divider clock stopped (unknown_outputs 0). Flow bench with both clocks and each crossing bounded by one period of its launching clock (rows flow_routing, flow_setup and flow_hold).
    * - 8
      - Quadrature error of 0.9 to 2.6 degrees from the first 2/3 cell loading only I.
      - Serious
@@ -237,7 +237,7 @@ The first loop on transistors was reviewed by reading its netlists, benches and 
      - The modulus may change until 3.5 ns after fb in the divider chain's comment and 4.0 ns in the RTL's.
      - Minor
      - Measured as the register clock after fb less the register's setup time, ratio 8 at 1.90 GHz: 2.86, 2.91 and 2.81 ns at typical, slow and fast. The one figure, 2.8 ns, is in the chain's netlist and the RTL's comment, and the flow's constraint is to take it.
-     - chain bench modulus_window_ns (row chain_modulus_window, at least 2.8 ns).
+     - chain bench modulus_window_ns (row chain_modulus_window, at least 2.8 ns). Flow bench, whose modulus outputs carry an output delay against fb of the period less 2.91 ns, the slow corner's window (0.52 ns of slack at slow).
    * - 25
      - The oscillator's tail mirror gate had no filter, so the bias noise reached the tail multiplied by 41 at trim 4.
      - Minor
@@ -378,3 +378,23 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
      - Serious
      - The first buffer is kept. The chain bench must carry the buffers' load on div_p and div_n before a new buffer is taken.
      - cycles bench at slow (lock_count and lock_sign) with the first buffer; chain-buffer-load in signoff/pending.
+   * - 47
+     - The routed logic missed setup by 2.45 ns at the slow Liberty with fb at 5.0 ns (modulus 8 at 1.60 GHz). The modulator's three cascaded 16-bit accumulators, with the wake phase added ahead of them after a release, take about 6.6 ns. Swapped adder architectures and a tighter synthesis target did not close it.
+     - Serious
+     - The registers take only moduli of 12 to 31 (INT 12 to 31 with FRAC 0, 15 to 27 otherwise), which holds the specified ratios of 12 to 20, and fb is timed at 7.5 ns.
+     - flow bench (flow_setup +0.137 ns at slow); logic bench refused-write case, INT 14 with a fraction refused.
+   * - 48
+     - At slow process and -40 C the replica buffer's NMOS input switch passed the preset level only in subthreshold, and the hold bench read 8.2 V of droop over 10 ms.
+     - Serious
+     - A PMOS is placed beside the NMOS (select switch of the pump's buffer). The droop is then 8.0 mV at that crossing, and the CI corners' pump and hold rows stay met.
+     - make crossings (hold at slow_cold); hold and pump benches at every corner in CI.
+   * - 49
+     - The output buffers lose their duty cycle at the crossings: quadrature error 17.5 degrees and lowest duty cycle 45.8% at slow process and -40 C, 3.15 and 3.19 degrees at fast process and 125 C at low supply and at slow process with bcs passives. The divide-by-two stays within 0.4 degrees there.
+     - Serious
+     - Not fixed. The buffers need their duty cycle held over temperature, which is the same rework as rows 21 and 46.
+     - make crossings (divider); divider-crossings in signoff/pending.
+   * - 50
+     - With slow devices and bcs passives the divider chain miscounts at ratio 31: the modulus register's change reaches the first cell's range extension at its clock edge, and a ratio-31 period comes out as 39 input cycles at 1.60 GHz.
+     - Serious
+     - Not fixed. The register's timing against the first cell must be reworked. Ratios 12 and 20 count correctly there.
+     - make crossings (chain); chain-crossing-ss-bcs in signoff/pending.
