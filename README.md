@@ -2,6 +2,8 @@
 
 Mae-strobe is a fractional-N LC clock PLL for a DDR PHY in IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 3.05 to 3.20 GHz, and a CML master-slave divide-by-two turns it into quadrature clocks at 1.525 to 1.60 GHz for the command clock, DQS strobes and DQ sampling of a 3.2 Gb/s interface. The oscillator is centred by tiered switched-capacitor banks (15 coarse and 14 medium thermometer units of cap_cmim, each switched by a three-transistor pi-switch from a decoder of kit cells), after the tiered banks of Bai, Lee, Zhang and Rohani, "A 28-nm CMOS 40-GHz High-Resolution Digitally Controlled Oscillator for Automotive Radar Applications", Section II. A third-order MASH sets the modulus of a range-extended chain of 2/3 cells every reference cycle, and a tristate detector and a current-steering pump with a bleed close the loop at 0.8 MHz through a third-order passive filter.
 
+If you are integrating the PLL, start with the datasheet (`doc/datasheet.md`): pins, registers, modes, the specification table at every corner, standby and relock, power by block, plots and what is not met. This README is for working on the design.
+
 Every analog block is a hand-written ngspice subcircuit on the kit's devices under `circuits/`. The modulator is SystemVerilog under `rtl/`, co-simulated in ngspice through d_cosim and Icarus. The loop model is NumPy and SciPy under `model/`.
 
 ```

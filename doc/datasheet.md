@@ -1,0 +1,198 @@
+# Mae-strobe clock PLL datasheet
+
+Mae-strobe is a fractional-N LC clock PLL for a DDR PHY in IHP SG13G2 at 1.2 V. It takes a 100 MHz reference and gives you four quadrature clocks at 1.525 to 1.60 GHz (clk_i_p, clk_i_n, clk_q_p, clk_q_n) from an LC oscillator at 3.05 to 3.20 GHz. The clocks time the command clock, the DQS strobes and the DQ sampling of a 3.2 Gb/s interface. The PLL calibrates its own band after reset, and it has a standby state that keeps the band, the modulator and the filter charge, so that it relocks within 5 us of a wake without a new search.
+
+The IP has two parts. The analog part (`circuits/analog_top.spice`) is a set of hand-written ngspice subcircuits on the kit's devices, with one drawn block, the medium bank. The control logic (`rtl/pll_control.sv`) is synthesisable SystemVerilog that runs on the reference clock and on the divider's output.
+
+## Block diagram
+
+```
+ ref_in --50R--> refbuf --ref_clk--> pfd --up/dn--> pump --> filter --vtune--+
+                                      ^                                      |
+                                      |            +-------------------------v-----------+
+                                      |            | vco_core, varactor, coarse bank (15) |
+                                      |            | medium bank (14, drawn), coil pi     |
+                                      |            +------------------+------------------+
+                                      |                         tank_p, tank_n
+                                      |                               v
+                                      |           div2 (CML, quadrature) --> outbuf x4 --> clk_i_p clk_i_n clk_q_p clk_q_n
+                                      |                 I |
+                                      +--fb-- div23_cml --> div23 x3 <-- modulus[4:0] <-- pll_control (MASH-1-1-1,
+                                                                                          sequencer, band search,
+                                                                                          lock detect, registers)
+```
+
+The divider chain divides one quadrature output by 12 to 20, set every reference cycle by a third-order MASH with a 16-bit fraction, so the oscillator runs at 2 x (INT + FRAC / 65536) x 100 MHz. A tristate detector with a bleed and a current-steering pump with a replica buffer drive a third-order passive filter. The loop bandwidth is 0.66 MHz at typical with 62 degrees of phase margin.
+
+## Pins
+
+The pins that you connect are those of the analog top and of the logic together. The nets between the two (en, en_bias, rst_pfd, rst_div, preset, hold, boost, trim, tail, coarse and medium codes, modulus, ref_clk and fb) are internal.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| ref_in | in | 1 | 100 MHz reference, full swing or at least the smallest swing that refbuf is tested with, through 50 ohm |
+| clk_i_p, clk_i_n | out | 1 each | in-phase clock and its complement, CMOS, each loaded by a kit inv_4 and 50 fF in the benches |
+| clk_q_p, clk_q_n | out | 1 each | quadrature clock and its complement |
+| rst_n | in | 1 | asynchronous reset, active low, released on a reference edge |
+| bus_address | in | 3 | register address |
+| bus_write_data | in | 16 | write data |
+| bus_write | in | 1 | write strobe, sampled on ref_clk |
+| bus_read_data | out | 16 | read data, one reference cycle after the address |
+| standby | in | 1 | standby request, synchronised to ref_clk and ORed with CTRL standby |
+| lock | out | 1 | lock indicator |
+| vdd, vss | supply | | 1.2 V plus or minus 5% |
+
+The logic's outputs up and dn for the lock test and its out_en for the clock buffers are not yet connected to the analog top. The logic testbench drives them from its behavioural plant (logic-analog-interface in `signoff/pending`).
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [2] restart search (reads 0), [3] band override, [4] trim override, [7:5] pump trim, [10:8] tail trim | 0x0480 |
+| 1 | FRAC | [15:0] fraction | 0xA000 |
+| 2 | INT | [4:0] integer part | 15 |
+| 3 | BAND | [3:0] coarse, [7:4] medium; reads the selected codes, and a write sets the forced codes and restarts the search | 0 |
+| 4 | STATUS | [0] lock, [1] searching, [2] cal_fail, [3] refused, [7:4] state, [15:8] loss-of-lock count | 0 |
+
+A write to INT or FRAC is taken only if every modulus that the modulator can give stays within 12 to 31, which means INT 12 to 31 with FRAC 0 and INT 15 to 27 otherwise. The logic is timed for fb's period at modulus 12 and 1.60 GHz. A refused write keeps the old value and sets refused, and the loop keeps running. The next accepted write clears refused. A taken write restarts the band search.
+
+The tail trim reaches the oscillator only while en is low. A value written while the core runs reads back at once but waits for the next standby, refresh or disable, because a tail code that changes with the core running starves the tail for microseconds.
+
+For the DDR PHY's 3.125 GHz oscillator (1.5625 GHz clocks), write INT 15 and FRAC 0xA000, then set CTRL enable.
+
+## Modes
+
+### Cold start
+
+After reset only refbuf is on. When you set CTRL enable, the logic turns the bias on for 64 reference cycles, then enables the oscillator with the detector held in reset and the filter preset to vmid. It searches the coarse code at medium code 7 and then the medium code, waiting 256 cycles at each step and counting fb over 1024 cycles. It then measures the oscillator gain from two counts of 16,384 cycles and sets the pump trim so that the gain-current product stays near its nominal value. The search ends in CAL_FAIL with STATUS cal_fail set if the target lies outside the range, and the codes stay at the extreme. The cold start and calibration are run on the logic testbench's behavioural plant, not on transistors.
+
+### Close and lock
+
+The logic releases the divider on a reference edge and the detector just after it, from the preset tap nearest the lock voltage. lock rises after 64 good cycles and the relock timer (500 cycles after a search). A count difference of 2, or the phase test failing for 4 cycles running, counts a loss of lock and restarts the search.
+
+### Standby
+
+Assert standby (pin or CTRL bit). The logic gates the modulator's clock through the divider domain's synchroniser with the detector in reset and the hold switch open, then takes en low and holds the divider. The bias and the pump's replica buffer stay on, so the varactor side of the filter is held by the buffer while C1 keeps its charge behind the hold switch. lock and out_en fall as soon as standby is requested. Every 10 ms of standby, the logic wakes the loop for a refresh relock with the outputs gated, so that a wake never starts from more than 10 ms of droop.
+
+### Wake
+
+Release standby. The logic raises en for 16 reference cycles, releases the divider on the 16th edge with the accumulated fraction added to the modulator's first step, and releases the detector just after it. Boost doubles the pump current and shorts 45% of R1 for 300 cycles. lock rises 450 cycles after the edge that sees the request, about 4.55 us after standby falls. The output phase after a wake keeps its place against the reference, because the logic counts the standby and wake cycles and adds their fraction back.
+
+## Specification
+
+Every figure names its run and its source: the schematic (with the drawn medium bank's extracted netlist in its place wherever a bench holds the medium bank), the extracted layout, the model fed by that run's block measurements, or Icarus for the logic. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). A figure marked unmet is listed in `signoff/pending`.
+
+The figures come from these runs:
+
+| Run | What it is |
+|---|---|
+| CI | the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, every bench through `signoff run` |
+| corewake | `make corewake`, outside CI, schematic bank |
+| loop-full | `make loop-full` at typical, outside CI |
+| standby | `make standby`, outside CI |
+| flow | the flow bench through `signoff sim`, with fb timed at modulus 12 |
+| blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
+| crossings | `make crossings` on the commit that adds the crossing corners |
+
+| Parameter | Limit | Typical | Slow | Fast | Run, source |
+|---|---|---|---|---|---|
+| Lowest frequency over every code and the control window (GHz) | at most 3.05 | 2.73 | 2.62 | 2.82 | CI tuning, schematic and extracted bank |
+| Highest frequency (GHz) | at least 3.20 | 3.53 | 3.45 | 3.59 | CI tuning, schematic and extracted bank |
+| Least overlap of adjacent bands (%) | at least 30 | 54.7 | 47.2 | 60.4 | CI tuning, schematic and extracted bank |
+| Medium bank DNL at 3.125 GHz (LSB) | at most 0.5 | 0.0036 | 0.0033 | 0.0039 | CI bank, extracted layout |
+| Quadrature error, worst of 30 mismatch samples (deg) | at most 2 | 6.90 (unmet) | | | CI divider, schematic |
+| Quadrature error without mismatch (deg) | at most 2 | 0.50 | 2.79 (unmet) | 1.03 | CI divider, schematic |
+| Lowest duty cycle, 30 mismatch samples (%) | at least 48.5 | 49.4 | | | CI divider, schematic |
+| Highest duty cycle, 30 mismatch samples (%) | at most 51.5 | 50.6 | | | CI divider, schematic |
+| Duty cycle without mismatch, lowest and highest (%) | 48.5 to 51.5 | 49.94, 50.07 | 49.21, 49.72 | 49.75, 49.85 | CI divider, schematic |
+| Reference spur (dBc) | at most -40 | -64.4 | -67.7 | -61.1 | CI pump, schematic with the model's oscillator gain |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 1.5 | 1.33 | | | CI model, model fed by the schematic |
+| Relock from standby to 10 ppm (us) | at most 5 | 4.36 | 4.47 | 4.40 | CI model, model fed by the schematic |
+| Phase margin (deg) | at least 50 | 62.3 | 60.6 | 61.2 | CI model, model fed by the schematic |
+| Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.0 | -48.0 | -44.7 (missed) | CI model, model fed by the schematic |
+| Power in lock (mW) | at most 90 | 15.7 | 12.6 | 19.2 | CI cycles, schematic and extracted bank |
+| Hold error after a phase step, whole transistor loop (ps) | at most 20 | LOOPFULL_HOLD | | | loop-full, schematic and extracted bank |
+| Model against the whole transistor loop (% of the step) | at most 20 | LOOPFULL_AGREE | | | loop-full, model and schematic |
+| Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.51 | 1.54 | 2.43 | CI settle, schematic and behavioural |
+| Model against the settling run (% of the step) | at most 20 | 14.6 | 11.8 | 19.8 | CI settle, model and schematic |
+| Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
+| Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
+| Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
+| Cases run in the logic testbench | at least 6 | 23 | | | CI logic, Icarus |
+| Unknown outputs after reset, divider clock stopped | 0 | 0 | | | CI reset, Icarus |
+| Routing violations of the logic | 0 | 0 | | | flow, routed layout |
+| Worst setup slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.137 | | | flow, routed layout and its parasitics |
+| Worst hold slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.087 | | | flow, routed layout and its parasitics |
+
+The project adds its own rows to these, for example the chain's modulus window, the pump's matching, boost and hold drift, and the standby droop. The README gives every row with its figures.
+
+## Standby and relock
+
+STANDBY_SECTION
+
+## Corner crossings
+
+The specification's supply and temperature ranges allow corners that CI's three leave out. Each block's shortest bench was run once at four crossings (crossings run, schematic, with the extracted medium bank where a bench holds it), and `doc/crossings.txt` gives every row there.
+
+| Crossing | Process | Supply | Temperature | Passives | Result |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs | quadrature error 17.5 deg and lowest duty cycle 45.8% (unmet), the rest met |
+| fast_hot | ff | 1.14 V | 125 C | bcs | quadrature error 3.15 deg (unmet), the rest met |
+| ss_bcs | ss | 1.14 V | 125 C | bcs | quadrature error 3.19 deg (unmet), and the divider chain miscounts ratio 31 (unmet), the rest met |
+| ff_wcs | ff | 1.26 V | -40 C | wcs | every row met |
+
+Note that the loop is not judged at the crossings. At ss_bcs the chain's miscount at ratio 31 reaches 1.60 GHz of divider input, so you should not rely on integer ratios near 31 there. The specified ratios of 12 to 20 count correctly at every crossing.
+
+## Power
+
+The supply power of the whole loop in lock is 15.7 mW at typical, 12.6 mW at slow and 19.2 mW at fast (CI cycles, the mean over ten reference cycles, schematic and extracted bank). The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks run, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
+
+| Block | Current (mA) | Power (mW) | Bench figure |
+|---|---|---|---|
+| Oscillator core | 3.92 | 4.71 | tuning tank_current_ma |
+| Divide-by-two with the dummy CML load on Q | 3.50 | 4.20 | chain divide_ma |
+| Divider chain (CML first cell, three CMOS 2/3 cells, modulus register) | 2.32 | 2.78 | chain chain_ma less the bias |
+| Four output buffers with their inv_4 and 50 fF loads, and the chain's first cell | 4.51 | 5.41 | divider supply_ma less the divide-by-two and the bias |
+| Bias | 0.43 | 0.52 | bias on_ua |
+| Reference buffer | 0.023 | 0.027 | refbuf refbuf_ua |
+
+The pump's up current is 110 uA with a bleed of 16.7 uA at trim 4 (blocks run, pump bench), and the pump with its replica buffer draws about 0.6 mA in standby (`doc/notes/tank-disabled-leakage.md`), a figure that no bench prints as a row.
+
+In standby the oscillator core draws 4.7 uA (tuning disabled_current_ua, CI), while the bias and the pump's replica buffer stay on.
+
+## Plots
+
+Tuning curves of every coarse code over the medium codes, typical corner, schematic (`doc/plots/tuning.png`):
+
+![Tuning curves](plots/tuning.png)
+
+The settling run after a phase step, and the whole transistor loop started in lock, typical corner (`doc/plots/lock.png`):
+
+![Lock transient](plots/lock.png)
+
+Phase noise by source at the quadrature clock, typical corner, model estimate (`doc/plots/phase_noise.png`):
+
+![Phase noise by source](plots/phase_noise.png)
+
+RELOCK_PLOT
+
+The drawn medium bank (`doc/plots/medium_bank_layout.png`):
+
+![Medium bank layout](plots/medium_bank_layout.png)
+
+## Not met
+
+These figures miss the specification or are not yet measured. Each is listed in `signoff/pending` with its figure and the attempts made, and the design notes under `doc/notes/` give the causes.
+
+| Item | Figure | Why it is open |
+|---|---|---|
+| Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
+| Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
+| Oscillator frequency over ten cycles in lock, slow | 155.9 ppm, against 100 ppm | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
+| Drift of the time error over the settling run's last microsecond, slow and fast | 5.52 and 6.62 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
+| Hold error and model agreement of the whole transistor loop | LOOPFULL_STATUS | The run takes hours, so it is outside CI, and the rows stay listed. |
+| Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
+| Oscillator core after a wake | tail current 93.1, 88.0 and 96.3% and frequency 1059 to 1707 ppm off 160 ns after en (corewake) | The tail gates refill through their filter over microseconds, and the relock model does not carry this recovery. |
+| Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
+
+The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take over 400 CPU minutes in CI, against the 200 aimed at.
