@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= typ
 
-.PHONY: all venv rtl test check loop loop-full corewake cycles settle plots layout layout-plot clean
+.PHONY: all venv rtl test check loop loop-full corewake standby cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
 	signoff sim signoff/pll.toml cycles --corner $(CORNER)
@@ -20,12 +20,17 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Compile the modulator for co-simulation
-rtl: build/rtl/cosim_top.vvp
+rtl: build/rtl/cosim_top.vvp build/rtl/standby_top.vvp
 
 # d_cosim runs the first top module it finds, so the top is named
 build/rtl/cosim_top.vvp: rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cosim_top -o $@ rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
+
+# The standby bench runs the whole control logic around a behavioural chain
+build/rtl/standby_top.vvp: rtl/standby_top.sv rtl/pll_control.sv rtl/sequencer.sv rtl/registers.sv rtl/lock_detect.sv rtl/divider_domain.sv rtl/mash.sv rtl/modulus.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s standby_top -o $@ $^
 
 # Run the unit tests
 test: venv
@@ -46,6 +51,10 @@ loop-full: venv rtl layout
 # Wake the oscillator core from standby at every corner
 corewake: venv layout
 	signoff sim benches/corewake.toml corewake --corner typ,slow,fast
+
+# Wake from standby to relock at every corner, with the control logic's RTL
+standby: venv rtl layout
+	signoff sim benches/standby.toml standby --corner typ,slow,fast
 
 # Redraw the plots
 plots: venv

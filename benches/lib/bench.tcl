@@ -124,6 +124,17 @@ proc bench::ngspice {name} {
     if {![file readable $log]} {
         bench::fail "ngspice left no log for $name: $output"
     }
+    if {$status != 0} {
+        bench::scan_log $name
+        bench::fail "ngspice failed on $name: $output"
+    }
+    return [bench::scan_log $name $seconds]
+}
+
+# Check the log of a finished ngspice run, report its cost and return the log
+proc bench::scan_log {name {seconds ""}} {
+    variable dir
+    set log [file join $dir $name.log]
     set handle [open $log r]
     set text [read $handle]
     close $handle
@@ -136,8 +147,8 @@ proc bench::ngspice {name} {
             bench::fail "ngspice reports in $log: [string trim $line]"
         }
     }
-    if {$status != 0} {
-        bench::fail "ngspice failed on $name: $output"
+    if {$seconds eq ""} {
+        return $text
     }
     set steps 0
     foreach {match count} [regexp -all -inline {Transient timepoints = (\d+)} $text] {
