@@ -12,9 +12,9 @@ set period [expr {1.0 / $loop::reference}]
 set first_edge 2e-9
 
 # The logic starts in CLOSE, releases the divider about 60 ns in, raises the standby
-# pin 70 reference cycles after that, and drops it 20 cycles after en falls. The start
+# pin 120 reference cycles after that, and drops it 20 cycles after en falls. The start
 # level is forced onto C1 through the first 16 of those cycles.
-set lock_cycles 70
+set lock_cycles 120
 set standby_cycles 20
 set force_cycles 16
 set after_wake 5.6e-6
@@ -80,11 +80,17 @@ proc printed {text name} {
     return $value
 }
 
-set current [standby_current standby_top $coarse $medium $vlock]
-bench::figure standby_top_current_ua [format %.4g [expr {$current * 1e6}]]
-
 set model [model_figures $point $filter]
 set model_output [dict get $model output]
+set handle [open [file join $bench::dir relock_arguments.txt] w]
+puts $handle [dict get $model arguments]
+close $handle
+
+# Sweep the standby duration in the relock model, out to the long-standby refresh
+set durations {1e-6 1e-5 1e-4 1e-3 1e-2}
+bench::figures [bench::python -m measure.standby durations {*}[dict get $model arguments] \
+    --boost-cycles=$relock::boost_cycles --droop-c1=[expr {[dict get $model droop_c1] * 1e3}] \
+    --droop-vtune=[expr {[dict get $model droop_vtune] * 1e3}] --durations {*}$durations]
 bench::say "relock model: [join [lmap name {relock_standby_us relock_low_us relock_high_us} {format "%s %s" $name [printed $model_output $name]}] {, }]"
 
 # Fit the behavioural oscillator to the relock model's curve
@@ -186,8 +192,16 @@ asense \[ref_kit fb_kit mid up_kit dn_kit\] \[ref_d fb_d mid_d up_d dn_d\] sense
     append text "adrive \[[join [lmap net $outputs {string cat ${net}_d}]]\] \[[join [lmap net $outputs {
         expr {[lsearch -exact $controls $net] >= 0 ? "${net}_bridge" : $net}}]]\] drive_bridge\n"
     append text ".model drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=5p t_fall=5p\n"
+    # Hold the nets that start high at vdd through the operating point, because the bridges
+    # give 0 there and a pump and bias solved asleep need microseconds to wake.
+    append text "vstart_high start_high 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)\n"
     foreach net $controls {
-        append text "x${net}_drive $net ${net}_bridge vdd 0 sg13g2_buf_1\n"
+        if {$net in {en en_bias rst_pfd rst_div t2}} {
+            append text "b${net}_start ${net}_start 0 v = max(v(${net}_bridge), v(start_high))\n"
+            append text "x${net}_drive $net ${net}_start vdd 0 sg13g2_buf_1\n"
+        } else {
+            append text "x${net}_drive $net ${net}_bridge vdd 0 sg13g2_buf_1\n"
+        }
     }
     set sum [join [lmap bit [lrange $bits 1 end] {format "v(%s) * %d" $bit [expr {1 << [string range $bit 1 end]}]}] " + "]
     set on "min(max(v(en) / {vdd}, 0), 1)"
@@ -263,6 +277,9 @@ proc held_state {printed} {
     return [list [list $r1 $r2 $r3 $c2 $c3 $c3l $y] [lindex $releases 5] [lindex $releases 4]]
 }
 
+set current [standby_current standby_top $coarse $medium $vlock]
+bench::figure standby_top_current_ua [format %.4g [expr {$current * 1e6}]]
+
 foreach start $starts {
     set name standby_$start
     standby_deck $name $start
@@ -279,9 +296,9 @@ foreach start $starts {
         }
     }
 
-    # the relock model's time for this very wake, and its worst from the same start
+    # the relock model's time for this very wake, from C1's start and the run's own vtune
     set level [dict get $levels $start]
-    set begin [expr {$start eq "standby" ? [list $level $level [expr {$curve_lock + [dict get $model droop_vtune]}]] : [list $level $level $level]}]
+    set begin [list $level $level [printed $output vtune_at_wake_v]]
     set same [bench::python -m measure.standby model {*}[dict get $model arguments] \
         --boost-cycles=$relock::boost_cycles --held {*}$held --wake-phase $wake_phase --delay $release_delay \
         --start {*}$begin]

@@ -151,7 +151,14 @@ def run(table, *, reference, first_edge, ratio, mean_ratio, anchor, vdd, confirm
     instants = first_edge + indices * period
     excess = sampled(time, waves.column(table, "v(phase)"), instants)
     error = averaged_error_ppm(excess, target, period)
-    found = relock_index(error, confirm=confirm)
+    try:
+        found = relock_index(error, confirm=confirm)
+        relocked = 1
+    except MeasureError as problem:
+        # a run that never relocks gives its length after the wake, which fails any row it meets
+        print(f"standby: {problem}", file=sys.stderr)
+        found = error.size
+        relocked = 0
     relock_us = found * period * 1e6
 
     # output phase over the cycles before the pin rises, and over the run's last cycles
@@ -170,9 +177,10 @@ def run(table, *, reference, first_edge, ratio, mean_ratio, anchor, vdd, confirm
     # supply current over the last two cycles of standby
     figures = {
         "relock_us": relock_us,
+        "relocked": relocked,
         "wake_to_feedback_ns": (first_feedback - request) * 1e9,
         "wake_to_en_ns": (wake - request) * 1e9,
-        "first_feedback_after_edge_ns": (first_feedback - first_edge - period * round((release - first_edge) / period)) * 1e9,
+        "first_feedback_after_edge_ns": (first_feedback - first_edge - period * (round((release - first_edge) / period) + 1)) * 1e9,
         "phase_moved_ps": moved * output_period * 1e12,
         "phase_moved_deg": moved * 360.0,
         "phase_before_spread_ps": settling * output_period * 1e12,
@@ -201,6 +209,36 @@ def same_case(arguments, held, wake_phase, delay, start, boost_cycles, length=30
     case = settings.woken(held, delay, wake_phase)
     time, _, _, _ = relock.relock(plant, case, start, length=length)
     return time
+
+
+def standby_durations(arguments, droop_c1, droop_vtune, durations, boost_cycles,
+                      release_delays=relock.RELEASE_DELAYS):
+    """The relock model's worst wake after each standby duration, the droop taken in proportion to it.
+
+    droop_c1 and droop_vtune are the changes over the long-standby refresh (10 ms) in volts.
+    """
+    durations = [float(value) for value in durations]
+    if not durations or any(not (0 < value <= relock.STANDBY) for value in durations):
+        raise MeasureError(f"standby durations must lie in 0 to {relock.STANDBY:g} s")
+    plant, settings = relock._plant_and_settings(arguments, relock.WAKE_OFFSET)
+    settings = relock.replace(settings, boost_cycles=boost_cycles)
+    states = relock.held_states(settings.fraction)
+    phases = relock.wake_phases(settings.fraction)
+    keys, cases, begins = [], [], []
+    for duration in durations:
+        share = duration / relock.STANDBY
+        start = relock.starts(plant.curve, settings.ratio, droop_c1 * share, droop_vtune * share)["standby"]
+        for held in states:
+            for phase in phases:
+                for delay in release_delays:
+                    keys.append(duration)
+                    cases.append(settings.woken(held, delay, phase))
+                    begins.append(start)
+    times, _, _ = relock.relocks(plant, cases, begins)
+    worst_times = {}
+    for duration, time in zip(keys, times):
+        worst_times[duration] = max(time, worst_times.get(duration, 0.0))
+    return [worst_times[duration] for duration in durations]
 
 
 def _main(argv):
@@ -255,7 +293,19 @@ def _main(argv):
                          arguments.boost_cycles)
         print(f"model_same_case_us = {time * 1e6:.6g}")
         return
-    raise MeasureError(f"unknown command {command!r}, expected curve, run or model")
+    if command == "durations":
+        options = relock.parser("the relock model's worst wake against the standby duration")
+        options.add_argument("--boost-cycles", type=int, required=True)
+        options.add_argument("--droop-c1", type=float, required=True, help="C1 over 10 ms of standby, mV")
+        options.add_argument("--droop-vtune", type=float, required=True, help="vtune over 10 ms of standby, mV")
+        options.add_argument("--durations", type=float, nargs="+", required=True, help="standby durations, s")
+        arguments = options.parse_args(argv[1:])
+        times = standby_durations(arguments, arguments.droop_c1 * 1e-3, arguments.droop_vtune * 1e-3,
+                                  arguments.durations, arguments.boost_cycles)
+        for duration, time in zip(arguments.durations, times):
+            print(f"relock_after_{duration * 1e6:g}us_us = {time * 1e6:.6g}")
+        return
+    raise MeasureError(f"unknown command {command!r}, expected curve, run, model or durations")
 
 
 if __name__ == "__main__":

@@ -96,6 +96,8 @@ def test_known_run():
     assert figures["relock_us"] == pytest.approx(expected_relock_us(), abs=1e-9)
     assert figures["wake_to_feedback_ns"] == pytest.approx((FIRST_FEEDBACK - REQUEST) * 1e9, abs=0.15)
     assert figures["wake_to_en_ns"] == pytest.approx((WAKE - REQUEST) * 1e9, abs=0.15)
+    # the reference edge after the release is at 932 ns
+    assert figures["first_feedback_after_edge_ns"] == pytest.approx(1.4, abs=0.15)
     assert figures["phase_moved_ps"] == pytest.approx(0.25 / (MEAN * REFERENCE) * 1e12, abs=0.01)
     assert figures["phase_moved_deg"] == pytest.approx(90.0, abs=0.01)
     assert figures["standby_current_ua"] == pytest.approx(STANDBY_CURRENT * 1e6, rel=1e-6)
@@ -159,10 +161,12 @@ def test_no_wake_fails():
         measure(values)
 
 
-def test_short_run_fails():
-    print("standby: a run that ends before its relock is confirmed is refused")
-    with pytest.raises(MeasureError):
-        measure(table(end=WAKE + 3.6e-6))
+def test_short_run_reads_as_not_relocked():
+    print("standby: a run that ends before its relock is confirmed reads as not relocked, at its whole length")
+    figures = measure(table(end=WAKE + 3.6e-6))
+    assert figures["relocked"] == 0
+    assert figures["relock_us"] >= 3.5
+    assert measure(table())["relocked"] == 1
 
 
 def test_garbled_file_fails(tmp_path):
@@ -194,3 +198,11 @@ def test_curve_expression_follows_the_model():
     for value in (0.2, 0.3, 0.52, 0.9, 1.0):
         assert eval(expression, {"v": value}) == pytest.approx(curve(value), rel=1e-12)
     assert eval(expression, {"v": 0.2}) < curve(0.3) < eval(expression, {"v": 0.52})
+
+
+def test_durations_must_lie_inside_the_refresh():
+    print("standby: a standby longer than the 10 ms refresh, or of no length, is refused")
+    with pytest.raises(MeasureError):
+        standby.standby_durations(None, 0.02, 0.02, [2e-2], 300)
+    with pytest.raises(MeasureError):
+        standby.standby_durations(None, 0.02, 0.02, [0.0], 300)
