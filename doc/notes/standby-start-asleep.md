@@ -10,4 +10,4 @@ The bench, not the design. The logic's levels reach the analog side through dac_
 
 ## Fix
 
-The bench holds en, en_bias, rst_pfd, rst_div and the top trim bit at vdd through the operating point and the first 0.5 ns, where the logic's own levels take over with the same values. The pump and bias then start awake, as the settling run's tie cells start them, and the 150 ns check deck showed up pulses adding charge again. The stretch before standby was also lengthened from 70 to 120 reference cycles, because the loop still rings there from its close.
+The bench holds en, en_bias, rst_pfd, rst_div and the top trim bit at vdd through the operating point and the first 0.5 ns, where the logic's own levels take over with the same values. The pump and bias then start awake, as the settling run's tie cells start them, and in a 300 ns check deck each up pulse raised the pump node by 40 to 100 mV, where before it lowered it by about 50 mV. The stretch before standby was also lengthened from 70 to 120 reference cycles, because the loop still rings there from its close.
