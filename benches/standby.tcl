@@ -246,7 +246,7 @@ wrdata $name.dat v(phase) v(divphase) v(en) v(standby) v(rst_div) v(fb) v(vtune)
 }
 
 # Run ngspice on one deck, whose log also holds what the logic prints
-proc run_deck {name} {
+proc run_deck {name {retry 1}} {
     set dir $bench::dir
     set start [clock milliseconds]
     bench::say "ngspice $name"
@@ -257,6 +257,23 @@ proc run_deck {name} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     if {![file readable [file join $dir $name.log]]} {
         bench::fail "ngspice left no log for $name: $output"
+    }
+
+    # Run once more at a 40 ps limit after a step failure, because the bias block's
+    # bipolar stopped the slow corner's run with timestep too small at 202 ns at 50 ps.
+    set handle [open [file join $dir $name.log] r]
+    set log [read $handle]
+    close $handle
+    if {$retry && [regexp {Timestep too small} $log]} {
+        bench::say "$name stopped with timestep too small, running it again at a 40 ps step limit"
+        set handle [open [file join $dir $name.cir] r]
+        set deck [read $handle]
+        close $handle
+        regsub {(?n)^(tran 10p \S+ 0) \S+$} $deck {\1 40e-12} deck
+        set handle [open [file join $dir $name.cir] w]
+        puts -nonewline $handle $deck
+        close $handle
+        return [run_deck $name 0]
     }
     set text [bench::scan_log $name $seconds]
     if {$status != 0} {

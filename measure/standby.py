@@ -146,7 +146,8 @@ def run(table, *, reference, first_edge, ratio, mean_ratio, anchor, vdd, confirm
 
     # reference edges from the wake's to the end of the run
     wake_index = math.floor((wake - first_edge) / period)
-    last_index = math.floor((time[-1] - first_edge) / period)
+    # keep the last edge inside the run when the run ends on an edge
+    last_index = math.floor((time[-1] - first_edge) / period * (1 - 1e-12))
     indices = np.arange(wake_index, last_index + 1)
     instants = first_edge + indices * period
     excess = sampled(time, waves.column(table, "v(phase)"), instants)

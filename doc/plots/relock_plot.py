@@ -13,8 +13,10 @@ import numpy as np
 from model import waves
 
 HERE = pathlib.Path(__file__).resolve().parent
-RUNS = HERE.parent.parent / "build" / "signoff" / "standby.sim.standby" / "spec" / "standby"
-STARTS = (("standby", "after 10 ms of droop"), ("low", "from 0.3 V"), ("high", "from 0.9 V"))
+RUNS = HERE.parent.parent / "build" / "signoff" / "standby-run" / "spec" / "standby"
+STARTS = {"standby": "after 10 ms of droop", "low": "from 0.3 V", "high": "from 0.9 V"}
+CORNERS = {"typ": "typical", "slow": "slow", "fast": "fast"}
+SUPPLIES = {"typ": 1.2, "slow": 1.14, "fast": 1.26}
 
 
 def read_errors(path):
@@ -41,14 +43,23 @@ def wake_vtune(path, vdd):
     return (time[::10] - rises[0]) * 1e6, waves.column(table, "v(vtune)")[::10]
 
 
-def plot(folder, corner, vdd, output):
+def plot(runs, output):
+    """One trace for each run folder and start that the bench left."""
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=True)
-    for index, (start, label) in enumerate(STARTS):
-        colour = f"C{index}"
-        time, vtune = wake_vtune(folder / f"standby_{start}.dat", vdd)
-        upper.plot(time, vtune, color=colour, linewidth=0.8, label=label)
-        time, error = read_errors(folder / f"standby_{start}.errors.txt")
-        lower.semilogy(time, np.maximum(np.abs(error), 1e-2), color=colour, linewidth=0.8, label=label)
+    drawn = 0
+    for corner, folder in runs:
+        for start, label in STARTS.items():
+            if not (folder / f"standby_{start}.errors.txt").exists():
+                continue
+            colour = f"C{drawn}"
+            name = f"{CORNERS.get(corner, corner)}, {label}"
+            time, vtune = wake_vtune(folder / f"standby_{start}.dat", SUPPLIES.get(corner, 1.2))
+            upper.plot(time, vtune, color=colour, linewidth=0.8, label=name)
+            time, error = read_errors(folder / f"standby_{start}.errors.txt")
+            lower.semilogy(time, np.maximum(np.abs(error), 1e-2), color=colour, linewidth=0.8, label=name)
+            drawn += 1
+    if drawn == 0:
+        raise waves.MeasureError("no standby run found in the folders given")
     upper.set_xlim(-0.5, 5.6)
     upper.set_ylabel("vtune (V)")
     upper.legend(fontsize=8)
@@ -56,8 +67,8 @@ def plot(folder, corner, vdd, output):
     lower.axvline(5, color="black", linestyle=":", linewidth=0.8)
     lower.set_ylim(0.1, 1e5)
     lower.set_xlabel("time from the wake (us)")
-    lower.set_ylabel("frequency error over 64 cycles (ppm)")
-    upper.set_title(f"Relock from standby, {corner} corner (transistor front end, behavioural oscillator and chain)",
+    lower.set_ylabel("|frequency error| over 64 cycles (ppm)")
+    upper.set_title("Relock from standby, standby bench (transistor front end and bias)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
@@ -66,15 +77,14 @@ def plot(folder, corner, vdd, output):
 
 def main(argv):
     options = argparse.ArgumentParser(description=__doc__)
-    options.add_argument("--corner", default="typ")
-    options.add_argument("--vdd", type=float, default=1.2)
-    options.add_argument("--folder", type=pathlib.Path, help="run folder, by default the corner's under build/signoff")
+    options.add_argument("--run", nargs=2, action="append", metavar=("CORNER", "FOLDER"),
+                         help="a corner and its run folder, by default each corner's under build/signoff")
     options.add_argument("--output", type=pathlib.Path, default=HERE / "relock_transient.png")
     arguments = options.parse_args(argv)
-    folder = arguments.folder or RUNS / arguments.corner
-    print(f"relock_plot: drawing {arguments.output} from {folder}")
-    plot(folder, {"typ": "typical", "slow": "slow", "fast": "fast"}.get(arguments.corner, arguments.corner),
-         arguments.vdd, arguments.output)
+    runs = [(corner, pathlib.Path(folder)) for corner, folder in arguments.run] if arguments.run else \
+        [(corner, RUNS / corner) for corner in CORNERS]
+    print(f"relock_plot: drawing {arguments.output} from {', '.join(str(folder) for _, folder in runs)}")
+    plot(runs, arguments.output)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
 | vtune at the release against C1's standby level | within 5 mV | 0.978 | 0.704 | 1.45 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
+| Relock from standby after 10 ms of droop, transistor front end with the logic's RTL (project row) | at most 5 us | over 5.62 (open) | XXSLOWROW | XXFASTROW | standby (`make standby`, outside CI), schematic and behavioural |
+| Relock of the transistor run against the model's same wake (project row) | at most 20% | over 30 (open) | | | standby (`make standby`, outside CI), schematic and model |
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
@@ -183,6 +185,41 @@ The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference e
 
 With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) is the worst case of 4.49 us rounded up. The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`), and the oscillator's tail is still short after a wake (corewake bench), a recovery that the model does not carry (`signoff/pending`, lock-after-wake and the corewake rows).
 
+### Standby on transistors
+
+The standby bench (`benches/standby.tcl`, run by `make standby` and kept out of CI for its cost) wakes the loop with the front end on transistors (refbuf, detector, pump, filter, varactor and bias) and the whole control logic's RTL through d_cosim (`rtl/standby_top.sv` around `pll_control`), so en, en_bias, rst_pfd, rst_div, hold, boost, preset, trim and the modulus come from the logic as the product drives them. The oscillator is behavioural and follows the relock model's tuning curve of the searched band at that corner (tank transients at 0.3 to 0.9 V with the divider load), and it stops while en is low. The divider chain is behavioural too. It counts the oscillator's cycles from the release with the moduli that the logic presents, each one period late as the chain takes them, and its first edge comes 0.75 ns after the reference edge of the release, the middle of the relock model's three delays. The logic's lock detector reads the transistor detector's up and dn.
+
+Each run places the logic in CLOSE with the codes and trim chosen, as the gain step leaves it, and lets it release the divider from the lock voltage. The standby pin rises 120 reference cycles after that release. The logic gates the modulator, holds the detector in reset, opens the hold switch and takes en low. The pin falls 20 cycles after en, and through the first 16 of those cycles C1 and the pump node are pulled to the start with C1's lower plate at ground. The start is the lock voltage plus the hold bench's 10 ms droop of C1 (the worse of its two ends), or vtune at 0.3 or 0.9 V. The logic then wakes, releases the divider on the 16th reference edge, boosts the pump for 300 cycles and raises lock after its timer. The run ends 5.6 us after the wake.
+
+Relock is judged as the model judges it, on the oscillator's frequency over the 64 reference cycles that end at each edge, counted from the reference edge that raises en. The error must stay under 10 ppm from the relock to the end of the run, with at least 50 reference cycles after it (the model asks for 300). A run that never meets this reads as its whole length after the wake, which fails the row. For the same wake the bench also runs the relock model with the modulator state that the logic held, its wake phase, the 0.75 ns delay and the run's start, and prints the model's worst over its 1,152 cases for that start.
+
+The run's step limit is 50 ps. Every edge of the run, the behavioural feedback edge included, is placed by that limit, so the feedback edges move by 5 to 13 ps from cycle to cycle as they do in the settling run at 50 ps (`doc/notes/settle-run-cost.md`). An edge error of 10 ps moves about 1 fC of pump charge, which the filter turns into a vtune step of about 25 uV. The frequency error is read from the behavioural oscillator's phase, which the simulator integrates between time points without any edge, so the grid enters the relock time only through those charges.
+
+The figures below come from `signoff sim benches/standby.toml standby --corner typ,slow,fast` with only the start after 10 ms of droop (`STANDBY_STARTS=standby`), transistor front end and bias with the logic's RTL, behavioural oscillator and chain, and the model figures from the same bench's decks at each corner. The measurement of the typical run was repeated by hand with `python -m measure.standby run` after the bench's own call stopped on an edge that fell on the run's last time point (since fixed). A corner left blank did not finish in this run.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Relock after 10 ms of droop, transistor run (us) | over 5.62 (14 ppm at the end, open) | XXSLOW | XXFAST |
+| Relock model, the same wake (us) | 4.31 | | |
+| Relock model, worst of 1,152 wakes from that start (us) | 4.36 | 4.41 | 4.39 |
+| Relock model after 1 us, 10 us, 100 us, 1 ms and 10 ms of standby, droop in proportion (us) | 4.36 each | 4.41 each | 4.39 each |
+| Wake request to the first feedback edge (ns) | 200.7 | | |
+| First feedback edge after the reference edge (ns) | 1.22 | | |
+| Lock after the wake request, logic's own (us) | 4.54 | | |
+| Output phase after the wake against before standby (ps, at the divider input's half rate) | +85.3 (48 deg) | | |
+| Its spread over the 16 cycles before standby (ps) | 5.5 | | |
+| Supply current in standby, front end and bias in the run (uA) | 1286 | | |
+| Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 |
+| CPU minutes of the run | 29.7 | | |
+
+Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended, against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85 ps (48 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, so the phase is kept to the modulator's step, and what is left is the loop's own settling at the end of the run, which had not relocked. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
+
+`doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders.
+
+![Relock from standby](doc/plots/relock_transient.png)
+
+The run leaves out the oscillator core's own wake recovery, which the corewake bench finds (its tail current short by 4 to 12% 160 ns after en and recovering over microseconds), because the behavioural oscillator runs on its curve as soon as en rises. It also leaves out the divider chain's first period on transistors (see wake-divider-phase in `signoff/pending`), the output buffers, and the temperature and leakage of a real 10 ms standby, which comes in only as the hold bench's droop on C1. vtune starts from the replica buffer's own level at each start, so its offset from C1 is the transistors' and not the hold bench's.
+
 ## Logic
 
 The control logic is SystemVerilog under `rtl/`, with `pll_control` as its top. The sequencer, registers, band search and lock detector run on ref_clk. The modulator and the edge counters run on fb with asynchronous reset, and their counts reach ref_clk through two-flop synchronisers with a request and acknowledge, or in Gray code. The logic testbench (`benches/logic.tcl`) runs cocotb on Icarus around a behavioural tank, divider, detector, pump and filter, and the reset test (`benches/reset.tcl`) runs Icarus with the divider clock stopped.
@@ -259,6 +296,7 @@ A write to INT or FRAC is taken, and restarts the search, only if every modulus 
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
 | `make corewake` | Wakes the oscillator core from standby at every corner (`corewake` bench, kept out of CI for its cost). |
+| `make standby` | Wakes the loop from standby to relock at every corner on the front end's transistors with the control logic's RTL (`standby` bench, kept out of CI for its cost). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
 | `make layout` | Draws the medium bank into `build/gds/medium_bank.gds` with KLayout's Python (`$PYTHON_EXE`). `make check` runs it first. |
 | `make layout-plot` | Redraws `doc/plots/medium_bank_layout.png` from that GDS. |
@@ -285,6 +323,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
 | refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
+| standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 6.7 us at a 50 ps step limit | about 10,000, then 260,000 a run | about 10, then 29.7 a run at typical (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |
