@@ -212,7 +212,7 @@ The figures below come from `signoff sim benches/standby.toml standby --corner t
 | Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 |
 | CPU minutes of the run | 29.7 | | 33.0 |
 
-Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85 ps at typical and 115 ps at fast (48 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, so the phase is kept to the modulator's step, and what is left is the loop's own settling at the end of the run, which had not relocked. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
+Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85 ps at typical and 115 ps at fast (48 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, but neither run had relocked at its end, so the loop's own settling is part of that figure, and a longer run is needed to tell it from a phase that the wake leaves. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
 
 `doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders (typical and fast).
 
