@@ -56,8 +56,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
 | vtune at the release against C1's standby level | within 5 mV | 0.978 | 0.704 | 1.45 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
-| Relock from standby after 10 ms of droop, transistor front end with the logic's RTL (project row) | at most 5 us | over 5.62 (open) | not run | over 5.62 (open) | standby (`make standby`, outside CI), schematic and behavioural |
-| Relock of the transistor run against the model's same wake (project row) | at most 20% | over 30 (open) | not run | over 29.8 (open) | standby (`make standby`, outside CI), schematic and model |
+| Relock from standby after 10 ms of droop, transistor front end with the logic's RTL (project row) | at most 5 us | over 5.62 (open) | over 5.62 (open) | over 5.62 (open) | standby (`make standby`, outside CI), schematic and behavioural |
+| Relock of the transistor run against the model's same wake (project row) | at most 20% | over 30 (open) | over 29.5 (open) | over 29.8 (open) | standby (`make standby`, outside CI), schematic and model |
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
@@ -195,26 +195,26 @@ Relock is judged as the model judges it, on the oscillator's frequency over the 
 
 The run's step limit is 50 ps. Every edge of the run, the behavioural feedback edge included, is placed by that limit, so the feedback edges move by 5 to 13 ps from cycle to cycle as they do in the settling run at 50 ps (`doc/notes/settle-run-cost.md`). An edge error of 10 ps moves about 1 fC of pump charge, which the filter turns into a vtune step of about 25 uV. The frequency error is read from the behavioural oscillator's phase, which the simulator integrates between time points without any edge, so the grid enters the relock time only through those charges.
 
-The figures below come from `signoff sim benches/standby.toml standby --corner typ,slow,fast` with only the start after 10 ms of droop (`STANDBY_STARTS=standby`), transistor front end and bias with the logic's RTL, behavioural oscillator and chain, and the model figures from the same bench's decks at each corner. The measurement of the typical run was repeated by hand with `python -m measure.standby run` after the bench's own call stopped on an edge that fell on the run's last time point (since fixed), and the model's same wake was run by hand for it with `python -m measure.standby model`. The slow corner's run stopped with timestep too small at 202 ns at the 50 ps limit and was running again at 40 ps when these figures were taken, so its column holds only the figures made before the run.
+The figures below come from `signoff sim benches/standby.toml standby --corner typ,slow,fast` with only the start after 10 ms of droop (`STANDBY_STARTS=standby`), transistor front end and bias with the logic's RTL, behavioural oscillator and chain, and the model figures from the same bench's decks at each corner. The measurement of the typical run was repeated by hand with `python -m measure.standby run` after the bench's own call stopped on an edge that fell on the run's last time point (since fixed), and the model's same wake was run by hand for it with `python -m measure.standby model`. The slow corner's run stopped with timestep too small in the bias block's bipolar at 202 ns at the 50 ps limit, and the bench ran it again at 40 ps (`signoff sim ... --corner slow`, its own folder).
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Relock after 10 ms of droop, transistor run (us) | over 5.62 (14 ppm at the end, open) | | over 5.62 (16 ppm at the end, open) |
-| Relock model, the same wake (us) | 4.31 | | 4.33 |
+| Relock after 10 ms of droop, transistor run (us) | over 5.62 (14 ppm at the end, open) | over 5.62 (17 ppm at the end, open) | over 5.62 (16 ppm at the end, open) |
+| Relock model, the same wake (us) | 4.31 | 4.34 | 4.33 |
 | Relock model, worst of 1,152 wakes from that start (us) | 4.36 | 4.41 | 4.39 |
 | Relock model after 1 us, 10 us, 100 us, 1 ms and 10 ms of standby, droop in proportion (us) | 4.36 each | 4.41 each | 4.39 each |
-| Wake request to the first feedback edge (ns) | 200.7 | | 200.7 |
-| First feedback edge after the reference edge (ns) | 1.22 | | 1.18 |
-| Lock after the wake request, logic's own (us) | 4.54 | | 4.54 |
-| Output phase after the wake against before standby (ps, at the divider input's half rate) | +85.3 (48 deg) | | +115.3 (65 deg) |
-| Its spread over the 16 cycles before standby (ps) | 5.5 | | 5.4 |
-| Supply current in standby, front end and bias in the run (uA) | 1286 | | 1444 |
+| Wake request to the first feedback edge (ns) | 200.7 | 200.7 | 200.7 |
+| First feedback edge after the reference edge (ns) | 1.22 | 1.26 | 1.18 |
+| Lock after the wake request, logic's own (us) | 4.54 | 4.54 | 4.54 |
+| Output phase after the wake against before standby (ps, at the divider input's half rate) | +85.3 (48 deg) | +69.6 (39 deg) | +115.3 (65 deg) |
+| Its spread over the 16 cycles before standby (ps) | 5.5 | 5.3 | 5.4 |
+| Supply current in standby, front end and bias in the run (uA) | 1286 | 1152 | 1444 |
 | Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 |
-| CPU minutes of the run | 29.7 | | 33.0 |
+| CPU minutes of the run | 29.7 | 29.4 (at 40 ps) | 33.0 |
 
-Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85 ps at typical and 115 ps at fast (48 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, but neither run had relocked at its end, so the loop's own settling is part of that figure, and a longer run is needed to tell it from a phase that the wake leaves. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
+Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (17 ppm at slow and 16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85, 70 and 115 ps at typical, slow and fast (48, 39 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, but no run had relocked at its end, so the loop's own settling is part of that figure, and a longer run is needed to tell it from a phase that the wake leaves. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
 
-`doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders (typical and fast).
+`doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders.
 
 ![Relock from standby](doc/plots/relock_transient.png)
 
@@ -323,7 +323,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
 | refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
-| standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7 and 33.0 a run at typical and fast (outside CI) |
+| standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The standby bench's typical run from the start after 10 ms of droop did not relock within its 5.6 us after the wake. The frequency error over 64 reference cycles was under 10 ppm (5.5 ppm) 3.1 us after the wake, while boost was still on. Boost ends 316 reference cycles after the wake, and the error then swung to +780 and -790 ppm and was still 14 ppm at the end of the run. The relock model gives 4.31 us for the same wake (held modulator state, wake phase 57344, 0.75 ns release delay, the run's start) and 4.36 us as its worst over 1,152 cases from that start. The fast run ended the same way, 16 ppm at its end against the model's 4.33 us.
+The standby bench's typical run from the start after 10 ms of droop did not relock within its 5.6 us after the wake. The frequency error over 64 reference cycles was under 10 ppm (5.5 ppm) 3.1 us after the wake, while boost was still on. Boost ends 316 reference cycles after the wake, and the error then swung to +780 and -790 ppm and was still 14 ppm at the end of the run. The relock model gives 4.31 us for the same wake (held modulator state, wake phase 57344, 0.75 ns release delay, the run's start) and 4.36 us as its worst over 1,152 cases from that start. The slow and fast runs ended the same way, 17 and 16 ppm at their ends against the model's 4.34 and 4.33 us.
 
 ## Cause
 

@@ -8,4 +8,4 @@
 | lock.png | the settling run after a phase step (behavioural oscillator and dividers, transistor detector, pump and filter), and vtune and pump current of the whole transistor loop started in lock (schematic) |
 | phase_noise.png | phase noise by source at the quadrature clock from the model bench at typical (model estimate from the impulse sensitivity and .noise) |
 | medium_bank_layout.png | the drawn medium bank from build/gds/medium_bank.gds in the kit's layer colours, drawn by layout_plot.py (`make layout-plot`) |
-| relock_transient.png | vtune and the oscillator's frequency error over 64 reference cycles after a wake from the start after 10 ms of droop, from the typical and fast runs of the standby bench (transistor front end and bias, control logic's RTL, behavioural oscillator and chain), drawn by relock_plot.py from the bench's run folder |
+| relock_transient.png | vtune and the oscillator's frequency error over 64 reference cycles after a wake from the start after 10 ms of droop, from the standby bench's runs at every corner (transistor front end and bias, control logic's RTL, behavioural oscillator and chain), drawn by relock_plot.py from the bench's run folder |
