@@ -16,7 +16,7 @@ define follow
 	sleep 1; kill $$follower; exit $$status
 endef
 
-.PHONY: all venv rtl test check loop loop-full corewake crossings flow cycles settle plots layout layout-plot clean
+.PHONY: all venv rtl test check loop loop-full corewake standby crossings flow cycles settle plots layout layout-plot clean
 
 all: venv rtl layout
 	$(call follow,signoff sim signoff/pll.toml cycles --corner $(CORNER))
@@ -31,12 +31,17 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Compile the modulator for co-simulation
-rtl: build/rtl/cosim_top.vvp
+rtl: build/rtl/cosim_top.vvp build/rtl/standby_top.vvp
 
 # d_cosim runs the first top module it finds, so the top is named
 build/rtl/cosim_top.vvp: rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cosim_top -o $@ rtl/cosim_top.sv rtl/mash.sv rtl/modulus.sv
+
+# The standby bench runs the whole control logic around a behavioural chain
+build/rtl/standby_top.vvp: rtl/standby_top.sv rtl/pll_control.sv rtl/sequencer.sv rtl/registers.sv rtl/lock_detect.sv rtl/divider_domain.sv rtl/mash.sv rtl/modulus.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s standby_top -o $@ $^
 
 # Run the unit tests
 test: venv
@@ -63,6 +68,10 @@ crossings: venv layout
 # Run the logic through the kit's OpenROAD flow and time it at slow and fast
 flow: venv
 	$(call follow,tclsh benches/flow.tcl)
+
+# Wake from standby to relock at every corner, with the control logic's RTL
+standby: venv rtl layout
+	$(call follow,signoff sim benches/standby.toml standby --corner typ$(comma)slow$(comma)fast)
 
 # Redraw the plots
 plots: venv
