@@ -111,8 +111,8 @@ The figures come from these runs:
 | Phase margin (deg) | at least 50 | 62.3 | 60.6 | 61.2 | CI model, model fed by the schematic |
 | Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.0 | -48.0 | -44.7 (missed) | CI model, model fed by the schematic |
 | Power in lock (mW) | at most 90 | 15.7 | 12.6 | 19.2 | CI cycles, schematic and extracted bank |
-| Hold error after a phase step, whole transistor loop (ps) | at most 20 | LOOPFULL_HOLD | | | loop-full, schematic and extracted bank |
-| Model against the whole transistor loop (% of the step) | at most 20 | LOOPFULL_AGREE | | | loop-full, model and schematic |
+| Hold error after a phase step, whole transistor loop (ps) | at most 20 | no completed run yet (unmet) | | | loop-full, schematic and extracted bank |
+| Model against the whole transistor loop (% of the step) | at most 20 | no completed run yet (unmet) | | | loop-full, model and schematic |
 | Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.51 | 1.54 | 2.43 | CI settle, schematic and behavioural |
 | Model against the settling run (% of the step) | at most 20 | 14.6 | 11.8 | 19.8 | CI settle, model and schematic |
 | Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
@@ -128,7 +128,20 @@ The project adds its own rows to these, for example the chain's modulus window, 
 
 ## Standby and relock
 
-STANDBY_SECTION
+Relock is counted from the wake request until the oscillator's frequency, averaged over the 64 reference cycles that end at each edge, stays within 10 ppm of the target. The specification's relock row comes from the model, which steps the loop with the measured pump, bleed, reset path and filter, the searched band's curve and the modulator's sequence, over 1,152 wake cases from three starts (CI model bench, model fed by the schematic).
+
+| Figure | Typical | Slow | Fast | Run, source |
+|---|---|---|---|---|
+| Relock, worst of the three starts (us, at most 5) | 4.36 | 4.47 | 4.40 | CI model, model |
+| Relock after 1 us to 10 ms of standby, droop in proportion (us) | 4.36 | 4.41 | 4.39 | standby, model |
+| Standby droop over 10 ms from either end of the window (mV, at most 150) | 17.6 | 23.3 | 37.3 | hold bench through `signoff sim` after the buffer's select PMOS, schematic |
+| Wake request to the first feedback edge (ns) | 200.7 | 200.7 | 200.7 | standby, schematic front end and RTL |
+| lock after the wake request (us) | 4.54 | 4.54 | 4.54 | standby, RTL |
+| Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 | standby, schematic |
+| Relock after 10 ms of droop, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, schematic front end, behavioural oscillator and chain |
+| Output phase after the wake against before standby (ps) | +85 | +70 | +115 | standby, as above, not yet relocked |
+
+The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. In that run the loop reached 5.5 ppm under boost 3.1 us after the wake at typical, but the end of boost moved vtune by about 200 mV and the frequency by up to 790 ppm, and the error was still 14 to 17 ppm when the run ended at 5.62 us. The relock model does not show this step, and its cause is not found yet (`doc/notes/standby-boost-end-relock.md`). Until it is, you should treat the 5 us relock as a model figure that the transistor front end does not yet confirm, and wait for lock, which the logic raises 4.54 us after the request, before you use the clocks. The output phase figures include the loop's own settling for the same reason. The run leaves out the oscillator core's own wake recovery, which the corewake bench finds (tail current 4 to 12% short 160 ns after en).
 
 ## Corner crossings
 
@@ -174,7 +187,9 @@ Phase noise by source at the quadrature clock, typical corner, model estimate (`
 
 ![Phase noise by source](plots/phase_noise.png)
 
-RELOCK_PLOT
+Relock from standby after 10 ms of droop at every corner, transistor front end and RTL with a behavioural oscillator (standby run, `doc/plots/relock_transient.png`):
+
+![Relock transient](plots/relock_transient.png)
 
 The drawn medium bank (`doc/plots/medium_bank_layout.png`):
 
@@ -190,9 +205,10 @@ These figures miss the specification or are not yet measured. Each is listed in 
 | Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
 | Oscillator frequency over ten cycles in lock, slow | 155.9 ppm, against 100 ppm | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
 | Drift of the time error over the settling run's last microsecond, slow and fast | 5.52 and 6.62 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
-| Hold error and model agreement of the whole transistor loop | LOOPFULL_STATUS | The run takes hours, so it is outside CI, and the rows stay listed. |
+| Hold error and model agreement of the whole transistor loop | no completed run yet | The run takes hours, so it is outside CI, and the rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
 | Oscillator core after a wake | tail current 93.1, 88.0 and 96.3% and frequency 1059 to 1707 ppm off 160 ns after en (corewake) | The tail gates refill through their filter over microseconds, and the relock model does not carry this recovery. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
+| Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. Only the start after 10 ms of droop has been run. |
 
 The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take over 400 CPU minutes in CI, against the 200 aimed at.
