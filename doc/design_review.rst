@@ -398,3 +398,8 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
      - Serious
      - Not fixed. The register's timing against the first cell must be reworked. Ratios 12 and 20 count correctly there.
      - make crossings (chain); chain-crossing-ss-bcs in signoff/pending.
+   * - 51
+     - With the front end on transistors and the logic's RTL driving the wake, the end of boost moves vtune by about 200 mV and the frequency by up to 790 ppm, so the loop has not relocked 5.62 us after the wake at any corner, against the relock model's 4.31 to 4.34 us for the same wake. The model's boost end shows no such step.
+     - Serious
+     - Not fixed. The boost switch on R1 and the boosted pump mirror turning off are the candidates, and the next standby run must save their currents.
+     - standby bench (make standby, outside CI); standby-relock and standby-model-agreement in signoff/pending.
