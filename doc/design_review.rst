@@ -403,3 +403,8 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
      - Serious
      - Not fixed. The boost switch on R1 and the boosted pump mirror turning off are the candidates, and the next standby run must save their currents.
      - standby bench (make standby, outside CI); standby-relock and standby-model-agreement in signoff/pending.
+   * - 52
+     - The whole transistor loop after a 150 ps phase step settles about three times faster and far less damped than the model (undershoot of about 37 ps of a 96 ps step at 0.27 us), so the model's fitted step is 19.7 ps and the comparison cannot be made. The settling run with a behavioural oscillator agrees with the model within 11.8 to 19.8%.
+     - Serious
+     - Not fixed. The gain that the transistor oscillator, the chain or the shared bias lines add must be found and carried in the model.
+     - make loop-full at typical (outside CI); lock_typical and model_agreement_typical in signoff/pending.

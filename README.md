@@ -21,7 +21,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review (after the flow, the crossings and the standby bench were merged), unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic and extracted bank |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 52.4 | 155.9 (open) | 58.1 | cycles, schematic and extracted bank |
-| Mean net pump charge a judged cycle | within 10 fC | -8.99 | -5.07 | -8.71 | cycles, schematic and extracted bank |
-| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.512 | 1.54 | 2.43 | settle, schematic and behavioural |
-| Model against the settling run | at most 20% | 14.6 | 11.8 | 19.8 | settle, model and schematic |
-| Drift of the time error over the settling run's last microsecond | within 5 ps | 3.80 | 5.52 (open) | 6.62 (open) | settle, schematic and behavioural |
-| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.646 | 0.248 | 0.674 | settle, schematic and behavioural |
-| Hold error after a phase step, whole transistor loop | at most 20 ps | open |  |  | loop (`make loop-full`), not run |
-| Model against the whole transistor loop | at most 20% | open |  |  | loop (`make loop-full`), not run |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.2 | 156.2 (open) | 56.9 | cycles, schematic and extracted bank |
+| Mean net pump charge a judged cycle | within 10 fC | -8.94 | -5.09 | -8.74 | cycles, schematic and extracted bank |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.524 | 1.54 | 2.07 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 14.9 | 11.8 | 19.8 | settle, model and schematic |
+| Drift of the time error over the settling run's last microsecond | within 5 ps | 4.46 | 5.51 (open) | 6.01 (open) | settle, schematic and behavioural |
+| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.641 | 0.247 | 0.676 | settle, schematic and behavioural |
+| Hold error after a phase step, whole transistor loop | at most 20 ps | 3.95 (open, not printed by the bench) |  |  | loop (`make loop-full`, outside CI) on the commit that sizes the run from the model, schematic and extracted bank, read from its waveform by `doc/plots/loop_step_plot.py` |
+| Model against the whole transistor loop | at most 20% | not measured (open): the fitted step is 19.7 ps of 150 |  |  | loop (`make loop-full`, outside CI), model and schematic |
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
 | First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
 | Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
@@ -87,6 +87,12 @@ The flow rows come from `signoff sim signoff/pll.toml flow` on the commit that t
 The settling run fits a behavioural oscillator to the loaded tank's frequency at vlo, vmid and vhi of the searched band at its own corner, and its behavioural divider runs at the mean ratio of 31.25 with no modulator, so quantization noise is not in that run. The detector, pump, filter, varactor load, receiver and bias are transistors. It lasts 4 us at a 20 ps step limit, and its hold window and drift are judged over its end. At 50 ps the step grid moved the feedback buffer's delay by 5 to 13 ps from cycle to cycle and made 29.8 ps of drift at fast (`doc/notes/settle-run-cost.md`), so the run now also prints that delay's spread. At 20 ps the time error still creeps by 3.8, 5.5 and 6.6 ps over the last microsecond at typical, slow and fast with the drawn bank while vtune holds within 0.5 mV, and the part that moves is not found (`doc/notes/settle-drift-4us.md`).
 
 The ten-cycle run starts the whole transistor loop from the band that a search on the loaded tank selects. A first whole-loop run, held in reset for 46 ns, times the oscillator over the two whole divider periods after the paired feedback edge and shifts the band's tuning curve to it. The reference is then placed so that the judged time errors, less the modulator's accumulated quantization, average at the balance point that the switching pump keeps, measured by the detector and pump at two time errors, and the ten reference cycles after the first are judged. The first divider period after the kick runs slow of the rest, so it is left out (`doc/notes/cycles-start-frequency.md`). The modulator runs from its RTL through d_cosim. A pump correction is judged against the cycle before it (`doc/notes/cycles-sign-reference.md`).
+
+The whole transistor loop after a phase step is `make loop-full`, outside CI. The run is sized from the model: the loop's zero leaves a slow tail after the undershoot, so the bench asks `model/loop_plan.py` for the time after which the model's residual stays inside the 20 ps hold bar and adds the 32-cycle hold window. With a 150 ps step at typical that gave 1.01 us and a run of 1.33 us after the step. Its one run so far, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers, schematic and extracted bank), took 249,127 time steps at 42.4 ms a step for the loop deck, about 3.2 hours on one core with the operating point and the start run, on a machine that ran other jobs beside it.
+
+The loop settled and held. Read from its waveform by `doc/plots/loop_step_plot.py`, the time error less quantization started 96 ps late of its final value (not the 150 ps placed, because the start run's frequency correction and the placement are not exact), fell through an undershoot of about 37 ps at 0.27 us and held within 3.95 ps peak to peak over the last 32 cycles. The response is far faster and less damped than the model's. Fitted with the measured gain, pump current and filter, the model's step came out at 19.7 ps, under the 20 ps that the comparison needs, so the bench stopped without printing its figures and both rows read as not measured. Of the model loops with one to six times the measured gain, four times (2.1 MHz, 41 degrees) fits best, with a largest difference of 37% of the step. The settling run, whose oscillator and dividers are behavioural, agrees with the model within 14.9%, so the difference lies in the transistor oscillator, the divider chain or their coupling to the pump and bias, and it is not found yet (`doc/notes/loop-full-model-agreement.md`).
+
+![Whole transistor loop after a phase step](doc/plots/loop_step.png)
 
 Block figures that no row judges, from the same runs:
 
@@ -370,35 +376,35 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that keeps the first output buffer and lengthens the start run. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 97 minutes in all (4 for the unit tests, 75 for the spec stage and 18 for the three planted faults). The benches took 421 CPU minutes of ngspice, plus about half a minute a corner of the relock model's Python, far over the 200 aimed at, and the medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would pass the 120-minute limit (ci-cost in `signoff/pending`).
+The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that adds the boost-end step to the design review. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 61 minutes in all (2 for the unit tests, 43 for the spec stage with the flow, and 9 for the three planted faults). The benches took 230 CPU minutes of ngspice, 27 of the flow and about 4 of the logic bench, plus about half a minute a corner of the relock model's Python, over the 200 aimed at. The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The same benches took about 1.8 times as long in the earlier clean-clone run on a machine that was busier, so these figures move with the machine. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would need about 130 minutes for the benches alone, past the 120-minute limit (ci-cost in `signoff/pending`).
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, puts the cycles bench at 33,200 to 55,300 steps a corner. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 10.3, 10.4, 10.6 |
-| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 16.6 for 33 runs |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 4.8 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 6.7, 6.8, 6.9 |
-| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 45,900 | 9.6, 9.6, 10.0 |
-| wake | asleep and awake runs of 204 ns | 10,700 | 2.0, 1.9, 2.1 |
-| hold | two 20 us standby runs | 2,070 | 0.5, 0.4, 0.5 |
-| bias | operating point and start-up | 25,060 | 0.3, 0.2, 0.2 |
-| refbuf | full and small reference swings | 31,000 | 0.6, 0.6, 0.7 |
+| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.9, 4.8, 4.9 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 7.6 for 33 runs |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 2.9 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.7, 4.8, 3.8 |
+| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 45,900 | 4.3, 4.4, 4.5 |
+| wake | asleep and awake runs of 204 ns | 10,700 | 1.1, 1.0, 1.1 |
+| hold | two 20 us standby runs | 2,070 | 0.2, 0.3, 0.2 |
+| bias | operating point and start-up | 25,060 | 0.1, 0.1, 0.1 |
+| refbuf | full and small reference swings | 31,000 | 0.3, 0.3, 0.3 |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 18.5, 5.4, 7.6, and about 0.5 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 45.6, 45.7, 43.5 |
-| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 45.1, 35.0, 61.8 |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 8.8, 2.6, 3.5, and about 0.5 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 22.7, 22.9, 23.2 |
+| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 28.7, 24.2, 37.3 |
 | logic | cocotb on Icarus, 23 cases | | about 4 |
 | reset | one Icarus run | | under 0.1 |
-| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 24.1 for the flow, 13.2 of wall time on 2 cores (`signoff sim`) |
-| loop (`make loop-full`) | as cycles, then the whole loop for 2 us | about 312,000 | 190 to 310, estimated from the cycles run |
+| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 26.9 for the flow, 19.0 of wall time on 2 cores |
+| loop (`make loop-full`) | as cycles, then the whole loop for 1.33 us after a 150 ps step, sized from the model | 249,127 for the loop deck | about 190 in its one run at typical (outside CI) |
 
-The flow bench was added after the clean-clone run, and its cost comes from its own `signoff sim` run. It misses the 10 minutes of one core aimed at, because detailed routing takes most of its 13.2 minutes (`doc/notes/flow-run-time.md`).
+The flow bench misses the 10 minutes of one core aimed at, because detailed routing takes most of its time (`doc/notes/flow-run-time.md`).
 
-The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). The 2 us run after a phase step therefore takes 3 to 5 hours and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
+The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). Its run after a phase step takes about 3 hours on one core and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 
 
 ## Planted faults

@@ -86,9 +86,9 @@ The figures come from these runs:
 
 | Run | What it is |
 |---|---|
-| CI | the clean-clone `.ci/run` of the commit that keeps the first output buffer and lengthens the start run, every bench through `signoff run` |
+| CI | the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review, every bench through `signoff run` |
 | corewake | `make corewake`, outside CI, schematic bank |
-| loop-full | `make loop-full` at typical, outside CI |
+| loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
 | flow | the flow bench through `signoff sim`, with fb timed at modulus 12 |
 | blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
@@ -98,7 +98,7 @@ The figures come from these runs:
 |---|---|---|---|---|---|
 | Lowest frequency over every code and the control window (GHz) | at most 3.05 | 2.73 | 2.62 | 2.82 | CI tuning, schematic and extracted bank |
 | Highest frequency (GHz) | at least 3.20 | 3.53 | 3.45 | 3.59 | CI tuning, schematic and extracted bank |
-| Least overlap of adjacent bands (%) | at least 30 | 54.7 | 47.2 | 60.4 | CI tuning, schematic and extracted bank |
+| Least overlap of adjacent bands (%) | at least 30 | 54.6 | 47.1 | 60.3 | CI tuning, schematic and extracted bank |
 | Medium bank DNL at 3.125 GHz (LSB) | at most 0.5 | 0.0036 | 0.0033 | 0.0039 | CI bank, extracted layout |
 | Quadrature error, worst of 30 mismatch samples (deg) | at most 2 | 6.90 (unmet) | | | CI divider, schematic |
 | Quadrature error without mismatch (deg) | at most 2 | 0.50 | 2.79 (unmet) | 1.03 | CI divider, schematic |
@@ -111,10 +111,10 @@ The figures come from these runs:
 | Phase margin (deg) | at least 50 | 62.3 | 60.6 | 61.2 | CI model, model fed by the schematic |
 | Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.0 | -48.0 | -44.7 (missed) | CI model, model fed by the schematic |
 | Power in lock (mW) | at most 90 | 15.7 | 12.6 | 19.2 | CI cycles, schematic and extracted bank |
-| Hold error after a phase step, whole transistor loop (ps) | at most 20 | no completed run yet (unmet) | | | loop-full, schematic and extracted bank |
-| Model against the whole transistor loop (% of the step) | at most 20 | no completed run yet (unmet) | | | loop-full, model and schematic |
-| Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.51 | 1.54 | 2.43 | CI settle, schematic and behavioural |
-| Model against the settling run (% of the step) | at most 20 | 14.6 | 11.8 | 19.8 | CI settle, model and schematic |
+| Hold error after a phase step, whole transistor loop (ps) | at most 20 | 3.95 (unmet, not printed by the bench) | | | loop-full, schematic and extracted bank, read from its waveform |
+| Model against the whole transistor loop (% of the step) | at most 20 | not measured (unmet), the model's fitted step is 19.7 ps | | | loop-full, model and schematic |
+| Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.52 | 1.54 | 2.07 | CI settle, schematic and behavioural |
+| Model against the settling run (% of the step) | at most 20 | 14.9 | 11.8 | 19.8 | CI settle, model and schematic |
 | Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
 | Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
@@ -134,7 +134,7 @@ Relock is counted from the wake request until the oscillator's frequency, averag
 |---|---|---|---|---|
 | Relock, worst of the three starts (us, at most 5) | 4.36 | 4.47 | 4.40 | CI model, model |
 | Relock after 1 us to 10 ms of standby, droop in proportion (us) | 4.36 | 4.41 | 4.39 | standby, model |
-| Standby droop over 10 ms from either end of the window (mV, at most 150) | 17.6 | 23.3 | 37.3 | hold bench through `signoff sim` after the buffer's select PMOS, schematic |
+| Standby droop over 10 ms from either end of the window (mV, at most 150) | 17.6 | 23.3 | 37.3 | CI hold, schematic |
 | Wake request to the first feedback edge (ns) | 200.7 | 200.7 | 200.7 | standby, schematic front end and RTL |
 | lock after the wake request (us) | 4.54 | 4.54 | 4.54 | standby, RTL |
 | Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 | standby, schematic |
@@ -183,6 +183,10 @@ The settling run after a phase step, and the whole transistor loop started in lo
 
 ![Lock transient](plots/lock.png)
 
+The whole transistor loop after a phase step against the model, typical corner (loop-full run, `doc/plots/loop_step.png`):
+
+![Whole-loop phase step](plots/loop_step.png)
+
 Phase noise by source at the quadrature clock, typical corner, model estimate (`doc/plots/phase_noise.png`):
 
 ![Phase noise by source](plots/phase_noise.png)
@@ -203,12 +207,12 @@ These figures miss the specification or are not yet measured. Each is listed in 
 |---|---|---|
 | Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
 | Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
-| Oscillator frequency over ten cycles in lock, slow | 155.9 ppm, against 100 ppm | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
-| Drift of the time error over the settling run's last microsecond, slow and fast | 5.52 and 6.62 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
-| Hold error and model agreement of the whole transistor loop | no completed run yet | The run takes hours, so it is outside CI, and the rows stay listed. |
+| Oscillator frequency over ten cycles in lock, slow | 156.2 ppm, against 100 ppm | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
+| Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
+| Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
 | Oscillator core after a wake | tail current 93.1, 88.0 and 96.3% and frequency 1059 to 1707 ppm off 160 ns after en (corewake) | The tail gates refill through their filter over microseconds, and the relock model does not carry this recovery. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
 | Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. Only the start after 10 ms of droop has been run. |
 
-The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take over 400 CPU minutes in CI, against the 200 aimed at.
+The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take about 260 CPU minutes in CI, against the 200 aimed at.
