@@ -1,6 +1,6 @@
 # Mae-strobe clock PLL datasheet
 
-Mae-strobe is a fractional-N LC clock PLL for a DDR PHY in IHP SG13G2 at 1.2 V. It takes a 100 MHz reference and gives you four quadrature clocks at 1.525 to 1.60 GHz (clk_i_p, clk_i_n, clk_q_p, clk_q_n) from an LC oscillator at 3.05 to 3.20 GHz. The clocks time the command clock, the DQS strobes and the DQ sampling of a 3.2 Gb/s interface. The PLL calibrates its own band after reset, and it has a standby state that keeps the band, the modulator and the filter charge, so that it relocks within 5 us of a wake without a new search.
+Mae-strobe is a fractional-N LC clock PLL for a DDR PHY in IHP SG13G2 at 1.2 V. It takes a 100 MHz reference and gives you four quadrature clocks at 1.525 to 1.60 GHz (clk_i_p, clk_i_n, clk_q_p, clk_q_n) from an LC oscillator at 3.05 to 3.20 GHz. The clocks time the command clock, the DQS strobes and the DQ sampling of a 3.2 Gb/s interface. The PLL calibrates its own band after reset, and it has a standby state that keeps the band, the modulator and the filter charge, so that a wake needs no new search. The model relocks it within 4.5 us of a wake at every corner, which the transistor front end does not yet confirm (see Standby and relock).
 
 The IP has two parts. The analog part (`circuits/analog_top.spice`) is a set of hand-written ngspice subcircuits on the kit's devices, with one drawn block, the medium bank. The control logic (`rtl/pll_control.sv`) is synthesisable SystemVerilog that runs on the reference clock and on the divider's output.
 
@@ -42,7 +42,7 @@ The pins that you connect are those of the analog top and of the logic together.
 | lock | out | 1 | lock indicator |
 | vdd, vss | supply | | 1.2 V plus or minus 5% |
 
-The logic's outputs up and dn for the lock test and its out_en for the clock buffers are not yet connected to the analog top. The logic testbench drives them from its behavioural plant (logic-analog-interface in `signoff/pending`).
+The logic's inputs up and dn (the detector's outputs, which the lock test reads) and its output out_en (which gates the clock buffers during a refresh) are not yet connected to the analog top. The logic testbench connects them to its behavioural plant (logic-analog-interface in `signoff/pending`).
 
 ## Registers
 
@@ -76,7 +76,7 @@ Assert standby (pin or CTRL bit). The logic gates the modulator's clock through 
 
 ### Wake
 
-Release standby. The logic raises en for 16 reference cycles, releases the divider on the 16th edge with the accumulated fraction added to the modulator's first step, and releases the detector just after it. Boost doubles the pump current and shorts 45% of R1 for 300 cycles. lock rises 450 cycles after the edge that sees the request, about 4.55 us after standby falls. The output phase after a wake keeps its place against the reference, because the logic counts the standby and wake cycles and adds their fraction back.
+Release standby. The logic raises en for 16 reference cycles, releases the divider on the 16th edge with the accumulated fraction added to the modulator's first step, and releases the detector just after it. Boost doubles the pump current and shorts 45% of R1 for 300 cycles. lock rises 450 cycles after the edge that sees the request, about 4.55 us after standby falls. The logic counts the standby and wake cycles and adds their fraction back, so that the output phase keeps its place against the reference. The logic testbench checks the I edge against the reference after standbys of 1, 2 and 17 cycles and 10 ms on its behavioural plant, and the transistor run below does not yet show it, because that run had not relocked.
 
 ## Specification
 
@@ -90,7 +90,6 @@ The figures come from these runs:
 | corewake | `make corewake`, outside CI, schematic bank |
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
-| flow | the flow bench through `signoff sim`, with fb timed at modulus 12 |
 | blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
 | crossings | `make crossings` on the commit that adds the crossing corners |
 
@@ -120,9 +119,9 @@ The figures come from these runs:
 | Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
 | Cases run in the logic testbench | at least 6 | 23 | | | CI logic, Icarus |
 | Unknown outputs after reset, divider clock stopped | 0 | 0 | | | CI reset, Icarus |
-| Routing violations of the logic | 0 | 0 | | | flow, routed layout |
-| Worst setup slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.137 | | | flow, routed layout and its parasitics |
-| Worst hold slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.087 | | | flow, routed layout and its parasitics |
+| Routing violations of the logic | 0 | 0 | | | CI flow, routed layout |
+| Worst setup slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.137 | | | CI flow, routed layout and its parasitics |
+| Worst hold slack of the logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.087 | | | CI flow, routed layout and its parasitics |
 
 The project adds its own rows to these, for example the chain's modulus window, the pump's matching, boost and hold drift, and the standby droop. The README gives every row with its figures.
 
