@@ -251,6 +251,17 @@ The figures below come from `signoff sim benches/standby.toml standby --corner t
 | Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 |
 | CPU minutes of the run | 29.7 | 29.4 (at 40 ps) | 33.0 |
 
+The start from 0.3 V was run afterwards on the commit that records the whole-loop run (`STANDBY_STARTS="low high" signoff sim benches/standby.toml standby --corner typ,slow,fast`, beside a clean-clone CI run). The start from 0.9 V was stopped before it ended, so that the CI run could finish, and is not recorded.
+
+| Figure, start from 0.3 V | Typical | Slow | Fast |
+|---|---|---|---|
+| vtune at the wake (V) | 0.315 | 0.313 | 0.322 |
+| Relock, transistor run (us) | over 5.62 (12.8 ppm at the end, open) | over 5.62 (14.3 ppm at the end, open) | over 5.62 (15.3 ppm at the end, open) |
+| Relock model, the same wake (us) | 4.31 | 4.39 | 4.32 |
+| Relock model, worst of 1,152 wakes from that start (us) | 4.36 | 4.47 | 4.39 |
+| Output phase after the wake against before standby (ps) | +84.6 | +74.0 | +114.7 |
+| CPU minutes of the run | 43.9 | 37.8 | 51.2 |
+
 Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (17 ppm at slow and 16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85, 70 and 115 ps at typical, slow and fast (48, 39 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, but no run had relocked at its end, so the loop's own settling is part of that figure, and a longer run is needed to tell it from a phase that the wake leaves. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
 
 `doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders.

@@ -138,6 +138,7 @@ Relock is counted from the wake request until the oscillator's frequency, averag
 | lock after the wake request (us) | 4.54 | 4.54 | 4.54 | standby, RTL |
 | Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 | standby, schematic |
 | Relock after 10 ms of droop, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, schematic front end, behavioural oscillator and chain |
+| Relock from vtune at 0.3 V, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, as above |
 | Output phase after the wake against before standby (ps) | +85 | +70 | +115 | standby, as above, not yet relocked |
 
 The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. In that run the loop reached 5.5 ppm under boost 3.1 us after the wake at typical, but the end of boost moved vtune by about 200 mV and the frequency by up to 790 ppm, and the error was still 14 to 17 ppm when the run ended at 5.62 us. The relock model does not show this step, and its cause is not found yet (`doc/notes/standby-boost-end-relock.md`). Until it is, you should treat the 5 us relock as a model figure that the transistor front end does not yet confirm, and wait for lock, which the logic raises 4.54 us after the request, before you use the clocks. The output phase figures include the loop's own settling for the same reason. The run leaves out the oscillator core's own wake recovery, which the corewake bench finds (tail current 4 to 12% short 160 ns after en).
@@ -212,6 +213,6 @@ These figures miss the specification or are not yet measured. Each is listed in 
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
 | Oscillator core after a wake | tail current 93.1, 88.0 and 96.3% and frequency 1059 to 1707 ppm off 160 ns after en (corewake) | The tail gates refill through their filter over microseconds, and the relock model does not carry this recovery. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
-| Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. Only the start after 10 ms of droop has been run. |
+| Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. The start from 0.3 V misses too, and the start from 0.9 V has not been run to its end. |
 
 The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take about 260 CPU minutes in CI, against the 200 aimed at.
