@@ -29,6 +29,23 @@ def quantization(feedback_edges, input_edges, mean_ratio, input_period):
     return np.concatenate([[0.0], np.cumsum(departures)]) * input_period
 
 
+def own_errors(table, level, start, ratio, reference):
+    """Detector time errors from the step's reference edge on, less the modulator's accumulated quantization."""
+    time = waves.column(table, "time")
+    period = 1.0 / reference
+    rises_ref = waves.crossings(time, waves.column(table, "v(ref_clk)"), level, "rise")
+    rises_fb = waves.crossings(time, waves.column(table, "v(fb)"), level, "rise")
+    rises_ref = rises_ref[rises_ref >= start - period / 4]
+    rises_fb = rises_fb[rises_fb >= start - period]
+    divider_input = waves.column(table, "v(xtop.div_p)") - waves.column(table, "v(xtop.div_n)")
+    inputs = waves.crossings(time, divider_input, 0.0, "rise")
+
+    times, errors = time_errors(rises_ref, rises_fb, period)
+    shift = quantization(rises_fb, inputs, ratio / 2.0, 2.0 / (ratio * reference))
+    paired = np.array([np.argmin(np.abs(rises_fb - (edge + error))) for edge, error in zip(times, errors)])
+    return times, errors - (shift[paired] - shift[paired[0]])
+
+
 def _main(argv):
     parser = argparse.ArgumentParser(description="whole loop after a phase step against the model")
     parser.add_argument("waves")
@@ -42,20 +59,7 @@ def _main(argv):
     arguments = parser.parse_args(argv)
 
     table = waves.load(arguments.waves)
-    time = waves.column(table, "time")
-    period = 1.0 / arguments.reference
-    reference = waves.crossings(time, waves.column(table, "v(ref_clk)"), arguments.level, "rise")
-    feedback = waves.crossings(time, waves.column(table, "v(fb)"), arguments.level, "rise")
-    reference = reference[reference >= arguments.start - period / 4]
-    feedback = feedback[feedback >= arguments.start - period]
-    divider_input = waves.column(table, "v(xtop.div_p)") - waves.column(table, "v(xtop.div_n)")
-    inputs = waves.crossings(time, divider_input, 0.0, "rise")
-
-    times, errors = time_errors(reference, feedback, period)
-    input_period = 2.0 / (arguments.ratio * arguments.reference)
-    shift = quantization(feedback, inputs, arguments.ratio / 2.0, input_period)
-    paired = np.array([np.argmin(np.abs(feedback - (start + error))) for start, error in zip(times, errors)])
-    own = errors - (shift[paired] - shift[paired[0]])
+    times, own = own_errors(table, arguments.level, arguments.start, arguments.ratio, arguments.reference)
 
     frequency, input_impedance, impedance = read_filter(arguments.filter)
     guess = Filter(c1=40e-12, r1=32e3, c2=1.0e-12, r3=33e3, c3=0.6e-12)

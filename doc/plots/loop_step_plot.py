@@ -12,26 +12,11 @@ import numpy as np
 
 from model import waves
 from model.loop import Filter, Loop, ModelError, fit_filter, hold_error_ps
-from model.loop_run import quantization
-from model.settle import read_filter, time_errors
+from model.loop_run import own_errors
+from model.settle import read_filter
 
 HERE = pathlib.Path(__file__).resolve().parent
 RUN = HERE.parent.parent / "build" / "signoff" / "loop_full.sim.loop" / "spec" / "loop" / "typ"
-
-
-def own_errors(table, level, start, ratio, reference):
-    """Detector time errors after the step, less the modulator's accumulated quantization."""
-    time = waves.column(table, "time")
-    period = 1.0 / reference
-    rises_ref = waves.crossings(time, waves.column(table, "v(ref_clk)"), level, "rise")
-    rises_fb = waves.crossings(time, waves.column(table, "v(fb)"), level, "rise")
-    rises_ref = rises_ref[rises_ref >= start - period / 4]
-    rises_fb = rises_fb[rises_fb >= start - period]
-    inputs = waves.crossings(time, waves.column(table, "v(xtop.div_p)") - waves.column(table, "v(xtop.div_n)"), 0.0, "rise")
-    times, errors = time_errors(rises_ref, rises_fb, period)
-    shift = quantization(rises_fb, inputs, ratio / 2.0, 2.0 / (ratio * reference))
-    paired = np.array([np.argmin(np.abs(rises_fb - (edge + error))) for edge, error in zip(times, errors)])
-    return times, errors - (shift[paired] - shift[paired[0]])
 
 
 def main(argv):
