@@ -415,6 +415,8 @@ The operating point that the model, settle and cycles benches share simulates on
 
 The flow bench misses the 10 minutes of one core aimed at, because detailed routing takes most of its time (`doc/notes/flow-run-time.md`).
 
+Single `signoff sim` runs of the cycles and settle benches on an otherwise idle 8-core machine, at the commit that reads the whole loop's time errors in one place, took 19.9 minutes for cycles at typical, 30.3 at fast and 16.3 for settle at typical, about two thirds of their clean-clone figures, where eight benches share the machine. At fast the whole-loop decks take 1.69 times the steps that their 6.4 ps limit asks for, against 1.25 times at typical, which is why that corner is the longest (`doc/notes/cycles-fast-step-count.md`).
+
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). Its run after a phase step takes about 3 hours on one core and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 
 
