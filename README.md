@@ -387,7 +387,7 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that adds the boost-end step to the design review. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 61 minutes in all (2 for the unit tests, 43 for the spec stage with the flow, and 9 for the three planted faults). The benches took 230 CPU minutes of ngspice, 27 of the flow and about 4 of the logic bench, plus about half a minute a corner of the relock model's Python, over the 200 aimed at. The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The same benches took about 1.8 times as long in the earlier clean-clone run on a machine that was busier, so these figures move with the machine. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would need about 130 minutes for the benches alone, past the 120-minute limit (ci-cost in `signoff/pending`).
+The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that adds the boost-end step to the design review. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 61 minutes in all (2 for the unit tests, 43 for the spec stage with the flow, and 9 for the three planted faults). The benches took 230 CPU minutes of ngspice, 27 of the flow and about 4 of the logic bench, plus about half a minute a corner of the relock model's Python, over the 200 aimed at. The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The same benches took about 1.8 times as long in the earlier clean-clone run on a machine that was busier, so these figures move with the machine. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would need about 130 minutes for the benches alone, past the 120-minute limit (ci-cost in `signoff/pending`). The later clean-clone `.ci/run` of the commit that records the cycles bench's step count took 52 minutes on 8 cores and 252 CPU minutes of user time for the whole run (2 minutes of unit tests, 41 for the spec stage and 9 for the planted faults), still over both aims. Its per-bench minutes were not taken from its logs, so the table keeps those of the earlier run.
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, puts the cycles bench at 33,200 to 55,300 steps a corner. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
