@@ -33,7 +33,7 @@ lassign $curve a0 a1 a2
 
 set text [bench::preamble "* Settling run, behavioural oscillator and dividers"]
 append text "vdd vdd 0 {vdd}\n"
-append text [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $loop::trim 3]]]
+append text [loop::shared_levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $loop::trim 3]]]
 append text "
 * reference through 50 ohm with 200 ps edges
 vref ref_source 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)

@@ -29,6 +29,24 @@ proc loop::levels {assignments} {
     return $text
 }
 
+# Return one kit tie cell for each level, linked to every logic input that it holds.
+# The long transient decks use this: every tie cell costs four compact-model
+# evaluations a Newton iteration, and one cell drives a few gates as well as eight.
+proc loop::shared_levels {assignments} {
+    set text ""
+    set used {}
+    foreach {net level} $assignments {
+        set tie [expr {$level ? "tie_hi" : "tie_lo"}]
+        if {$tie ni $used} {
+            lappend used $tie
+            set cell [expr {$level ? "sg13g2_tiehi" : "sg13g2_tielo"}]
+            append text "xtie_$tie $tie vdd 0 $cell\n"
+        }
+        append text "rtie_$net $net $tie 1\n"
+    }
+    return $text
+}
+
 # Return the bits of a code as net and level pairs
 proc loop::bits {prefix value count} {
     set pairs {}
@@ -383,7 +401,7 @@ proc loop::whole_loop {name coarse medium vlock source_edge release stop {extra 
     set vdd [bench::corner VDD]
     set top [bench::preamble "* Whole loop on transistors" tank clock_out divider_chain analog_top modulator_cosim]
     append top "vdd vdd 0 {vdd}\n"
-    append top [loop::levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $trim 3] \
+    append top [loop::shared_levels [concat {en 1 p0 0 p1 0 hold 0 boost 0} [loop::bits t $trim 3] \
         [loop::bits tail $tail 3] [loop::bits c $coarse 4] [loop::bits md $medium 4]]]
     append top "
 * reference through 50 ohm with 200 ps edges
@@ -426,6 +444,12 @@ $extra
 .control
 save v(ref_in) v(ref_clk) v(fb) v(xtop.div_p) v(xtop.div_n) v(m0) v(m1) v(m2) v(m3) v(m4)
 + i(v.xtop.vprobe_cp) i(vdd) v(xtop.vtune) v(clk_i_p) v(clk_q_p) v(clk_i_n) v(clk_q_n)
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device (the
+* modulator's d_cosim) is in it. The steps then follow the truncation estimate
+* between 3.5 and 6.4 ps, with a rejected step in five, and the trapezoidal tank's
+* numerical frequency moves with them. At the default of every other deck the steps
+* sit on the 6.4 ps limit.
+set xtrtol=7
 tran 6.4p $stop 0 6.4p
 set wr_vecnames
 set wr_singlescale

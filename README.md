@@ -43,8 +43,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic and extracted bank |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.2 | 156.2 (open) | 56.9 | cycles, schematic and extracted bank |
-| Mean net pump charge a judged cycle | within 10 fC | -8.94 | -5.09 | -8.74 | cycles, schematic and extracted bank |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.4 | 158.2 (open) | 68.8 | cycles, schematic and extracted bank, `signoff sim` at trtol 7 |
+| Mean net pump charge a judged cycle | within 10 fC | -9.03 | -5.11 | -9.37 | cycles, schematic and extracted bank, `signoff sim` at trtol 7 |
 | Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.524 | 1.54 | 2.07 | settle, schematic and behavioural |
 | Model against the settling run | at most 20% | 14.9 | 11.8 | 19.8 | settle, model and schematic |
 | Drift of the time error over the settling run's last microsecond | within 5 ps | 4.46 | 5.51 (open) | 6.01 (open) | settle, schematic and behavioural |
@@ -389,7 +389,7 @@ Benches are Tcl scripts under `benches/` that assemble ngspice decks from the co
 
 The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that adds the boost-end step to the design review. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 61 minutes in all (2 for the unit tests, 43 for the spec stage with the flow, and 9 for the three planted faults). The benches took 230 CPU minutes of ngspice, 27 of the flow and about 4 of the logic bench, plus about half a minute a corner of the relock model's Python, over the 200 aimed at. The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The same benches took about 1.8 times as long in the earlier clean-clone run on a machine that was busier, so these figures move with the machine. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would need about 130 minutes for the benches alone, past the 120-minute limit (ci-cost in `signoff/pending`). The later clean-clone `.ci/run` of the commit that records the cycles bench's step count took 52 minutes on 8 cores and 252 CPU minutes of user time for the whole run (2 minutes of unit tests, 41 for the spec stage and 9 for the planted faults), still over both aims. Its per-bench minutes were not taken from its logs, so the table keeps those of the earlier run.
 
-The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, puts the cycles bench at 33,200 to 55,300 steps a corner. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
+The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, and the ten-cycle run take about 7,300 and 19,900 steps at every corner. Both set ngspice's `xtrtol` back to 7, because the modulator's d_cosim had lowered trtol to 1 for the whole circuit and made them take 1.25 to 1.69 times the steps of their 6.4 ps limit (`doc/notes/cycles-fast-step-count.md`). The loop decks share one tie cell for each logic level among their static control inputs. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
@@ -415,7 +415,7 @@ The operating point that the model, settle and cycles benches share simulates on
 
 The flow bench misses the 10 minutes of one core aimed at, because detailed routing takes most of its time (`doc/notes/flow-run-time.md`).
 
-Single `signoff sim` runs of the cycles and settle benches on an otherwise idle 8-core machine, at the commit that reads the whole loop's time errors in one place, took 19.9 minutes for cycles at typical, 30.3 at fast and 16.3 for settle at typical, about two thirds of their clean-clone figures, where eight benches share the machine. At fast the whole-loop decks take 1.69 times the steps that their 6.4 ps limit asks for, against 1.25 times at typical, which is why that corner is the longest (`doc/notes/cycles-fast-step-count.md`).
+Single `signoff sim` runs of the cycles and settle benches on an otherwise idle 8-core machine, at the commit that reads the whole loop's time errors in one place, took 19.9 minutes for cycles at typical, 30.3 at fast and 16.3 for settle at typical, about two thirds of their clean-clone figures. At fast the whole-loop decks took 1.69 times the steps that their 6.4 ps limit asks for, against 1.25 times at typical, because the modulator's XSPICE device made ngspice lower trtol from 7 to 1. With `xtrtol=7` and the shared tie cells the cycles bench took 17.3, 15.0 and 18.8 minutes of user time at typical, slow and fast, three runs side by side (`doc/notes/cycles-fast-step-count.md`). Eight copies of one deck run side by side took up to 8% more CPU time each than one alone, so the spread between runs comes from the machine, not from the number of jobs.
 
 The whole transistor loop holds about 1,000 PSP devices, the bias block's bipolars and the modulator's co-simulation, and costs 36 to 59 ms a time step at 6.4 ps a step (50 steps a cycle at 3.1 GHz). Its run after a phase step takes about 3 hours on one core and is kept out of CI. lock_count and lock_sign stand in for it at every corner.
 

@@ -207,7 +207,7 @@ These figures miss the specification or are not yet measured. Each is listed in 
 |---|---|---|
 | Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
 | Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
-| Oscillator frequency over ten cycles in lock, slow | 156.2 ppm, against 100 ppm | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
+| Oscillator frequency over ten cycles in lock, slow | 158.2 ppm, against 100 ppm (`signoff sim` of the cycles bench, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
 | Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
