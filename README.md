@@ -37,6 +37,7 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Reference spur | at most -40 dBc | -64.4 | -67.7 | -61.1 | pump, schematic and extracted bank |
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
 | Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.3 | 60.6 | 61.2 | model, model fed by the schematic |
+| Phase margin of the drawn filter alone at the loop's nominal gain, 40 MHz/V and 110 uA (project row) | at least 50 deg | 61.9 | 59.6 | 62.6 | filter, schematic, `signoff sim` |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.33 |  |  | model, model fed by the schematic |
 | Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.47 | 4.40 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -48.0 | -44.7 (missed, stretch) | model, model fed by the schematic |
@@ -402,6 +403,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | hold | two 20 us standby runs | 2,070 | 0.2, 0.3, 0.2 |
 | bias | operating point and start-up | 25,060 | 0.1, 0.1, 0.1 |
 | refbuf | full and small reference swings | 31,000 | 0.3, 0.3, 0.3 |
+| filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
@@ -427,7 +429,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
 | logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
-| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | phase_margin | 47.2 deg at typical and 40.6 deg at fast, against 62.3 and 61.2 deg without it. The slow corner reads 51.1 deg and still meets the row (model bench, `signoff sim` on a patched copy). |
+| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | filter_margin | 51.8 deg at typical, 56.2 at slow and 46.6 at fast, against 61.9, 59.6 and 62.6 deg without it, so the fast corner catches it (filter bench, `signoff sim` on a patched copy). The fault was aimed at phase_margin on the model bench before, which read 47.2 deg at typical and 40.6 at fast with it; that bench takes 2 to 8 CPU minutes a corner against under a second for the filter bench, and a fault reruns its bench at every corner. |
 | bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast. Every output stays near zero after the ramp, and with en low the supply draws 36.5 uA at typical, because the pull-down then fights the bias line's off switch (bias bench, `signoff sim` on a patched copy). |
 | off_tap_on_line (signoff/medium_bank.toml) | A copy-and-paste slip in the layout script taps every unit's off line onto its own on bus line. | lvs | LVS reports unmatched nets off1 to off14, and DRC stays clean (`signoff run signoff/medium_bank.toml`, its faults check, 3 s). |
 

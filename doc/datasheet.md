@@ -108,6 +108,7 @@ The figures come from these runs:
 | Integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 1.5 | 1.33 | | | CI model, model fed by the schematic |
 | Relock from standby to 10 ppm (us) | at most 5 | 4.36 | 4.47 | 4.40 | CI model, model fed by the schematic |
 | Phase margin (deg) | at least 50 | 62.3 | 60.6 | 61.2 | CI model, model fed by the schematic |
+| Phase margin of the drawn filter alone at 40 MHz/V and 110 uA (deg, project row) | at least 50 | 61.9 | 59.6 | 62.6 | `signoff sim` of the filter bench, schematic |
 | Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.0 | -48.0 | -44.7 (missed) | CI model, model fed by the schematic |
 | Power in lock (mW) | at most 90 | 15.7 | 12.6 | 19.2 | CI cycles, schematic and extracted bank |
 | Hold error after a phase step, whole transistor loop (ps) | at most 20 | 3.95 (unmet, not printed by the bench) | | | loop-full, schematic and extracted bank, read from its waveform |
