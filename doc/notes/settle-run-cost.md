@@ -44,3 +44,28 @@ So the fast corner's drift of 29.8 ps and its model figure of 20.3% come from th
 ## Fix
 
 None that cuts the cost. The run keeps its 50 ps limit and now also saves the behavioural phase. The bench prints the kit buffer's mean delay after the behavioural divider's edge (feedback_delay_ps) and its spread over the run (feedback_delay_spread_ps), so every run shows how far its edges follow the grid. A spread of more than about 1 ps means that the run's drift and model figures cannot be trusted. Shortening the limit to 20 ps brings the spread under 1 ps at the cost above, and leaves the slow tail at typical and slow to be found.
+
+## Later attempts
+
+Three more ways to cut the 20 ps run were tried on its first 300 ns at typical (single time errors against a 10 ps run of the same deck, which differs from the 20 ps run by up to 2.3 ps):
+
+| Change | Time points | Rejected | Largest difference from 10 ps (ps) | Feedback delay spread (ps) |
+|---|---|---|---|---|
+| 20 ps, as the bench runs | 15,386 | 13 | 2.32 | 0.47 |
+| 200 ps limit, an XSPICE triangle source whose corners are temporary breakpoints every 20 ps near the reference and feedback edges and every 200 ps between them | 22,620 | 3,527 | not compared | |
+| 200 ps limit, a 1 to 10 pF pacing capacitor driven by a 4, 6 or 9 GHz sine near the edges and 0 V between them | 4,910 at 4 GHz, 8,597 at 9 GHz (6 GHz stopped early) | 1,640 to 3,408 | 11.9 at 4 GHz, 56.6 at 9 GHz | 26.0 and 56.1 |
+| reltol 2e-3 or 3e-3, with vntol 1e-5 | 15,381 to 15,383 | 1 | 2.31 to 2.34 | 0.50 |
+| 22 ps | | | 1.98 | 0.13 |
+| 25 ps | | | 3.39 | 2.44 |
+
+ngspice lands on a temporary breakpoint as it does on any other and restarts its integration order there, so the triangle's breakpoints chopped the steps near the edges into slivers of 0.1 to 5 ps. The pacing sine asks for steps that swing with its phase and leaves the kit cells' edges between points. A looser reltol does not shorten the Newton solve, which already takes 2.65 iterations a step.
+
+The whole 4 us run at 22.2 ps (450 steps a reference period, `signoff sim` of the settle bench at each corner on the commit that keeps the whole-loop decks at trtol 7) took 185,250, 184,826 and 187,650 steps at typical, slow and fast against 204,839 to 206,433 at 20 ps, but moved the rows far more than the 300 ns test suggests:
+
+| Corner | Drift at 20 ps and 22.2 ps (ps) | Feedback delay spread (ps) | Model against the run (%) | Hold error (ps) |
+|---|---|---|---|---|
+| typical | 4.46, 7.14 | 0.641, 0.641 | 14.9, 14.6 | 0.524, 0.984 |
+| slow | 5.51, 7.48 | 0.247, 0.724 | 11.8, 11.4 | 1.54, 1.87 |
+| fast | 6.01, 0.99 | 0.676, 1.69 | 19.8, 19.9 | 2.07, 0.209 |
+
+So the step stays at 20 ps. The drift over the last microsecond moves by 2.7 ps at typical and by 5 ps at fast between two step limits 10% apart, which is as large as the settle_drift row's 5 ps limit: the drift that the row reads is set by the step grid at least as much as by the circuit.
