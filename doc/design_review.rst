@@ -286,8 +286,8 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
    * - 31
      - CI time. One corner of the cycles bench takes about 40 CPU minutes and the settle bench about 26, so CI cannot finish in 30 minutes on any number of cores, and the benches sum to far over 200 CPU minutes.
      - Serious
-     - Not fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The relock model steps its 1,152 cases together as arrays, about 30 CPU seconds a corner instead of about 10 minutes, with the same figures (relock-sweep-cost note). The ten-cycle run stops just past its last judged cycle, and the cycles and settle benches run only the curve's three vtune values. The ten-cycle run with its start run and the settling run, which could not be cut and runs at a 20 ps step for accuracy (38 minutes a corner), keep the sum far over 200 CPU minutes. The clean-clone run of the wake-modulus change took 94 minutes on 8 cores, with 423 CPU minutes of ngspice on a machine about 30% slower a step than in the run before.
-     - README cost table from the clean-clone run (ci-cost in signoff/pending).
+     - Fixed. The operating point is cut from 11 tank transients a corner to 5 or 6, the tuning bench's capacitance deck and the divider bench's two transients a sample are cut, and the model bench costs 4 to 13 minutes of ngspice a corner. The relock model steps its 1,152 cases together as arrays, about 30 CPU seconds a corner instead of about 10 minutes, with the same figures (relock-sweep-cost note). The ten-cycle run stops just past its last judged cycle, and the cycles and settle benches run only the curve's three vtune values. The ten-cycle run with its start run and the settling run, which could not be cut and runs at a 20 ps step for accuracy (38 minutes a corner), keep the sum far over 200 CPU minutes. The clean-clone run of the wake-modulus change took 94 minutes on 8 cores, with 423 CPU minutes of ngspice on a machine about 30% slower a step than in the run before. The whole-loop decks then ran at trtol 1, which ngspice sets for the whole circuit once the modulator's XSPICE device is in it; at its default of 7 they take the steps of their 6.4 ps limit (cycles-fast-step-count note), and the planted R1 fault now reruns the filter bench instead of the model bench. The clean-clone run of the commit that records the settling run's later step attempts took 28.5 minutes on 8 cores and 183.8 CPU minutes of user time in all.
+     - README cost table from the clean-clone run.
    * - 32
      - A tail trim written while en is high switches a section onto the filtered line. Turning on trim2 takes about 0.5 pC from about 8 pF, the tail current falls to about half for microseconds, and the oscillator moves about 45 MHz, so the loop loses lock.
      - Minor

@@ -44,8 +44,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic and extracted bank |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.4 | 158.2 (open) | 68.8 | cycles, schematic and extracted bank, `signoff sim` at trtol 7 |
-| Mean net pump charge a judged cycle | within 10 fC | -9.03 | -5.11 | -9.37 | cycles, schematic and extracted bank, `signoff sim` at trtol 7 |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.4 | 158.2 (open) | 68.8 | cycles, schematic and extracted bank, clean-clone run of the commit that records the settling run's later step attempts (whole-loop decks at trtol 7) |
+| Mean net pump charge a judged cycle | within 10 fC | -9.03 | -5.11 | -9.37 | cycles, schematic and extracted bank, clean-clone run of the commit that records the settling run's later step attempts (whole-loop decks at trtol 7) |
 | Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.524 | 1.54 | 2.07 | settle, schematic and behavioural |
 | Model against the settling run | at most 20% | 14.9 | 11.8 | 19.8 | settle, model and schematic |
 | Drift of the time error over the settling run's last microsecond | within 5 ps | 4.46 | 5.51 (open) | 6.01 (open) | settle, schematic and behavioural |
@@ -388,31 +388,31 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the whole `.ci/run` on a clean clone of the commit that adds the boost-end step to the design review. It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, and the Icarus benches' figures are estimates. That run used 8 cores and took 61 minutes in all (2 for the unit tests, 43 for the spec stage with the flow, and 9 for the three planted faults). The benches took 230 CPU minutes of ngspice, 27 of the flow and about 4 of the logic bench, plus about half a minute a corner of the relock model's Python, over the 200 aimed at. The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. The same benches took about 1.8 times as long in the earlier clean-clone run on a machine that was busier, so these figures move with the machine. The longest bench-corners (cycles at fast, settle at each corner) keep CI above 30 minutes on 8 cores, and a 2-core machine would need about 130 minutes for the benches alone, past the 120-minute limit (ci-cost in `signoff/pending`). The later clean-clone `.ci/run` of the commit that records the cycles bench's step count took 52 minutes on 8 cores and 252 CPU minutes of user time for the whole run (2 minutes of unit tests, 41 for the spec stage and 9 for the planted faults), still over both aims. Its per-bench minutes were not taken from its logs, so the table keeps those of the earlier run.
+The cost of each bench comes from the ngspice logs of the clean-clone `.ci/run` of the commit that records the settling run's later step attempts (`nproc` 8). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks. That run took 28.5 minutes on 8 cores (1.5 for the unit tests, 24.8 for the spec stage with the flow, and 1.7 for the three planted faults) and 183.8 CPU minutes of user time for the whole run, with 1.8 more of system time: 163.4 CPU minutes of ngspice, 21.7 of the flow and the logic bench with its planted fault, under the 200 aimed at. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 95 minutes, inside CI's 120; this is an estimate from this run, and no 2-core run was made. The same benches take 10 to 40% longer on a busier machine: the run before it, of the commit that keeps the whole-loop decks at trtol 7, took 37.4 minutes and 213.4 CPU minutes, with 18.0 to 18.4 minutes a corner for settle against 16.0 to 16.5 here, and it still reran the model bench for the R1 fault (11.6 CPU minutes). The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. Before the whole-loop decks went back to trtol 7, the clean-clone run took 52 minutes and 252 CPU minutes.
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, and the ten-cycle run take about 7,300 and 19,900 steps at every corner. Both set ngspice's `xtrtol` back to 7, because the modulator's d_cosim had lowered trtol to 1 for the whole circuit and made them take 1.25 to 1.69 times the steps of their 6.4 ps limit (`doc/notes/cycles-fast-step-count.md`). The loop decks share one tie cell for each logic level among their static control inputs. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.9, 4.8, 4.9 |
-| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 7.6 for 33 runs |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 2.9 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.7, 4.8, 3.8 |
-| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 45,900 | 4.3, 4.4, 4.5 |
-| wake | asleep and awake runs of 204 ns | 10,700 | 1.1, 1.0, 1.1 |
-| hold | two 20 us standby runs | 2,070 | 0.2, 0.3, 0.2 |
-| bias | operating point and start-up | 25,060 | 0.1, 0.1, 0.1 |
-| refbuf | full and small reference swings | 31,000 | 0.3, 0.3, 0.3 |
+| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.2, 4.1, 4.3 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 6.5 for 33 runs |
+| match | one 18 us transient a mismatch sample | 2,190 a sample | 3.0 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.0, 2.9, 3.1 |
+| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 46,000 | 3.9, 3.8, 3.9 |
+| wake | asleep and awake runs of 204 ns | 10,500 to 10,800 | 0.8, 0.8, 0.8 |
+| hold | two 20 us standby runs | 2,070 | 0.2, 0.2, 0.2 |
+| bias | operating point and start-up | 25,100 | 0.1, 0.1, 0.1 |
+| refbuf | full and small reference swings | 30,700 to 31,400 | 0.2, 0.2, 0.3 |
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
 | corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 8.8, 2.6, 3.5, and about 0.5 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 22.7, 22.9, 23.2 |
-| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns | 33,200 to 55,300 | 28.7, 24.2, 37.3 |
-| logic | cocotb on Icarus, 23 cases | | about 4 |
+| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 7.4, 2.2, 3.0, and about 0.5 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 16.4, 16.0, 16.5 |
+| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,700 to 37,100 | 18.5, 16.5, 19.6 |
+| logic | cocotb on Icarus, 23 cases | | 1.8 (`signoff sim` on this machine), and again for its planted fault |
 | reset | one Icarus run | | under 0.1 |
-| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 26.9 for the flow, 19.0 of wall time on 2 cores |
+| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 21.7 for the flow, 13.6 of wall time on 2 cores |
 | loop (`make loop-full`) | as cycles, then the whole loop for 1.33 us after a 150 ps step, sized from the model | 249,127 for the loop deck | about 190 in its one run at typical (outside CI) |
 
 The flow bench misses the 10 minutes of one core aimed at, because detailed routing takes most of its time (`doc/notes/flow-run-time.md`).

@@ -208,7 +208,7 @@ These figures miss the specification or are not yet measured. Each is listed in 
 |---|---|---|
 | Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
 | Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
-| Oscillator frequency over ten cycles in lock, slow | 158.2 ppm, against 100 ppm (`signoff sim` of the cycles bench, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
+| Oscillator frequency over ten cycles in lock, slow | 158.2 ppm, against 100 ppm (CI cycles of the clean-clone run of the commit that records the settling run's later step attempts, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
 | Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
@@ -216,4 +216,4 @@ These figures miss the specification or are not yet measured. Each is listed in 
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
 | Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. The start from 0.3 V misses too, and the start from 0.9 V has not been run to its end. |
 
-The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The benches take about 260 CPU minutes in CI, against the 200 aimed at.
+The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The whole CI run took 183.8 CPU minutes and 28.5 minutes on 8 cores in the clean-clone run of the commit that records the settling run's later step attempts, under the 200 and 30 aimed at (README cost table).

@@ -26,4 +26,4 @@ The logic maps to 8,296 cells in synthesis and 8,595 after repair, and detailed 
 
 ## Fix
 
-None yet. The flow bench stays at about 29 CPU minutes, and `FLOW_CORES` sets its thread count. The ci-cost row in `signoff/pending` carries it.
+None yet. The flow bench stays at 22 to 29 CPU minutes, and `FLOW_CORES` sets its thread count. The platform's own routing tracks in place of the project's (which follow the LEF's pitches and offsets) were tried once more: detailed routing's first pass then left 4,883 violations against 2,799, and the run was stopped. The whole CI run is under its 200 CPU minutes without a cheaper flow (README cost table).
