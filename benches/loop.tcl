@@ -18,16 +18,26 @@ bench::say "corner [bench::corner CORNER], target [format %.4f [expr {$target / 
 set point [loop::operating_point $target]
 dict with point {}
 set filter [loop::filter_impedance filter $vlock]
+
+# Take the oscillator's gain in place and the logic's trim, then the pump's charge slope
+set point [loop::in_place $point $target]
+dict with point {}
 set measured [loop::pump_balance balance $vlock $balance]
+set point [loop::charge_slope $point $measured]
+dict with point {}
 
 # Judge the margin over the searched band's control window and at the lock voltage,
 # with the detector's sampling delay and the measured receiver and buffer delays.
 # The receiver's delay lies outside the loop, and is kept in the delay as margin.
-bench::figures [bench::python -m model.margin $filter --gains $kvco \
+bench::figures [bench::python -m model.margin $filter --lock-gain $kvco \
     --vtunes {*}$window_vtunes --frequencies {*}$window_frequencies \
     --icp $icp --ratio $ratio --sampled \
     --receiver [dict get $measured receiver] --buffer [dict get $measured buffer]]
-bench::figure icp_ua [expr {$icp * 1e6}]
+bench::figure icp_ua [expr {$static_icp * 1e6}]
+bench::figure pump_trim $loop::trim
+bench::figure kvco_mhz_per_v [expr {$kvco / 1e6}]
+bench::figure kvco_tank_mhz_per_v [expr {$tank_kvco / 1e6}]
+bench::figure kvco_drift_ppm $kvco_drift
 bench::figure code_coarse $coarse
 bench::figure code_medium $medium
 bench::figure vlock_v $vlock

@@ -51,19 +51,16 @@ set point [loop::operating_point $target $loop::window]
 dict with point {}
 set filter [loop::filter_impedance filter $vlock]
 
+# Take the oscillator's gain in place, the logic's trim and the pump's charge slope, as the model bench does
+set point [loop::in_place $point $target]
+dict with point {}
+set point [loop::charge_slope $point [loop::pump_balance balance $vlock $balance]]
+dict with point {}
+
 # Return the relock model's worst wake from each start, and its arguments
 proc model_figures {point filter} {
-    set pump [dict get $point pump]
-    set vlock [dict get $point vlock]
     set droop [relock::droop]
-    set detector [relock::reset_path reset_path]
-    set boosted [relock::pump_boost pump_boost $vlock]
-    set boosted_filter [relock::filter_boost filter_boost $vlock]
-    set arguments [list $filter $boosted_filter --integer=$loop::integer --fraction=$loop::fraction \
-        --vtunes {*}[dict get $point window_vtunes] --frequencies {*}[dict get $point window_frequencies] \
-        --up=[dict get $pump up] --down=[dict get $pump down] --bleed=[dict get $pump bleed] \
-        --up-boost=[dict get $boosted up] --down-boost=[dict get $boosted down] \
-        --bleed-boost=[dict get $boosted bleed] --reset=[dict get $detector reset]]
+    set arguments [relock::arguments $point $filter]
     set droop_c1 [relock::worse [dict get $droop c1_low] [dict get $droop c1_high]]
     set droop_vtune [relock::worse [dict get $droop vtune_low] [dict get $droop vtune_high]]
     set output [bench::python -m model.relock {*}$arguments --boost-cycles=$relock::boost_cycles \

@@ -29,8 +29,11 @@ xhold_p in hold r3top r3top sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2
 xdrive_n vbuf hold r3top vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xdrive_p vbuf holdb r3top vdd sg13_lv_pmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* R3, 33 kohm
-xr3 r3top vtune vss rppd w=0.5u l=64.71u b=0
+* R3, 56 kohm
+* The third pole sits near 5 MHz, six times the 0.8 MHz crossover. At 33 kohm the
+* modulator's shaped noise took the jitter at typical to 1.47 ps; here it is about 1.28 ps
+* for 4 degrees of margin.
+xr3 r3top vtune vss rppd w=0.5u l=110.0u b=0
 
 * C3, 0.40 pF, which with the varactor's 0.18 pF at vmid and the wire makes 0.6 pF
 * the varactor adds 0.20 pF at 0.3 V and 0.04 pF at 0.9 V

@@ -19,13 +19,14 @@ xselhi selhi p0b p1b vdd vss sg13g2_nor2_1
 xseloutb seloutb selout vdd vss sg13g2_inv_1
 
 * reference diode on iref, opened when the pump and buffer are both off
-* 14 units carry the 20 uA reference, 1.43 uA a unit
-xrefdiode pg pg vdd vdd sg13_lv_pmos w=1u l=2u m=14 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 9 units carry the 20 uA reference, 2.22 uA a unit, so that the nominal product
+* of 40 MHz/V and the trim-4 charge slope of 132 uA crosses over at 0.8 MHz
+xrefdiode pg pg vdd vdd sg13_lv_pmos w=1u l=2u m=9 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrefsw pg awake iref vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrefoff pg awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * trimmed set current, 7 + 2 trim0 + 4 trim1 + 8 trim2 units
-* so 10 to 30 uA, a fifth of the pump current
+* so 15.6 to 46.7 uA, a fifth of the pump current
 xtbase nsum pg vdd vdd sg13_lv_pmos w=1u l=2u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xt0 t0 pg vdd vdd sg13_lv_pmos w=1u l=2u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xt0sw nsum trim0b t0 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -84,13 +85,13 @@ xrepupsw rx vss rp rp sg13_lv_pmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u p
 * the buffer's offsets drive through it, and the loop still settles without ringing.
 xrepload rx vbuf vss rppd w=0.5u l=78.2u b=0
 
-* NMOS bias line for both amplifiers, 10 uA
+* NMOS bias line for both amplifiers, 15.6 uA
 xnbsrc nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbdiode nb nb vss vss sg13_lv_nmos w=2u l=1u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnboff nb awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * matching amplifier: rx against out, complementary inputs for 0.3 to 0.9 V
-* tails of about 2.5 uA keep its crossover near 10 MHz
+* tails of about 3.9 uA keep its crossover near 10 MHz
 xmantail mant nb vss vss sg13_lv_nmos w=0.5u l=1u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmantailsw mans awake mant vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * input pairs and the NMOS mirror are large for a low offset, at the W/L that keeps

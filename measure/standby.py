@@ -167,13 +167,22 @@ def run(table, *, reference, first_edge, ratio, mean_ratio, anchor, vdd, confirm
     anchor_cycles = (anchor - first_edge) * reference
     before_release = round((first_release - anchor) * reference)
     after_release = round((release - anchor) * reference)
+    # The phase after the wake is read only once the run has relocked, over at most
+    # 2 PHASE_CYCLES of the cycles after it, so that the loop's own settling is left out.
     before_instants = pin_rise - period * np.arange(PHASE_CYCLES, 0, -1)
-    after_instants = first_edge + period * np.arange(last_index - 2 * PHASE_CYCLES + 1, last_index + 1)
     before = output_phase(sampled(time, divider, before_instants), anchor_cycles, before_release, mean_ratio)
-    after = output_phase(sampled(time, divider, after_instants), anchor_cycles, after_release, mean_ratio)
-    moved = wrapped(circular_mean(after) - circular_mean(before))
     settling = wrapped(circular_mean(before[PHASE_CYCLES // 2:]) - circular_mean(before[:PHASE_CYCLES // 2]))
     output_period = 1.0 / (mean_ratio * reference)
+    relocked_index = wake_index + found
+    first_after = max(relocked_index, last_index - 2 * PHASE_CYCLES + 1)
+    moved = None
+    if relocked and last_index - first_after + 1 >= PHASE_CYCLES:
+        after_instants = first_edge + period * np.arange(first_after, last_index + 1)
+        after = output_phase(sampled(time, divider, after_instants), anchor_cycles, after_release, mean_ratio)
+        moved = wrapped(circular_mean(after) - circular_mean(before))
+    else:
+        print(f"standby: fewer than {PHASE_CYCLES} cycles after the relock, so the phase after the wake is not measured",
+              file=sys.stderr)
 
     # supply current over the last two cycles of standby
     figures = {
@@ -182,13 +191,14 @@ def run(table, *, reference, first_edge, ratio, mean_ratio, anchor, vdd, confirm
         "wake_to_feedback_ns": (first_feedback - request) * 1e9,
         "wake_to_en_ns": (wake - request) * 1e9,
         "first_feedback_after_edge_ns": (first_feedback - first_edge - period * (round((release - first_edge) / period) + 1)) * 1e9,
-        "phase_moved_ps": moved * output_period * 1e12,
-        "phase_moved_deg": moved * 360.0,
         "phase_before_spread_ps": settling * output_period * 1e12,
         "vtune_at_wake_v": float(sampled(time, waves.column(table, "v(vtune)"), [wake])[0]),
         "error_at_end_ppm": float(error[-1]),
         "standby_s": request - sleep,
     }
+    if moved is not None:
+        figures["phase_moved_ps"] = moved * output_period * 1e12
+        figures["phase_moved_deg"] = moved * 360.0
     if "i(vdd)" in table:
         inside = (time >= request - 2 * period) & (time <= request)
         if np.count_nonzero(inside) < 4:

@@ -62,6 +62,7 @@ def worst_margin(gains, icp, ratio, reference, fitted, delay=0.0):
 def _main(argv):
     parser = argparse.ArgumentParser(description="phase margin from block measurements")
     parser.add_argument("filter")
+    parser.add_argument("--lock-gain", type=float, help="gain at the lock voltage, Hz/V, judged and reported alone too")
     parser.add_argument("--gains", type=float, nargs="*", default=[], help="further gains to judge, Hz/V")
     parser.add_argument("--vtunes", type=float, nargs="*", default=[], help="control window points, V")
     parser.add_argument("--frequencies", type=float, nargs="*", default=[], help="band frequency at each point, Hz")
@@ -74,6 +75,8 @@ def _main(argv):
     arguments = parser.parse_args(argv)
 
     gains = list(arguments.gains)
+    if arguments.lock_gain is not None:
+        gains.append(arguments.lock_gain)
     window = []
     if arguments.vtunes or arguments.frequencies:
         window = list(window_gains(arguments.vtunes, arguments.frequencies))
@@ -92,6 +95,11 @@ def _main(argv):
     print(f"bandwidth_mhz = {crossover / 1e6:.6g}")
     print(f"pm_gain_mhz_per_v = {gain / 1e6:.6g}")
     print(f"loop_delay_ns = {delay * 1e9:.6g}")
+    if arguments.lock_gain is not None:
+        lock_margin, lock_crossover, _ = worst_margin([arguments.lock_gain], arguments.icp, arguments.ratio,
+                                                     arguments.reference, fitted, delay)
+        print(f"pm_lock_deg = {lock_margin:.6g}")
+        print(f"bandwidth_lock_mhz = {lock_crossover / 1e6:.6g}")
     if window:
         print(f"window_gain_min_mhz_per_v = {min(window) / 1e6:.6g}")
         print(f"window_gain_max_mhz_per_v = {max(window) / 1e6:.6g}")

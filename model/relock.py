@@ -17,6 +17,7 @@ from model.settle import read_filter
 
 REFERENCE = 100e6
 WAKE_CYCLES = 16
+EDGE_CYCLES = 100
 AVERAGE_CYCLES = 64
 TOLERANCE_PPM = 10.0
 STANDBY = 10e-3
@@ -214,6 +215,8 @@ class Plant:
     pump: Pump
     boosted_network: Network = None
     boosted_pump: Pump = None
+    edge_start: float = 0.0            # net charge into out over the EDGE_CYCLES after boost starts, C
+    edge_end: float = 0.0              # the same after boost ends, C
 
     def boosted(self, level):
         """Filter and pump part of the way from normal (0) to boosted (1), with R1 and the currents in proportion."""
@@ -375,6 +378,18 @@ def boost_level(settings, cycle):
     return 0.0
 
 
+def edge_current(plant, settings, cycle):
+    """Extra current into out in a reference cycle, each boost edge's charge spread over EDGE_CYCLES."""
+    if settings.boost_cycles <= 0 or settings.ramp_cycles > 0:
+        return 0.0
+    current = 0.0
+    for edge, charge in ((settings.wake_cycles, plant.edge_start),
+                         (settings.wake_cycles + settings.boost_cycles, plant.edge_end)):
+        if edge <= cycle < edge + EDGE_CYCLES:
+            current += charge * REFERENCE / EDGE_CYCLES
+    return current
+
+
 def simulate(plant, settings, start, cycles):
     """Oscillator phase in cycles and vtune at every reference edge from wake, and the detector's time errors.
 
@@ -422,6 +437,7 @@ def simulate(plant, settings, start, cycles):
         # release the divider on this edge
         if cycle == settings.wake_cycles:
             target = phase + 2.0 * next(moduli) + settings.divider_delay * curve(vtune)
+        extra = edge_current(plant, settings, cycle)
 
         # clock the detector on the reference edge
         if detector and reset_end is None:
@@ -441,7 +457,8 @@ def simulate(plant, settings, start, cycles):
                     stop = reset_end
                     event = True
                 duration = stop - time
-                current = (pump.up if up else 0.0) - (pump.down if down else 0.0) + (pump.bleed if detector else 0.0)
+                current = (pump.up if up else 0.0) - (pump.down if down else 0.0) + (pump.bleed if detector else 0.0) \
+                    + extra
                 if abs(duration - width) < 1e-9 * width:
                     decays, responses, weights, drift = standard
                 else:
@@ -560,6 +577,7 @@ class _Sweep:
         self.referenced = np.zeros(count, dtype=bool)
         self.last_reference = np.zeros(count)
         self.detector = False
+        self.extra = 0.0
         self.moduli = _moduli_table(self.cases, cycles + cycles // 4 + 8)
         self.consumed = np.zeros(count, dtype=np.int64)
         self.found = np.zeros(count, dtype=np.int64)
@@ -576,7 +594,7 @@ class _Sweep:
         return values
 
     def current(self, up, down):
-        bleed = self.pump.bleed if self.detector else 0.0
+        bleed = (self.pump.bleed if self.detector else 0.0) + self.extra
         return np.where(up, self.pump.up, 0.0) - np.where(down, self.pump.down, 0.0) + bleed
 
     def events(self, rows, modes, phase, time, stop_step, width, standard):
@@ -700,6 +718,7 @@ class _Sweep:
             # release the divider on this edge
             if cycle == shared.wake_cycles:
                 self.target = self.phase + 2.0 * self.next_moduli(everyone) + delays * curve.frequencies(vtune)
+            self.extra = edge_current(plant, shared, cycle)
 
             # clock the detector on the reference edge
             if self.detector:
@@ -899,7 +918,8 @@ def _plant_and_settings(arguments, wake_offset):
     plant = Plant(curve=curve, network=Network(network),
                   pump=Pump(arguments.up, arguments.down, arguments.bleed),
                   boosted_network=Network(boosted),
-                  boosted_pump=Pump(arguments.up_boost, arguments.down_boost, arguments.bleed_boost))
+                  boosted_pump=Pump(arguments.up_boost, arguments.down_boost, arguments.bleed_boost),
+                  edge_start=arguments.boost_edge_start, edge_end=arguments.boost_edge_end)
     settings = Settings(integer=arguments.integer, fraction=arguments.fraction, reset=arguments.reset,
                         boost_cycles=arguments.boost_cycles, wake_offset=wake_offset)
     return plant, settings
@@ -915,6 +935,9 @@ def parser(description):
     result.add_argument("--frequencies", type=float, nargs="+", required=True)
     for name in ("up", "down", "bleed", "up-boost", "down-boost", "bleed-boost", "reset"):
         result.add_argument(f"--{name}", type=float, required=True)
+    result.add_argument("--boost-edge-start", type=float, default=0.0,
+                        help=f"net charge into out over the {EDGE_CYCLES} cycles after boost starts, C")
+    result.add_argument("--boost-edge-end", type=float, default=0.0, help="the same after boost ends, C")
     return result
 
 

@@ -85,6 +85,29 @@ def frequency(time, value, level, after=0.0, swing=0.0):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def window_frequency(time, value, level, start, stop):
+    """Mean frequency from the first to the last rising edge inside a window."""
+    rises = edges(time, value, level, "rise", start, least=3)
+    rises = rises[rises <= stop]
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} rising edges from {start:g} to {stop:g} s, need 3")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def stepped_gain(time, value, level, windows, low, high):
+    """Gain in Hz/V from windows at low, high and low control again.
+
+    The two low windows are averaged, so that a frequency drifting linearly
+    through the run cancels.
+    """
+    if len(windows) != 3:
+        raise MeasureError("the gain needs three windows, at low, high and low again")
+    if high == low:
+        raise MeasureError("the two control levels are equal")
+    first, middle, last = (window_frequency(time, value, level, start, stop) for start, stop in windows)
+    return (middle - (first + last) / 2.0) / (high - low), first, middle, last
+
+
 def duty_pct(time, value, level, after=0.0):
     """Mean share of each period spent above the level."""
     rises = edges(time, value, level, "rise", after, least=3)
@@ -158,7 +181,7 @@ def spur_dbc(ripple_volts, gain_hz_per_volt, tone):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: waves.py frequency|duty|quadrature|spur FILE ...")
+        raise MeasureError("usage: waves.py frequency|gain|duty|quadrature|spur FILE ...")
     command, path = argv[0], argv[1]
     table = load(path)
     time = table[next(iter(table))]
@@ -166,6 +189,16 @@ def _main(argv):
         name, level, after = argv[2], float(argv[3]), float(argv[4])
         swing = float(argv[5]) if len(argv) > 5 else 0.0
         print(f"frequency_hz = {frequency(time, column(table, name), level, after, swing):.9g}")
+    elif command == "gain":
+        name, level, low, high = argv[2], float(argv[3]), float(argv[4]), float(argv[5])
+        bounds = [float(text) for text in argv[6:]]
+        if len(bounds) != 6:
+            raise MeasureError("the gain needs six window bounds")
+        windows = list(zip(bounds[0::2], bounds[1::2]))
+        gain, first, middle, last = stepped_gain(time, column(table, name), level, windows, low, high)
+        print(f"gain_hz_per_v = {gain:.9g}")
+        print(f"frequency_low_hz = {(first + last) / 2.0:.12g}")
+        print(f"drift_ppm = {(last / first - 1.0) * 1e6:.6g}")
     elif command == "duty":
         level, after = float(argv[2]), float(argv[3])
         for name in argv[4:]:

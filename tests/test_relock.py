@@ -333,7 +333,8 @@ def wake_plant():
     normal = Filter(c1=44e-12, r1=35.9e3, c2=1.1e-12, r3=33e3, c3=0.6e-12)
     boosted = Filter(c1=44e-12, r1=19.9e3, c2=1.1e-12, r3=33e3, c3=0.6e-12)
     return relock.Plant(curve=curve, network=relock.Network(normal), pump=relock.Pump(98.6e-6, 98.9e-6, -15.0e-6),
-                        boosted_network=relock.Network(boosted), boosted_pump=relock.Pump(190e-6, 191e-6, -29e-6))
+                        boosted_network=relock.Network(boosted), boosted_pump=relock.Pump(190e-6, 191e-6, -29e-6),
+                        edge_start=30e-15, edge_end=-40e-15)
 
 
 def wake_cases():
@@ -509,3 +510,30 @@ def test_garbled_wake_offset_fails():
     assert result.returncode != 0
     assert "'one'" in result.stderr
     assert "relock_us" not in result.stdout
+
+
+def test_edge_current_spreads_each_edge_over_its_cycles():
+    plant, settings, _ = locked_loop()
+    plant = replace(plant, edge_start=2e-15, edge_end=-5e-15)
+    settings = replace(settings, boost_cycles=300, wake_cycles=16)
+    per_cycle = relock.REFERENCE / relock.EDGE_CYCLES
+    assert relock.edge_current(plant, settings, 15) == 0.0
+    assert relock.edge_current(plant, settings, 16) == pytest.approx(2e-15 * per_cycle)
+    assert relock.edge_current(plant, settings, 16 + relock.EDGE_CYCLES) == 0.0
+    assert relock.edge_current(plant, settings, 316) == pytest.approx(-5e-15 * per_cycle)
+    assert relock.edge_current(plant, settings, 416) == 0.0
+    assert relock.edge_current(plant, replace(settings, boost_cycles=0), 316) == 0.0
+
+
+@pytest.mark.parametrize("charge", [50e-15, -50e-15])
+def test_edge_charge_moves_the_frequency_with_its_sign(charge):
+    print(f"edge charge of {charge * 1e15:+.0f} fC at the end of boost")
+    plant, settings, start = locked_loop()
+    settings = replace(settings, boost_cycles=100)
+    quiet = relock.simulate(plant, settings, start, 400)[1]
+    kicked = relock.simulate(replace(plant, edge_end=charge), settings, start, 400)[1]
+    # the charge arrives over cycles 100 to 199 and lifts vtune for a charge into out
+    moved = kicked[200] - quiet[200]
+    assert np.sign(moved) == np.sign(charge)
+    assert 0.1 * abs(charge) / 40e-12 < abs(moved) < 1.5 * abs(charge) / 40e-12
+    assert kicked[100] == pytest.approx(quiet[100])

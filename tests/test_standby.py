@@ -47,7 +47,7 @@ def divider_phase(moved, release_index):
     return (wanted - math.floor(wanted) + math.floor(shift) + (shift - math.floor(shift))) / MEAN
 
 
-def table(error_ppm=ERROR_PPM, moved=0.25, end=END, lock=True):
+def table(error_ppm=ERROR_PPM, moved=0.25, end=END, lock=True, settled=None):
     time = np.arange(0.0, end, 0.1e-9)
     wake_edge = FIRST_EDGE + math.floor((WAKE - FIRST_EDGE) / PERIOD) * PERIOD
     off = (time >= wake_edge) & (time < wake_edge + OFF_CYCLES * PERIOD)
@@ -56,6 +56,9 @@ def table(error_ppm=ERROR_PPM, moved=0.25, end=END, lock=True):
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))])
     release_index = round((RELEASE - ANCHOR) * REFERENCE)
     divider = np.where(time < SLEEP, 0.1, np.where(time < RELEASE, 0.0, divider_phase(moved, release_index)))
+    if settled is not None:
+        # the output sits a fifth of a cycle away until the loop has settled
+        divider = np.where((time >= RELEASE) & (time < settled), divider_phase(moved + 0.2, release_index), divider)
     en = np.where((time >= SLEEP) & (time < WAKE), 0.0, VDD)
     pin = np.where((time >= PIN_RISE) & (time < REQUEST), VDD, 0.0)
     rst_div = np.where((time < FIRST_RELEASE) | ((time >= SLEEP) & (time < RELEASE)), VDD, 0.0)
@@ -166,6 +169,7 @@ def test_short_run_reads_as_not_relocked():
     figures = measure(table(end=WAKE + 3.6e-6))
     assert figures["relocked"] == 0
     assert figures["relock_us"] >= 3.5
+    assert "phase_moved_ps" not in figures
     assert measure(table())["relocked"] == 1
 
 
@@ -206,3 +210,13 @@ def test_durations_must_lie_inside_the_refresh():
         standby.standby_durations(None, 0.02, 0.02, [2e-2], 300)
     with pytest.raises(MeasureError):
         standby.standby_durations(None, 0.02, 0.02, [0.0], 300)
+
+
+def test_phase_after_the_wake_is_read_after_the_relock():
+    print("standby: the output phase is read from the relock on, not from the loop's settling before it")
+    wake_edge = FIRST_EDGE + math.floor((WAKE - FIRST_EDGE) / PERIOD) * PERIOD
+    relocked = wake_edge + expected_relock_us() * 1e-6
+    # 20 cycles after the relock, so the last 32 cycles of the run hold 12 still settling
+    figures = measure(table(settled=relocked, end=relocked + 20.5 * PERIOD), confirm=10)
+    assert figures["relocked"] == 1
+    assert figures["phase_moved_deg"] == pytest.approx(90.0, abs=0.01)

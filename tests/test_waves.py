@@ -180,3 +180,59 @@ def test_command_line_prints_frequency(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.waves", "frequency", str(path), "v(out)", "0.5", "0"],
                             capture_output=True, text=True, check=True)
     assert float(result.stdout.split("=")[1]) == pytest.approx(1e9, rel=1e-6)
+
+
+def stepped_sine(time, low_hz, high_hz, switch, back, drift=0.0):
+    """A sine at low_hz, then high_hz from switch to back, then low_hz, with a linear drift in Hz/s."""
+    rate = np.where((time >= switch) & (time < back), high_hz, low_hz) + drift * time
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    return np.sin(2 * np.pi * phase)
+
+
+WINDOWS = [(2e-9, 10e-9), (12e-9, 20e-9), (22e-9, 30e-9)]
+
+
+def test_stepped_gain_of_known_step():
+    time = np.arange(0.0, 31e-9, 0.5e-12)
+    value = stepped_sine(time, 3.1e9, 3.1e9 + 1.7e6, 11e-9, 21e-9)
+    gain, first, middle, last = waves.stepped_gain(time, value, 0.0, WINDOWS, 0.62, 0.66)
+    assert gain == pytest.approx(1.7e6 / 0.04, rel=0.01)
+    assert middle > first
+
+
+def test_stepped_gain_sign_follows_the_levels():
+    time = np.arange(0.0, 31e-9, 0.5e-12)
+    value = stepped_sine(time, 3.1e9, 3.1e9 + 1.7e6, 11e-9, 21e-9)
+    gain = waves.stepped_gain(time, value, 0.0, WINDOWS, 0.66, 0.62)[0]
+    assert gain == pytest.approx(-1.7e6 / 0.04, rel=0.01)
+
+
+def test_stepped_gain_cancels_linear_drift():
+    time = np.arange(0.0, 31e-9, 0.5e-12)
+    # 100 ppm over the run, a third of the step
+    value = stepped_sine(time, 3.1e9, 3.1e9 + 1.0e6, 11e-9, 21e-9, drift=3.1e5 / 31e-9)
+    gain = waves.stepped_gain(time, value, 0.0, WINDOWS, 0.62, 0.66)[0]
+    assert gain == pytest.approx(1.0e6 / 0.04, rel=0.02)
+
+
+def test_stepped_gain_needs_three_windows():
+    time = np.arange(0.0, 31e-9, 0.5e-12)
+    value = stepped_sine(time, 3.1e9, 3.1e9, 11e-9, 21e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.stepped_gain(time, value, 0.0, WINDOWS[:2], 0.62, 0.66)
+
+
+def test_window_frequency_fails_on_an_empty_window():
+    time = np.arange(0.0, 31e-9, 0.5e-12)
+    value = stepped_sine(time, 3.1e9, 3.1e9, 11e-9, 21e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.window_frequency(time, value, 0.0, 30.5e-9, 31e-9)
+
+
+def test_command_line_gain_fails_on_missing_bounds(tmp_path):
+    time = np.arange(0.0, 31e-9, 1e-12)
+    path = tmp_path / "gain.dat"
+    write(path, {"time": time, "vd": stepped_sine(time, 3.1e9, 3.1e9, 11e-9, 21e-9)})
+    result = subprocess.run([sys.executable, "-m", "model.waves", "gain", str(path), "vd", "0", "0.62", "0.66", "2e-9", "10e-9"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0

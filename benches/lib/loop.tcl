@@ -128,6 +128,149 @@ save tp tn
     return $frequencies
 }
 
+# Measure the oscillator's gain in place, with the divide-by-two, the output buffers
+# and the chain as its loads, from vtune held 20 mV below, above and below the lock
+# voltage again. The tank runs of the band search are read 3 to 7 ns after their kick,
+# while the core still drifts by hundreds of ppm, so their slope is not the loop's gain.
+proc loop::insitu_gain {name coarse medium vlock} {
+    variable tail
+    set step 0.02
+    set low [format %.4f [expr {$vlock - $step}]]
+    set high [format %.4f [expr {$vlock + $step}]]
+    set text [bench::preamble "* Oscillator gain in place at $vlock V" tank clock_out divider_chain]
+    append text "vdd vdd 0 {vdd}\n"
+    append text [loop::shared_levels [concat {en 1 rst_div 0} [loop::bits t $tail 3] [loop::bits c $coarse 4] \
+        [loop::bits md $medium 4] [loop::bits k 16 5]]]
+    append text "
+* bias, with the pump's reference diode as the load of iref_cp
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* vtune held low, high from 19 ns and low again from 29.5 ns
+vtune vtune 0 pwl(0 $low 19n $low 19.2n $high 29.5n $high 29.7n $low)
+xtank tank_p tank_n vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 md0 md1 md2 md3 vdd 0 tank
+
+* quadrature clocks and the chain at modulus 16, with the next stages
+xclock tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n div_p div_n ibn_cml ibn_buf en vdd 0 clock_out
+xchain div_p div_n fb k0 k1 k2 k3 k4 ibn_cml en rst_div vdd 0 divider_chain
+cwire_fb fb 0 20f
+xload_ip load_ip clk_i_p vdd 0 sg13g2_inv_4
+xload_in load_in clk_i_n vdd 0 sg13g2_inv_4
+xload_qp load_qp clk_q_p vdd 0 sg13g2_inv_4
+xload_qn load_qn clk_q_n vdd 0 sg13g2_inv_4
+cwire_ip clk_i_p 0 50f
+cwire_in clk_i_n 0 50f
+cwire_qp clk_q_p 0 50f
+cwire_qn clk_q_n 0 50f
+
+* A shunt of 1e12 ohm on every node lets the operating point converge at typical and
+* fast, where it failed with the chain's cells in the deck.
+.ic v(tank_p)={vdd+0.2} v(tank_n)={vdd-0.2}
+.options method=trap rshunt=1e12
+.control
+save tank_p tank_n
+tran 6.4p 39.2n 0 6.4p
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+let vd = v(tank_p) - v(tank_n)
+wrdata $name.dat vd
+.endc
+.end
+"
+    bench::write $name $text
+    bench::ngspice $name
+    set output [bench::python -m model.waves gain [file join $bench::dir $name.dat] vd 0 $low $high \
+        10e-9 18e-9 20.5e-9 28.5e-9 31e-9 39e-9]
+    set result [dict create]
+    foreach {key label} {gain gain_hz_per_v frequency frequency_low_hz drift drift_ppm} {
+        if {![regexp "$label = (\\S+)" $output -> value]} {
+            bench::fail "no $label in the gain run: $output"
+        }
+        dict set result $key $value
+    }
+    bench::say [format "oscillator gain in place %.2f MHz/V, drift %.0f ppm between the low windows" \
+        [expr {[dict get $result gain] / 1e6}] [dict get $result drift]]
+    return $result
+}
+
+# Return the logic's nominal gain in Hz/V, the sequencer's GAIN_KHZ_PER_V as the top passes it
+proc loop::nominal_gain {} {
+    set path [bench::path rtl pll_control.sv]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {parameter\s+int\s+GAIN_KHZ_PER_V\s*=\s*([0-9_]+)} $text -> value]} {
+        bench::fail "no GAIN_KHZ_PER_V in $path"
+    }
+    return [expr {[string map {_ ""} $value] * 1e3}]
+}
+
+# Return the pump trim that the logic chooses from a band's frequencies at the taps:
+# the gain from vmid to the tap on the lock voltage's side, times 7 + 2 trim, nearest
+# the nominal gain times 15, higher on a tie
+proc loop::gain_trim {vtunes frequencies target} {
+    set taps [dict create]
+    foreach vtune $vtunes frequency $frequencies {
+        dict set taps [format %.2f $vtune] $frequency
+    }
+    foreach tap {0.45 0.60 0.75} {
+        if {![dict exists $taps $tap]} {
+            bench::fail "the window has no frequency at the $tap V tap"
+        }
+    }
+    set middle [dict get $taps 0.60]
+    set other [expr {$middle >= $target ? [dict get $taps 0.45] : [dict get $taps 0.75]}]
+    set gain [expr {abs($other - $middle) / 0.15}]
+    set nominal [expr {[loop::nominal_gain] * 15}]
+    set best 7
+    set error [expr {abs($gain * 21 - $nominal)}]
+    for {set code 6} {$code >= 0} {incr code -1} {
+        set trial [expr {abs($gain * (7 + 2 * $code) - $nominal)}]
+        if {$trial < $error} {
+            set best $code
+            set error $trial
+        }
+    }
+    return $best
+}
+
+# Return the operating point with the oscillator's gain in place, the band's slope
+# scaled to it about the target, and the pump measured again at the trim that the
+# logic takes from those taps
+proc loop::in_place {point target} {
+    variable trim
+    set insitu [loop::insitu_gain insitu [dict get $point coarse] [dict get $point medium] [dict get $point vlock]]
+    set kvco [dict get $insitu gain]
+    set scale [expr {$kvco / [dict get $point kvco]}]
+    dict set point tank_kvco [dict get $point kvco]
+    dict set point kvco $kvco
+    dict set point kvco_drift [dict get $insitu drift]
+    dict set point window_frequencies [lmap frequency [dict get $point window_frequencies] {
+        expr {$target + $scale * ($frequency - $target)}}]
+    set chosen [loop::gain_trim [dict get $point window_vtunes] [dict get $point window_frequencies] $target]
+    if {$chosen != $trim} {
+        bench::say "the logic takes pump trim $chosen"
+        set trim $chosen
+        set pump [loop::pump_currents pump_trim [dict get $point vlock]]
+        dict set point pump $pump
+        dict set point icp [expr {([dict get $pump up] + [dict get $pump down]) / 2.0}]
+        dict set point balance [loop::balance $pump]
+    }
+    return $point
+}
+
+# Return the operating point with the pump's charge slope through the balance point
+# as the loop's current. The pulses keep the static currents' ratios, scaled to the
+# slope, so that the bleed still balances at the static point.
+proc loop::charge_slope {point measured} {
+    set slope [dict get $measured pump_gain]
+    dict set point static_icp [dict get $point icp]
+    dict set point pump_scale [expr {$slope / [dict get $point icp]}]
+    dict set point icp $slope
+    return $point
+}
+
 # Return the tank frequencies of one band at a list of vtune values, running only
 # the points that this bench has not measured yet
 proc loop::band_frequencies {name coarse medium vtunes} {

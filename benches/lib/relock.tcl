@@ -207,15 +207,26 @@ proc relock::window_frequencies {point} {
     return [list $window $frequencies]
 }
 
+# Return pump currents scaled to the measured charge slope
+proc relock::scaled {pump scale} {
+    set result [dict create]
+    foreach state {up down bleed} {
+        dict set result $state [expr {[dict get $pump $state] * $scale}]
+    }
+    return $result
+}
+
 # Return whichever of two values is larger in size
 proc relock::worse {first second} {
     return [expr {abs($second) > abs($first) ? $second : $first}]
 }
 
 # Relock from wake and the fractional spur, from the operating point and the filter's impedances
-proc relock::run {point filter_data} {
-    variable boost_cycles
-    variable release_delays
+# Return the relock model's arguments for the operating point: the band over the
+# window, the pump pulses with and without boost, scaled to the charge slope where the
+# point carries one, the boosted filter, the detector's reset path and the charge of
+# each boost edge
+proc relock::arguments {point filter_data} {
     foreach key {coarse medium vlock pump} {
         if {![dict exists $point $key]} {
             bench::fail "the operating point has no $key"
@@ -224,20 +235,33 @@ proc relock::run {point filter_data} {
     set vlock [dict get $point vlock]
     set pump [dict get $point pump]
     lassign [relock::window_frequencies $point] vtunes frequencies
-    set droop [relock::droop]
     set detector [relock::reset_path reset_path]
     set boosted [relock::pump_boost pump_boost $vlock]
     set boosted_filter [relock::filter_boost filter_boost $vlock]
+    set edges [relock::boost_edges boost_edges $vlock [dict get $detector reset]]
+    if {[dict exists $point pump_scale]} {
+        set pump [relock::scaled $pump [dict get $point pump_scale]]
+        set boosted [relock::scaled $boosted [dict get $point pump_scale]]
+    }
     bench::say [format "reset path %.0f ps, boosted pump up %.1f uA, down %.1f uA, bleed %.1f uA" \
         [expr {[dict get $detector reset] * 1e12}] [expr {[dict get $boosted up] * 1e6}] \
         [expr {[dict get $boosted down] * 1e6}] [expr {[dict get $boosted bleed] * 1e6}]]
 
     # give numbers as --name=value, because a negative value would read as an option
-    set arguments [list $filter_data $boosted_filter --integer=$loop::integer --fraction=$loop::fraction \
+    return [list $filter_data $boosted_filter --integer=$loop::integer --fraction=$loop::fraction \
         --vtunes {*}$vtunes --frequencies {*}$frequencies \
         --up=[dict get $pump up] --down=[dict get $pump down] --bleed=[dict get $pump bleed] \
         --up-boost=[dict get $boosted up] --down-boost=[dict get $boosted down] \
-        --bleed-boost=[dict get $boosted bleed] --reset=[dict get $detector reset]]
+        --bleed-boost=[dict get $boosted bleed] --reset=[dict get $detector reset] \
+        --boost-edge-start=[dict get $edges start] --boost-edge-end=[dict get $edges end]]
+}
+
+proc relock::run {point filter_data} {
+    variable boost_cycles
+    variable release_delays
+    set arguments [relock::arguments $point $filter_data]
+    set droop [relock::droop]
+    set reset [string range [lsearch -inline -glob $arguments --reset=*] 8 end]
     set handle [open [file join $bench::dir relock_arguments.txt] w]
     puts $handle $arguments
     close $handle
@@ -247,6 +271,6 @@ proc relock::run {point filter_data} {
         --release-delays {*}$release_delays]
     append text "\n" [bench::python -m model.spur {*}$arguments]
     append text "\nhold_droop_mv_10ms = [format %.4g [dict get $droop worst]]"
-    append text "\nreset_path_ns = [format %.4g [expr {[dict get $detector reset] * 1e9}]]"
+    append text "\nreset_path_ns = [format %.4g [expr {$reset * 1e9}]]"
     return $text
 }
