@@ -1,5 +1,7 @@
 # Detector, pump and filter bench
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib loop.tcl]
+source [file join [file dirname [info script]] lib relock.tcl]
 bench::init
 
 set dir $::env(SIGNOFF_DIR)
@@ -349,6 +351,11 @@ for {set run 1} {$run <= 2} {incr run} {
 }
 set lock [bench::python -m model.pump lock $lock_file $reference $kvco $measured]
 
+# Measure the charge that each boost edge leaves on out, with the pulses of the lock run's reset path
+set reset_path [expr {[bench::measured $lock reset_path_ns] * 1e-9}]
+bench::say "boost edges at $middle V, up and dn [format %.0f [expr {$reset_path * 1e12}]] ps"
+set edges [relock::boost_edges pump_edges $middle $reset_path]
+
 # Report
 bench::figures $lock
 bench::figures $presets
@@ -363,6 +370,8 @@ bench::figure pump_off_ua $off
 bench::figure r1_kohm $r1
 bench::figure r1_boost_kohm $r1_boost
 bench::figure boost_short_pct [format %.4g [expr {100.0 * (1.0 - $r1_boost / $r1)}]]
+bench::figure boost_edge_start_fc [format %.4g [expr {[dict get $edges start] * 1e15}]]
+bench::figure boost_edge_end_fc [format %.4g [expr {[dict get $edges end] * 1e15}]]
 bench::figure vco_gain_mhz_per_v [format %.5g [expr {$kvco / 1e6}]]
 bench::figure lock_drift_mv_per_us [format %.4g [expr {$drift * 1e-3}]]
 bench::figure hold_drift_uv_10us [format %.4g [expr {$hold_slope * 10e-6 * 1e6}]]

@@ -6,7 +6,9 @@
 * so the matching loop holds vbp and full up current is there when the detector is released.
 xonor awake en hold preset0 preset1 vdd vss sg13g2_or4_1
 xawakeb awakeb awake vdd vss sg13g2_inv_1
-xboostb boostb boost vdd vss sg13g2_inv_1
+* x4, because boostb drives the boost copies' gates and the bleed copy's park switch and dummy,
+* and a slow boostb leaves a copy's two switches both off or both on while boost changes
+xboostb boostb boost vdd vss sg13g2_inv_4
 xtrim0b trim0b trim0 vdd vss sg13g2_inv_1
 xtrim1b trim1b trim1 vdd vss sg13g2_inv_1
 xtrim2b trim2b trim2 vdd vss sg13g2_inv_1
@@ -34,20 +36,31 @@ xt1sw nsum trim1b t1 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68
 xt2 t2 pg vdd vdd sg13_lv_pmos w=1u l=2u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xt2sw nsum trim2b t2 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* set diode, half of it dropped out by boost to double every mirrored current
+* set diode
 * Every mirror on nset uses one w=6u l=6u unit. Nine times the area of the former
 * 2u by 2u unit cuts the down source's mismatch to its replica from about 1% to 0.3%,
-* and W/L stays at 1, because a longer unit loses the headroom that boost needs.
+* and W/L stays at 1, because a longer unit loses the headroom that the switches need.
 xsetsw nsum awake nset vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsetoff nset awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsetdiode nset nset vss vss sg13_lv_nmos w=6u l=6u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xsetboost nboost nset vss vss sg13_lv_nmos w=6u l=6u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xsetboostsw nset boostb nboost vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsetdiode nset nset vss vss sg13_lv_nmos w=6u l=6u m=4 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * down current, 20 units against the 4-unit diode: 5x the set current
 xdnsrc nd nset vss vss sg13_lv_nmos w=6u l=6u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xdnout out dn nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdndump vbuf dnb nd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* boost down copy
+* Boost adds a copy of each output source and leaves nset and vbp alone, because their
+* settling after a boost edge put up to 0.8 pC on C1. Each copy runs while awake, so the
+* mirrors and the matching amplifier carry the same load in both states, and its own
+* steering switches, the size of its partner's, follow the detector only while boost is
+* high and otherwise dump into vbuf. The copy's drain therefore sits at the same level
+* between pulses in both states. One-stage gates drive each copy's two switches.
+xdnboostdrive dnboost dnb boostb vdd vss sg13g2_nor2_1
+xdnboostdriveb dnboostb dn boost vdd vss sg13g2_nand2_1
+xdnboost nbd nset vss vss sg13_lv_nmos w=6u l=6u m=20 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xdnboostout out dnboost nbd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xdnboostdump vbuf dnboostb nbd vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * up current, gate set by the matching amplifier
 * l=3u with 60 units keeps the overdrive of the former 40 units of l=2u for headroom
@@ -59,6 +72,12 @@ xupsrc nu vbp vdd vdd sg13_lv_pmos w=6u l=3u m=60 ad=2.04p as=2.04p pd=12.68u ps
 * switch and lifts nu about 40 mV above out.
 xupout out upb nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xupdump vbuf up nu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* boost up copy, its switches in the same n-well on vbuf
+xupboostdrive upboost upb boostb vdd vss sg13g2_nor2_1
+xupboostdriveb upboostb up boost vdd vss sg13g2_nand2_1
+xupboost nbu vbp vdd vdd sg13_lv_pmos w=6u l=3u m=60 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xupboostout out upboostb nbu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xupboostdump vbuf upboost nbu vbuf sg13_lv_pmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * bleed, 15% of the down current, sinking from out
 xbleed nbl nset vss vss sg13_lv_nmos w=6u l=6u m=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -70,6 +89,20 @@ xbleedsw out bleedon nbl vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=
 * while the bleed is off, hold its inner node at vbuf so that the switch sees no drain voltage
 xbleedoff bleedoff bleedon vdd vss sg13g2_inv_1
 xbleedguard vbuf bleedoff nbl vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* boost bleed copy
+* boost drives its switches without a gate, whose delay held the copy in its park for about
+* 0.2 ns after boost's edge. The park switch has the resistance of the join
+* and bleed switches in series, so nbb keeps its level.
+xbleedboost nbb nset vss vss sg13_lv_nmos w=6u l=6u m=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xbleedboostjoin nbs boost nbb vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The copy parks in a PMOS diode near 0.6 V rather than in vbuf, because a step of its current
+* on vbuf moves vbuf by 4 mV for about 50 ns, and every pulse carries that error onto out.
+xbleedboostpark nbp boostb nbb vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbleedboostload nbp nbp vdd vdd sg13_lv_pmos w=6u l=1u m=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* half-width dummy on boostb to take back the join switch's gate charge, which reaches out through nbs
+xbleedboostdummy nbs boostb nbs vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbleedboostsw out bleedon nbs vss sg13_lv_nmos w=4u l=0.13u m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbleedboostguard vbuf bleedoff nbs vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * replica branch at half scale, drain held at out's level by the matching amplifier
 * Half rather than a quarter of the pump current halves the share of the up current that

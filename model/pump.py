@@ -178,6 +178,70 @@ def match(level_up, pushed_up, level_dn, pushed_dn, level_off, pushed_off, low, 
     return worst_mismatch_pct(level_up, up, dn, low, high)
 
 
+# Boost edges
+
+def charge_at(time, current, instants):
+    """Charge delivered from the first sample to each instant, in coulombs.
+
+    The current is taken as linear between samples, as the trapezoidal method
+    takes it, so that an instant inside a pulse edge gets its exact share of
+    that step.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if len(time) < 2 or len(current) != len(time):
+        raise MeasureError("the current needs at least two samples, one for each time")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"the waveform covers {time[0]:g} to {time[-1]:g} s, not {instants.min():g} to {instants.max():g} s")
+    steps = np.diff(time)
+    total = np.concatenate(([0.0], np.cumsum(0.5 * steps * (current[:-1] + current[1:]))))
+    index = np.clip(np.searchsorted(time, instants, side="right") - 1, 0, len(time) - 2)
+    into = instants - time[index]
+    slope = (current[index + 1] - current[index]) / steps[index]
+    return total[index] + current[index] * into + 0.5 * slope * into ** 2
+
+
+def edge_charge(time, current, edge, period, cycles, steady):
+    """Excess charge over the cycles after an edge and the steady charge a cycle, in coulombs.
+
+    Every cycle starts at the edge's phase. The steady charge is the mean of the
+    cycles that follow the judged ones, and the excess is the judged cycles'
+    charge less as many steady cycles.
+    """
+    if cycles < 1 or steady < 1:
+        raise MeasureError("at least one judged and one steady cycle are needed")
+    bounds = edge + period * np.arange(cycles + steady + 1)
+    charge = charge_at(time, current, bounds)
+    settled = (charge[-1] - charge[cycles]) / steady
+    return float(charge[cycles] - charge[0] - cycles * settled), float(settled)
+
+
+def boost_edges(time, current, boost, period, cycles, steady, after):
+    """Excess charge after boost rises and after it falls, and the steady boosted and
+    normal charges a cycle, in coulombs.
+
+    Boost must rise once and fall once after the given time, with room for the
+    judged and steady cycles after each edge.
+    """
+    boost = np.asarray(boost, dtype=float)
+    if np.ptp(boost) < 0.3:
+        raise MeasureError(f"boost swings only {np.ptp(boost):.3g} V")
+    level = 0.5 * (boost.max() + boost.min())
+    rises = waves.crossings(time, boost, level, "rise")
+    falls = waves.crossings(time, boost, level, "fall")
+    rises, falls = rises[rises > after], falls[falls > after]
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"boost rises {len(rises)} and falls {len(falls)} times after {after:g} s, expected once each")
+    rise, fall = rises[0], falls[0]
+    if fall < rise + (cycles + steady) * period:
+        raise MeasureError(f"boost falls {(fall - rise) / period:.1f} cycles after it rises, "
+                           f"fewer than the {cycles + steady} judged and steady cycles")
+    start, boosted = edge_charge(time, current, rise, period, cycles, steady)
+    end, normal = edge_charge(time, current, fall, period, cycles, steady)
+    return start, end, boosted, normal
+
+
 def vector(table, name):
     """A column by its bare name or as v(name)."""
     if name in table:
@@ -189,7 +253,7 @@ def vector(table, name):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: pump.py sweep|lock|slope|preset|gain|wake|match ...")
+        raise MeasureError("usage: pump.py sweep|lock|slope|preset|gain|wake|match|edges ...")
     command = argv[0]
     if command == "sweep":
         path, low, high, middle = argv[1], float(argv[2]), float(argv[3]), float(argv[4])
@@ -266,6 +330,16 @@ def _main(argv):
                 raise MeasureError(f"{sweep_path} holds {len(names)} columns, expected the level and i(vout)")
             sweeps += [table[names[0]], table[names[1]]]
         print(f"mismatch_pct = {match(*sweeps, low, high):.4g}")
+    elif command == "edges":
+        path, period, cycles, steady, after = argv[1], float(argv[2]), int(argv[3]), int(argv[4]), float(argv[5])
+        table = waves.load(path)
+        time = table[next(iter(table))]
+        start, end, boosted, normal = boost_edges(time, waves.column(table, "i(vout)"), vector(table, "boost"),
+                                                  period, cycles, steady, after)
+        print(f"start_c = {start:.6g}")
+        print(f"end_c = {end:.6g}")
+        print(f"boosted_c = {boosted:.8g}")
+        print(f"normal_c = {normal:.8g}")
     else:
         raise MeasureError(f"unknown measurement {command}")
 

@@ -183,3 +183,78 @@ def test_commands_fail_on_a_garbled_or_missing_file(tmp_path):
         pump._main(["slope", str(tmp_path / "none.txt"), "vtune", "0"])
     with pytest.raises(MeasureError):
         pump._main(["nothing", str(path)])
+
+
+# Boost edges
+
+def boosted_pump(step, stop, rise, fall, start_excess=0.0, end_excess=0.0, tau=50e-9):
+    """Time, boost and the current into out: a 16 uA bleed and a net 10 uA over 0.6 ns pulses, both
+    doubled by boost, with decaying excess charges after each edge. Edges fall on whole samples, so
+    that every cycle holds the same samples."""
+    index = np.arange(int(round(stop / step)))
+    time = index * step
+    per_cycle = int(round(PERIOD / step))
+    pulse = ((index - int(round(5e-9 / step))) % per_cycle) < int(round(0.6e-9 / step))
+    on = (index >= int(round(rise / step))) & (index < int(round(fall / step)))
+    boost = np.where(on, 1.2, 0.0)
+    current = np.where(on, 2.0, 1.0) * (-16e-6 + 10e-6 * pulse)
+    for edge, excess in ((rise, start_excess), (fall, end_excess)):
+        after = np.clip(time - edge, 0.0, None)
+        current = current + np.where(time >= edge, excess / tau * np.exp(-after / tau), 0.0)
+    return time, boost, current
+
+
+def test_charge_at_splits_a_step_exactly():
+    print("charge_at: a ramp read inside a step")
+    time = np.array([0.0, 1e-9, 3e-9])
+    current = np.array([0.0, 2e-6, 2e-6])
+    assert pump.charge_at(time, current, [0.5e-9, 1e-9, 2e-9]) == pytest.approx([0.25e-15, 1e-15, 3e-15])
+    with pytest.raises(MeasureError):
+        pump.charge_at(time, current, [4e-9])
+
+
+def test_boost_edges_find_each_excess_with_its_sign():
+    print("boost edges: -0.5 pC after the rise, +2 pC after the fall")
+    time, boost, current = boosted_pump(10e-12, 2.45e-6, 100.3e-9, 1.2103e-6, -0.5e-12, 2e-12)
+    start, end, boosted, normal = pump.boost_edges(time, current, boost, PERIOD, 100, 10, PERIOD)
+    assert start == pytest.approx(-0.5e-12, rel=0.01)
+    assert end == pytest.approx(2e-12, rel=0.01)
+    assert boosted == pytest.approx(2 * (-160e-15 + 6e-15), rel=1e-3)
+    assert normal == pytest.approx(-160e-15 + 6e-15, rel=1e-3)
+
+
+def test_boost_edges_of_an_ideal_pump_are_zero_inside_a_pulse():
+    print("boost edges: an instant doubling inside a pulse leaves no excess")
+    time, boost, current = boosted_pump(10e-12, 2.45e-6, 105.3e-9, 1.2153e-6)
+    start, end, _, _ = pump.boost_edges(time, current, boost, PERIOD, 100, 10, PERIOD)
+    assert abs(start) < 0.05e-15
+    assert abs(end) < 0.05e-15
+
+
+def test_boost_edges_need_both_edges_and_room():
+    print("boost edges: a missing fall, a short boost and a short run fail")
+    time, boost, current = boosted_pump(10e-12, 2.45e-6, 100.3e-9, 3e-6)
+    with pytest.raises(MeasureError):
+        pump.boost_edges(time, current, boost, PERIOD, 100, 10, PERIOD)
+    time, boost, current = boosted_pump(10e-12, 2.45e-6, 100.3e-9, 700.3e-9)
+    with pytest.raises(MeasureError):
+        pump.boost_edges(time, current, boost, PERIOD, 100, 10, PERIOD)
+    time, boost, current = boosted_pump(10e-12, 2.45e-6, 100.3e-9, 1.3503e-6)
+    with pytest.raises(MeasureError):
+        pump.boost_edges(time, current, boost, PERIOD, 100, 10, PERIOD)
+    with pytest.raises(MeasureError):
+        pump.boost_edges(time, current, np.zeros_like(time), PERIOD, 100, 10, PERIOD)
+
+
+def test_edges_command_reads_a_written_run(tmp_path, capsys):
+    print("command: edges from a written table")
+    time, boost, current = boosted_pump(20e-12, 2.45e-6, 100.3e-9, 1.2103e-6, 3e-15, -1e-12)
+    path = tmp_path / "edges.dat"
+    write_table(path, ["time", "i(vout)", "v(boost)"], [time, current, boost])
+    pump._main(["edges", str(path), "10e-9", "100", "10", "10e-9"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["start_c"]) == pytest.approx(3e-15, abs=0.1e-15)
+    assert float(printed["end_c"]) == pytest.approx(-1e-12, rel=0.01)
+    write_table(path, ["time", "v(boost)"], [time, boost])
+    with pytest.raises(MeasureError):
+        pump._main(["edges", str(path), "10e-9", "100", "10", "10e-9"])

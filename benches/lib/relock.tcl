@@ -250,3 +250,90 @@ proc relock::run {point filter_data} {
     append text "\nreset_path_ns = [format %.4g [expr {[dict get $detector reset] * 1e9}]]"
     return $text
 }
+
+# Return the charge that each boost edge adds to out over the next 100 reference cycles, beyond
+# the steady charge a cycle of the state that follows it, with out held at vout and up and dn
+# both high for the detector's reset path each cycle, in coulombs
+proc relock::boost_edges {name vout reset} {
+    set period 10e-9
+    set judged 100
+    set steady 10
+    set settle 10
+    set edge 50e-12
+    if {![string is double -strict $reset] || $reset <= 2 * $edge || $reset > 4e-9} {
+        bench::fail "the boost edge run needs the reset path between [expr {2 * $edge}] s and 4 ns, not $reset"
+    }
+
+    # Switch boost half a period after these reference edges
+    set rise $settle
+    set fall [expr {$rise + $judged + $steady + 1}]
+    set stop [expr {($fall + $judged + $steady + 1) * $period + 5e-9}]
+    set rise_at [expr {($rise + 1) * $period}]
+    set fall_at [expr {($fall + 1) * $period}]
+    set width [format %.4e [expr {$reset - $edge}]]
+
+    # Place pacing corners 0.5 ns before each pulse, at each of its edges and after them
+    set corners [list 4.5e-9 [expr {$period - 0.5e-9}]]
+    foreach start [list 5e-9 [expr {5e-9 + $reset}]] {
+        foreach delay {0 10e-12 30e-12 70e-12 150e-12 310e-12} {
+            lappend corners [expr {$start + $delay}]
+        }
+    }
+    set pacing "0 0"
+    set level 0
+    foreach corner [lsort -real -unique $corners] {
+        set level [expr {1 - $level}]
+        append pacing [format " %.6e %d" $corner $level]
+    }
+    append pacing " $period 0"
+
+    set text [bench::preamble "* Boost edges at $vout V"]
+    append text "vdd vdd 0 {vdd}\n"
+    foreach {net level} [concat {en 1 rst 0 p0 0 p1 0 hold 0} [loop::bits t $loop::trim 3]] {
+        append text "v$net $net 0 [expr {$level ? "{vdd}" : 0}]\n"
+    }
+    append text "vout out 0 $vout\n"
+    append text "
+* up and dn both high for the reset path each cycle, with the 50 ps edges of the detector's
+* drivers. Ideal ramps stand in for the drivers, and the corners of a pacing source fix the
+* time points around each pulse edge, because the adaptive grid otherwise flipped between
+* patterns whose cycles differ by up to 0.5 fC, against a hundred cycles that must agree
+* to a few hundredths of that.
+vup up 0 pulse(0 {vdd} 5n $edge $edge $width $period)
+vupb upb 0 pulse({vdd} 0 5n $edge $edge $width $period)
+vdn dn 0 pulse(0 {vdd} 5n $edge $edge $width $period)
+vdnb dnb 0 pulse({vdd} 0 5n $edge $edge $width $period)
+vpace pace 0 pwl($pacing) r=0
+rpace pace 0 1k
+
+* boost through a kit buffer, half a period from the pulses so that every judged cycle
+* starts and ends where out carries only the bleed
+vboost_source boost_source 0 pwl(0 0 $rise_at 0 [expr {$rise_at + $edge}] {vdd} $fall_at {vdd} [expr {$fall_at + $edge}] 0)
+xboost boost boost_source vdd 0 sg13g2_buf_1
+
+xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
+* core and CML tails as the bias cell's loads
+xcorediode ibn_vco ibn_vco 0 0 sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+xcml vdd ibn_cml 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbuf vdd ibn_buf 0 0 sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpump up upb dn dnb out vbuf vlo vmid vhi iref_cp en rst p0 p1 hold boost t0 t1 t2 vdd 0 pump
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+save i(vout) v(boost)
+tran 1n [format %.6e $stop]
+wrdata $name.dat i(vout) v(boost)
+.endc
+.end
+"
+    bench::write $name $text
+    bench::ngspice $name
+    set output [bench::python -m model.pump edges [file join $bench::dir $name.dat] $period $judged $steady $period]
+    set result [dict create]
+    foreach key {start end boosted normal} {
+        dict set result $key [bench::measured $output ${key}_c]
+    }
+    return $result
+}

@@ -70,6 +70,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.472 | pump, schematic |
 | Boost ratio | 1.8 to 2.2 | 1.94 | 1.93 | 1.93 | pump, schematic |
 | Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic |
+| Charge on out over 100 cycles after boost rises, beyond the boosted steady charge (project row) | within 4 fC | 0.49 | -0.47 | 2.47 | pump, schematic, `signoff sim` of the commit that gives boost its own output copies |
+| Charge on out over 100 cycles after boost falls, beyond the normal steady charge (project row) | within 4 fC | 1.05 | 0.92 | 0.96 | pump, schematic, `signoff sim` of the commit that gives boost its own output copies |
 | Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 4.96 | 0.382 | 19.3 | pump, schematic |
 | Replica buffer error at trim 7 with boost | at most 20 mV | 9.05 | 8.54 | 10.7 | pump, schematic |
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
