@@ -41,7 +41,9 @@ xt2sw nsum trim2b t2 vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68
 * Every mirror on nset uses one w=6u l=6u unit. Nine times the area of the former
 * 2u by 2u unit cuts the down source's mismatch to its replica from about 1% to 0.3%,
 * and W/L stays at 1, because a longer unit loses the headroom that the switches need.
-xsetsw nsum awake nset vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 8u, because at 2u the switch saturated at trim 7 at slow and -40 C (its source sits at nset,
+* about 0.44 V) and held the set current 30% short
+xsetsw nsum awake nset vss sg13_lv_nmos w=8u l=0.13u m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsetoff nset awakeb vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsetdiode nset nset vss vss sg13_lv_nmos w=6u l=6u m=4 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
@@ -171,7 +173,7 @@ xbooff bo awake vdd vdd sg13_lv_pmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u
 
 * replica buffer output stage, class A
 xbout vbuf bo vdd vdd sg13_lv_pmos w=4u l=0.5u m=40 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 400 uA sink, a third over the 300 uA boosted up current at trim 7 that a down pulse dumps into vbuf
+* 622 uA sink, a third over the 467 uA boosted up current at trim 7 that a down pulse dumps into vbuf
 xbsink vbuf nb vss vss sg13_lv_nmos w=2u l=1u m=40 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbcomp bo bz cap_cmim w=51.5u l=51.5u
 xbzero bz vbuf vss rppd w=0.5u l=2u b=0

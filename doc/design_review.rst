@@ -408,3 +408,98 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
      - Serious
      - Not fixed. The gain that the transistor oscillator, the chain or the shared bias lines add must be found and carried in the model.
      - make loop-full at typical (outside CI); lock_typical and model_agreement_typical in signoff/pending.
+
+Review of the characterised loop
+--------------------------------
+
+The loop after the logic, the model, the drawn medium bank, the flow, the crossings and the standby runs was reviewed by reading its netlists, benches, logic and model, by its published plots and tables, by a clean-clone sign-off run, and by two reviews that had no part in the design: one read the whole design and ran a pump deck and tank decks, one re-fitted the published whole-loop step and ran the oscillator, divide-by-two and chain at two fixed vtune values at typical. Findings 54 and 55 are taken up after the relock work and are listed here with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - Boost moved the pump's bias nodes. At its end nset settled in about 50 ns while vbp crawled for about 400 ns, so the up current stayed boosted while down and bleed had halved, and each boost edge left hundreds of femtocoulombs on C1 (the edge run at typical gives +700 and +247 fC with equal pulses, -1.80 and +2.87 pC with up leading by 1.54 ns).
+     - Serious
+     - Boost adds always-running copies of the up, down and bleed sources on the same vbp and nset, steered into vbuf (the bleed copy into a parked diode) while boost is low, so no bias node moves by more than about 1 mV. The relock model takes each edge's measured charge, spread over the 100 cycles after it.
+     - pump bench rows boost_edge_start and boost_edge_end at every corner (within 4 fC); model bench relock with the measured edge charges; standby bench (make standby, outside CI) at every corner from three starts. Boost changing inside the detector's pulses is listed as boost-in-pulse in signoff/pending.
+   * - 54
+     - The band chosen at one temperature cannot be held over -40 to 125 C (about -40 ppm/K against a window of 21 MHz).
+     - Serious
+     - Not fixed yet. A tracking mode is later work.
+     - Not covered yet.
+   * - 55
+     - The whole-loop step was fitted without the oscillator's frequency error at the release, and the model took the tank runs' gain and the pump's static current.
+     - Serious
+     - The model bench now takes the oscillator's gain measured in place (42.6 MHz/V at typical against 38.3 from the tank runs) and the pump's charge slope. The release transient and the fit with a free initial state are not done yet.
+     - model bench figures kvco_mhz_per_v and pump_gain_ua at every corner; lock_typical and model_agreement_typical stay in signoff/pending.
+   * - 56
+     - The oscillator's tail and bias set most of the jitter, and the core woke with its tail 4 to 12% short and 1059 to 1707 ppm off 160 ns after en.
+     - Serious
+     - The wake part is fixed (see the corewake note). A quieter tail with a filter corner below 10 kHz is later work, and the wake scheme was also run with a filter capacitor ten times larger.
+     - corewake bench in CI at every corner (rows core_wake_tail, core_wake_frequency, core_wake_start); model bench jitter by source at typical.
+   * - 57
+     - The loop's bandwidth was 0.66 MHz at typical and 0.45 MHz at the fast corner's least-margin gain, below the specification's 0.8 MHz.
+     - Serious
+     - Every pump current is 1.56 times larger, so that the logic's nominal product (40 MHz/V and the trim-4 charge slope of 132 uA) crosses over at 0.8 MHz, and R3 is 56 kohm to hold the modulator's shaped noise (loop bandwidth note).
+     - model bench row loop_bandwidth at every corner (0.8 MHz within 15% at the lock voltage); phase_margin, jitter and ref_spur.
+
+Review of the boost copies, the 0.8 MHz loop and the core's wake
+----------------------------------------------------------------
+
+The boost copies, the larger pump currents with the lower third pole, and the core's wake charge changed the plan. A review that had no part in these changes read them against the specification, the plan and the netlists, and ran eight decks of its own: the bias and pump at DC against a copy with the former reference diode, the boost edge run at 0.3, 0.6 and 0.9 V, the pump's standby leakage at DC at fast_hot and slow, and a wake of the core alone. Its margin figures come from a filter-only model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - The upper trims ran out of current: at slow_cold and 0.6 V trims 0, 4 and 7 gave 70.4, 140.7 and 148.0 uA, trim 7 30% short, because the 2 um set switch saturated with its source at nset.
+     - Serious
+     - The set switch is 8 um wide.
+     - pump bench pump_ua_t7 against pump_ua_t0 at every CI corner; a trim-ratio row and the crossings are not run yet (trim-ratio in signoff/pending).
+   * - 62
+     - The replica buffer follows out by -26 mV at typical and -78.5 mV at slow at 0.9 V with trim 7 and boost, and by +32.8 mV at 0.3 V at fast, while buffer_sink is judged at 0.6 V alone, and the pump gives 5 to 12% less current at 0.3 V than at 0.6 V, which the relock model does not carry.
+     - Serious
+     - Not fixed. A class-AB buffer output, or a sink that does not scale with pg, and the relock model with the current over the window.
+     - buffer-window in signoff/pending.
+   * - 63
+     - The pump leaks 0.76 nA onto C1 at fast_hot with out at 0.9 V in standby, about 205 mV in 10 ms against the hold budget of 150 mV (0.22 nA before the boost copies and the larger currents), while pump_hold_drift is judged at 0.6 V.
+     - Serious
+     - Not fixed. A guarded series pair on the copies' out switches, with vbuf held to out.
+     - standby-leak-crossings in signoff/pending (hold bench at fast_hot and ss_bcs from both ends).
+   * - 64
+     - A standby shorter than the bypass delay (90 to 115 ns) wakes the core without its bypass or kick: the tail is 0.5 to 4.6% short 160 ns after the wake after 10 to 150 ns low at slow, and still 167 ppm off 4 us later after 100 ns low. The former core did the same.
+     - Serious
+     - Not fixed. Discharge the bypass delay when en falls and keep the kicks low whenever en is low.
+     - core-wake-short in signoff/pending (corewake with en low for 1 to 15 cycles).
+   * - 65
+     - The boost edge rows switch boost half a period from the detector's pulses, while the logic switches it on the reference edge, inside the up pulse (-8.9 and -5.9 fC at slow), and at 0.3 V the edge run gives +7.8 fC.
+     - Serious
+     - Not fixed. Let the copies take boost only while up and dn are both low.
+     - boost-in-pulse in signoff/pending.
+   * - 66
+     - With the lower third pole the margin is 56.8 degrees at typical and 50.0 at slow RC with 1.25 times the gain, the boosted margin at fast RC and the window-end gain is 49.9 degrees with no row, and the bandwidth row takes the trim from exact frequencies while the logic's counts carry about 3% and the trim steps 7.7%.
+     - Serious
+     - Not fixed. A row on the boosted margin, R3 and C2 derived again against it, and the trim taken from the logic's counts.
+     - phase_margin and loop_bandwidth at every CI corner; boost-margin in signoff/pending.
+   * - 67
+     - The README and this table gave figures from before these changes, and relock now reaches 4.65 us against the 4.5 us wake relock timer.
+     - Minor
+     - The README and datasheet are updated from the clean-clone run; the timer is lock-after-wake in signoff/pending.
+     - README results table; lock-after-wake.
+   * - 68
+     - The gain in place is read while the core still drifts, and the two low windows cancel only a linear drift (a 20 mV step is about 270 ppm against about 350 ppm of early drift).
+     - Minor
+     - Not fixed. Run the deck on until the drift between the low windows is under 20 ppm.
+     - model bench figure kvco_drift_ppm (printed, 94 to 109 ppm at slow and typical).
