@@ -129,7 +129,7 @@ save tp tn
 }
 
 # Measure the oscillator's gain in place, with the divide-by-two, the output buffers
-# and the chain as its loads, from vtune held 20 mV below, above and below the lock
+# and the chain's input stage as its loads, from vtune held 20 mV below, above and below the lock
 # voltage again. The tank runs of the band search are read 3 to 7 ns after their kick,
 # while the core still drifts by hundreds of ppm, so their slope is not the loop's gain.
 proc loop::insitu_gain {name coarse medium vlock} {
@@ -137,10 +137,10 @@ proc loop::insitu_gain {name coarse medium vlock} {
     set step 0.02
     set low [format %.4f [expr {$vlock - $step}]]
     set high [format %.4f [expr {$vlock + $step}]]
-    set text [bench::preamble "* Oscillator gain in place at $vlock V" tank clock_out divider_chain]
+    set text [bench::preamble "* Oscillator gain in place at $vlock V" tank clock_out]
     append text "vdd vdd 0 {vdd}\n"
-    append text [loop::shared_levels [concat {en 1 rst_div 0} [loop::bits t $tail 3] [loop::bits c $coarse 4] \
-        [loop::bits md $medium 4] [loop::bits k 16 5]]]
+    append text [loop::shared_levels [concat {en 1} [loop::bits t $tail 3] [loop::bits c $coarse 4] \
+        [loop::bits md $medium 4]]]
     append text "
 * bias, with the pump's reference diode as the load of iref_cp
 xbias en iref_cp ibn_vco ibn_cml ibn_buf vlo vmid vhi vdd 0 bias
@@ -150,10 +150,12 @@ xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8
 vtune vtune 0 pwl(0 $low 19n $low 19.2n $high 29.5n $high 29.7n $low)
 xtank tank_p tank_n vtune ibn_vco en t0 t1 t2 c0 c1 c2 c3 md0 md1 md2 md3 vdd 0 tank
 
-* quadrature clocks and the chain at modulus 16, with the next stages
+* quadrature clocks with the next stages, and on I a copy of the chain's input stage, as Q
+* carries one. The rest of the chain loads the tank through that stage alone: with the whole
+* chain at modulus 16 the gain at typical was 42.85 MHz/V against 42.87 with the
+* divide-by-two alone, for three times the cost of a step.
 xclock tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n div_p div_n ibn_cml ibn_buf en vdd 0 clock_out
-xchain div_p div_n fb k0 k1 k2 k3 k4 ibn_cml en rst_div vdd 0 divider_chain
-cwire_fb fb 0 20f
+xchainload div_p div_n ibn_cml en vdd 0 div23_cml_load
 xload_ip load_ip clk_i_p vdd 0 sg13g2_inv_4
 xload_in load_in clk_i_n vdd 0 sg13g2_inv_4
 xload_qp load_qp clk_q_p vdd 0 sg13g2_inv_4
