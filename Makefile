@@ -59,7 +59,7 @@ loop-full: venv rtl layout
 
 # Wake the oscillator core from standby at every corner
 corewake: venv layout
-	$(call follow,signoff sim benches/corewake.toml corewake --corner typ$(comma)slow$(comma)fast)
+	$(call follow,signoff sim signoff/pll.toml corewake --corner typ$(comma)slow$(comma)fast)
 
 # Run each block's shortest bench at the crossing corners, three runs at a time
 crossings: venv layout

@@ -14,15 +14,40 @@ xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.
 * oscillator's noise; 200 kohm against the tail gates and 4 pF puts the corner near 90 kHz
 xrfilter ibias gfilter vss rppd w=0.5u l=392u b=0
 xcfilter gfilter vss cap_cmim w=51.6u l=51.6u
-* bypass while the core is off and for about 70 ns after en rises
-* In standby the tail's channel empties behind the open footer, and on wake it would take its
-* charge from the filter capacitor and starve the tail for microseconds. Holding the bypass lets
-* the diode refill the gates first, well inside the 16 wake cycles.
-xbypass ibias bypass gfilter vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 100 kohm and 1 pF against the inverter's threshold
+
+* bypass while the core is off and for about 90 ns after en rises
+* 8u trims the gates to the diode with a time constant of about 13 ns, well inside the window
+xbypass ibias bypass gfilter vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* half of xbypass, turned on as xbypass turns off, to take back the charge it leaves on the gates
+xbypassdummy gfilter bypassn gfilter vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 100 kohm and 1.25 pF against the inverter's threshold, about 115 ns at slow
 xrdelay onbase enlate vss rppd w=0.5u l=196u b=0
-xcdelay enlate vss cap_cmim w=25.8u l=25.8u
+xcdelay enlate vss cap_cmim w=28.9u l=28.9u
 xbypassdrive bypass enlate vdd vss sg13g2_inv_1
+xbypassn bypassn bypass vdd vss sg13g2_inv_1
+
+* wake charge
+* In standby the tail's channel empties behind the open footer, and on wake it takes about 0.77 pC
+* from its gates (4.6 fC a finger at typical). The filter capacitor must stay wired to the gates,
+* because their ripple at twice the oscillation frequency shapes the tail current and moves the
+* frequency. Each capacitor below is kicked from 0 to vdd as the footer closes and hands the gates
+* the channel charge of its own fingers, so the diode only trims the rest.
+* 0.47 pF: the 120 fixed fingers and the footer's coupling, 565 fC at typical
+xcwake gfilter kick cap_cmim w=17.7u l=17.7u
+* 42, 84 and 169 fF: the 11, 22 and 44 trim fingers
+xcwake0 gfilter kick0 cap_cmim w=5.3u l=5.3u
+xcwake1 gfilter kick1 cap_cmim w=7.5u l=7.5u
+xcwake2 gfilter kick2 cap_cmim w=10.6u l=10.6u
+* drivers let go of the capacitors when the bypass opens
+* Driven, the capacitors would add 0.77 pF to the gates and change the core's own start-up,
+* which the tuning bench reads 3 to 6 ns into each run.
+xkick kick offbase bypassn vdd vss sg13g2_einvn_2
+xkick0 kick0 want0 bypassn vdd vss sg13g2_einvn_2
+xkick1 kick1 want1 bypassn vdd vss sg13g2_einvn_2
+xkick2 kick2 want2 bypassn vdd vss sg13g2_einvn_2
+xwant0 want0 onbase tail0 vdd vss sg13g2_nand2_1
+xwant1 want1 onbase tail1 vdd vss sg13g2_nand2_1
+xwant2 want2 onbase tail2 vdd vss sg13g2_nand2_1
 
 * tail, 25 uA a finger
 * 120 fingers: 3.0 mA with every trim bit low

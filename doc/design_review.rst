@@ -272,7 +272,7 @@ The repairs above, the logic, the tail mirror's filter and the divider chain's r
      - Wake with the tail mirror's filter. In standby the footer is off, the tail's source floats up and its channel empties. When en rose, the bypass opened at once, so the tail's channel charge (0.75 to 1.0 pC) came from the filter capacitor. The gate fell by about 0.1 V and recovered through 200 kohm with a time constant of about 2 us, so the oscillator would run tens of MHz high at the divider's release.
      - Serious
      - The bypass is held for about 70 ns after en rises by an RC delay (100 kohm and 1 pF) into a kit inverter, so the diode refills the gates before the filter opens, well inside the 16 wake cycles.
-     - corewake bench at every corner (make corewake, outside CI for its cost; rows core_wake_tail, core_wake_frequency, core_wake_start). The fix is not enough yet: 160 ns after en the tail current is 93.1, 88.0 and 96.3% and the frequency +1707, +1059 and +1086 ppm from a run that never slept at typical, slow and fast, because the 1u bypass switch refills about 10 pF with a time constant of 27 to 50 ns (signoff/pending).
+     - corewake bench at every corner in CI (rows core_wake_tail, core_wake_frequency, core_wake_start). The 1u bypass alone left the tail 3.7 to 12% short at the release, so capacitors kicked from 0 to vdd as the footer closes now return the tail's channel charge, and the bypass is 8u with a dummy (note "Oscillator tail short after a wake").
    * - 29
      - The relock model starts from a first edge that the logic never gives. The modulus register holds INT plus the last modulator output through standby, and the chain loads that value, so the first two periods after a wake run at it. At FRAC 0xA000 the first errors lie about -4.0 to +1.5 ns from the 1.5 ns balance, against the model's -1.26 ns, and the release delay of about 1 ns is not in the model.
      - Serious

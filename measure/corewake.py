@@ -41,14 +41,14 @@ def window(time, differential, current, start, stop):
     return frequency, mean, 0.5 * float(np.mean(swings))
 
 
-def wake(time, en, differential, current, reference_time, reference_differential, reference_current,
-         level, release, span, settled):
+def wake(time, en, differential, current, reference_time, reference_en, reference_differential,
+         reference_current, level, release, span):
     """Tail current (%) and frequency (ppm) at the release against the run that never slept, and
     the time from en's rise until the differential swing reaches 90% of its final amplitude (s).
 
-    The release window is span wide and centred release after en rises, and the wake run's
-    amplitude there is its final one. The run that never slept is read over its last span.
-    Before settled it is still starting from its kick, so a shorter run is refused.
+    Both runs are read over the same window, span wide and centred release after en rises in the
+    wake run, and the wake run's amplitude there is its final one. The run that never slept must
+    hold en high from its start.
     """
     time = np.asarray(time, dtype=float)
     reference_time = np.asarray(reference_time, dtype=float)
@@ -58,17 +58,17 @@ def wake(time, en, differential, current, reference_time, reference_differential
     start = starts[0]
     if np.max(np.asarray(en, dtype=float)[time < start]) > level:
         raise MeasureError("en is high before it rises, the core never slept")
-    if reference_time[-1] - span < settled - 1e-12:
-        raise MeasureError(f"the run that never slept ends at {reference_time[-1]:g} s, before it settled")
-    if np.any(np.abs(np.asarray(reference_differential)[:2]) < 1e-3):
-        raise MeasureError("the run that never slept was not kicked from its operating point")
+    if np.min(np.asarray(reference_en, dtype=float)) < level:
+        raise MeasureError("en is low in the run that never slept")
 
     centre = start + release
     if centre + span / 2 > time[-1]:
         raise MeasureError(f"the wake run ends at {time[-1]:g} s, before the release window")
+    if centre + span / 2 > reference_time[-1]:
+        raise MeasureError(f"the run that never slept ends at {reference_time[-1]:g} s, before the release window")
     frequency, tail, amplitude = window(time, differential, current, centre - span / 2, centre + span / 2)
     final_frequency, final_tail, final_amplitude = window(
-        reference_time, reference_differential, reference_current, reference_time[-1] - span, reference_time[-1])
+        reference_time, reference_differential, reference_current, centre - span / 2, centre + span / 2)
     if final_tail <= 0:
         raise MeasureError("the run that never slept has no tail current")
 
@@ -100,15 +100,14 @@ def _main(argv):
     parser.add_argument("--level", type=float, required=True)
     parser.add_argument("--release", type=float, required=True)
     parser.add_argument("--span", type=float, default=10e-9)
-    parser.add_argument("--settled", type=float, default=60e-9)
     arguments = parser.parse_args(argv)
     print(f"corewake: reading {arguments.wake} and {arguments.awake}", file=sys.stderr)
     table = waves.load(arguments.wake)
     reference = waves.load(arguments.awake)
     figures = wake(waves.column(table, "time"), waves.column(table, "v(en)"), waves.column(table, "vd"),
-                   waves.column(table, "itail"), waves.column(reference, "time"), waves.column(reference, "vd"),
-                   waves.column(reference, "itail"), arguments.level, arguments.release, arguments.span,
-                   arguments.settled)
+                   waves.column(table, "itail"), waves.column(reference, "time"), waves.column(reference, "v(en)"),
+                   waves.column(reference, "vd"), waves.column(reference, "itail"), arguments.level,
+                   arguments.release, arguments.span)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

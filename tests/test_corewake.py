@@ -16,7 +16,7 @@ TAIL = 4e-3
 WAKE = 5e-9
 RELEASE = 160e-9
 TIME = np.arange(0, WAKE + RELEASE + 6e-9, 1e-12)
-REFERENCE_TIME = np.arange(0, 30.001e-9, 1e-12)
+REFERENCE_TIME = np.arange(0, WAKE + RELEASE + 6e-9, 1e-12)
 
 
 def write(path, table):
@@ -28,10 +28,11 @@ def write(path, table):
 
 
 def reference():
-    """A kicked tank at full amplitude, with tail ripple at twice its frequency."""
+    """A tank awake from the start at full amplitude, with tail ripple at twice its frequency."""
+    en = np.full_like(REFERENCE_TIME, 1.2)
     vd = AMPLITUDE * np.cos(2 * math.pi * FREQUENCY * REFERENCE_TIME)
     tail = TAIL * (1 + 0.1 * np.cos(4 * math.pi * FREQUENCY * REFERENCE_TIME))
-    return vd, tail
+    return en, vd, tail
 
 
 def woken(seed=1e-6, growth=2e-9, shortfall=0.0, recovery=50e-9, offset_ppm=0.0):
@@ -47,11 +48,10 @@ def woken(seed=1e-6, growth=2e-9, shortfall=0.0, recovery=50e-9, offset_ppm=0.0)
     return en, vd, tail
 
 
-def measure(en, vd, tail, reference_time=REFERENCE_TIME, reference_vd=None, reference_tail=None):
-    if reference_vd is None:
-        reference_vd, reference_tail = reference()
-    return corewake.wake(TIME, en, vd, tail, reference_time, reference_vd, reference_tail,
-                         0.6, RELEASE, 10e-9, 20e-9)
+def measure(en, vd, tail, reference_time=REFERENCE_TIME, reference_run=None):
+    if reference_run is None:
+        reference_run = reference()
+    return corewake.wake(TIME, en, vd, tail, reference_time, *reference_run, 0.6, RELEASE, 10e-9)
 
 
 def test_a_full_wake_matches_the_run_that_never_slept():
@@ -110,16 +110,28 @@ def test_en_that_never_rises_or_never_falls_fails():
         measure(np.full_like(TIME, 1.2), vd, tail)
 
 
-def test_a_short_or_unkicked_reference_fails():
-    print("corewake: a reference run cut at 25 ns or started without its kick fails")
+def test_a_short_or_sleeping_reference_fails():
+    print("corewake: a reference run cut before the release window or with en low fails")
     en, vd, tail = woken()
-    reference_vd, reference_tail = reference()
-    short = REFERENCE_TIME < 25e-9
+    reference_en, reference_vd, reference_tail = reference()
+    short = REFERENCE_TIME < WAKE + RELEASE
     with pytest.raises(MeasureError):
-        measure(en, vd, tail, REFERENCE_TIME[short], reference_vd[short], reference_tail[short])
-    unkicked = AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * REFERENCE_TIME)
+        measure(en, vd, tail, REFERENCE_TIME[short],
+                (reference_en[short], reference_vd[short], reference_tail[short]))
+    sleeping = np.where(REFERENCE_TIME < 2e-9, 0.0, reference_en)
     with pytest.raises(MeasureError):
-        measure(en, vd, tail, REFERENCE_TIME, unkicked, reference_tail)
+        measure(en, vd, tail, REFERENCE_TIME, (sleeping, reference_vd, reference_tail))
+
+
+def test_reference_is_read_over_the_release_window():
+    print("corewake: a reference 1000 ppm fast before the release window reads 0 ppm at the release")
+    en, vd, tail = woken()
+    early = REFERENCE_TIME < WAKE + RELEASE - 10e-9
+    phase = 2 * math.pi * FREQUENCY * np.where(early, 1.001 * REFERENCE_TIME, REFERENCE_TIME)
+    drifting = AMPLITUDE * np.cos(phase)
+    reference_en, _, reference_tail = reference()
+    figures = measure(en, vd, tail, REFERENCE_TIME, (reference_en, drifting, reference_tail))
+    assert figures["freq_at_release_ppm"] == pytest.approx(0.0, abs=2.0)
 
 
 def test_a_wake_run_that_ends_early_fails():
@@ -128,18 +140,18 @@ def test_a_wake_run_that_ends_early_fails():
     short = TIME < WAKE + RELEASE
     with pytest.raises(MeasureError):
         corewake.wake(TIME[short], en[short], vd[short], tail[short], REFERENCE_TIME, *reference(),
-                      0.6, RELEASE, 10e-9, 20e-9)
+                      0.6, RELEASE, 10e-9)
 
 
 def test_command_line_prints_the_figures(tmp_path):
     print("corewake: command line on written runs")
     en, vd, tail = woken(shortfall=0.5, recovery=1e-3, offset_ppm=100)
-    reference_vd, reference_tail = reference()
+    reference_en, reference_vd, reference_tail = reference()
     write(tmp_path / "wake.txt", {"time": TIME[::4], "vd": vd[::4], "v(en)": en[::4], "itail": tail[::4]})
-    write(tmp_path / "awake.txt", {"time": REFERENCE_TIME[::4], "vd": reference_vd[::4], "v(en)": 1.2 + 0 * REFERENCE_TIME[::4],
+    write(tmp_path / "awake.txt", {"time": REFERENCE_TIME[::4], "vd": reference_vd[::4], "v(en)": reference_en[::4],
                                    "itail": reference_tail[::4]})
     result = subprocess.run([sys.executable, "-m", "measure.corewake", str(tmp_path / "wake.txt"),
-                             str(tmp_path / "awake.txt"), "--level", "0.6", "--release", "160e-9", "--settled", "20e-9"],
+                             str(tmp_path / "awake.txt"), "--level", "0.6", "--release", "160e-9"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -151,15 +163,16 @@ def test_command_line_prints_the_figures(tmp_path):
 def test_command_line_fails_on_a_missing_vector_or_garbled_file(tmp_path):
     print("corewake: a missing itail, a garbled line and a missing file fail")
     en, vd, tail = woken()
-    reference_vd, reference_tail = reference()
-    write(tmp_path / "awake.txt", {"time": REFERENCE_TIME[::8], "vd": reference_vd[::8], "itail": reference_tail[::8]})
+    reference_en, reference_vd, reference_tail = reference()
+    write(tmp_path / "awake.txt", {"time": REFERENCE_TIME[::8], "vd": reference_vd[::8], "v(en)": reference_en[::8],
+                                   "itail": reference_tail[::8]})
     write(tmp_path / "noitail.txt", {"time": TIME[::8], "vd": vd[::8], "v(en)": en[::8]})
     write(tmp_path / "garbled.txt", {"time": TIME[::8], "vd": vd[::8], "v(en)": en[::8], "itail": tail[::8]})
     with open(tmp_path / "garbled.txt", "a") as handle:
         handle.write("1.0 0.5 nan-ish\n")
     for wake in ("noitail.txt", "garbled.txt", "none.txt"):
         result = subprocess.run([sys.executable, "-m", "measure.corewake", str(tmp_path / wake),
-                                 str(tmp_path / "awake.txt"), "--level", "0.6", "--release", "160e-9", "--settled", "20e-9"],
+                                 str(tmp_path / "awake.txt"), "--level", "0.6", "--release", "160e-9"],
                                 capture_output=True, text=True)
         assert result.returncode != 0
         assert "tail_at_release_pct" not in result.stdout

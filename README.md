@@ -21,7 +21,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review (after the flow, the crossings and the standby bench were merged), unless a row names another run. The corewake rows come from `make corewake`, which is outside CI and was run on the schematic bank. The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review (after the flow, the crossings and the standby bench were merged), unless a row names another run. The corewake rows come from `signoff sim signoff/pll.toml corewake` at each corner on the commit that gives the core its wake charge (see Oscillator wake). The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -61,9 +61,9 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
 | Relock from standby after 10 ms of droop, transistor front end with the logic's RTL (project row) | at most 5 us | over 5.62 (open) | over 5.62 (open) | over 5.62 (open) | standby (`make standby`, outside CI), schematic and behavioural |
 | Relock of the transistor run against the model's same wake (project row) | at most 20% | over 30 (open) | over 29.5 (open) | over 29.8 (open) | standby (`make standby`, outside CI), schematic and model |
-| Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 93.1 (open) | 88.0 (open) | 96.3 (open) | corewake (`make corewake`, outside CI), schematic |
-| Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | 1707 (open) | 1059 (open) | 1086 (open) | corewake (`make corewake`, outside CI), schematic |
-| Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 37.1 | 61.3 | 26.8 | corewake (`make corewake`, outside CI), schematic |
+| Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 99.997 | 99.970 | 99.998 | corewake, schematic and extracted bank |
+| Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | -3.56 | 3.78 | 3.23 | corewake, schematic and extracted bank |
+| Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 9.10 | 17.8 | 6.18 | corewake, schematic and extracted bank |
 | Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.28 |  |  | match, schematic |
 | Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.431 | -0.630 | -0.336 | pump, schematic and extracted bank |
 | Bleed, share of the pump current | 12.5 to 20% | 15.2 | 15.3 | 15.2 | pump, schematic |
@@ -223,7 +223,13 @@ The figures below come from the model bench through `signoff sim` at every corne
 
 The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference either side of an integer, at the quadrature output.
 
-With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) is the worst case of 4.49 us rounded up. The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`), and the oscillator's tail is still short after a wake (corewake bench), a recovery that the model does not carry (`signoff/pending`, lock-after-wake and the corewake rows).
+With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) is the worst case of 4.49 us rounded up. The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`, and lock-after-wake in `signoff/pending`).
+
+### Oscillator wake
+
+In standby the footer holds the oscillator core off while the tail gates keep their filtered bias. The tail's channel empties behind the open footer, and on wake it takes about 0.77 pC from the gate line. Four capacitors on the gate line (0.47 pF for the fixed fingers and one for each trim section) are kicked from 0 to vdd as the footer closes and return that charge, so the diode only trims the rest through the 8u bypass, which is held for about 90 ns after en (115 ns at slow). The filter capacitor stays wired to the gates, because it sets their ripple at twice the oscillation frequency and so the awake frequency. The kick drivers let go when the bypass opens, so the awake core sees only their floating plates, and the tuning bench's figures are unchanged.
+
+The corewake bench compares the wake with a run that never slept. That run starts with en high from an operating point at rest, with the bypass delay discharged, and both runs are read over the same window 155 to 165 ns after en. A start kicked by 0.4 V across the tank left the off bank units' plates 0.2 V above their standby level and the frequency 400 to 700 ppm off (design note "Oscillator tail short after a wake"). With the filter capacitor made 10 times larger, the bench at typical reads 100.03%, -11.0 ppm and a start of 8.92 ns (a copy of the core that is not kept).
 
 ### Standby on transistors
 
@@ -269,7 +275,7 @@ Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of bo
 
 ![Relock from standby](doc/plots/relock_transient.png)
 
-The run leaves out the oscillator core's own wake recovery, which the corewake bench finds (its tail current short by 4 to 12% 160 ns after en and recovering over microseconds), because the behavioural oscillator runs on its curve as soon as en rises. It also leaves out the divider chain's first period on transistors (see wake-divider-phase in `signoff/pending`), the output buffers, and the temperature and leakage of a real 10 ms standby, which comes in only as the hold bench's droop on C1. vtune starts from the replica buffer's own level at each start, so its offset from C1 is the transistors' and not the hold bench's.
+The run leaves out the oscillator core's own wake, because the behavioural oscillator runs on its curve as soon as en rises. The corewake bench finds the core's tail current within 0.04% and its frequency within 3 ppm of a run that never slept at the release. It also leaves out the divider chain's first period on transistors (see wake-divider-phase in `signoff/pending`), the output buffers, and the temperature and leakage of a real 10 ms standby, which comes in only as the hold bench's droop on C1. vtune starts from the replica buffer's own level at each start, so its offset from C1 is the transistors' and not the hold bench's.
 
 ## Logic
 
@@ -372,7 +378,7 @@ The modulator adds the fraction through its three 16-bit accumulators into y in 
 | `make` | Builds the Python environment and the modulator, then runs the closed loop at typical on transistors: the ten-cycle run started in lock (`cycles`) and the settling run (`settle`), printing their figures. |
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
-| `make corewake` | Wakes the oscillator core from standby at every corner (`corewake` bench, kept out of CI for its cost). |
+| `make corewake` | Wakes the oscillator core from standby at every corner (`signoff sim signoff/pll.toml corewake`, which CI also runs). |
 | `make crossings` | Runs each block's shortest bench at the four crossing corners and writes `doc/crossings.txt` (outside CI). |
 | `make standby` | Wakes the loop from standby to relock at every corner on the front end's transistors with the control logic's RTL (`standby` bench, kept out of CI for its cost). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
@@ -404,7 +410,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | bias | operating point and start-up | 25,100 | 0.1, 0.1, 0.1 |
 | refbuf | full and small reference swings | 30,700 to 31,400 | 0.2, 0.2, 0.3 |
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
-| corewake | a wake from the standby operating point and a run that never slept | 37,700 | about 13.5 each (outside CI) |
+| corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.6, 3.7, 3.9 (signoff sim on a shared machine, not the clean-clone run) |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 7.4, 2.2, 3.0, and about 0.5 a corner for the relock model's 1,152 cases |

@@ -87,7 +87,7 @@ The figures come from these runs:
 | Run | What it is |
 |---|---|
 | CI | the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review, every bench through `signoff run` |
-| corewake | `make corewake`, outside CI, schematic bank |
+| corewake | `signoff sim signoff/pll.toml corewake` at each corner on the commit that gives the oscillator core its wake charge, schematic with the drawn medium bank's extracted netlist |
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
 | blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
@@ -141,8 +141,11 @@ Relock is counted from the wake request until the oscillator's frequency, averag
 | Relock after 10 ms of droop, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, schematic front end, behavioural oscillator and chain |
 | Relock from vtune at 0.3 V, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, as above |
 | Output phase after the wake against before standby (ps) | +85 | +70 | +115 | standby, as above, not yet relocked |
+| Oscillator tail current 160 ns after en, against a run that never slept (%) | 99.997 | 99.970 | 99.998 | corewake, schematic and extracted bank |
+| Oscillator frequency 160 ns after en, against a run that never slept (ppm) | -3.56 | 3.78 | 3.23 | corewake, schematic and extracted bank |
+| Oscillator start after en, to 90% of its swing (ns) | 9.10 | 17.8 | 6.18 | corewake, schematic and extracted bank |
 
-The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. In that run the loop reached 5.5 ppm under boost 3.1 us after the wake at typical, but the end of boost moved vtune by about 200 mV and the frequency by up to 790 ppm, and the error was still 14 to 17 ppm when the run ended at 5.62 us. The relock model does not show this step, and its cause is not found yet (`doc/notes/standby-boost-end-relock.md`). Until it is, you should treat the 5 us relock as a model figure that the transistor front end does not yet confirm, and wait for lock, which the logic raises 4.54 us after the request, before you use the clocks. The output phase figures include the loop's own settling for the same reason. The run leaves out the oscillator core's own wake recovery, which the corewake bench finds (tail current 4 to 12% short 160 ns after en).
+The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. In that run the loop reached 5.5 ppm under boost 3.1 us after the wake at typical, but the end of boost moved vtune by about 200 mV and the frequency by up to 790 ppm, and the error was still 14 to 17 ppm when the run ended at 5.62 us. The relock model does not show this step, and its cause is not found yet (`doc/notes/standby-boost-end-relock.md`). Until it is, you should treat the 5 us relock as a model figure that the transistor front end does not yet confirm, and wait for lock, which the logic raises 4.54 us after the request, before you use the clocks. The output phase figures include the loop's own settling for the same reason. The run leaves out the oscillator core's own wake, which the corewake bench gives in the rows above.
 
 ## Corner crossings
 
@@ -212,7 +215,6 @@ These figures miss the specification or are not yet measured. Each is listed in 
 | Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
-| Oscillator core after a wake | tail current 93.1, 88.0 and 96.3% and frequency 1059 to 1707 ppm off 160 ns after en (corewake) | The tail gates refill through their filter over microseconds, and the relock model does not carry this recovery. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
 | Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. The start from 0.3 V misses too, and the start from 0.9 V has not been run to its end. |
 
