@@ -275,7 +275,7 @@ Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of bo
 
 ![Relock from standby](doc/plots/relock_transient.png)
 
-The run leaves out the oscillator core's own wake, because the behavioural oscillator runs on its curve as soon as en rises. The corewake bench finds the core's tail current within 0.04% and its frequency within 3 ppm of a run that never slept at the release. It also leaves out the divider chain's first period on transistors (see wake-divider-phase in `signoff/pending`), the output buffers, and the temperature and leakage of a real 10 ms standby, which comes in only as the hold bench's droop on C1. vtune starts from the replica buffer's own level at each start, so its offset from C1 is the transistors' and not the hold bench's.
+The run leaves out the oscillator core's own wake, because the behavioural oscillator runs on its curve as soon as en rises. The corewake bench finds the core's tail current within 0.04% and its frequency within 4 ppm of a run that never slept at the release. It also leaves out the divider chain's first period on transistors (see wake-divider-phase in `signoff/pending`), the output buffers, and the temperature and leakage of a real 10 ms standby, which comes in only as the hold bench's droop on C1. vtune starts from the replica buffer's own level at each start, so its offset from C1 is the transistors' and not the hold bench's.
 
 ## Logic
 
