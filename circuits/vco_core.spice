@@ -14,8 +14,9 @@ xdiode ibias ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.
 * oscillator's noise; 200 kohm against the tail gates and 4 pF puts the corner near 90 kHz
 xrfilter ibias gfilter vss rppd w=0.5u l=392u b=0
 xcfilter gfilter vss cap_cmim w=51.6u l=51.6u
+
 * bypass while the core is off and for about 90 ns after en rises
-* 8u sets the gates from the diode with a time constant of about 10 ns, well inside the window
+* 8u trims the gates to the diode with a time constant of about 13 ns, well inside the window
 xbypass ibias bypass gfilter vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * half of xbypass, turned on as xbypass turns off, to take back the charge it leaves on the gates
 xbypassdummy gfilter bypassn gfilter vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -401,8 +401,8 @@ The medium bank was drawn and returned to the loop, and the output buffers were 
    * - 51
      - With the front end on transistors and the logic's RTL driving the wake, the end of boost moves vtune by about 200 mV and the frequency by up to 790 ppm, so the loop has not relocked 5.62 us after the wake at any corner, against the relock model's 4.31 to 4.34 us for the same wake. The model's boost end shows no such step.
      - Serious
-     - Not fixed. The boost switch on R1 and the boosted pump mirror turning off are the candidates, and the next standby run must save their currents.
-     - standby bench (make standby, outside CI); standby-relock and standby-model-agreement in signoff/pending.
+     - The cause was the boosted set diode moving the pump's bias nodes (row 53). Boost now adds copies of the output sources on fixed bias nodes.
+     - standby bench (make standby, outside CI) at every corner from three starts: 4.57 to 4.71 us at typical and slow and 4.97 to 5.02 us at fast, within 17.6% of the model; standby-relock in signoff/pending for the fast start after 10 ms of droop.
    * - 52
      - The whole transistor loop after a 150 ps phase step settles about three times faster and far less damped than the model (undershoot of about 37 ps of a 96 ps step at 0.27 us), so the model's fitted step is 19.7 ps and the comparison cannot be made. The settling run with a behavioural oscillator agrees with the model within 11.8 to 19.8%.
      - Serious

@@ -59,8 +59,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
 | vtune at the release against C1's standby level | within 5 mV | 0.971 | 0.696 | 1.45 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
-| Relock from standby after 10 ms of droop, transistor front end with the logic's RTL (project row) | at most 5 us | over 5.62 (open) | over 5.62 (open) | over 5.62 (open) | standby (`make standby`, outside CI), schematic and behavioural |
-| Relock of the transistor run against the model's same wake (project row) | at most 20% | over 30 (open) | over 29.5 (open) | over 29.8 (open) | standby (`make standby`, outside CI), schematic and model |
+| Relock from standby, worst of 10 ms of droop, 0.3 V and 0.9 V, transistor front end with the logic's RTL (project row) | at most 5 us | 4.71 | 4.67 | 5.02 (open, 10 ms of droop) | standby (`make standby`, outside CI, one run a start and corner), schematic and behavioural |
+| Relock of the transistor run against the model's same wake, worst of the three starts (project row) | at most 20% | 9.5 | 10.4 | 17.6 | standby (`make standby`, outside CI), schematic and model |
 | Oscillator tail current 160 ns after a wake, against a run that never slept | 99 to 101% | 99.997 | 99.970 | 99.998 | corewake, schematic and extracted bank |
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | -3.56 | 3.78 | 3.23 | corewake, schematic and extracted bank |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 9.10 | 17.8 | 6.18 | corewake, schematic and extracted bank |
@@ -235,7 +235,7 @@ The corewake bench compares the wake with a run that never slept. That run start
 
 ### Standby on transistors
 
-The standby bench (`benches/standby.tcl`, run by `make standby` and kept out of CI for its cost) wakes the loop with the front end on transistors (refbuf, detector, pump, filter, varactor and bias) and the whole control logic's RTL through d_cosim (`rtl/standby_top.sv` around `pll_control`), so en, en_bias, rst_pfd, rst_div, hold, boost, preset, trim and the modulus come from the logic as the product drives them. The oscillator is behavioural and follows the relock model's tuning curve of the searched band at that corner (tank transients at 0.3 to 0.9 V with the divider load), and it stops while en is low. The divider chain is behavioural too. It counts the oscillator's cycles from the release with the moduli that the logic presents, each one period late as the chain takes them, and its first edge comes 0.75 ns after the reference edge of the release, the middle of the relock model's three delays. The logic's lock detector reads the transistor detector's up and dn.
+The standby bench (`benches/standby.tcl`, run by `make standby` and kept out of CI for its cost) wakes the loop with the front end on transistors (refbuf, detector, pump, filter, varactor and bias) and the whole control logic's RTL through d_cosim (`rtl/standby_top.sv` around `pll_control`), so en, en_bias, rst_pfd, rst_div, hold, boost, preset, trim and the modulus come from the logic as the product drives them. The oscillator is behavioural and follows the relock model's tuning curve of the searched band at that corner (tank transients at 0.3 to 0.9 V with the divider load, their slope scaled to the gain measured in place), and it stops while en is low. The divider chain is behavioural too. It counts the oscillator's cycles from the release with the moduli that the logic presents, each one period late as the chain takes them, and its first edge comes 0.75 ns after the reference edge of the release, the middle of the relock model's three delays. The logic's lock detector reads the transistor detector's up and dn.
 
 Each run places the logic in CLOSE with the codes and trim chosen, as the gain step leaves it, and lets it release the divider from the lock voltage. The standby pin rises 120 reference cycles after that release. The logic gates the modulator, holds the detector in reset, opens the hold switch and takes en low. The pin falls 20 cycles after en, and through the first 16 of those cycles C1 and the pump node are pulled to the start with C1's lower plate at ground. The start is the lock voltage plus the hold bench's 10 ms droop of C1 (the worse of its two ends), or vtune at 0.3 or 0.9 V. The logic then wakes, releases the divider on the 16th reference edge, boosts the pump for 300 cycles and raises lock after its timer. The run ends 5.6 us after the wake.
 
@@ -243,35 +243,28 @@ Relock is judged as the model judges it, on the oscillator's frequency over the 
 
 The run's step limit is 50 ps. Every edge of the run, the behavioural feedback edge included, is placed by that limit, so the feedback edges move by 5 to 13 ps from cycle to cycle as they do in the settling run at 50 ps (`doc/notes/settle-run-cost.md`). An edge error of 10 ps moves about 1 fC of pump charge, which the filter turns into a vtune step of about 25 uV. The frequency error is read from the behavioural oscillator's phase, which the simulator integrates between time points without any edge, so the grid enters the relock time only through those charges.
 
-The figures below come from `signoff sim benches/standby.toml standby --corner typ,slow,fast` with only the start after 10 ms of droop (`STANDBY_STARTS=standby`), transistor front end and bias with the logic's RTL, behavioural oscillator and chain, and the model figures from the same bench's decks at each corner. The measurement of the typical run was repeated by hand with `python -m measure.standby run` after the bench's own call stopped on an edge that fell on the run's last time point (since fixed), and the model's same wake was run by hand for it with `python -m measure.standby model`. The slow corner's run stopped with timestep too small in the bias block's bipolar at 202 ns at the 50 ps limit, and the bench ran it again at 40 ps (`signoff sim ... --corner slow`, its own folder).
+The figures below come from `STANDBY_STARTS=START signoff sim benches/standby.toml standby --corner CORNER`, one run for each start and corner, on the design with the boost copies, the pump at 1.56 times its former currents and R3 at 56 kohm (the commit that widens the pump's set switch, run with the former 2 um set switch), transistor front end and bias with the logic's RTL, behavioural oscillator and chain on the oscillator's gain in place, and the model figures from the same bench's decks. The logic takes pump trim 3 at typical and trim 4 at slow and fast.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Relock after 10 ms of droop, transistor run (us) | over 5.62 (14 ppm at the end, open) | over 5.62 (17 ppm at the end, open) | over 5.62 (16 ppm at the end, open) |
-| Relock model, the same wake (us) | 4.31 | 4.34 | 4.33 |
-| Relock model, worst of 1,152 wakes from that start (us) | 4.36 | 4.41 | 4.39 |
-| Relock model after 1 us, 10 us, 100 us, 1 ms and 10 ms of standby, droop in proportion (us) | 4.36 each | 4.41 each | 4.39 each |
-| Wake request to the first feedback edge (ns) | 200.7 | 200.7 | 200.7 |
-| First feedback edge after the reference edge (ns) | 1.22 | 1.26 | 1.18 |
+| Relock after 10 ms of droop, transistor run (us) | 4.71 | 4.61 | 5.02 (open) |
+| Relock from vtune at 0.3 V, transistor run (us) | 4.66 | 4.57 | 4.97 |
+| Relock from vtune at 0.9 V, transistor run (us) | 4.68 | 4.67 | 5.00 |
+| Relock model, the same wakes (us) | 4.30, 4.31, 4.29 | 4.28, 4.32, 4.23 | 4.27, 4.27, 4.27 |
+| Transistor run against the model's same wake, worst of the three starts (%) | 9.5 | 10.4 | 17.6 |
+| Relock model, worst of 1,152 wakes from each start (us) | 4.33, 4.35, 4.32 | 4.33, 4.37, 4.67 | 4.31, 4.31, 4.31 |
+| Error at the end of the run, 64 cycles (ppm) | -3.9, -4.2, -4.2 | -4.7, -1.1, -7.3 | -7.5, -6.8, -7.2 |
 | Lock after the wake request, logic's own (us) | 4.54 | 4.54 | 4.54 |
-| Output phase after the wake against before standby (ps, at the divider input's half rate) | +85.3 (48 deg) | +69.6 (39 deg) | +115.3 (65 deg) |
-| Its spread over the 16 cycles before standby (ps) | 5.5 | 5.3 | 5.4 |
-| Supply current in standby, front end and bias in the run (uA) | 1286 | 1152 | 1444 |
-| Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 |
-| CPU minutes of the run | 29.7 | 29.4 (at 40 ps) | 33.0 |
+| Output phase after the relock against before standby (ps, at the divider input's half rate) | +47.5, +47.0, +48.2 | +29.7, +29.8, +33.3 | +71.2, +71.4, +71.3 |
+| Supply current in standby, front end and bias in the run (uA) | 1823 | 1620 | 2054 |
+| Supply current in standby, analog top with the reference running (uA) | 1915 | 1695 | 2319 |
+| CPU minutes of each run, nine at once on 8 cores | 52 | 48 to 50 | 58 |
 
-The start from 0.3 V was run afterwards on the commit that records the whole-loop run (`STANDBY_STARTS="low high" signoff sim benches/standby.toml standby --corner typ,slow,fast`, beside a clean-clone CI run). The start from 0.9 V was stopped before it ended, so that the CI run could finish, and is not recorded.
+The three figures in a cell are from 10 ms of droop, 0.3 V and 0.9 V. With boost no longer moving the pump's bias nodes, every start at typical and slow relocks within 5 us, and the transistor runs agree with the model within 20% at every corner. The fast corner's runs end about 7 ppm from the target, a frequency offset that the model's runs do not carry, and relock 0.7 us after the model (16 to 18%), so the start after 10 ms of droop misses 5 us by 0.02 us (standby-relock in `signoff/pending`). The logic raises lock 4.54 us after the request, before the transistor run has relocked at every start (lock-after-wake in `signoff/pending`).
 
-| Figure, start from 0.3 V | Typical | Slow | Fast |
-|---|---|---|---|
-| vtune at the wake (V) | 0.315 | 0.313 | 0.322 |
-| Relock, transistor run (us) | over 5.62 (12.8 ppm at the end, open) | over 5.62 (14.3 ppm at the end, open) | over 5.62 (15.3 ppm at the end, open) |
-| Relock model, the same wake (us) | 4.31 | 4.39 | 4.32 |
-| Relock model, worst of 1,152 wakes from that start (us) | 4.36 | 4.47 | 4.39 |
-| Output phase after the wake against before standby (ps) | +84.6 | +74.0 | +114.7 |
-| CPU minutes of the run | 43.9 | 37.8 | 51.2 |
+The output phase is now read from the cycles after the relock, so it no longer carries the loop's settling. It comes back 30 to 71 ps (17 to 40 degrees of the 640 ps period) from where it was before standby, the same for the three starts at each corner, so it is left by the wake and not by where vtune starts. The standby current rose by about 0.5 mA from the former runs, because the pump's sources and their boost copies run into vbuf through standby at 1.56 times the former currents.
 
-Under boost the typical run reached 5.5 ppm 3.1 us after the wake. The end of boost then moved the frequency by up to 790 ppm, and the error was still 14 ppm when the run ended (17 ppm at slow and 16 ppm at fast), against the model's 4.31 us for the same wake (`doc/notes/standby-boost-end-relock.md`). The relock model's time does not move with the standby's length, because the droop of 9 to 24 mV on C1 over 10 ms is a small start against the end of boost. The output phase came back 85, 70 and 115 ps at typical, slow and fast (48, 39 and 65 degrees of the 640 ps period) from where it was before standby. The logic adds the fraction of every reference cycle that it slept, but no run had relocked at its end, so the loop's own settling is part of that figure, and a longer run is needed to tell it from a phase that the wake leaves. Most of the standby current is the pump's own currents and its replica buffer (about 0.6 mA, `doc/notes/frontend-wake-up-current.md`) and the bias block, which the design keeps on through standby.
+Before the boost copies, no run had relocked 5.62 us after the wake, because the end of boost moved the frequency by up to 790 ppm (`doc/notes/standby-boost-end-relock.md`, and `doc/notes/frontend-boost-bias-edge.md` for the fix).
 
 `doc/plots/relock_transient.png` shows vtune and the frequency error of these runs, drawn by `doc/plots/relock_plot.py` from the bench's run folders.
 
@@ -414,7 +407,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
 | corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.6, 3.7, 3.9 (signoff sim on a shared machine, not the clean-clone run) |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
-| standby (`make standby`) | operating point, relock model's decks, analog top in standby, then three runs of 7.2 us at a 50 ps step limit | about 10,000, then 260,000 to 288,000 a run | about 10, then 29.7, 29.4 and 33.0 a run (outside CI) |
+| standby (`make standby`) | operating point, gain in place, relock model's decks, analog top in standby, then a run of 7.2 us at a 50 ps step limit for each start | about 16,000, then 260,000 to 288,000 a run | about 12, then 48 to 58 a run with nine runs side by side on 8 cores (outside CI) |
 | model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 7.4, 2.2, 3.0, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 16.4, 16.0, 16.5 |
 | cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,700 to 37,100 | 18.5, 16.5, 19.6 |
@@ -437,7 +430,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | Fault | Slip | Row that must fail | Figure on the patched copy |
 |---|---|---|---|
 | logic_wake_fraction | The phase accumulator stops during WAKE, so the fraction added back on release leaves out the wake cycles. | logic_bench | The I phase moves by half a cycle through the standbys of 1, 2 and 17 cycles, 3 failures (logic bench, `signoff sim` on a patched copy). |
-| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | filter_margin | 51.8 deg at typical, 56.2 at slow and 46.6 at fast, against 61.9, 59.6 and 62.6 deg without it, so the fast corner catches it (filter bench, `signoff sim` on a patched copy). The fault was aimed at phase_margin on the model bench before, which read 47.2 deg at typical and 40.6 at fast with it; that bench takes 2 to 8 CPU minutes a corner against under a second for the filter bench, and a fault reruns its bench at every corner. |
+| filter_r1_short | R1's kept segment is drawn at a tenth of its length, which halves R1. | filter_margin | 51.3 deg at typical, 54.9 at slow and 46.8 at fast, against 57.9, 54.4 and 60.0 deg without it, so the fast corner catches it (filter bench with R3 at 56 kohm, `signoff sim` on a patched copy). The fault was aimed at phase_margin on the model bench before, which read 47.2 deg at typical and 40.6 at fast with it; that bench takes 2 to 8 CPU minutes a corner against under a second for the filter bench, and a fault reruns its bench at every corner. |
 | bias_kick_gate | The bandgap start-up pull-down has its gate on enb instead of kick, so the bias never starts from a supply ramp. | bias_start | start_ok 0 at typical, slow and fast. Every output stays near zero after the ramp, and with en low the supply draws 36.5 uA at typical, because the pull-down then fights the bias line's off switch (bias bench, `signoff sim` on a patched copy). |
 | off_tap_on_line (signoff/medium_bank.toml) | A copy-and-paste slip in the layout script taps every unit's off line onto its own on bus line. | lvs | LVS reports unmatched nets off1 to off14, and DRC stays clean (`signoff run signoff/medium_bank.toml`, its faults check, 3 s). |
 

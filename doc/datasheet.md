@@ -137,15 +137,16 @@ Relock is counted from the wake request until the oscillator's frequency, averag
 | Standby droop over 10 ms from either end of the window (mV, at most 150) | 17.6 | 23.3 | 37.3 | CI hold, schematic |
 | Wake request to the first feedback edge (ns) | 200.7 | 200.7 | 200.7 | standby, schematic front end and RTL |
 | lock after the wake request (us) | 4.54 | 4.54 | 4.54 | standby, RTL |
-| Supply current in standby, analog top with the reference running (uA) | 1441 | 1222 | 1711 | standby, schematic |
-| Relock after 10 ms of droop, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, schematic front end, behavioural oscillator and chain |
-| Relock from vtune at 0.3 V, front end on transistors (us) | over 5.62 (unmet) | over 5.62 (unmet) | over 5.62 (unmet) | standby, as above |
-| Output phase after the wake against before standby (ps) | +85 | +70 | +115 | standby, as above, not yet relocked |
+| Supply current in standby, analog top with the reference running (uA) | 1915 | 1695 | 2319 | standby, schematic |
+| Relock after 10 ms of droop, front end on transistors (us) | 4.71 | 4.61 | 5.02 (unmet) | standby, schematic front end, behavioural oscillator and chain |
+| Relock from vtune at 0.3 V and 0.9 V, front end on transistors (us) | 4.66, 4.68 | 4.57, 4.67 | 4.97, 5.00 | standby, as above |
+| Transistor relock against the model's same wake, worst start (%, at most 20) | 9.5 | 10.4 | 17.6 | standby, as above, and model |
+| Output phase after the relock against before standby (ps) | +47 | +30 to +33 | +71 | standby, as above, read after the relock |
 | Oscillator tail current 160 ns after en, against a run that never slept (%) | 99.997 | 99.970 | 99.998 | corewake, schematic and extracted bank |
 | Oscillator frequency 160 ns after en, against a run that never slept (ppm) | -3.56 | 3.78 | 3.23 | corewake, schematic and extracted bank |
 | Oscillator start after en, to 90% of its swing (ns) | 9.10 | 17.8 | 6.18 | corewake, schematic and extracted bank |
 
-The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. In that run the loop reached 5.5 ppm under boost 3.1 us after the wake at typical, but the end of boost moved vtune by about 200 mV and the frequency by up to 790 ppm, and the error was still 14 to 17 ppm when the run ended at 5.62 us. The relock model does not show this step, and its cause is not found yet (`doc/notes/standby-boost-end-relock.md`). Until it is, you should treat the 5 us relock as a model figure that the transistor front end does not yet confirm, and wait for lock, which the logic raises 4.54 us after the request, before you use the clocks. The output phase figures include the loop's own settling for the same reason. The run leaves out the oscillator core's own wake, which the corewake bench gives in the rows above.
+The standby run puts the front end (refbuf, detector, pump, filter, varactor and bias) on transistors with the control logic's RTL through d_cosim, and a behavioural oscillator and divider chain fitted at that corner. Boost adds copies of the pump's output sources on fixed bias nodes, so a boost edge leaves under 4 fC on C1, and the transistor runs relock within 5 us from every start at typical and slow and within 5.0 us from the window's ends at fast. At fast from 10 ms of droop the run takes 5.02 us, and the fast runs end about 7 ppm from the target, which the model does not show (`doc/notes/standby-boost-end-relock.md`).
 
 ## Corner crossings
 
@@ -215,7 +216,7 @@ These figures miss the specification or are not yet measured. Each is listed in 
 | Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
-| Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer has no margin over the model's worst relock of 4.49 us. |
-| Relock with the front end on transistors | over 5.62 us at every corner, against 5 us | The end of boost steps vtune by about 200 mV, which the model does not show. The start from 0.3 V misses too, and the start from 0.9 V has not been run to its end. |
+| Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer (4.5 us) is under the model's worst relock of 4.65 us at slow and the transistor runs' 4.57 to 5.02 us. |
+| Relock with the front end on transistors, fast | 5.02 us from 10 ms of droop, against 5 us | The fast runs end about 7 ppm from the target and relock 16 to 18% after the model. Every other start and corner relocks in 4.57 to 5.00 us. |
 
 The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The whole CI run took 183.8 CPU minutes and 28.5 minutes on 8 cores in the clean-clone run of the commit that records the settling run's later step attempts, under the 200 and 30 aimed at (README cost table).
