@@ -21,7 +21,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review (after the flow, the crossings and the standby bench were merged), unless a row names another run. The corewake rows come from `signoff sim signoff/pll.toml corewake` at each corner on the commit that gives the core its wake charge (see Oscillator wake). The rows of the tuning, pump, hold, wake, match and bias benches come from `signoff sim signoff/pll.toml BENCH --corner typ,slow,fast` (match at typical alone) of the commit that mends the crossing cases (see Crossing corners). The model, settle and cycles benches were not run again after the pump's select PMOS and the hold deck's shunt were added, so their rows are still from the clean-clone run without them. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone run of the commit that wakes the core with kick capacitors (every pump current 1.56 times its former value, the boost copies, R3 at 56 kohm and the core's wake charge), unless a row names another run. The divider, chain, refbuf, bias and tuning rows did not change in that run. The match bench was run at typical alone, and the standby rows come from `make standby`. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -34,30 +34,31 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Quadrature error without mismatch (project row) | at most 2 deg | 0.50 | 2.79 (open) | 1.03 | divider, schematic |
 | Lowest duty cycle, 30 mismatch samples, and without mismatch | at least 48.5% | 49.4, 49.94 | 49.21 | 49.75 | divider, schematic |
 | Highest duty cycle, 30 mismatch samples, and without mismatch | at most 51.5% | 50.6, 50.07 | 49.72 | 49.85 | divider, schematic |
-| Reference spur | at most -40 dBc | -64.4 | -67.7 | -61.1 | pump, schematic and extracted bank |
+| Reference spur | at most -40 dBc | -65.1 | -68.3 | -62.0 | pump, schematic and extracted bank |
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
-| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 62.3 | 60.6 | 61.2 | model, model fed by the schematic |
-| Phase margin of the drawn filter alone at the loop's nominal gain, 40 MHz/V and 110 uA (project row) | at least 50 deg | 61.9 | 59.6 | 62.6 | filter, schematic, `signoff sim` |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.33 |  |  | model, model fed by the schematic |
-| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.36 | 4.47 | 4.40 | model, model fed by the schematic, with the divider's first periods as the logic gives them |
-| Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.0 | -48.0 | -44.7 (missed, stretch) | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW | 15.7 | 12.6 | 19.2 | cycles, schematic and extracted bank |
+| Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 58.6 | 54.1 | 59.1 | model, model fed by the schematic, with the oscillator's gain in place and the pump's charge slope |
+| Phase margin of the drawn filter alone at the loop's nominal gain, 40 MHz/V and a charge slope of 132 uA (project row) | at least 50 deg | 57.2 | 53.3 | 59.6 | filter, schematic |
+| Loop bandwidth at the lock voltage, at the trim that the logic takes (trim 3, 4 and 4) (project row) | 0.68 to 0.92 MHz | 0.717 | 0.795 | 0.765 | model, model fed by the schematic, with the oscillator's gain in place and the pump's charge slope |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
+| Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.34 | 4.67 | 4.31 | model, model fed by the schematic, with the divider's first periods as the logic gives them and the measured charge of each boost edge |
+| Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.7 | -47.9 | -44.4 (missed, stretch) | model, model fed by the schematic |
+| Power over ten reference cycles in lock | at most 90 mW | 16.3 |  |  | cycles, schematic and extracted bank |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 54.4 | 158.2 (open) | 68.8 | cycles, schematic and extracted bank, clean-clone run of the commit that records the settling run's later step attempts (whole-loop decks at trtol 7) |
-| Mean net pump charge a judged cycle | within 10 fC | -9.03 | -5.11 | -9.37 | cycles, schematic and extracted bank, clean-clone run of the commit that records the settling run's later step attempts (whole-loop decks at trtol 7) |
-| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.524 | 1.54 | 2.07 | settle, schematic and behavioural |
-| Model against the settling run | at most 20% | 14.9 | 11.8 | 19.8 | settle, model and schematic |
-| Drift of the time error over the settling run's last microsecond | within 5 ps | 4.46 | 5.51 (open) | 6.01 (open) | settle, schematic and behavioural |
-| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.641 | 0.247 | 0.676 | settle, schematic and behavioural |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 90.0 | 213.8 (open) | 113.5 (open) | cycles, schematic and extracted bank |
+| Mean net pump charge a judged cycle | within 10 fC | -12.1 (open) | -6.27 | -13.3 (open) | cycles, schematic and extracted bank, pump at 1.56 times its former current |
+| Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.439 | 0.915 | 0.214 | settle, schematic and behavioural |
+| Model against the settling run | at most 20% | 11.6 | 8.65 | 16.1 | settle, model and schematic |
+| Drift of the time error over the settling run's last microsecond | within 5 ps | 1.93 | 4.12 | 0.825 | settle, schematic and behavioural |
+| Spread of the feedback buffer's delay over the settling run | at most 1 ps | 0.657 | 0.262 | 0.685 | settle, schematic and behavioural |
 | Hold error after a phase step, whole transistor loop | at most 20 ps | 3.95 (open, not printed by the bench) |  |  | loop (`make loop-full`, outside CI) on the commit that sizes the run from the model, schematic and extracted bank, read from its waveform by `doc/plots/loop_step_plot.py` |
 | Model against the whole transistor loop | at most 20% | not measured (open): the fitted step is 19.7 ps of 150 |  |  | loop (`make loop-full`, outside CI), model and schematic |
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
 | First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
 | Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
-| Standby droop over 10 ms from either end of the window | at most 150 mV | 17.6 | 23.3 | 37.3 | hold, schematic |
+| Standby droop over 10 ms from either end of the window | at most 150 mV | 16.1 | 42.8 | 37.0 | hold, schematic |
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
-| vtune at the release against C1's standby level | within 5 mV | 0.971 | 0.696 | 1.45 | wake, schematic |
+| vtune at the release against C1's standby level | within 5 mV | 0.558 | 0.037 | 1.11 | wake, schematic |
 | Bleed into out while the detector is held in reset | at most 100 nA | 2.65e-09 | 9.28e-07 | 5.07e-12 | wake, schematic |
 | Relock from standby, worst of 10 ms of droop, 0.3 V and 0.9 V, transistor front end with the logic's RTL (project row) | at most 5 us | 4.71 | 4.67 | 5.02 (open, 10 ms of droop) | standby (`make standby`, outside CI, one run a start and corner), schematic and behavioural |
 | Relock of the transistor run against the model's same wake, worst of the three starts (project row) | at most 20% | 9.5 | 10.4 | 17.6 | standby (`make standby`, outside CI), schematic and model |
@@ -65,13 +66,13 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Oscillator frequency 160 ns after a wake, against a run that never slept | within 100 ppm | -3.56 | 3.78 | 3.23 | corewake, schematic and extracted bank |
 | Oscillator start after en, to 90% of its swing at the release | at most 100 ns | 9.10 | 17.8 | 6.18 | corewake, schematic and extracted bank |
 | Up and down mismatch, worst of 30 mismatch samples | within 3% | -1.28 |  |  | match, schematic |
-| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.431 | -0.630 | -0.336 | pump, schematic and extracted bank |
+| Up and down mismatch, worst over 0.3 to 0.9 V | within 3% | -0.303 | -2.14 | -0.326 | pump, schematic and extracted bank |
 | Bleed, share of the pump current | 12.5 to 20% | 15.2 | 15.3 | 15.2 | pump, schematic |
-| Detector reset path | 0.4 to 1.0 ns | 0.631 | 0.882 | 0.472 | pump, schematic |
+| Detector reset path | 0.4 to 1.0 ns | 0.630 | 0.879 | 0.471 | pump, schematic |
 | Boost ratio | 1.8 to 2.2 | 1.94 | 1.93 | 1.93 | pump, schematic |
 | Share of R1 shorted by boost | 40 to 50% | 44.5 | 44.4 | 44.5 | pump, schematic |
-| Charge on out over 100 cycles after boost rises, beyond the boosted steady charge (project row) | within 4 fC | 0.49 | -0.47 | 2.47 | pump, schematic, `signoff sim` of the commit that gives boost its own output copies |
-| Charge on out over 100 cycles after boost falls, beyond the normal steady charge (project row) | within 4 fC | 1.05 | 0.92 | 0.96 | pump, schematic, `signoff sim` of the commit that gives boost its own output copies |
+| Charge on out over 100 cycles after boost rises, beyond the boosted steady charge (project row) | within 4 fC | -0.70 | -1.62 | 1.06 | pump, schematic |
+| Charge on out over 100 cycles after boost falls, beyond the normal steady charge (project row) | within 4 fC | 1.35 | 1.12 | 1.27 | pump, schematic |
 | Hold drift over 10 ms at 125 C from 0.6 V | within 30 mV | 4.96 | 0.382 | 19.3 | pump, schematic |
 | Replica buffer error at trim 7 with boost | at most 20 mV | 9.05 | 8.54 | 10.7 | pump, schematic |
 | Bias start-up | 1 | 1 | 1 | 1 | bias, schematic |
@@ -105,7 +106,6 @@ Block figures that no row judges, from the same runs:
 | Lock voltage of the searched band (V) | 0.640 | 0.509 | 0.553 | model |
 | Oscillator gain at the lock voltage (MHz/V) | 39.0 | 39.1 | 37.4 | model |
 | Pump current at trim 4 (uA) | 110.2 | 98.3 | 123.6 | model |
-| Loop bandwidth at the gain of the least margin (MHz) | 0.66 | 0.66 | 0.45 | model |
 | Balance point that the switching pump keeps (ps) | 1542 | 1472 | 1554 | model |
 | Net charge against time error, slope (uA) | 84.7 | 76.6 | 96.7 | model |
 | Reference receiver delay (ps) | 68 | 109 | 34 | model |
@@ -184,17 +184,17 @@ The integrated jitter is an estimate from simulated sensitivities and device noi
 | Detector, divider and output path | sqrt(kT/C) over the edge slope of each CMOS stage, an estimate that is not simulated |
 | Modulator | the MASH's feedback edge errors through a cycle-by-cycle pump with the measured up, down and bleed currents, over 262,144 reference cycles at fractions 0xA000 and 0xA001 |
 
-The figures below come from the model bench's `signoff sim` run at typical with the matched pump (band coarse 6 and medium 9, lock at 0.684 V, 38.7 MHz/V, 110 uA, loop bandwidth 0.66 MHz).
+The figures below come from the model bench in the clean-clone run of the commit that wakes the core with kick capacitors, at typical (band coarse 5 and medium 12, lock at 0.640 V, 42.8 MHz/V in place, pump trim 3 with a charge slope of 110 uA, loop bandwidth 0.72 MHz).
 
 | Source | Jitter, 10 kHz to 100 MHz (ps rms) |
 |---|---|
-| Oscillator, tail mirror and bias | 1.03 |
-| Oscillator, cross pair, coil, banks, varactor and divider load | 0.12 |
-| Modulator quantization | 0.72 |
-| Pump | 0.41 |
-| Bleed | 0.17 |
-| Pump reference | 0.04 |
-| Loop filter | 0.11 |
+| Oscillator, tail mirror and bias | 0.93 |
+| Oscillator, cross pair, coil, banks, varactor and divider load | 0.11 |
+| Modulator quantization | 0.78 |
+| Pump | 0.48 |
+| Bleed | 0.20 |
+| Pump reference | 0.05 |
+| Loop filter | 0.14 |
 | Reference receiver, detector, dividers and output path (estimates) | 0.04 |
 | Total (limit 1.5 ps) | 1.34 |
 
@@ -210,22 +210,22 @@ Relock is counted from the wake request until the frequency error, averaged over
 
 The divider restarts as the logic releases it. The modulus register keeps INT plus the modulator's last output through standby. From standby entry until the first feedback edge after the release, the divider domain presents INT + 1 in its place, and the chain takes each value one period late, so the first two periods after a wake run at INT + 1 and the third at INT plus the held output. INT + 1 gave the shortest worst relock of INT, INT + 1, INT + 2 and the held register (`doc/notes/relock-first-periods.md`). The modulator then resumes from its held state with the wake phase added to its first step. Each start is judged over every state that the modulator can hold at the bench's fraction (16 at 0xA000, held outputs -2 to +3), 8 wake phases and a delay of 0, 0.75 or 1.5 ns from the release to the first feedback edge, and the figure is the worst of these 1,152 cases. The delay covers the chain bench's first edge, -0.22 to +0.62 ns after the release plus the loaded periods, and an estimate for the sequencer's flop and the rst_div buffer.
 
-The figures below come from the model bench through `signoff sim` at every corner, with INT + 1 for the first two periods, model fed by the schematic.
+The figures below come from the model bench in the clean-clone run of the commit that wakes the core with kick capacitors, with INT + 1 for the first two periods, the oscillator's gain in place, the pump's charge slope and the measured charge of each boost edge, model fed by the schematic.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Relock, worst case (us) | 4.36 | 4.49 | 4.39 |
-| Relock from 10 ms of standby with the hold bench's droop (us) | 4.36 | 4.39 | 4.39 |
-| Relock from vtune at 0.3 V (us) | 4.36 | 4.49 | 4.39 |
-| Relock from vtune at 0.9 V (us) | 4.36 | 4.32 | 4.39 |
-| Worst held output, wake phase and release delay | +1, 40960, 0 ns | -1, 32768, 0 ns | +1, 8192, 0.75 ns |
+| Relock, worst case (us) | 4.34 | 4.67 | 4.31 |
+| Relock from 10 ms of standby with the hold bench's droop (us) | 4.33 | 4.33 | 4.31 |
+| Relock from vtune at 0.3 V (us) | 4.34 | 4.37 | 4.31 |
+| Relock from vtune at 0.9 V (us) | 4.32 | 4.67 | 4.31 |
+| Worst held output, wake phase and release delay | -1, 0, 0 ns | +3, 16384, 1.5 ns | +1, 8192, 0 ns |
 | First feedback edge after the reference edge, over every case (ns) | 0.24 to 1.74 | 0.24 to 1.74 | 0.24 to 1.74 |
-| Phase margin in boost, worst over the window (deg) | 57.8 | 59.6 | 52.0 |
-| Oscillator gain at 0.3 V, lock voltage and 0.9 V (MHz/V) | 27.6, 38.7, 30.1 | 29.7, 40.2, 27.9 | 21.9, 37.6, 32.3 |
+| Phase margin in boost, worst over the window (deg) | 56.0 | 53.7 | 53.0 |
+| Oscillator gain at 0.3 V, lock voltage and 0.9 V, scaled to the gain in place (MHz/V) | 31.0, 43.5, 34.6 | 31.9, 42.6, 32.7 | 23.4, 39.2, 34.4 |
 
 The fractional spur is the worst line at 1/256, 1/64 and 1/16 of the reference either side of an integer, at the quadrature output.
 
-With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) is the worst case of 4.49 us rounded up. The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`, and lock-after-wake in `signoff/pending`).
+With the register's held output in the first two periods, a held output of -2 put the first edge 1.68 ns early and the slow corner took 5.28 us from 0.3 V. The wake relock timer (450 cycles, 4.5 us from the wake request) was the worst case of 4.49 us rounded up, and is now under the model's 4.67 us at slow (lock-after-wake in `signoff/pending`). The logic bench's behavioural plant relocks more slowly than the model in some wakes (`doc/notes/logic-wake-plant-relock.md`, and lock-after-wake in `signoff/pending`).
 
 ### Oscillator wake
 

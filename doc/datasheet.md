@@ -86,7 +86,7 @@ The figures come from these runs:
 
 | Run | What it is |
 |---|---|
-| CI | the clean-clone `.ci/run` of the commit that adds the boost-end step to the design review, every bench through `signoff run` |
+| CI | the clean-clone `.ci/run` of the commit that wakes the core with kick capacitors, every bench through `signoff run`; the divider, chain, refbuf, bias and tuning rows did not change in it |
 | corewake | `signoff sim signoff/pll.toml corewake` at each corner on the commit that gives the oscillator core its wake charge, schematic with the drawn medium bank's extracted netlist |
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
@@ -104,17 +104,18 @@ The figures come from these runs:
 | Lowest duty cycle, 30 mismatch samples (%) | at least 48.5 | 49.4 | | | CI divider, schematic |
 | Highest duty cycle, 30 mismatch samples (%) | at most 51.5 | 50.6 | | | CI divider, schematic |
 | Duty cycle without mismatch, lowest and highest (%) | 48.5 to 51.5 | 49.94, 50.07 | 49.21, 49.72 | 49.75, 49.85 | CI divider, schematic |
-| Reference spur (dBc) | at most -40 | -64.4 | -67.7 | -61.1 | CI pump, schematic with the model's oscillator gain |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 1.5 | 1.33 | | | CI model, model fed by the schematic |
-| Relock from standby to 10 ppm (us) | at most 5 | 4.36 | 4.47 | 4.40 | CI model, model fed by the schematic |
-| Phase margin (deg) | at least 50 | 62.3 | 60.6 | 61.2 | CI model, model fed by the schematic |
-| Phase margin of the drawn filter alone at 40 MHz/V and 110 uA (deg, project row) | at least 50 | 61.9 | 59.6 | 62.6 | `signoff sim` of the filter bench, schematic |
-| Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.0 | -48.0 | -44.7 (missed) | CI model, model fed by the schematic |
-| Power in lock (mW) | at most 90 | 15.7 | 12.6 | 19.2 | CI cycles, schematic and extracted bank |
+| Reference spur (dBc) | at most -40 | -65.1 | -68.3 | -62.0 | CI pump, schematic with the model's oscillator gain |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 1.5 | 1.34 | | | CI model, model fed by the schematic |
+| Relock from standby to 10 ppm (us) | at most 5 | 4.34 | 4.67 | 4.31 | CI model, model fed by the schematic |
+| Phase margin (deg) | at least 50 | 58.6 | 54.1 | 59.1 | CI model, model fed by the schematic |
+| Loop bandwidth at the lock voltage (MHz, project row) | 0.68 to 0.92 | 0.717 | 0.795 | 0.765 | CI model, with the oscillator's gain in place and the pump's charge slope at the logic's trim |
+| Phase margin of the drawn filter alone at 40 MHz/V and 132 uA (deg, project row) | at least 50 | 57.2 | 53.3 | 59.6 | `signoff sim` of the filter bench, schematic |
+| Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.7 | -47.9 | -44.4 (missed) | CI model, model fed by the schematic |
+| Power in lock (mW) | at most 90 | 16.3 | | | CI cycles, schematic and extracted bank |
 | Hold error after a phase step, whole transistor loop (ps) | at most 20 | 3.95 (unmet, not printed by the bench) | | | loop-full, schematic and extracted bank, read from its waveform |
 | Model against the whole transistor loop (% of the step) | at most 20 | not measured (unmet), the model's fitted step is 19.7 ps | | | loop-full, model and schematic |
-| Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.52 | 1.54 | 2.07 | CI settle, schematic and behavioural |
-| Model against the settling run (% of the step) | at most 20 | 14.9 | 11.8 | 19.8 | CI settle, model and schematic |
+| Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.44 | 0.91 | 0.21 | CI settle, schematic and behavioural |
+| Model against the settling run (% of the step) | at most 20 | 11.6 | 8.65 | 16.1 | CI settle, model and schematic |
 | Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
 | Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
@@ -174,7 +175,7 @@ The supply power of the whole loop in lock is 15.7 mW at typical, 12.6 mW at slo
 | Bias | 0.43 | 0.52 | bias on_ua |
 | Reference buffer | 0.023 | 0.027 | refbuf refbuf_ua |
 
-The pump's up current is 110 uA with a bleed of 16.7 uA at trim 4 (blocks run, pump bench), and the pump with its replica buffer draws about 0.6 mA in standby (`doc/notes/tank-disabled-leakage.md`), a figure that no bench prints as a row.
+The pump's up current is 166 uA with a bleed of 25.4 uA at trim 4 at typical (CI pump bench, 1.5 times the former 110 uA), and the pump with its replica buffer draws about 0.6 mA in standby (`doc/notes/tank-disabled-leakage.md`), a figure that no bench prints as a row.
 
 In standby the oscillator core draws 4.7 uA (tuning disabled_current_ua, CI), while the bias and the pump's replica buffer stay on.
 
@@ -212,8 +213,8 @@ These figures miss the specification or are not yet measured. Each is listed in 
 |---|---|---|
 | Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
 | Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
-| Oscillator frequency over ten cycles in lock, slow | 158.2 ppm, against 100 ppm (CI cycles of the clean-clone run of the commit that records the settling run's later step attempts, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run that places the reference. |
-| Drift of the time error over the settling run's last microsecond, slow and fast | 5.51 and 6.01 ps, against 5 ps | vtune holds within 0.5 mV while the time error creeps. The cause is not found. |
+| Oscillator frequency over ten cycles in lock, slow and fast | 213.8 and 113.5 ppm, against 100 ppm (CI cycles, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run. The cause is not found. |
+| Mean net pump charge a judged cycle, typical and fast | -12.1 and -13.3 fC, against 10 fC (CI cycles) | The judged cycles still carry the start run's frequency error, and the pump is now 1.56 times stronger, so the same correction takes more charge. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer (4.5 us) is under the model's worst relock of 4.65 us at slow and the transistor runs' 4.57 to 5.02 us. |
