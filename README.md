@@ -389,28 +389,28 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The cost of each bench comes from the ngspice logs of the clean-clone `.ci/run` of the commit that records the settling run's later step attempts (`nproc` 8). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks. That run took 28.5 minutes on 8 cores (1.5 for the unit tests, 24.8 for the spec stage with the flow, and 1.7 for the three planted faults) and 183.8 CPU minutes of user time for the whole run, with 1.8 more of system time: 163.4 CPU minutes of ngspice, 21.7 of the flow and the logic bench with its planted fault, under the 200 aimed at. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 95 minutes, inside CI's 120; this is an estimate from this run, and no 2-core run was made. The same benches take 10 to 40% longer on a busier machine: the run before it, of the commit that keeps the whole-loop decks at trtol 7, took 37.4 minutes and 213.4 CPU minutes, with 18.0 to 18.4 minutes a corner for settle against 16.0 to 16.5 here, and it still reran the model bench for the R1 fault (11.6 CPU minutes). The medium bank's own configuration (DRC, LVS, extraction, the bank bench at three corners and the layout fault) took under a minute. Before the whole-loop decks went back to trtol 7, the clean-clone run took 52 minutes and 252 CPU minutes.
+The cost of each bench comes from the ngspice logs of the clean-clone `.ci/run` of the commit that lists the cycles bench's charge at the raised pump current (`nproc` 8, an otherwise idle machine). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks. That run took 31.4 minutes on 8 cores (1.7 for the unit tests, 27.5 for the spec stage with the flow, and 1.8 for the three planted faults) and 213.5 CPU minutes of user time, with 1.8 more of system time, over the 200 aimed at (ci-cost in `signoff/pending`). Against the run before these changes (183.8 CPU minutes) the corewake bench added 10.6, the gain-in-place and boost edge decks added about 7.6 on the model bench and 2.6 on the pump bench, and the cycles and settle benches took about 1.5 minutes a corner more with the stronger pump. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 107 minutes, inside CI's 120; this is an estimate from this run, and no 2-core run was made. The run before it, of the commit that wakes the core with kick capacitors, took 36.0 minutes and 233.7 CPU minutes while nine standby runs shared the machine.
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, and the ten-cycle run take about 7,300 and 19,900 steps at every corner. Both set ngspice's `xtrtol` back to 7, because the modulator's d_cosim had lowered trtol to 1 for the whole circuit and made them take 1.25 to 1.69 times the steps of their 6.4 ps limit (`doc/notes/cycles-fast-step-count.md`). The loop decks share one tie cell for each logic level among their static control inputs. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.2, 4.1, 4.3 |
+| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.1, 4.0, 4.1 |
 | divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 6.5 for 33 runs |
 | match | one 18 us transient a mismatch sample | 2,190 a sample | 3.0 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.0, 2.9, 3.1 |
-| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs | 45,000 to 46,000 | 3.9, 3.8, 3.9 |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.0, 3.0, 3.0 |
+| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs, the boost edge run | 45,000 to 46,000, and about 13,000 for the edge run | 4.7, 4.8, 4.8 |
 | wake | asleep and awake runs of 204 ns | 10,500 to 10,800 | 0.8, 0.8, 0.8 |
 | hold | two 20 us standby runs | 2,070 | 0.2, 0.2, 0.2 |
 | bias | operating point and start-up | 25,100 | 0.1, 0.1, 0.1 |
 | refbuf | full and small reference swings | 30,700 to 31,400 | 0.2, 0.2, 0.3 |
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
-| corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.6, 3.7, 3.9 (signoff sim on a shared machine, not the clean-clone run) |
+| corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.4, 3.2, 4.0 |
 | crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
 | standby (`make standby`) | operating point, gain in place, relock model's decks, analog top in standby, then a run of 7.2 us at a 50 ps step limit for each start | about 16,000, then 260,000 to 288,000 a run | about 12, then 48 to 58 a run with nine runs side by side on 8 cores (outside CI) |
-| model | operating point, filter .ac, pump balance, hold and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 7.4, 2.2, 3.0, and about 0.5 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 16.4, 16.0, 16.5 |
-| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,700 to 37,100 | 18.5, 16.5, 19.6 |
+| model | operating point, filter .ac, the oscillator's gain in place, pump balance, hold, boost edge and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 9.9, 4.8, 5.5, and about 0.5 a corner for the relock model's 1,152 cases |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 18.0, 18.1, 18.4 |
+| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,700 to 37,100 | 19.5, 17.8, 21.0 |
 | logic | cocotb on Icarus, 23 cases | | 1.8 (`signoff sim` on this machine), and again for its planted fault |
 | reset | one Icarus run | | under 0.1 |
 | flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 21.7 for the flow, 13.6 of wall time on 2 cores |
