@@ -130,7 +130,7 @@ CI runs every bench at the three corners above. The specification's ranges (1.2 
 
 The two corners that set the passives against the transistors keep the supply and temperature of the slow and fast corners, so the passives are the only change from a corner that CI runs. The benches are tuning, pump, chain, divider without its mismatch samples, wake, refbuf, hold, bias and the bank bench on the extracted medium bank. The model, settle and cycles benches are not run at the crossings, because of their cost.
 
-The figures come from the crossing run of the commit that adds the corners (`benches/crossings.tcl`, two runs at a time, schematic, with the extracted medium bank in the tuning, pump and bank benches). It took 29 minutes and 55 CPU minutes for its 36 runs, and the bias bench was run again at the four crossings after its operating-point deck got its shunt. Every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings. These rows are not, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
+The figures come from the crossing run of the commit that adds the corners (`benches/crossings.tcl`, two runs at a time, schematic, with the extracted medium bank in the tuning, pump and bank benches), which came before every pump current rose 1.56 times. It took 29 minutes and 55 CPU minutes for its 36 runs, and the bias bench was run again at the four crossings after its operating-point deck got its shunt. In that run every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings, but two of them do not hold on the present pump. The pump's up and down mismatch row (within 3%) fails at ss_bcs with out at 0.9 V, because the up source loses headroom on 1.14 V of supply (pump-mismatch-ss-bcs in `signoff/pending`), and the standby droop at fast_hot is over its 150 mV budget (standby-leak-crossings). The rows below were missed in that run, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
 
 | Crossing | Bench | Row | Figure | Limit |
 |---|---|---|---|---|

@@ -30,7 +30,7 @@ The pins that you connect are those of the analog top and of the logic together.
 
 | Pin | Direction | Width | Function |
 |---|---|---|---|
-| ref_in | in | 1 | 100 MHz reference, full swing or at least the smallest swing that refbuf is tested with, through 50 ohm |
+| ref_in | in | 1 | 100 MHz reference through 50 ohm, full swing or at least 400 mV peak to peak |
 | clk_i_p, clk_i_n | out | 1 each | in-phase clock and its complement, CMOS, each loaded by a kit inv_4 and 50 fF in the benches |
 | clk_q_p, clk_q_n | out | 1 each | quadrature clock and its complement |
 | rst_n | in | 1 | asynchronous reset, active low, released on a reference edge |
@@ -91,7 +91,7 @@ The figures come from these runs:
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
 | blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
-| crossings | `make crossings` on the commit that adds the crossing corners |
+| crossings | `make crossings` on the commit that adds the crossing corners, before every pump current rose 1.56 times |
 
 | Parameter | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
@@ -156,8 +156,8 @@ The specification's supply and temperature ranges allow corners that CI's three 
 | Crossing | Process | Supply | Temperature | Passives | Result |
 |---|---|---|---|---|---|
 | slow_cold | ss | 1.14 V | -40 C | wcs | quadrature error 17.5 deg and lowest duty cycle 45.8% (unmet), the rest met |
-| fast_hot | ff | 1.14 V | 125 C | bcs | quadrature error 3.15 deg (unmet), the rest met |
-| ss_bcs | ss | 1.14 V | 125 C | bcs | quadrature error 3.19 deg (unmet), and the divider chain miscounts ratio 31 (unmet), the rest met |
+| fast_hot | ff | 1.14 V | 125 C | bcs | quadrature error 3.15 deg (unmet), the rest met in that run; on the present pump the standby droop is over its 150 mV budget (unmet) |
+| ss_bcs | ss | 1.14 V | 125 C | bcs | quadrature error 3.19 deg (unmet), and the divider chain miscounts ratio 31 (unmet), the rest met in that run; on the present pump the up and down mismatch fails with out at 0.9 V (unmet) |
 | ff_wcs | ff | 1.26 V | -40 C | wcs | every row met |
 
 Note that the loop is not judged at the crossings. At ss_bcs the chain's miscount at ratio 31 reaches 1.60 GHz of divider input, so you should not rely on integer ratios near 31 there. The specified ratios of 12 to 20 count correctly at every crossing.
