@@ -162,6 +162,75 @@ proc setup_run {name margins} {
     return $result
 }
 
+# Write one deck of the chain on a divide-by-two loaded as clock_out loads it, with the
+# moduli of the modulator's RTL at INT 15 and FRAC 0xA000 (13 to 18), so that the chain
+# steps between three and four cells as it does in lock
+proc loaded_deck {name oscillator} {
+    global loaded_release loaded_swing
+    set period [expr {1.0 / $oscillator}]
+    set step [expr {$period / 50.0}]
+    # Stop after eight mean periods of fb from the release, past the 15 to 16 step of the sequence
+    set stop [expr {$loaded_release + 2e-9 + 8 * 2 * 15.625 * $period}]
+    set program [bench::path build rtl cosim_top.vvp]
+    set text [bench::preamble "Divider chain on the loaded divide-by-two at $oscillator Hz" clock_out divider_chain modulator_cosim]
+    append text "
+* supply and enable
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+vreset reset_source 0 pwl(0 {vdd} [expr {$loaded_release - 100e-12}] {vdd} $loaded_release 0)
+xreset rst reset_source vdd 0 sg13g2_buf_1
+vrst_n rst_n 0 pwl(0 0 [expr {$loaded_release - 100e-12}] 0 $loaded_release {vdd})
+
+* bias and the loads on its other outputs
+xbias en iref_cp ibn_vco ibias ibn_buf vlo vmid vhi vdd 0 bias
+xpumpdiode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcorediode ibn_vco ibn_vco 0 0 sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* tank-like clock at the tank's loaded swing, through about the tank's 160 ohm a side
+vtankp sourcep 0 sin({vdd} $loaded_swing $oscillator 0 0 0)
+vtankn sourcen 0 sin({vdd} $loaded_swing $oscillator 0 0 180)
+rtankp sourcep tank_p 160
+rtankn sourcen tank_n 160
+ctankp tank_p 0 30f
+ctankn tank_n 0 30f
+
+* quadrature outputs with their next stages, as the analog top wires them
+xclock tank_p tank_n clk_i_p clk_i_n clk_q_p clk_q_n div_p div_n ibias ibn_buf en vdd 0 clock_out
+xload_ip load_ip clk_i_p vdd 0 sg13g2_inv_4
+xload_in load_in clk_i_n vdd 0 sg13g2_inv_4
+xload_qp load_qp clk_q_p vdd 0 sg13g2_inv_4
+xload_qn load_qn clk_q_n vdd 0 sg13g2_inv_4
+cwire_ip clk_i_p 0 50f
+cwire_in clk_i_n 0 50f
+cwire_qp clk_q_p 0 50f
+cwire_qn clk_q_n 0 50f
+
+* chain and modulator
+xchain div_p div_n fb m0 m1 m2 m3 m4 ibias en rst vdd 0 divider_chain
+cwire_fb fb 0 20f
+.model modulator_rtl d_cosim simulation=\"ivlng\" delay=180p
++ sim_args=\[\"$program\" \"+fraction=40960\" \"+integer=15\"\]
+xmodulator fb rst_n m0 m1 m2 m3 m4 vdd 0 modulator_cosim
+
+.control
+set num_threads=1
+option method=trap
+* d_cosim lowers trtol for the whole circuit, as in the loop decks
+set xtrtol=7
+save v(tank_p) v(tank_n) v(div_p) v(div_n) v(fb) v(m0) v(m1) v(m2) v(m3) v(m4)
++ v(xchain.xcell1.clock_p) v(xchain.xcell1.clock_n)
+tran $step $stop 0 $step
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+wrdata $name.dat v(tank_p) v(tank_n) v(div_p) v(div_n) v(fb) v(m0) v(m1) v(m2) v(m3) v(m4)
++ v(xchain.xcell1.clock_p) v(xchain.xcell1.clock_n)
+.endc
+.end
+"
+    bench::write $name $text
+}
+
 # Run each pair of ratios, count the periods of fb and time the modulus loop
 set errors 0
 set first_errors 0
@@ -229,6 +298,54 @@ foreach {input high low} {1.90e9 20 12 1.90e9 31 8 1.25e9 16 8} {
     lappend take_ps $value
 }
 
+# Count the chain on the loaded divide-by-two against the modulator's moduli
+# CHAIN_LOADED_GHZ can name other oscillator frequencies, as the crossings run does.
+set loaded_release 4e-9
+# 0.36 V a side at the source gives about 0.69 V of differential peak on the tank nodes,
+# the loaded tank's amplitude at the centre band at slow (tuning amplitude_mv)
+set loaded_swing 0.36
+set loaded_list 3.20
+if {[info exists ::env(CHAIN_LOADED_GHZ)] && [string trim $::env(CHAIN_LOADED_GHZ)] ne ""} {
+    set loaded_list [string trim $::env(CHAIN_LOADED_GHZ)]
+}
+set loaded_errors 0
+set loaded_periods {}
+set clock_mv {}
+set divider_mv {}
+foreach ghz $loaded_list {
+    if {![string is double -strict $ghz] || $ghz < 2.5 || $ghz > 3.8} {
+        bench::fail "CHAIN_LOADED_GHZ holds $ghz, not an oscillator frequency from 2.5 to 3.8 GHz"
+    }
+    set name loaded_[format %.0f [expr {$ghz * 1000}]]
+    loaded_deck $name [expr {$ghz * 1e9}]
+    bench::ngspice $name
+    set data [file join $bench::dir $name.dat]
+    set text [bench::python -m model.divider moduli $data v(tank_p) v(tank_n) v(fb) $half 2 \
+        [expr {$loaded_release + 100e-12}] v(m0) v(m1) v(m2) v(m3) v(m4)]
+    bench::say "$name: [string map {"\n" ", "} $text]"
+    foreach key {periods modulus_errors moduli_min moduli_max} {
+        if {![regexp "$key = (\\d+)" $text -> value]} {
+            bench::fail "$name: no $key in: $text"
+        }
+        set found($key) $value
+    }
+    # A modulator that never stepped would leave a chain that counts one ratio unjudged
+    if {$found(modulus_errors) == 0 && $found(moduli_min) == $found(moduli_max)} {
+        bench::fail "$name: the modulator presented only $found(moduli_min)"
+    }
+    incr loaded_errors $found(modulus_errors)
+    lappend loaded_periods $found(periods)
+
+    # differential amplitudes of the divide-by-two and of the first cell's clock, over the second half
+    set text [bench::python -m model.divider amplitudes $data 0.5 v(div_p) v(div_n) v(xchain.xcell1.clock_p) v(xchain.xcell1.clock_n)]
+    if {![regexp {amplitude_1_mv = (\S+)} $text -> divider] || ![regexp {amplitude_2_mv = (\S+)} $text -> clock]} {
+        bench::fail "$name: no amplitudes in: $text"
+    }
+    bench::say "$name: divide-by-two $divider mV, first cell clock $clock mV, differential amplitudes"
+    lappend divider_mv $divider
+    lappend clock_mv $clock
+}
+
 # Find the register's setup time from margins 30 ps apart, with the widest as the reference
 set margins {}
 foreach edge {rise fall} {
@@ -250,5 +367,9 @@ bench::figure loop_available_ps [expr {1e12 / $input_high}]
 bench::figure fb_delay_ps $delay_ps
 bench::figure register_setup_ps [expr {$setup * 1e12}]
 bench::figure modulus_window_ns [expr {($take - $setup * 1e12) / 1000.0}]
+bench::figure loaded_errors $loaded_errors
+bench::figure loaded_periods_min [tcl::mathfunc::min {*}$loaded_periods]
+bench::figure loaded_divider_mv [tcl::mathfunc::min {*}$divider_mv]
+bench::figure loaded_clock_mv [tcl::mathfunc::min {*}$clock_mv]
 bench::figure divide_ma $divide
 bench::figure chain_ma $chain

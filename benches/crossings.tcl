@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-set corners {slow_cold fast_hot ss_bcs ff_wcs}
+set corners {slow_cold fast_hot fast_hot_high ss_bcs ff_wcs}
 set jobs 3
 
 # Longest first, so the short benches fill in around them
@@ -57,6 +57,9 @@ proc extra {bench} {
     }
     return {}
 }
+
+# The chain bench counts the loaded divide-by-two at both of these oscillator frequencies
+set ::env(CHAIN_LOADED_GHZ) "3.125 3.20"
 
 set out [file join build crossings]
 file mkdir $out

@@ -39,6 +39,43 @@ def ratio_errors(periods, chosen):
     return sum(1 for period, ratio in zip(periods[1:], chosen[:-1]) if period != ratio)
 
 
+def read_moduli(time, bits, level, at):
+    """The modulus on bits (m0 first) at each given time, with every bit clear of the threshold."""
+    moduli = []
+    for moment in at:
+        value = 0
+        for weight, wave in enumerate(bits):
+            volts = float(np.interp(moment, time, wave))
+            if abs(volts - level) < 0.4 * level:
+                raise MeasureError(f"bit m{weight} reads {volts:.3g} V at {moment:g} s, neither low nor high")
+            value |= int(volts > level) << weight
+        if not 8 <= value <= 31:
+            raise MeasureError(f"modulus {value} at {moment:g} s is outside 8 to 31")
+        moduli.append(value)
+    return moduli
+
+
+def modulus_errors(input_rises, fb_rises, moduli, end):
+    """Periods of fb that differ from the modulus read before each one begins, and periods lost at the end.
+
+    moduli[k] is read just before fb_rises[k] and sets the period that begins there. After the last
+    edge of fb the input runs on to end; each whole modulus that fits there is a lost period.
+    """
+    input_rises = np.asarray(input_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if len(moduli) != len(fb_rises):
+        raise MeasureError(f"{len(moduli)} moduli against {len(fb_rises)} edges of fb")
+    if len(fb_rises) == 0:
+        raise MeasureError("no rising edge of fb to count from")
+    if len(input_rises) < 2 or input_rises[0] > fb_rises[0] or end < fb_rises[-1]:
+        raise MeasureError("the input does not cover the edges of fb")
+    counted = np.searchsorted(input_rises, fb_rises[1:]) - np.searchsorted(input_rises, fb_rises[:-1])
+    wrong = sum(1 for count, modulus in zip(counted, moduli[:-1]) if count != modulus)
+    tail = int(np.searchsorted(input_rises, end) - np.searchsorted(input_rises, fb_rises[-1]))
+    lost = tail // moduli[-1]
+    return wrong, lost, [int(count) for count in counted]
+
+
 def delays_after(reference, events):
     """Time from the latest reference edge before each event to that event."""
     reference = np.asarray(reference, dtype=float)
@@ -146,7 +183,7 @@ def _differential(table, positive, negative):
 
 def _main(argv):
     if len(argv) < 2:
-        raise MeasureError("usage: divider.py ratio|first|take|setup|delay|outputs FILE ...")
+        raise MeasureError("usage: divider.py ratio|moduli|amplitudes|first|take|setup|delay|outputs FILE ...")
     command, path = argv[0], argv[1]
     table = load(path)
     time = table[next(iter(table))]
@@ -161,6 +198,43 @@ def _main(argv):
         print(f"ratio_errors = {ratio_errors(periods, chosen)}")
         print(f"ratio_seen_min = {min(periods)}")
         print(f"ratio_seen_max = {max(periods)}")
+    elif command == "moduli":
+        clock_p, clock_n, fb = argv[2:5]
+        level, scale, after = float(argv[5]), int(argv[6]), float(argv[7])
+        bits = [column(table, name) for name in argv[8:]]
+        if len(bits) != 5:
+            raise MeasureError("moduli needs the five modulus bits, m0 first")
+        if scale < 1:
+            raise MeasureError(f"input cycles a divider cycle must be 1 or more, not {scale}")
+        input_rises = edges(time, _differential(table, clock_p, clock_n), 0.0, "rise", after=0.0)
+        fb_rises = edges(time, column(table, fb), level, "rise", after, least=0)
+        input_cycle = float(np.median(np.diff(input_rises)))
+        if len(fb_rises) == 0:
+            # fb never rises after the release: every modulus that fits is lost
+            moduli = read_moduli(time, bits, level, [after])
+            lost = int(np.sum(input_rises > after)) // (scale * moduli[0])
+            wrong, counted = 0, []
+        else:
+            moduli = read_moduli(time, bits, level, fb_rises - 0.25 * input_cycle)
+            wrong, lost, counted = modulus_errors(input_rises, fb_rises, [scale * m for m in moduli], time[-1])
+        print(f"periods = {len(counted)}")
+        print(f"modulus_errors = {wrong + lost}")
+        print(f"lost_periods = {lost}")
+        print(f"moduli_min = {min(moduli)}")
+        print(f"moduli_max = {max(moduli)}")
+    elif command == "amplitudes":
+        share = float(argv[2])
+        names = argv[3:]
+        if not 0.0 <= share < 1.0:
+            raise MeasureError(f"the window must start at a share of the run from 0 to 1, not {share}")
+        if len(names) == 0 or len(names) % 2:
+            raise MeasureError("amplitudes needs pairs of positive and negative vectors")
+        keep = time >= time[0] + share * (time[-1] - time[0])
+        if np.count_nonzero(keep) < 3:
+            raise MeasureError("fewer than three points in the window")
+        for number, start in enumerate(range(0, len(names), 2), start=1):
+            value = _differential(table, names[start], names[start + 1])[keep]
+            print(f"amplitude_{number}_mv = {500.0 * float(np.ptp(value)):.6g}")
     elif command == "first":
         clock_p, clock_n, fb, reset = argv[2:6]
         level, expected = float(argv[6]), int(argv[7])

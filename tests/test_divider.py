@@ -407,3 +407,199 @@ def test_command_fails_without_four_outputs_or_a_vector(tmp_path):
     assert run("outputs", path, 0.6, 1e-9, 5e-9, "v(i_p)", "v(q_p)", "v(i_n)", "v(q_x)").returncode != 0
     path.write_text("time v(i_p) v(q_p) v(i_n) v(q_n)\n0 0 0 0 0\n1e-9 0 x 0 0\n2e-9 0 0 0 0\n")
     assert run("outputs", path, 0.6, 0, 1e-9, "v(i_p)", "v(q_p)", "v(i_n)", "v(q_n)").returncode != 0
+
+
+# Periods against the moduli of a modulator
+
+INPUT = 312.5e-12
+
+
+def modulator_waves(path, counts, moduli, tail=10, bits=5, mid_bit=None):
+    """Write an input clock, fb rising after each count of input cycles, and the modulus bits.
+
+    moduli[k] is presented from 0.3 ns after edge k-1 of fb until 0.3 ns after edge k, so it is
+    the value read just before edge k. tail input cycles follow the last edge of fb.
+    """
+    step = INPUT / 20
+    first = 4 * INPUT + 100e-12
+    fb_edges = [first]
+    for count in counts:
+        fb_edges.append(fb_edges[-1] + count * INPUT)
+    stop = fb_edges[-1] + tail * INPUT
+    time = np.arange(0.0, stop, step)
+    clock = 0.4 * np.sin(2 * np.pi * time / INPUT)
+    fb = np.zeros_like(time)
+    for edge in fb_edges:
+        fb[(time >= edge) & (time < edge + 2 * INPUT)] = 1.2
+    values = np.full(len(time), moduli[0])
+    for edge, modulus in zip(fb_edges[:-1], moduli[1:]):
+        values[time >= edge + 0.3e-9] = modulus
+    columns = [1.2 * ((values >> bit) & 1) for bit in range(bits)]
+    if mid_bit is not None:
+        columns[mid_bit] = np.full(len(time), 0.6)
+    names = ["time", "v(tank_p)", "v(tank_n)", "v(fb)"] + [f"v(m{bit})" for bit in range(bits)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(time, 1.2 + clock, 1.2 - clock, fb, *columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def moduli_run(path, scale=2, bits=5):
+    names = [f"v(m{bit})" for bit in range(bits)]
+    return run("moduli", path, "v(tank_p)", "v(tank_n)", "v(fb)", 0.6, scale, 0, *names)
+
+
+def test_moduli_counts_each_period_against_its_modulus(tmp_path):
+    print("moduli 15, 16, 13, 18 and 15, two input cycles a divider cycle")
+    path = tmp_path / "moduli.dat"
+    moduli = [15, 16, 13, 18, 15]
+    modulator_waves(path, [2 * m for m in moduli[:-1]], moduli)
+    result = moduli_run(path)
+    assert result.returncode == 0, result.stderr
+    assert "periods = 4" in result.stdout
+    assert "modulus_errors = 0" in result.stdout
+    assert "moduli_min = 13" in result.stdout
+    assert "moduli_max = 18" in result.stdout
+
+
+def test_moduli_catch_a_divide_by_two_miscounted(tmp_path):
+    print("the same run judged at one input cycle a divider cycle")
+    path = tmp_path / "moduli.dat"
+    moduli = [15, 16, 13, 18, 15]
+    modulator_waves(path, [2 * m for m in moduli[:-1]], moduli)
+    result = moduli_run(path, scale=1)
+    assert result.returncode == 0, result.stderr
+    assert "modulus_errors = 4" in result.stdout
+
+
+def test_moduli_catch_periods_one_modulus_late(tmp_path):
+    print("each period takes the modulus of the period before it")
+    path = tmp_path / "moduli.dat"
+    moduli = [15, 16, 13, 18, 15]
+    modulator_waves(path, [30, 30, 32, 26], moduli)
+    result = moduli_run(path)
+    assert result.returncode == 0, result.stderr
+    assert "modulus_errors = 3" in result.stdout
+
+
+def test_moduli_catch_a_lost_edge(tmp_path):
+    print("a period of 15 that runs on to 31 counts once")
+    path = tmp_path / "moduli.dat"
+    moduli = [15, 15, 16, 16]
+    modulator_waves(path, [30, 62, 32], moduli)
+    result = moduli_run(path)
+    assert result.returncode == 0, result.stderr
+    assert "modulus_errors = 1" in result.stdout
+
+
+def test_moduli_count_the_periods_lost_after_fb_stops():
+    print("fb stops after its second edge, 70 input cycles at modulus 16 hold two lost periods")
+    input_rises = np.arange(200) * INPUT
+    fb_rises = np.array([10.5, 40.5]) * INPUT
+    end = fb_rises[-1] + 70 * INPUT
+    wrong, lost, counted = divider.modulus_errors(input_rises, fb_rises, [30, 32], end)
+    assert (wrong, lost, counted) == (0, 2, [30])
+
+
+def test_moduli_count_no_lost_period_inside_the_last_one():
+    input_rises = np.arange(200) * INPUT
+    fb_rises = np.array([10.5, 40.5]) * INPUT
+    wrong, lost, _ = divider.modulus_errors(input_rises, fb_rises, [30, 32], fb_rises[-1] + 31 * INPUT)
+    assert (wrong, lost) == (0, 0)
+
+
+def test_moduli_lost_when_fb_never_rises(tmp_path):
+    print("fb stays low from the release: 100 input cycles at modulus 16 lose three periods")
+    path = tmp_path / "moduli.dat"
+    modulator_waves(path, [], [16], tail=100)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 3] = 0.0
+    np.savetxt(path, table, header="time v(tank_p) v(tank_n) v(fb) v(m0) v(m1) v(m2) v(m3) v(m4)", comments="")
+    result = moduli_run(path)
+    assert result.returncode == 0, result.stderr
+    assert "periods = 0" in result.stdout
+    assert "modulus_errors = 3" in result.stdout
+
+
+def test_moduli_give_the_least_and_most_in_either_order(tmp_path):
+    for moduli in ([18, 13, 18], [13, 18, 13]):
+        path = tmp_path / "moduli.dat"
+        modulator_waves(path, [2 * m for m in moduli[:-1]], moduli)
+        result = moduli_run(path)
+        assert result.returncode == 0, result.stderr
+        assert "moduli_min = 13" in result.stdout
+        assert "moduli_max = 18" in result.stdout
+
+
+def test_moduli_fail_on_a_bit_between_levels(tmp_path):
+    path = tmp_path / "moduli.dat"
+    modulator_waves(path, [30, 32], [15, 16, 15], mid_bit=2)
+    result = moduli_run(path)
+    assert result.returncode != 0
+    assert "neither low nor high" in result.stderr
+
+
+def test_moduli_fail_outside_the_chain_range(tmp_path):
+    path = tmp_path / "moduli.dat"
+    modulator_waves(path, [10, 10], [5, 5, 5])
+    result = moduli_run(path)
+    assert result.returncode != 0
+    assert "outside 8 to 31" in result.stderr
+
+
+def test_moduli_fail_without_five_bits_or_a_file(tmp_path):
+    path = tmp_path / "moduli.dat"
+    modulator_waves(path, [30, 32], [15, 16, 15])
+    assert moduli_run(path, bits=4).returncode != 0
+    assert moduli_run(tmp_path / "none.dat").returncode != 0
+    path.write_text("time v(tank_p) v(tank_n) v(fb) v(m0) v(m1) v(m2) v(m3) v(m4)\n0 1 1 0 0 0 0 0\n1e-9 1 1 0 x 0 0 0 0\n")
+    assert moduli_run(path).returncode != 0
+
+
+# Differential amplitudes
+
+def amplitude_waves(path, first, second):
+    time = np.linspace(0.0, 10e-9, 2001)
+    phase = 2 * np.pi * 1.6e9 * time
+    with open(path, "w") as handle:
+        handle.write("time v(a_p) v(a_n) v(b_p) v(b_n)\n")
+        for row in zip(time, 0.9 + first / 2 * np.sin(phase), 0.9 - first / 2 * np.sin(phase),
+                       0.8 + second / 2 * np.cos(phase), 0.8 - second / 2 * np.cos(phase)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_amplitudes_give_each_pair_in_either_order(tmp_path):
+    print("0.44 V and 0.30 V of differential amplitude, then the pairs swapped")
+    path = tmp_path / "swing.dat"
+    amplitude_waves(path, 0.44, 0.30)
+    result = run("amplitudes", path, 0.5, "v(a_p)", "v(a_n)", "v(b_p)", "v(b_n)")
+    assert result.returncode == 0, result.stderr
+    values = [float(line.split("=")[1]) for line in result.stdout.split("\n") if line]
+    assert values == pytest.approx([440, 300], abs=1)
+    result = run("amplitudes", path, 0.5, "v(b_p)", "v(b_n)", "v(a_p)", "v(a_n)")
+    values = [float(line.split("=")[1]) for line in result.stdout.split("\n") if line]
+    assert values == pytest.approx([300, 440], abs=1)
+
+
+def test_amplitudes_keep_the_window(tmp_path):
+    print("a swing of 1 V in the first half is left out of a window over the second")
+    path = tmp_path / "swing.dat"
+    amplitude_waves(path, 0.44, 0.30)
+    table = np.loadtxt(path, skiprows=1)
+    early = table[:, 0] < 4e-9
+    table[early, 1] = 0.9 + 0.5 * np.sign(np.sin(2 * np.pi * 1.6e9 * table[early, 0]))
+    np.savetxt(path, table, header="time v(a_p) v(a_n) v(b_p) v(b_n)", comments="")
+    result = run("amplitudes", path, 0.5, "v(a_p)", "v(a_n)")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("=")[1]) == pytest.approx(440, abs=1)
+    result = run("amplitudes", path, 0.0, "v(a_p)", "v(a_n)")
+    assert float(result.stdout.split("=")[1]) > 600
+
+
+def test_amplitudes_fail_on_odd_names_a_bad_window_or_a_missing_vector(tmp_path):
+    path = tmp_path / "swing.dat"
+    amplitude_waves(path, 0.44, 0.30)
+    assert run("amplitudes", path, 0.5, "v(a_p)").returncode != 0
+    assert run("amplitudes", path, 1.5, "v(a_p)", "v(a_n)").returncode != 0
+    assert run("amplitudes", path, 0.5, "v(a_p)", "v(c_n)").returncode != 0
+    assert run("amplitudes", tmp_path / "none.dat", 0.5, "v(a_p)", "v(a_n)").returncode != 0

@@ -151,7 +151,8 @@ proc bench::scan_log {name {seconds ""}} {
         if {[regexp {^Warning: (Dynamic gmin|True gmin|source) stepping failed} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*(error|fatal)|\yerror:|failed|could not find|singular matrix|timestep too small|no such vector|unknown subckt} $line]} {
+        # A d_cosim program that cannot be opened leaves its outputs low, and ngspice only warns
+        if {[regexp -nocase {^\s*(error|fatal)|\yerror:|failed|could not find|singular matrix|timestep too small|no such vector|unknown subckt|mismatched xspice} $line]} {
             bench::fail "ngspice reports in $log: [string trim $line]"
         }
     }
