@@ -13,6 +13,11 @@ set input_low 1.25e9
 # Release rst once the divide-by-two runs
 set release 2.0e-9
 
+# Shunt every node by 1 Tohm in every deck. Their operating points fall back on source
+# stepping at the crossings, which met a singular matrix in the bias block at slow_cold
+# and in the first cell at ff_wcs without the shunt.
+set shunt ".options rshunt=1e12"
+
 # Return the netlist lines that set one modulus bit from the select line
 proc bit {name high low} {
     if {$high == $low} {
@@ -72,6 +77,7 @@ xresetb reset_b rst vdd 0 sg13g2_inv_1
 [bit m3 [expr {($high >> 3) & 1}] [expr {($low >> 3) & 1}]]
 [bit m4 [expr {($high >> 4) & 1}] [expr {($low >> 4) & 1}]]
 
+$::shunt
 .control
 set num_threads=1
 option method=trap
@@ -125,6 +131,7 @@ xregister$copy mod$copy d${copy}_0 d${copy}_1 d${copy}_2 d${copy}_3 d${copy}_4
         }
     }
     append text "
+$::shunt
 .control
 set num_threads=1
 option method=trap
@@ -212,6 +219,7 @@ cwire_fb fb 0 20f
 + sim_args=\[\"$program\" \"+fraction=40960\" \"+integer=15\"\]
 xmodulator fb rst_n m0 m1 m2 m3 m4 vdd 0 modulator_cosim
 
+$::shunt
 .control
 set num_threads=1
 option method=trap

@@ -25,10 +25,10 @@ xbiasbottom clock_bias vss vss rppd w=0.5u l=34u b=0  $ 17.7 kohm, 0.74 vdd with
 xbiascap clock_bias vss cap_cmim w=10u l=10u  $ 150 fF, holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
-xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
-xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
-xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
+xcoupp clk_p clock_p cap_cmim w=13u l=13u  $ 250 fF, passes about 75% of the divider's swing to the four clock gates (65% at 150 fF)
+xcoupn clk_n clock_n cap_cmim w=13u l=13u  $ 250 fF, passes about 75% of the divider's swing to the four clock gates (65% at 150 fF)
+xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 120 MHz
+xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 120 MHz
 
 * modulus input
 xmodinp modin_b modin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ drives the 24 um modulus gate inside the modulus loop
@@ -39,6 +39,14 @@ xstatemaster state_n state_p clock_n clock_p smaster_p smaster_n strack tail_gat
 xstateslave smaster_p smaster_n clock_p clock_n state_p state_n sslave tail_gate vdd vss div23_cml_latch
 xswallow smaster_p mod_p swallow_mid vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=8.16p as=8.16p pd=53.44u ps=53.44u  $ three times the track device, wins over it
 xprogram swallow_mid p strack vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u  $ series switch, small drop
+
+* cancel the program switch's charge
+* An edge of p on the 32 um switch kicks strack, and with a weak clock at slow the state
+* master lost its value when p changed just after an output edge. A half-size device
+* on the inverse of p, with drain and source on strack, takes that charge back.
+xprograminvp program_b p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u  $ edge close to the register's buf_4 on p
+xprograminvn program_b p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ edge close to the register's buf_4 on p
+xcancel strack program_b strack vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=37.44u ps=37.44u  $ half of xprogram, both ends take channel charge
 
 * modulus flip-flop, mod takes modin and s
 xmodmaster state_p state_n clock_n clock_p mmaster_p mmaster_n mtrack tail_gate vdd vss div23_cml_latch

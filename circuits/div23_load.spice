@@ -18,10 +18,10 @@ xbiasbottom clock_bias vss vss rppd w=0.5u l=34u b=0  $ 17.7 kohm, 0.74 vdd with
 xbiascap clock_bias vss cap_cmim w=10u l=10u  $ 150 fF, holds the bias against clock feedthrough
 
 * clock coupling
-xcoupp clk_p clock_p cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
-xcoupn clk_n clock_n cap_cmim w=10u l=10u  $ 150 fF, about twice the four clock gates it drives
-xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
-xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 200 MHz
+xcoupp clk_p clock_p cap_cmim w=13u l=13u  $ 250 fF, passes about 75% of the divider's swing to the four clock gates (65% at 150 fF)
+xcoupn clk_n clock_n cap_cmim w=13u l=13u  $ 250 fF, passes about 75% of the divider's swing to the four clock gates (65% at 150 fF)
+xfeedp clock_bias clock_p vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 120 MHz
+xfeedn clock_bias clock_n vss rppd w=0.5u l=10u b=0  $ 5.2 kohm, corner near 120 MHz
 
 * bias guess for the operating point
 .nodeset v(clock_bias)=0.86 v(clock_p)=0.86 v(clock_n)=0.86

@@ -43,6 +43,6 @@ xparkout stage1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2
 
 * output stage
 xst3p out stage1 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=7 ad=4.76p as=4.76p pd=32.76u ps=32.76u  $ drives inv_4 and 50 fF in about 25 ps
-xst3n out stage1 vss vss sg13_lv_nmos w=9.7u l=0.13u ng=5 ad=3.298p as=3.298p pd=22.8u ps=22.8u  $ wider than the usual half, sets the duty cycle to 50%
+xst3n out stage1 vss vss sg13_lv_nmos w=8.9u l=0.13u ng=5 ad=3.026p as=3.026p pd=21.2u ps=21.2u  $ wider than the usual half, centres the duty cycle over the corners behind the CML buffer
 
 .ends outbuf

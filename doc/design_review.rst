@@ -523,3 +523,43 @@ The boost copies, the 0.8 MHz loop, the core's wake and the standby runs on tran
      - Serious
      - Partly fixed. The copies' steering switches took the detector's other output through one more gate, and now every steering switch, main or copy, has an identical driver on the output of its own polarity, which takes 40 to 90 ps off the shift (balance deck at 20 ps steps: 193, 190 and 179 ps before, 132, 103 and 137 ps after). The rest comes from the pump node's ripple, which doubles in boost and drives the up switches into triode, so that the up sources' drain capacitance takes more of each boosted pulse. It is not fixed, because every remedy that was measured costs boosted margin or holds at one corner only (standby-boost-balance note).
      - pump bench row boost_balance_shift at every CI corner (130.8, 128.2 and 145.9 ps at 0.6 V and trim 4, unmet, in signoff/pending); standby bench on the commit that starts the hold deck with the pump's drivers parked, one run a start: 4.54 to 4.64 us at typical, 4.57 to 4.65 us at slow, and 4.85 to 4.86 us at fast on the commit with the new drivers.
+
+Review of the CML buffers ahead of the output buffers
+-----------------------------------------------------
+
+The CML buffers between the divide-by-two and the output buffers, the first cell's 250 fF coupling and its charge-cancelling device were reviewed by one review that had no part in them, by reading the changed netlists, benches and notes and by arithmetic, with no simulation. Row 77 is the fault that led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 77
+     - The output buffers' receivers took a third of the divide-by-two's swing, so the chain lost feedback edges at slow and at ff, 125 C.
+     - Serious
+     - CML buffers on I and Q, 250 fF first-cell coupling, charge cancelling.
+     - chain bench row chain_loaded.
+   * - 78
+     - The buffers take their tails from ibn_cml, which then carries 176 bias units, while bias already has an unused copy of that line (ibn_buf).
+     - Minor
+     - Tried. With the buffers on ibn_buf the operating point of one mismatch sample failed (typ sample 5), so they stay on ibn_cml, whose refill after a wake takes about 12 ns of the 160 ns before the release.
+     - divider bench, 30 samples; corewake bench.
+   * - 79
+     - The raise of the coupling from 150 to 250 fF adds only 10 to 17% of clock swing and more load on I that Q's dummy does not copy.
+     - Minor
+     - Kept, because the buffer alone lost edges at ff, 1.14 V and 125 C. The dummy carries the same capacitors, and the output NMOS now centres the duty cycle.
+     - chain bench row chain_loaded; divider bench row quadrature_corners.
+   * - 80
+     - The buffer's pair is 0.13 um long, the length that the earlier pre-amplifier left because of its mismatch.
+     - Minor
+     - Tried at 12 um and 0.2 um, which gave 6.23 deg over the 30 samples and 2.08 deg at slow against 6.27 and 1.46 deg, so 0.13 um is kept.
+     - divider bench rows quadrature and quadrature_corners.
+   * - 81
+     - The README, the datasheet and signoff/pending still described the divider driving the output buffers directly.
+     - Minor
+     - Updated with this change.
+     - README and datasheet.

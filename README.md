@@ -14,14 +14,14 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
                             |        +--------------+--------------+
                             |                  tank_p, tank_n
                             |                       v
-                            |                     div2 --> I, Q --> outbuf x4 --> clk_i_p clk_i_n clk_q_p clk_q_n
+                            |                     div2 --> I, Q --> cml_buffer x2 --> outbuf x4 --> clk_i_p clk_i_n clk_q_p clk_q_n
                             |                    I |   Q --> div23_cml_load (equal load on Q)
                             +---- fb <-- div23_cml --> div23 x3 <-- modulus[4:0] <-- MASH-1-1-1 (rtl/)
 ```
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone run of the commit that wakes the core with kick capacitors (every pump current 1.56 times its former value, the boost copies, R3 at 56 kohm and the core's wake charge), unless a row names another run. The divider, chain, refbuf, bias and tuning rows did not change in that run. The match bench was run at typical alone, and the standby rows come from `make standby`. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone run of the commit that wakes the core with kick capacitors (every pump current 1.56 times its former value, the boost copies, R3 at 56 kohm and the core's wake charge), unless a row names another run. The refbuf, bias and tuning rows did not change in that run. The divider and chain rows, and the chain's block figures below, come from `signoff sim signoff/pll.toml divider` and `signoff sim signoff/pll.toml chain` at each corner on the commit that puts CML buffers ahead of the output buffers. The match bench was run at typical alone, and the standby rows come from `make standby`. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -30,10 +30,10 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Least overlap of adjacent bands | at least 30% | 54.6 | 47.1 | 60.3 | tuning, schematic and extracted bank |
 | Medium bank DNL, 3.125 GHz over codes 0 to 14 | at most 0.5 LSB | 0.0036 | 0.0033 | 0.0039 | bank, extracted layout |
 | Medium bank quality factor, every unit on (project row) | at least 20 | 38.7 | 25.6 | 51.0 | bank, extracted layout |
-| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.90 (open) |  |  | divider, schematic |
-| Quadrature error without mismatch (project row) | at most 2 deg | 0.50 | 2.79 (open) | 1.03 | divider, schematic |
-| Lowest duty cycle, 30 mismatch samples, and without mismatch | at least 48.5% | 49.4, 49.94 | 49.21 | 49.75 | divider, schematic |
-| Highest duty cycle, 30 mismatch samples, and without mismatch | at most 51.5% | 50.6, 50.07 | 49.72 | 49.85 | divider, schematic |
+| Quadrature error, worst of 30 mismatch samples | at most 2 deg | 6.30 (open) |  |  | divider, schematic |
+| Quadrature error without mismatch (project row) | at most 2 deg | 1.34 | 1.44 | 0.41 | divider, schematic |
+| Lowest duty cycle, 30 mismatch samples, and without mismatch | at least 48.5% | 49.73, 50.21 | 49.67 | 50.01 | divider, schematic |
+| Highest duty cycle, 30 mismatch samples, and without mismatch | at most 51.5% | 50.80, 50.32 | 49.99 | 50.06 | divider, schematic |
 | Reference spur | at most -40 dBc | -65.1 | -68.3 | -62.0 | pump, schematic and extracted bank |
 | ref_clk duty cycle, full and smallest reference swing | at least 40% | 50.1, 50.1 | 50.1, 50.2 | 50.1, 50.1 | refbuf, schematic |
 | Phase margin, worst over the searched band's window (0.3 to 0.9 V) and the lock voltage, with the sampling delay | at least 50 deg | 58.6 | 54.1 | 59.1 | model, model fed by the schematic, with the oscillator's gain in place and the pump's charge slope |
@@ -55,7 +55,8 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Model against the whole transistor loop | at most 20% | not measured (open): the fitted step is 19.7 ps of 150 |  |  | loop (`make loop-full`, outside CI), model and schematic |
 | Divider chain periods against the modulus, ratios 8 to 31 at 1.90 and 1.25 GHz | 0 | 0 | 0 | 0 | chain, schematic |
 | First divider chain period after rst_div against the modulus | 0 | 0 | 0 | 0 | chain, schematic |
-| Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.91 | 2.81 | chain, schematic |
+| Divider chain periods against the modulator's moduli (13 to 18), divide-by-two loaded as the analog top loads it, 3.20 GHz (project row) | 0 | 0 | 0 | 0 | chain, schematic |
+| Modulus change window after fb, ratio 8 at 1.90 GHz | at least 2.8 ns | 2.86 | 2.92 | 2.81 | chain, schematic |
 | Standby droop over 10 ms from either end of the window | at most 150 mV | 16.1 | 42.8 | 37.0 | hold, schematic |
 | Up current when the detector is released after a wake | 98 to 102% | 99.99 | 99.99 | 100.0 | wake, schematic |
 | vtune at the release against C1's standby level | within 5 mV | 0.558 | 0.037 | 1.11 | wake, schematic |
@@ -114,33 +115,37 @@ Block figures that no row judges, from the same runs:
 | Core current with en low (uA) | 4.7 | 4.1 | 5.6 | tuning |
 | Bias unit current (uA, 50 nominal) | 50.1 | 45.8 | 55.5 | bias |
 | Pump current times R1, against typical | 1.000 | 1.026 | 0.989 | bias |
-| Modulus loop between the first two 2/3 cells at 1.90 GHz (ps, 526 available) | 274 | 354 | 217 | chain |
+| Modulus loop between the first two 2/3 cells at 1.90 GHz (ps, 526 available) | 275 | 355 | 218 | chain |
 | Modulus register setup time (ps) | 52 | 79 | 24 | chain |
+| Differential amplitude of the loaded divide-by-two and of the first cell's clock at 3.20 GHz (mV) | 451, 342 | 390, 306 | 478, 347 | chain |
 
 ## Crossing corners
 
-CI runs every bench at the three corners above. The specification's ranges (1.2 V plus or minus 5%, -40 to 125 C) also allow crossings that those corners leave out, so each block's shortest bench is run once at four more corners, outside CI. `make crossings` runs them through `signoff sim` with `benches/crossings.toml`, which includes `signoff/pll.toml` and adds the corners, and with `benches/crossings_bank.toml` for the drawn medium bank. It runs three benches at a time, one corner each (`benches/crossings.tcl`), and `measure/crossings.py` writes every row's figure against its limit, and every bench that stops, into `doc/crossings.txt`.
+CI runs every bench at the three corners above. The specification's ranges (1.2 V plus or minus 5%, -40 to 125 C) also allow crossings that those corners leave out, so each block's shortest bench is run once at five more corners, outside CI. `make crossings` runs them through `signoff sim` with `benches/crossings.toml`, which includes `signoff/pll.toml` and adds the corners, and with `benches/crossings_bank.toml` for the drawn medium bank. It runs three benches at a time, one corner each (`benches/crossings.tcl`), and `measure/crossings.py` writes every row's figure against its limit, and every bench that stops, into `doc/crossings.txt`.
 
 | Corner | Process | Supply | Temperature | res, cap, hbt |
 |---|---|---|---|---|
 | slow_cold | ss | 1.14 V | -40 C | wcs |
 | fast_hot | ff | 1.14 V | 125 C | bcs |
+| fast_hot_high | ff | 1.26 V | 125 C | bcs |
 | ss_bcs | ss | 1.14 V | 125 C | bcs |
 | ff_wcs | ff | 1.26 V | -40 C | wcs |
 
-The two corners that set the passives against the transistors keep the supply and temperature of the slow and fast corners, so the passives are the only change from a corner that CI runs. The benches are tuning, pump, chain, divider without its mismatch samples, wake, refbuf, hold, bias and the bank bench on the extracted medium bank. The model, settle and cycles benches are not run at the crossings, because of their cost.
+The two corners that set the passives against the transistors keep the supply and temperature of the slow and fast corners, so the passives are the only change from a corner that CI runs. The benches are tuning, pump, chain, divider without its mismatch samples, wake, refbuf, hold, bias and the bank bench on the extracted medium bank. At the crossings the chain bench counts the loaded divide-by-two at 3.125 and 3.20 GHz of oscillator (`CHAIN_LOADED_GHZ`). The model, settle and cycles benches are not run at the crossings, because of their cost.
 
-The figures come from the crossing run of the commit that adds the corners (`benches/crossings.tcl`, two runs at a time, schematic, with the extracted medium bank in the tuning, pump and bank benches), which came before every pump current rose 1.56 times. It took 29 minutes and 55 CPU minutes for its 36 runs, and the bias bench was run again at the four crossings after its operating-point deck got its shunt. In that run every row of the tuning, pump, wake, refbuf, hold, bias and bank benches is met at all four crossings, but two of them do not hold on the present pump. The pump's up and down mismatch row (within 3%) fails at ss_bcs with out at 0.9 V, because the up source loses headroom on 1.14 V of supply (pump-mismatch-ss-bcs in `signoff/pending`), and the standby droop at fast_hot is over its 150 mV budget (standby-leak-crossings). The rows below were missed in that run, and both cases are open in `signoff/pending` (divider-crossings and chain-crossing-ss-bcs):
+The figures come from `make crossings` on the commit that puts CML buffers ahead of the output buffers (five runs at a time, schematic, with the extracted medium bank in the tuning, pump and bank benches). The chain and divider benches were run again at the five crossings after the chain's decks got their shunt and the first cell its charge-cancelling device, and the table's 45 runs took 108.6 CPU minutes in all. Every row of the tuning, wake, refbuf, bias and bank benches is met at every crossing. These rows are not, and each case is open in `signoff/pending`:
 
 | Crossing | Bench | Row | Figure | Limit |
 |---|---|---|---|---|
-| slow_cold | divider | quadrature_corners | 17.5 deg | at most 2 deg |
-| slow_cold | divider | duty_low_corners | 45.8% | at least 48.5% |
-| fast_hot | divider | quadrature_corners | 3.15 deg | at most 2 deg |
-| ss_bcs | divider | quadrature_corners | 3.19 deg | at most 2 deg |
+| slow_cold | divider | quadrature_corners | 4.71 deg | at most 2 deg |
+| ss_bcs | divider | quadrature_corners | 2.53 deg | at most 2 deg |
+| fast_hot_high | chain | chain_modulus_window | 2.78 ns | at least 2.8 ns |
 | ss_bcs | chain | every chain row | bench stops at ratios 31 and 8 with 1.90 GHz of divider input (a period of 40 input cycles) | 0 periods in error |
+| ss_bcs | pump | pump_mismatch | -4.03% | within 3% |
+| fast_hot | hold | hold_droop | 187.8 mV | at most 150 mV |
+| every crossing | pump | boost_balance_shift | 108 to 199 ps | within 10 ps |
 
-The divider's misses come from the output buffers' duty cycle, which moves with process and temperature (`doc/notes/crossing-divider-duty.md`). At ss_bcs the chain also miscounts ratio 31 at 1.60 to 1.815 GHz of divider input, inside the oscillator's range, so the loop cannot be trusted at that crossing. There the register's new modulus reaches the first cell at its clock edge at the end of a ratio-31 period (`doc/notes/crossing-chain-register.md`).
+The divider's misses come from the output buffers' duty cycle, which moves with process and temperature (`doc/notes/crossing-divider-duty.md`). At slow_cold the highest duty cycle is 51.48%, inside its limit of 51.5% by 0.02%. At ss_bcs the chain miscounts ratio 31 at 1.60 to 1.815 GHz of divider input, inside the oscillator's range, so the loop cannot be trusted at that crossing. There the register's new modulus reaches the first cell at its clock edge at the end of a ratio-31 period (`doc/notes/crossing-chain-register.md`). The bench stops there before it reaches its loaded deck, and that deck run alone at ss_bcs counted every period at 3.125 and 3.20 GHz (`signoff sim` of the loaded deck alone on the same commit). At fast_hot_high the chain still takes a change of modulus only 2.78 ns after fb, short of the 2.8 ns that the modulator's timing assumes, as it was before the CML buffers. The pump's up and down mismatch, the worst over 0.3 to 0.9 V of out, fails at ss_bcs (pump-mismatch-ss-bcs), and the standby droop at fast_hot is over its budget (standby-leak-crossings). Neither run was probed further.
 
 Four cases were mended at the crossings. At slow_cold the replica buffer's NMOS-only select passed the top of the window only in subthreshold, so the hold bench read 8236 mV of droop, and the select now has a PMOS beside it (8.0 mV, `doc/notes/crossing-buffer-select-cold.md`). The bias bench's start-up deck rang under trapezoidal integration at slow_cold and now uses gear (`doc/notes/crossing-bias-start-ringing.md`). The tuning bench's capacitance deck met a singular first matrix at fast_hot, and the bias bench's operating point did so at ss_bcs, so both decks now carry a 1 Tohm shunt on every node (`doc/notes/crossing-tuning-ac-singular.md` and `doc/notes/crossing-bias-op-singular.md`). The project row bias_settle in `benches/crossings.toml` keeps the bias outputs settled within the 640 ns of the BIAS state at every crossing.
 
@@ -389,7 +394,7 @@ The modulator adds the fraction through its three 16-bit accumulators into y in 
 | `make check` | Runs the unit tests, then `signoff run` whole on each configuration in `signoff/`. This is what CI runs (`.ci/run`). |
 | `make loop-full` | The whole transistor loop after a phase step (`loop` bench), which takes hours (see the cost table). |
 | `make corewake` | Wakes the oscillator core from standby at every corner (`signoff sim signoff/pll.toml corewake`, which CI also runs). |
-| `make crossings` | Runs each block's shortest bench at the four crossing corners and writes `doc/crossings.txt` (outside CI). |
+| `make crossings` | Runs each block's shortest bench at the five crossing corners and writes `doc/crossings.txt` (outside CI). |
 | `make standby` | Wakes the loop from standby to relock at every corner on the front end's transistors with the control logic's RTL (`standby` bench, kept out of CI for its cost). |
 | `make plots` | Redraws the plots in `doc/plots/`. |
 | `make layout` | Draws the medium bank into `build/gds/medium_bank.gds` with KLayout's Python (`$PYTHON_EXE`). `make check` runs it first. |
@@ -415,7 +420,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.1, 4.0, 4.1 |
 | divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 6.5 for 33 runs |
 | match | one 18 us transient a mismatch sample | 2,190 a sample | 3.0 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck | 9,770 | 3.0, 3.0, 3.0 |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck, and the loaded divide-by-two with the modulator at 3.20 GHz (about 4 minutes a corner, added since the minutes shown) | 9,770, and 13,500 for the loaded deck | 3.0, 3.0, 3.0 |
 | pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs, the boost edge run, and the balance deck in both boost states (0.7 minutes a corner, added since the minutes shown) | 45,000 to 46,000, and about 13,000 for the edge run | 4.7, 4.8, 4.8 |
 | wake | asleep and awake runs of 204 ns | 10,500 to 10,800 | 0.8, 0.8, 0.8 |
 | hold | two 20 us standby runs | 2,070 | 0.2, 0.2, 0.2 |
@@ -423,7 +428,7 @@ The operating point that the model, settle and cycles benches share simulates on
 | refbuf | full and small reference swings | 30,700 to 31,400 | 0.2, 0.2, 0.3 |
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
 | corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.4, 3.2, 4.0 |
-| crossings (`make crossings`) | tuning, pump, chain, divider without mismatch, wake, refbuf, hold, bias and bank at four crossing corners | | 55.4 for all 36 runs (outside CI) |
+| crossings (`make crossings`) | tuning, pump, chain with the loaded deck at 3.125 and 3.20 GHz, divider without mismatch, wake, refbuf, hold, bias and bank at five crossing corners | | 108.6 for all 45 runs (outside CI) |
 | standby (`make standby`) | operating point, gain in place, relock model's decks, analog top in standby, then a run of 7.2 us at a 50 ps step limit for each start | about 16,000, then 260,000 to 288,000 a run | about 12, then 48 to 58 a run with nine runs side by side on 8 cores (outside CI) |
 | model | operating point, filter .ac, the oscillator's gain in place, pump balance, hold, boost edge and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 9.9, 4.8, 5.5, and about 0.5 a corner for the relock model's 1,152 cases |
 | settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 18.0, 18.1, 18.4 |

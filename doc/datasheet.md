@@ -15,7 +15,7 @@ The IP has two parts. The analog part (`circuits/analog_top.spice`) is a set of 
                                       |            +------------------+------------------+
                                       |                         tank_p, tank_n
                                       |                               v
-                                      |           div2 (CML, quadrature) --> outbuf x4 --> clk_i_p clk_i_n clk_q_p clk_q_n
+                                      |           div2 (CML, quadrature) --> cml_buffer x2 --> outbuf x4 --> clk_i_p clk_i_n clk_q_p clk_q_n
                                       |                 I |
                                       +--fb-- div23_cml --> div23 x3 <-- modulus[4:0] <-- pll_control (MASH-1-1-1,
                                                                                           sequencer, band search,
@@ -90,8 +90,9 @@ The figures come from these runs:
 | corewake | `signoff sim signoff/pll.toml corewake` at each corner on the commit that gives the oscillator core its wake charge, schematic with the drawn medium bank's extracted netlist |
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
-| blocks | `signoff sim` of the bias, refbuf, chain, tuning, pump and divider benches at typical on the commit that shows the benches' progress in make |
-| crossings | `make crossings` on the commit that adds the crossing corners, before every pump current rose 1.56 times |
+| blocks | `signoff sim` of the bias, refbuf, tuning and pump benches at typical on the commit that shows the benches' progress in make |
+| clock path | `signoff sim` of the divider and chain benches at every corner on the commit that puts CML buffers ahead of the output buffers |
+| crossings | `make crossings` on the commit that puts CML buffers ahead of the output buffers |
 
 | Parameter | Limit | Typical | Slow | Fast | Run, source |
 |---|---|---|---|---|---|
@@ -99,11 +100,11 @@ The figures come from these runs:
 | Highest frequency (GHz) | at least 3.20 | 3.53 | 3.45 | 3.59 | CI tuning, schematic and extracted bank |
 | Least overlap of adjacent bands (%) | at least 30 | 54.6 | 47.1 | 60.3 | CI tuning, schematic and extracted bank |
 | Medium bank DNL at 3.125 GHz (LSB) | at most 0.5 | 0.0036 | 0.0033 | 0.0039 | CI bank, extracted layout |
-| Quadrature error, worst of 30 mismatch samples (deg) | at most 2 | 6.90 (unmet) | | | CI divider, schematic |
-| Quadrature error without mismatch (deg) | at most 2 | 0.50 | 2.79 (unmet) | 1.03 | CI divider, schematic |
-| Lowest duty cycle, 30 mismatch samples (%) | at least 48.5 | 49.4 | | | CI divider, schematic |
-| Highest duty cycle, 30 mismatch samples (%) | at most 51.5 | 50.6 | | | CI divider, schematic |
-| Duty cycle without mismatch, lowest and highest (%) | 48.5 to 51.5 | 49.94, 50.07 | 49.21, 49.72 | 49.75, 49.85 | CI divider, schematic |
+| Quadrature error, worst of 30 mismatch samples (deg) | at most 2 | 6.30 (unmet) | | | clock path divider, schematic |
+| Quadrature error without mismatch (deg) | at most 2 | 1.34 | 1.44 | 0.41 | clock path divider, schematic |
+| Lowest duty cycle, 30 mismatch samples (%) | at least 48.5 | 49.73 | | | clock path divider, schematic |
+| Highest duty cycle, 30 mismatch samples (%) | at most 51.5 | 50.80 | | | clock path divider, schematic |
+| Duty cycle without mismatch, lowest and highest (%) | 48.5 to 51.5 | 50.21, 50.32 | 49.67, 49.99 | 50.01, 50.06 | clock path divider, schematic |
 | Reference spur (dBc) | at most -40 | -65.1 | -68.3 | -62.0 | CI pump, schematic with the model's oscillator gain |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms, estimate) | at most 1.5 | 1.34 | | | CI model, model fed by the schematic |
 | Relock from standby to 10 ppm (us) | at most 5 | 4.34 | 4.67 | 4.31 | CI model, model fed by the schematic |
@@ -117,6 +118,7 @@ The figures come from these runs:
 | Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.44 | 0.91 | 0.21 | CI settle, schematic and behavioural |
 | Model against the settling run (% of the step) | at most 20 | 11.6 | 8.65 | 16.1 | CI settle, model and schematic |
 | Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
+| Divider chain periods that differ from the modulator's moduli, divide-by-two loaded by the output path, 3.20 GHz (project row) | 0 | 0 | 0 | 0 | clock path chain, schematic |
 | Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
 | Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
 | Cases run in the logic testbench | at least 6 | 23 | | | CI logic, Icarus |
@@ -151,27 +153,29 @@ The standby run puts the front end (refbuf, detector, pump, filter, varactor and
 
 ## Corner crossings
 
-The specification's supply and temperature ranges allow corners that CI's three leave out. Each block's shortest bench was run once at four crossings (crossings run, schematic, with the extracted medium bank where a bench holds it), and `doc/crossings.txt` gives every row there.
+The specification's supply and temperature ranges allow corners that CI's three leave out. Each block's shortest bench was run once at five crossings (crossings run, schematic, with the extracted medium bank where a bench holds it), and `doc/crossings.txt` gives every row there. The boosted pump's balance shift (108 to 199 ps against 10 ps) is missed at every crossing, as at the CI corners.
 
 | Crossing | Process | Supply | Temperature | Passives | Result |
 |---|---|---|---|---|---|
-| slow_cold | ss | 1.14 V | -40 C | wcs | quadrature error 17.5 deg and lowest duty cycle 45.8% (unmet), the rest met |
-| fast_hot | ff | 1.14 V | 125 C | bcs | quadrature error 3.15 deg (unmet), the rest met in that run; on the present pump the standby droop is over its 150 mV budget (unmet) |
-| ss_bcs | ss | 1.14 V | 125 C | bcs | quadrature error 3.19 deg (unmet), and the divider chain miscounts ratio 31 (unmet), the rest met in that run; on the present pump the up and down mismatch fails with out at 0.9 V (unmet) |
+| slow_cold | ss | 1.14 V | -40 C | wcs | quadrature error 4.71 deg (unmet), highest duty cycle 51.48%, the rest met |
+| fast_hot | ff | 1.14 V | 125 C | bcs | standby droop 187.8 mV against 150 mV (unmet), the rest met |
+| fast_hot_high | ff | 1.26 V | 125 C | bcs | the chain takes a change of modulus 2.78 ns after fb against 2.8 ns (unmet), the rest met |
+| ss_bcs | ss | 1.14 V | 125 C | bcs | quadrature error 2.53 deg, up and down mismatch -4.03% (unmet), and the chain bench stops at ratio 31 (unmet), the rest met |
 | ff_wcs | ff | 1.26 V | -40 C | wcs | every row met |
 
-Note that the loop is not judged at the crossings. At ss_bcs the chain's miscount at ratio 31 reaches 1.60 GHz of divider input, so you should not rely on integer ratios near 31 there. The specified ratios of 12 to 20 count correctly at every crossing.
+Note that the loop is not judged at the crossings. The divider chain counts the modulator's moduli of 13 to 18 on the loaded divide-by-two at 3.125 and 3.20 GHz at every crossing (at ss_bcs in a run of that deck alone). At ss_bcs the chain's miscount at ratio 31 reaches 1.60 GHz of divider input, so you should not rely on integer ratios near 31 there.
 
 ## Power
 
-The supply power of the whole loop in lock is 15.7 mW at typical, 12.6 mW at slow and 19.2 mW at fast (CI cycles, the mean over ten reference cycles, schematic and extracted bank). The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks run, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
+The supply power of the whole loop in lock is 15.7 mW at typical, 12.6 mW at slow and 19.2 mW at fast (CI cycles, the mean over ten reference cycles, schematic and extracted bank). The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks and clock path runs, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
 
 | Block | Current (mA) | Power (mW) | Bench figure |
 |---|---|---|---|
 | Oscillator core | 3.92 | 4.71 | tuning tank_current_ma |
-| Divide-by-two with the dummy CML load on Q | 3.50 | 4.20 | chain divide_ma |
-| Divider chain (CML first cell, three CMOS 2/3 cells, modulus register) | 2.32 | 2.78 | chain chain_ma less the bias |
-| Four output buffers with their inv_4 and 50 fF loads, and the chain's first cell | 4.51 | 5.41 | divider supply_ma less the divide-by-two and the bias |
+| Divide-by-two with the dummy CML load on Q | 3.51 | 4.21 | chain divide_ma |
+| Divider chain (CML first cell, three CMOS 2/3 cells, modulus register) | 2.33 | 2.79 | chain chain_ma less the bias |
+| Two CML buffers ahead of the output buffers | 3.01 | 3.61 | 60 bias units at bias unit_ua |
+| Four output buffers with their inv_4 and 50 fF loads, and the chain's first cell | 4.30 | 5.16 | divider supply_ma less the divide-by-two, the CML buffers and the bias |
 | Bias | 0.43 | 0.52 | bias on_ua |
 | Reference buffer | 0.023 | 0.027 | refbuf refbuf_ua |
 
@@ -211,13 +215,14 @@ These figures miss the specification or are not yet measured. Each is listed in 
 
 | Item | Figure | Why it is open |
 |---|---|---|
-| Quadrature error under mismatch | 6.90 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
-| Quadrature error without mismatch, slow | 2.79 deg, against 2 deg | The same buffers' duty cycle at slow. At the crossings it reaches 17.5 deg (slow_cold). |
+| Quadrature error under mismatch | 6.30 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
+| Quadrature error without mismatch at the crossings | 4.71 deg at slow_cold and 2.53 deg at ss_bcs, against 2 deg | The output buffers' duty cycle moves with process and temperature. Every CI corner meets the row. |
 | Oscillator frequency over ten cycles in lock, slow and fast | 213.8 and 113.5 ppm, against 100 ppm (CI cycles, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run. The cause is not found. |
 | Mean net pump charge a judged cycle, typical and fast | -12.1 and -13.3 fC, against 10 fC (CI cycles) | The judged cycles still carry the start run's frequency error, and the pump is now 1.56 times stronger, so the same correction takes more charge. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
+| Modulus change window at ff, 1.26 V and 125 C | 2.78 ns after fb, against 2.8 ns | The modulator's timing assumes 2.8 ns. The window was the same before the CML buffers. |
 | Lock after a wake | lock rises at 4.54 to 4.59 us | The relock timer (4.5 us) is under the model's worst relock of 4.65 us at slow and the transistor runs' 4.57 to 5.02 us. |
 | Relock with the front end on transistors, fast | 5.02 us from 10 ms of droop, against 5 us | The fast runs end about 7 ppm from the target and relock 16 to 18% after the model. Every other start and corner relocks in 4.57 to 5.00 us. |
 
-The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, a long standby of seconds in the logic testbench, and a chain bench that carries the output buffers' load are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The whole CI run took 183.8 CPU minutes and 28.5 minutes on 8 cores in the clean-clone run of the commit that records the settling run's later step attempts, under the 200 and 30 aimed at (README cost table).
+The logic's up, dn and out_en connections to the analog top, a bench of the buffers with en low, and a long standby of seconds in the logic testbench are not built yet. A drawn oscillator core and a duty-cycle corrector are later work. The whole CI run took 183.8 CPU minutes and 28.5 minutes on 8 cores in the clean-clone run of the commit that records the settling run's later step attempts, under the 200 and 30 aimed at (README cost table).
