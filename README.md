@@ -42,7 +42,7 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
 | Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.34 | 4.67 | 4.31 | model, model fed by the schematic, with the divider's first periods as the logic gives them and the measured charge of each boost edge |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.7 | -47.9 | -44.4 (missed, stretch) | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW | 16.3 |  |  | cycles, schematic and extracted bank |
+| Power over ten reference cycles in lock | at most 90 mW | 16.3, without the CML buffers |  |  | cycles, schematic and extracted bank, a run before the CML buffers were put ahead of the output buffers; the two buffers add 3.61 mW at typical (their 3.01 mA, the datasheet's power by block) |
 | Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
 | Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 90.0 | 213.8 (open) | 113.5 (open) | cycles, schematic and extracted bank |

@@ -112,7 +112,7 @@ The figures come from these runs:
 | Loop bandwidth at the lock voltage (MHz, project row) | 0.68 to 0.92 | 0.717 | 0.795 | 0.765 | CI model, with the oscillator's gain in place and the pump's charge slope at the logic's trim |
 | Phase margin of the drawn filter alone at 40 MHz/V and 132 uA (deg, project row) | at least 50 | 57.2 | 53.3 | 59.6 | `signoff sim` of the filter bench, schematic |
 | Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.7 | -47.9 | -44.4 (missed) | CI model, model fed by the schematic |
-| Power in lock (mW) | at most 90 | 16.3 | | | CI cycles, schematic and extracted bank |
+| Power in lock (mW) | at most 90 | 16.3, without the CML buffers | | | CI cycles, schematic and extracted bank, a run before the CML buffers were put ahead of the output buffers; the two buffers add 3.61 mW at typical (see Power) |
 | Hold error after a phase step, whole transistor loop (ps) | at most 20 | 3.95 (unmet, not printed by the bench) | | | loop-full, schematic and extracted bank, read from its waveform |
 | Model against the whole transistor loop (% of the step) | at most 20 | not measured (unmet), the model's fitted step is 19.7 ps | | | loop-full, model and schematic |
 | Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.44 | 0.91 | 0.21 | CI settle, schematic and behavioural |
@@ -167,7 +167,7 @@ Note that the loop is not judged at the crossings. The divider chain counts the 
 
 ## Power
 
-The supply power of the whole loop in lock is 15.7 mW at typical, 12.6 mW at slow and 19.2 mW at fast (CI cycles, the mean over ten reference cycles, schematic and extracted bank). The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks and clock path runs, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
+The whole loop in lock drew 16.3 mW at typical in the CI run (cycles bench, the mean over ten reference cycles, schematic and extracted bank), and 13.1 mW at slow and 19.9 mW at fast in `signoff sim` runs of the same bench on the same circuits (`doc/notes/cycles-run-cost.md`). Those runs came before the CML buffers were put ahead of the output buffers. The two buffers draw 3.01 mA from the same supply, 3.61 mW at typical (table below), which those figures leave out; no whole-loop run with the buffers is given here. The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks and clock path runs, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
 
 | Block | Current (mA) | Power (mW) | Bench figure |
 |---|---|---|---|
