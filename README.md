@@ -21,7 +21,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices und
 
 ## Results
 
-Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone run of the commit that wakes the core with kick capacitors (every pump current 1.56 times its former value, the boost copies, R3 at 56 kohm and the core's wake charge), unless a row names another run. The refbuf, bias and tuning rows did not change in that run. The divider and chain rows, and the chain's block figures below, come from `signoff sim signoff/pll.toml divider` and `signoff sim signoff/pll.toml chain` at each corner on the commit that puts CML buffers ahead of the output buffers. The match bench was run at typical alone, and the standby rows come from `make standby`. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
+Every figure below is from the schematic with the drawn medium bank's extracted netlist in its place (every bench that holds the medium bank simulates the extracted layout), or from the phase-domain model fed by block measurements that the same bench makes at that corner, or from Icarus for the logic. The figures come from the clean-clone run of the commit that wakes the core with kick capacitors (every pump current 1.56 times its former value, the boost copies, R3 at 56 kohm and the core's wake charge), unless a row names another run. The refbuf, bias and tuning rows did not change in that run. The divider and chain rows, and the chain's block figures below, come from `signoff sim signoff/pll.toml divider` and `signoff sim signoff/pll.toml chain` at each corner on the commit that puts CML buffers ahead of the output buffers. The cycles rows (power, divider periods, corrections of the wrong sign, frequency and charge over the judged cycles) come from the clean-clone run with the CML buffers, of the commit after the one that puts them ahead of the output buffers, which changed documents alone. The match bench was run at typical alone, and the standby rows come from `make standby`. The runs use the kit's corner models (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, res, cap and hbt wcs; fast: ff, 1.26 V, -40 C, bcs). A row marked open is listed in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Bench, source |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Every figure below is from the schematic with the drawn medium bank's extracted 
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 1.34 |  |  | model, model fed by the schematic |
 | Relock from standby, worst of 10 ms of standby and either end of the window | at most 5 us | 4.34 | 4.67 | 4.31 | model, model fed by the schematic, with the divider's first periods as the logic gives them and the measured charge of each boost edge |
 | Worst near-integer fractional spur (stretch) | at most -45 dBc | -46.7 | -47.9 | -44.4 (missed, stretch) | model, model fed by the schematic |
-| Power over ten reference cycles in lock | at most 90 mW | 16.3, without the CML buffers |  |  | cycles, schematic and extracted bank, a run before the CML buffers were put ahead of the output buffers; the two buffers add 3.61 mW at typical (their 3.01 mA, the datasheet's power by block) |
-| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank |
-| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 90.0 | 213.8 (open) | 113.5 (open) | cycles, schematic and extracted bank |
-| Mean net pump charge a judged cycle | within 10 fC | -12.1 (open) | -6.27 | -13.3 (open) | cycles, schematic and extracted bank, pump at 1.56 times its former current |
+| Power over ten reference cycles in lock | at most 90 mW | 19.7 | 15.6 | 24.1 | cycles, schematic and extracted bank, clean-clone run with the CML buffers |
+| Divider periods that differ from the modulus | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank, clean-clone run with the CML buffers |
+| Pump corrections of the wrong sign, each cycle against the one before | 0 | 0 | 0 | 0 | cycles, schematic and extracted bank, clean-clone run with the CML buffers |
+| Oscillator frequency over the ten judged cycles, from the target | within 100 ppm | 81.3 | 173.1 (open) | 292.5 (open) | cycles, schematic and extracted bank, clean-clone run with the CML buffers |
+| Mean net pump charge a judged cycle | within 10 fC | -12.1 (open) | -7.98 | -3.68 | cycles, schematic and extracted bank, clean-clone run with the CML buffers |
 | Hold error after a phase step, behavioural oscillator and dividers | at most 20 ps | 0.439 | 0.915 | 0.214 | settle, schematic and behavioural |
 | Model against the settling run | at most 20% | 11.6 | 8.65 | 16.1 | settle, model and schematic |
 | Drift of the time error over the settling run's last microsecond | within 5 ps | 1.93 | 4.12 | 0.825 | settle, schematic and behavioural |
@@ -409,7 +409,7 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The latest clean-clone `.ci/run`, of the commit that merges the pump's matched steering drivers, took 40.1 minutes and 277.6 CPU minutes of user time on an 8-core machine with no other job running, over the 160 aimed at (ci-cost in `signoff/pending` gives its figures by bench). The table below keeps the earlier run's figures, which came from a faster machine.
+The latest clean-clone `.ci/run`, the run with the CML buffers, took 40.3 minutes and 269.4 CPU minutes of user time on an 8-core machine with no other job running, over the 160 aimed at (ci-cost in `signoff/pending` gives its figures by bench). The table below keeps the earlier run's figures, which came from a faster machine.
 
 The cost of each bench comes from the ngspice logs of the clean-clone `.ci/run` of the commit that lists the cycles bench's charge at the raised pump current (`nproc` 8, an otherwise idle machine). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks. That run took 31.4 minutes on 8 cores (1.7 for the unit tests, 27.5 for the spec stage with the flow, and 1.8 for the three planted faults) and 213.5 CPU minutes of user time, with 1.8 more of system time, over the 200 aimed at (ci-cost in `signoff/pending`). Against the run before these changes (183.8 CPU minutes) the corewake bench added 10.6, the gain-in-place and boost edge decks added about 7.6 on the model bench and 2.6 on the pump bench, and the cycles and settle benches took about 1.5 minutes a corner more with the stronger pump. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 107 minutes, inside CI's 120; this is an estimate from this run, and no 2-core run was made. The run before it, of the commit that wakes the core with kick capacitors, took 36.0 minutes and 233.7 CPU minutes while nine standby runs shared the machine.
 

@@ -91,6 +91,7 @@ The figures come from these runs:
 | loop-full | `make loop-full` at typical, outside CI, on the commit that sizes the run from the model (before the buffer's select PMOS and the narrower ratio registers) |
 | standby | `make standby`, outside CI |
 | blocks | `signoff sim` of the bias, refbuf, tuning and pump benches at typical on the commit that shows the benches' progress in make |
+| CI with buffers | the clean-clone `.ci/run` of the commit after the one that puts CML buffers ahead of the output buffers, which changed documents alone; the cycles rows and the whole-loop power come from it |
 | clock path | `signoff sim` of the divider and chain benches at every corner on the commit that puts CML buffers ahead of the output buffers |
 | crossings | `make crossings` on the commit that puts CML buffers ahead of the output buffers |
 
@@ -112,14 +113,14 @@ The figures come from these runs:
 | Loop bandwidth at the lock voltage (MHz, project row) | 0.68 to 0.92 | 0.717 | 0.795 | 0.765 | CI model, with the oscillator's gain in place and the pump's charge slope at the logic's trim |
 | Phase margin of the drawn filter alone at 40 MHz/V and 132 uA (deg, project row) | at least 50 | 57.2 | 53.3 | 59.6 | `signoff sim` of the filter bench, schematic |
 | Worst near-integer fractional spur (dBc, stretch) | at most -45 | -46.7 | -47.9 | -44.4 (missed) | CI model, model fed by the schematic |
-| Power in lock (mW) | at most 90 | 16.3, without the CML buffers | | | CI cycles, schematic and extracted bank, a run before the CML buffers were put ahead of the output buffers; the two buffers add 3.61 mW at typical (see Power) |
+| Power in lock (mW) | at most 90 | 19.7 | 15.6 | 24.1 | CI with buffers cycles, schematic and extracted bank |
 | Hold error after a phase step, whole transistor loop (ps) | at most 20 | 3.95 (unmet, not printed by the bench) | | | loop-full, schematic and extracted bank, read from its waveform |
 | Model against the whole transistor loop (% of the step) | at most 20 | not measured (unmet), the model's fitted step is 19.7 ps | | | loop-full, model and schematic |
 | Hold error after a phase step, behavioural oscillator and dividers (ps) | at most 20 | 0.44 | 0.91 | 0.21 | CI settle, schematic and behavioural |
 | Model against the settling run (% of the step) | at most 20 | 11.6 | 8.65 | 16.1 | CI settle, model and schematic |
-| Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
+| Divider periods that differ from the modulus, ten cycles in lock | 0 | 0 | 0 | 0 | CI with buffers cycles, schematic and extracted bank |
 | Divider chain periods that differ from the modulator's moduli, divide-by-two loaded by the output path, 3.20 GHz (project row) | 0 | 0 | 0 | 0 | clock path chain, schematic |
-| Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI cycles, schematic and extracted bank |
+| Pump corrections of the wrong sign, ten cycles in lock | 0 | 0 | 0 | 0 | CI with buffers cycles, schematic and extracted bank |
 | Failed checks of the logic testbench | 0 | 0 | | | CI logic, Icarus |
 | Cases run in the logic testbench | at least 6 | 23 | | | CI logic, Icarus |
 | Unknown outputs after reset, divider clock stopped | 0 | 0 | | | CI reset, Icarus |
@@ -167,7 +168,7 @@ Note that the loop is not judged at the crossings. The divider chain counts the 
 
 ## Power
 
-The whole loop in lock drew 16.3 mW at typical in the CI run (cycles bench, the mean over ten reference cycles, schematic and extracted bank), and 13.1 mW at slow and 19.9 mW at fast in `signoff sim` runs of the same bench on the same circuits (`doc/notes/cycles-run-cost.md`). Those runs came before the CML buffers were put ahead of the output buffers. The two buffers draw 3.01 mA from the same supply, 3.61 mW at typical (table below), which those figures leave out; no whole-loop run with the buffers is given here. The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks and clock path runs, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
+The supply power of the whole loop in lock is 19.7 mW at typical, 15.6 mW at slow and 24.1 mW at fast (CI with buffers run, cycles bench, the mean over ten reference cycles, schematic and extracted bank). The whole-loop deck has one supply, so the split by block comes from the blocks' own benches at typical (blocks and clock path runs, schematic). Each of those benches carries its own copy of the bias and its own drive, and the chain's CML first cell sits in two of them, so the rows add up to more than the whole loop.
 
 | Block | Current (mA) | Power (mW) | Bench figure |
 |---|---|---|---|
@@ -217,8 +218,8 @@ These figures miss the specification or are not yet measured. Each is listed in 
 |---|---|---|
 | Quadrature error under mismatch | 6.30 deg over 30 samples at typical, against 2 deg | The output buffers switch on single-ended crossings, so the divide-by-two's skew and the buffers' delay spread reach the outputs. Of 23 buffer variants, the best gave 3.06 deg but stalled the divider chain in the whole loop at slow, so the first buffer is kept. |
 | Quadrature error without mismatch at the crossings | 4.71 deg at slow_cold and 2.53 deg at ss_bcs, against 2 deg | The output buffers' duty cycle moves with process and temperature. Every CI corner meets the row. |
-| Oscillator frequency over ten cycles in lock, slow and fast | 213.8 and 113.5 ppm, against 100 ppm (CI cycles, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run. The cause is not found. |
-| Mean net pump charge a judged cycle, typical and fast | -12.1 and -13.3 fC, against 10 fC (CI cycles) | The judged cycles still carry the start run's frequency error, and the pump is now 1.56 times stronger, so the same correction takes more charge. |
+| Oscillator frequency over ten cycles in lock, slow and fast | 173.1 and 292.5 ppm, against 100 ppm (CI with buffers cycles, schematic and extracted bank) | The whole-loop oscillator runs faster over the judged cycles than over the start run. The cause is not found. |
+| Mean net pump charge a judged cycle, typical | -12.1 fC, against 10 fC (CI with buffers cycles) | The judged cycles still carry the start run's frequency error, and the pump is now 1.56 times stronger, so the same correction takes more charge. |
 | Model against the whole transistor loop | the model's fitted step is 19.7 ps, under the 20 ps that the comparison needs | The whole transistor loop settles about three times faster and less damped than the model, while the settling run with a behavioural oscillator agrees with it. The loop held within 3.95 ps, but the run is outside CI, so both rows stay listed. |
 | Divider chain at ss devices with bcs passives | ratio 31 counts 39 at 1.60 GHz | The register's new modulus reaches the first cell at its clock edge. The specified ratios of 12 to 20 count correctly. |
 | Modulus change window at ff, 1.26 V and 125 C | 2.78 ns after fb, against 2.8 ns | The modulator's timing assumes 2.8 ns. The window was the same before the CML buffers. |
