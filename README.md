@@ -409,33 +409,31 @@ Set `CORNER=slow` or `CORNER=fast` to run `make` or `make loop-full` at another 
 
 Benches are Tcl scripts under `benches/` that assemble ngspice decks from the corner header and netlist that signoff gives them, and measure the waveforms with `measure/` and `model/`. Each prints its figures as `name = value`. Run one of them while you work with `signoff sim signoff/pll.toml BENCH --corner typ`.
 
-The latest clean-clone `.ci/run`, the run with the CML buffers, took 40.3 minutes and 269.4 CPU minutes of user time on an 8-core machine with no other job running, over the 160 aimed at (ci-cost in `signoff/pending` gives its figures by bench). The table below keeps the earlier run's figures, which came from a faster machine.
-
-The cost of each bench comes from the ngspice logs of the clean-clone `.ci/run` of the commit that lists the cycles bench's charge at the raised pump current (`nproc` 8, an otherwise idle machine). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks. That run took 31.4 minutes on 8 cores (1.7 for the unit tests, 27.5 for the spec stage with the flow, and 1.8 for the three planted faults) and 213.5 CPU minutes of user time, with 1.8 more of system time, over the 200 aimed at (ci-cost in `signoff/pending`). Against the run before these changes (183.8 CPU minutes) the corewake bench added 10.6, the gain-in-place and boost edge decks added about 7.6 on the model bench and 2.6 on the pump bench, and the cycles and settle benches took about 1.5 minutes a corner more with the stronger pump. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 107 minutes, inside CI's 120; this is an estimate from this run, and no 2-core run was made. The run before it, of the commit that wakes the core with kick capacitors, took 36.0 minutes and 233.7 CPU minutes while nine standby runs shared the machine.
+The cost of each bench comes from the ngspice progress lines of the clean-clone `.ci/run` with the CML buffers (`nproc` 8, an otherwise idle machine). It is given in minutes of one core for each corner (typical, slow, fast) or for all samples, summed over each bench's ngspice decks, and the time steps are summed over the same decks. That run took 40.3 minutes on 8 cores (1.9 for the unit tests, 35.7 for the spec stage with the flow, and 2.1 for the three planted faults) and 269.4 CPU minutes of user time, with 1.6 more of system time, over the 160 aimed at (ci-cost in `signoff/pending`). Against the clean-clone run before the CML buffers on the same machine (277.6 CPU minutes), the chain bench's loaded deck added about 4 minutes a corner, and the other benches took 5 to 15% less. On a 2-core machine the same work would take about half its CPU minutes of wall time, about 135 minutes, over CI's 120; this is an estimate from this run, and no 2-core run was made.
 
 The operating point that the model, settle and cycles benches share simulates only the bands that a search decision rests on. It predicts the others from the bank units and the nearest simulated bands (`doc/notes/loop-search-cost.md`), and runs 5 or 6 tank transients a corner instead of 11. The cycles and settle benches run the searched band at the curve's three vtune values only, and the ten-cycle run stops 6 ns after its last judged reference edge. The start run's 46 ns in reset, needed to time the oscillator after its first divider period, and the ten-cycle run take about 7,300 and 19,900 steps at every corner. Both set ngspice's `xtrtol` back to 7, because the modulator's d_cosim had lowered trtol to 1 for the whole circuit and made them take 1.25 to 1.69 times the steps of their 6.4 ps limit (`doc/notes/cycles-fast-step-count.md`). The loop decks share one tie cell for each logic level among their static control inputs. The relock model steps its 1,152 cases together as arrays (`doc/notes/relock-sweep-cost.md`). The settling run could not be made cheaper, and its step limit is now 20 ps for accuracy (`doc/notes/settle-run-cost.md`). The tuning bench's transients keep their length, because their frequencies depend on the start by up to 0.24% (`doc/notes/tank-start-kick.md`).
 
 | Bench | Decks | Time steps a corner | Minutes |
 |---|---|---|---|
-| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.1, 4.0, 4.1 |
-| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 6.5 for 33 runs |
-| match | one 18 us transient a mismatch sample | 2,190 a sample | 3.0 for 30 samples |
-| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck, and the loaded divide-by-two with the modulator at 3.20 GHz (about 4 minutes a corner, added since the minutes shown) | 9,770, and 13,500 for the loaded deck | 3.0, 3.0, 3.0 |
-| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs, the boost edge run, and the balance deck in both boost states (0.7 minutes a corner, added since the minutes shown) | 45,000 to 46,000, and about 13,000 for the edge run | 4.7, 4.8, 4.8 |
-| wake | asleep and awake runs of 204 ns | 10,500 to 10,800 | 0.8, 0.8, 0.8 |
+| tuning | .ac of every code on one coarse bank, the simulated medium bank and the schematic medium bank, 17 transients, start-up | 22,400 | 4.7, 4.8, 5.0 |
+| divider | one transient a mismatch sample, 3.2 GHz then 3.05 GHz, and one at each corner without mismatch | 2,150 a sample | 7.4 for 33 runs |
+| match | one 18 us transient a mismatch sample | 2,240 a sample | 4.5 for 30 samples |
+| chain | three ratio pairs at 1.90 and 1.25 GHz, a register setup deck, and the loaded divide-by-two with the modulator at 3.20 GHz | 9,770, and 13,500 for the loaded deck | 7.7, 7.3, 7.9 |
+| pump | currents, presets, hold, gain at a 2 ps step, buffer at trim 7, two lock runs, the boost edge run, and the balance deck in both boost states | 65,700 to 66,300, about 13,000 of them in the edge run | 6.9, 7.0, 7.0 |
+| wake | asleep and awake runs of 204 ns | 8,190 to 8,330 | 0.8, 0.8, 0.8 |
 | hold | two 20 us standby runs | 2,070 | 0.2, 0.2, 0.2 |
-| bias | operating point and start-up | 25,100 | 0.1, 0.1, 0.1 |
-| refbuf | full and small reference swings | 30,700 to 31,400 | 0.2, 0.2, 0.3 |
+| bias | operating point and start-up | 25,100 | 0.2, 0.2, 0.1 |
+| refbuf | full and small reference swings | 30,700 to 31,400 | 0.3, 0.3, 0.3 |
 | filter | the filter's .ac impedance with its varactor load, and the margin at the nominal gain | | under 0.1 each |
-| corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 3.4, 3.2, 4.0 |
+| corewake | a wake from the standby operating point and a run that never slept, both 167 ns at a 20 ps step | 16,740 | 4.3, 3.7, 4.1 |
 | crossings (`make crossings`) | tuning, pump, chain with the loaded deck at 3.125 and 3.20 GHz, divider without mismatch, wake, refbuf, hold, bias and bank at five crossing corners | | 108.6 for all 45 runs (outside CI) |
 | standby (`make standby`) | operating point, gain in place, relock model's decks, analog top in standby, then a run of 7.2 us at a 50 ps step limit for each start | about 16,000, then 260,000 to 288,000 a run | about 12, then 48 to 58 a run with nine runs side by side on 8 cores (outside CI) |
-| model | operating point, filter .ac, the oscillator's gain in place, pump balance, hold, boost edge and relock decks; at typical also the noise decks | 12,900 to 17,400 (40,800 at typical) | 9.9, 4.8, 5.5, and about 0.5 a corner for the relock model's 1,152 cases |
-| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 18.0, 18.1, 18.4 |
-| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,700 to 37,100 | 19.5, 17.8, 21.0 |
+| model | operating point, filter .ac, the oscillator's gain in place, pump balance, hold, boost edge and relock decks; at typical also the noise decks | 41,700 and 45,900 (65,400 at typical) | 12.0, 6.2, 7.7 for the decks; the relock model's 1,152 cases add about 0.5 a corner of Python |
+| settle | operating point, then 4 us of the settling run at a 20 ps step limit | 209,000 to 215,000 | 23.1, 22.2, 23.1 |
+| cycles | operating point, pump balance, then the whole loop for 46 ns and for 126 ns at trtol 7 | 32,100 to 36,400 | 21.9, 20.3, 23.5 |
 | logic | cocotb on Icarus, 23 cases | | 1.8 (`signoff sim` on this machine), and again for its planted fault |
 | reset | one Icarus run | | under 0.1 |
-| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 13.2 to 14.7 for the flow on one core, and as much wall time (`signoff sim` on the commit that keeps long routes off Metal2, machine shared with other jobs); 21.7 on 2 cores in the clean-clone run |
+| flow | the kit's OpenROAD flow from synthesis to the filled layout, then OpenSTA at slow and fast | | 12.9 of wall time for the flow on one core, and 13.2 to 14.7 in `signoff sim` on the commit that keeps long routes off Metal2 (machine shared with other jobs) |
 | loop (`make loop-full`) | as cycles, then the whole loop for 1.33 us after a 150 ps step, sized from the model | 249,127 for the loop deck | about 190 in its one run at typical (outside CI) |
 
 The flow bench still misses the 10 minutes of one core aimed at, because the stock detailed router makes three passes over the whole die, each of about 2.4 CPU minutes for this logic (`doc/notes/flow-run-time.md`).
